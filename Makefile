@@ -1,0 +1,40 @@
+# tekne-column build
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= build/venv/bin/python
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := pixel bias_core mirror_bank sample_hold ota_follower level_shifter
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists rtl venv test clean
+
+all: venv netlists rtl
+
+netlists: $(NETLISTS)
+
+# xschem needs a writable HOME with .xschem, and runs started together need undo in memory
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem build/home/.xschem
+	HOME=$(abspath build/home) xschem -n -s -q -x --tcl 'set undo_type memory' \
+	  --rcfile $(XSCHEMRC) -o $(abspath build/xschem) $< > build/xschem/$*.log 2>&1
+	@test -s $@ || { cat build/xschem/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
+
+rtl: build/rtl/readout_seq_cosim
+
+build/rtl/readout_seq_cosim: rtl/readout_seq.sv benches/cosim/readout_seq_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+test: venv all
+	$(PYTHON) -m pytest -q tests
+
+venv: build/venv/.done
+
+build/venv/.done: requirements.txt
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q -r requirements.txt
+	touch $@
+
+clean:
+	rm -rf build

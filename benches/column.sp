@@ -1,0 +1,107 @@
+Whole column: sixteen self-resetting pixels read into 2 pF
+* 1e-15 S from every node to ground helps the preset operating point converge, and is
+* a thousandth of the 10 pA signal at PD
+.option gmin=1e-15 rshunt=1e15
+
+* photocurrents, schedule and initial PD levels from the calibration run
+.include presets.spice
+
+* supplies
+vvdd vdd_in 0 {vdd}
+rvdd vdd_in vdd 1
+vvsti vsti_in 0 {vsti}
+rvsti vsti_in vsti 10
+vvddd vddd_in 0 {vddd}
+rvddd vddd_in vddd 1
+
+xcol vdd vsti vddd 0
++ pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ sh out column
+cload out 0 2p
+
+* bench photodiodes: the kit's n-well to substrate junction, 8 um by 8 um, with the
+* photocurrent beside it; the light steps off at t_off
+xd0 pd0 0 ddnwpsub l=8u w=8u
+xd1 pd1 0 ddnwpsub l=8u w=8u
+xd2 pd2 0 ddnwpsub l=8u w=8u
+xd3 pd3 0 ddnwpsub l=8u w=8u
+xd4 pd4 0 ddnwpsub l=8u w=8u
+xd5 pd5 0 ddnwpsub l=8u w=8u
+xd6 pd6 0 ddnwpsub l=8u w=8u
+xd7 pd7 0 ddnwpsub l=8u w=8u
+xd8 pd8 0 ddnwpsub l=8u w=8u
+xd9 pd9 0 ddnwpsub l=8u w=8u
+xd10 pd10 0 ddnwpsub l=8u w=8u
+xd11 pd11 0 ddnwpsub l=8u w=8u
+xd12 pd12 0 ddnwpsub l=8u w=8u
+xd13 pd13 0 ddnwpsub l=8u w=8u
+xd14 pd14 0 ddnwpsub l=8u w=8u
+xd15 pd15 0 ddnwpsub l=8u w=8u
+i0 pd0 0 pwl(0 {light0} {t_off} {light0} {t_off+1u} 0)
+i1 pd1 0 pwl(0 {light1} {t_off} {light1} {t_off+1u} 0)
+i2 pd2 0 pwl(0 {light2} {t_off} {light2} {t_off+1u} 0)
+i3 pd3 0 pwl(0 {light3} {t_off} {light3} {t_off+1u} 0)
+i4 pd4 0 pwl(0 {light4} {t_off} {light4} {t_off+1u} 0)
+i5 pd5 0 pwl(0 {light5} {t_off} {light5} {t_off+1u} 0)
+i6 pd6 0 pwl(0 {light6} {t_off} {light6} {t_off+1u} 0)
+i7 pd7 0 pwl(0 {light7} {t_off} {light7} {t_off+1u} 0)
+i8 pd8 0 pwl(0 {light8} {t_off} {light8} {t_off+1u} 0)
+i9 pd9 0 pwl(0 {light9} {t_off} {light9} {t_off+1u} 0)
+i10 pd10 0 pwl(0 {light10} {t_off} {light10} {t_off+1u} 0)
+i11 pd11 0 pwl(0 {light11} {t_off} {light11} {t_off+1u} 0)
+i12 pd12 0 pwl(0 {light12} {t_off} {light12} {t_off+1u} 0)
+i13 pd13 0 pwl(0 {light13} {t_off} {light13} {t_off+1u} 0)
+i14 pd14 0 pwl(0 {light14} {t_off} {light14} {t_off+1u} 0)
+i15 pd15 0 pwl(0 {light15} {t_off} {light15} {t_off+1u} 0)
+
+* clock held low until half a period before the frame; START is sampled by the edge at t_frame.
+* RST_N starts high and falls, because the flops' asynchronous reset acts on its falling edge
+* in simulation and they would stay unknown with the clock held.
+vclk clk_in 0 pulse(0 {vddd} {t_frame-0.5u} 0.2n 0.2n 249.8n 500n)
+vrst rst_in 0 pwl(0 {vddd} 0.1u {vddd} 0.1002u 0 0.5u 0 0.5002u {vddd})
+vstart start_in 0 pwl(0 0 {t_frame-0.3u} 0 {t_frame-0.2998u} {vddd} {t_frame+0.2u} {vddd} {t_frame+0.2002u} 0)
+rclk clk_in clk_a 2k
+rrst rst_in rst_a 2k
+rstart start_in start_a 2k
+aclk [clk_a rst_a start_a] [clk rst_n start] logic_in
+.model logic_in adc_bridge(in_low=0.5 in_high=0.6)
+
+aseq [clk rst_n start]
++ [s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 shd valid done] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["./seq"]
+
+* standard-cell outputs: 0.2 ns edges and 2 kOhm
+aout [s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 shd]
++ [c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 csh] cell_out
+.model cell_out dac_bridge(out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n)
+rsel0 c0 sel0 2k
+rsel1 c1 sel1 2k
+rsel2 c2 sel2 2k
+rsel3 c3 sel3 2k
+rsel4 c4 sel4 2k
+rsel5 c5 sel5 2k
+rsel6 c6 sel6 2k
+rsel7 c7 sel7 2k
+rsel8 c8 sel8 2k
+rsel9 c9 sel9 2k
+rsel10 c10 sel10 2k
+rsel11 c11 sel11 2k
+rsel12 c12 sel12 2k
+rsel13 c13 sel13 2k
+rsel14 c14 sel14 2k
+rsel15 c15 sel15 2k
+rsh csh sh 2k
+
+.tran 20n {t_end}
+
+.control
+save v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7)
++ v(pd8) v(pd9) v(pd10) v(pd11) v(pd12) v(pd13) v(pd14) v(pd15)
++ v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7)
++ v(sel8) v(sel9) v(sel10) v(sel11) v(sel12) v(sel13) v(sel14) v(sel15)
++ v(sh) v(out) v(xcol.col) v(xcol.hold) i(vvdd) i(vvsti) i(vvddd)
+run
+write column.raw
+rusage time
+.endc

@@ -1,0 +1,56 @@
+Column calibration: trigger threshold and one pixel's discharge curve
+.option gmin=1e-15
+
+* supplies
+vvdd vdd_in 0 {vdd}
+rvdd vdd_in vdd 1
+vvsti vsti_in 0 {vsti}
+rvsti vsti_in vsti 10
+
+* bias and column load, as in the column
+xbias vdd vsti 0 vbp vbn vlim vrp bias_core
+xload vdd vbp col mirror_bank
+xwcol col 0 cparasitic c=100f
+
+* pixel whose PD is swept, for the static threshold
+xsweep vdd vsti 0 pds col rsel vlim vrp pixel
+rsel rsel_in rsel 10k
+vrsel rsel_in 0 {vdd}
+xdsweep pds 0 ddnwpsub l=8u w=8u
+rpds pds pds_in 1k
+vpds pds_in 0 {vsti}
+.csparam sweep_top={vsti-0.01}
+.csparam sweep_idle={vsti-0.3}
+
+* pixel on its bench photodiode, for the discharge curve
+.param light_cal=2n
+xcal vdd vsti 0 pdc col rsel vlim vrp pixel
+xdcal pdc 0 ddnwpsub l=8u w=8u
+ical pdc 0 pwl(0 0 10n {light_cal})
+.ic v(pdc)={vsti}
+
+* pixel at 10 pA started 3 mV above the swept threshold and read once, as a column row is,
+* for the level at which a dim pixel really fires
+.param slow_start=1.0
+xslow vdd vsti 0 pdl col rslow vlim vrp pixel
+vrslow rslow_in 0 pulse({vdd} 0 10u 1n 1n 3u 1)
+rrslow rslow_in rslow 10k
+xdslow pdl 0 ddnwpsub l=8u w=8u
+islow pdl 0 10p
+.ic v(pdl)={slow_start} v(xslow.a)=0 v(xslow.b)={vsti} v(xslow.rst_n)={vdd}
+
+.control
+save v(pds) i(vpds)
+dc vpds $&sweep_top 0.2 -1m
+write trip_dc.raw
+let drawn = abs(i(vpds))
+meas dc swept when drawn=1e-7 cross=1
+let start = swept + 3m
+alterparam slow_start = $&start
+reset
+destroy all
+alter vpds dc = $&sweep_idle
+save v(pdc) v(pdl)
+tran 50n 320u 0 0.2u
+write trip_tran.raw
+.endc

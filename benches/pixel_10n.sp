@@ -1,0 +1,55 @@
+pixel reset dead time at 10 nA
+
+.option gmin=1e-15
+
+* supplies
+vdd vdd 0 {vdd}
+vsti vsti 0 {vsti}
+
+* stand-ins for bias_core's VLIM and VRP legs
+ilim vlim 0 20n
+xdlim vlim vlim vsti vsti sg13_hv_pmos w=1u l=8u ng=1 m=1
+irp vrp 0 100n
+xdrp vrp vrp vdd vdd sg13_hv_pmos w=1u l=8u ng=1 m=1
+
+* column load stand-in
+ibp vbp 0 1u
+xdbp vbp vbp vdd vdd sg13_hv_pmos w=1u l=8u ng=1 m=1
+xload col vbp vdd vdd sg13_hv_pmos w=1u l=8u ng=1 m=1
+ccol col 0 100f
+rsel rseln vdd 10k
+
+* pixel under test
+xdut vdd vsti 0 pd col rseln vlim vrp pixel
+xdpd pd 0 ddnwpsub l=8u w=8u
+iph pd 0 dc 0
+
+* second pixel for the static lower threshold, its node forced from a source
+xref vdd vsti 0 refpd col rseln vlim vrp pixel
+xdref refpd 0 ddnwpsub l=8u w=8u
+vref refpd 0 dc {vsti}
+
+.ic v(pd)=0.75 v(xdut.a)=0 v(xdut.b)={vsti} v(xdut.rst_n)={vdd}
+
+.control
+* static threshold: sweep down from VSTI so the trigger starts idle
+dc vref 1.2 0.3 -0.5m
+meas dc vth find v(refpd) when v(xref.a)=0.6 rise=1
+set vtrip = "$&vth"
+let trip_mv = vth * 1e3
+echo "trip_mv = $&trip_mv"
+alter iph dc = 10n
+
+save v(pd) v(xdut.a)
+tran 1n 26u
+* take the crossing after the first full reset
+meas tran tfirst when v(pd)=1.2 rise=1
+set tfirstv = "$&tfirst"
+meas tran tcross when v(pd)=$vtrip fall=1 td=$tfirstv
+let tend = tcross + 2u
+meas tran tpeak max_at v(pd) from=tcross to=tend
+let dead_time_ns = (tpeak - tcross) * 1e9
+echo "dead_time_ns = $&dead_time_ns"
+.endc
+
+.end

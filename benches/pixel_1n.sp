@@ -1,0 +1,49 @@
+pixel self-reset train at 1 nA
+
+.option gmin=1e-15
+
+* supplies, the pixel on its own sources
+vdd vdd 0 {vdd}
+vsti vsti 0 {vsti}
+vddpix vddp 0 {vdd}
+vstipix vstip 0 {vsti}
+
+* stand-ins for bias_core's VLIM and VRP legs
+ilim vlim 0 20n
+xdlim vlim vlim vsti vsti sg13_hv_pmos w=1u l=8u ng=1 m=1
+irp vrp 0 100n
+xdrp vrp vrp vdd vdd sg13_hv_pmos w=1u l=8u ng=1 m=1
+
+* column load stand-in
+ibp vbp 0 1u
+xdbp vbp vbp vdd vdd sg13_hv_pmos w=1u l=8u ng=1 m=1
+xload col vbp vdd vdd sg13_hv_pmos w=1u l=8u ng=1 m=1
+ccol col 0 100f
+rsel rseln vdd 10k
+
+xdut vddp vstip 0 pd col rseln vlim vrp pixel
+xdpd pd 0 ddnwpsub l=8u w=8u
+iph pd 0 1n
+
+* start just above the trip point so the first reset comes early
+.ic v(pd)=0.75 v(xdut.a)=0 v(xdut.b)={vsti} v(xdut.rst_n)={vdd}
+
+.control
+save v(pd) v(vddp) v(vstip) v(xdut.rst_n) i(vddpix) i(vstipix)
+tran 20n 420u
+let halfvdd = 0.5 * v(vddp)
+meas tran t2 when v(xdut.rst_n)=halfvdd fall=2
+meas tran t3 when v(xdut.rst_n)=halfvdd fall=3
+let pixpower = -(v(vddp) * i(vddpix) + v(vstip) * i(vstipix))
+let ivsti = -i(vstipix)
+meas tran pavg avg pixpower from=t2 to=t3
+meas tran iavg avg ivsti from=t2 to=t3
+let charge_e = 1e-9 * (t3 - t2) / 1.602177e-19
+let power_nw = pavg * 1e9
+let crowbar_na = (iavg - 1e-9) * 1e9
+echo "charge_e = $&charge_e"
+echo "power_nw = $&power_nw"
+echo "crowbar_na = $&crowbar_na"
+.endc
+
+.end

@@ -1,0 +1,48 @@
+idle pixel leakage into PD
+
+.option gmin=1e-15
+
+* supplies
+vdd vdd 0 {vdd}
+vsti vsti 0 {vsti}
+
+* stand-ins for bias_core's VLIM and VRP legs
+ilim vlim 0 20n
+xdlim vlim vlim vsti vsti sg13_hv_pmos w=1u l=8u ng=1 m=1
+irp vrp 0 100n
+xdrp vrp vrp vdd vdd sg13_hv_pmos w=1u l=8u ng=1 m=1
+
+* column load stand-in
+ibp vbp 0 1u
+xdbp vbp vbp vdd vdd sg13_hv_pmos w=1u l=8u ng=1 m=1
+xload col vbp vdd vdd sg13_hv_pmos w=1u l=8u ng=1 m=1
+ccol col 0 100f
+rsel rseln vdd 10k
+
+* no photocurrent, PD forced, reset gate left to idle at VDD
+xdut vdd vsti 0 pd col rseln vlim vrp pixel
+* the bench photodiode's dark current flows with the light, so it is metered apart
+vdark pd pdd dc 0
+xdpd pdd 0 ddnwpsub l=8u w=8u
+* PD runs from VSTI (sweep 1) down to 0.72 V (sweep 0)
+vsweep sweep 0 dc 1
+bpd pd 0 v = 0.72 + v(sweep) * (v(vsti) - 0.72)
+
+.control
+save v(pd) v(xdut.rst_n) i(bpd) i(vdark)
+* 0.72 V stays above the highest trip point seen at any corner (0.67 V)
+dc vsweep 1 0 -0.01
+let ileak = abs(i(bpd) + i(vdark))
+let idark = abs(i(vdark))
+meas dc leakmax max ileak
+meas dc rstmin min v(xdut.rst_n)
+meas dc darkmax max idark
+let leak_pa = leakmax * 1e12
+echo "leak_pa = $&leak_pa"
+let dark_pa = darkmax * 1e12
+echo "dark_pa = $&dark_pa"
+let rst_idle_v = rstmin
+echo "rst_idle_v = $&rst_idle_v"
+.endc
+
+.end

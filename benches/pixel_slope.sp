@@ -1,0 +1,61 @@
+PD slope at 10 pA against I / C(V)
+
+.option gmin=1e-15
+
+* supplies
+vdd vdd 0 {vdd}
+vsti vsti 0 {vsti}
+
+* stand-ins for bias_core's VLIM and VRP legs
+ilim vlim 0 20n
+xdlim vlim vlim vsti vsti sg13_hv_pmos w=1u l=8u ng=1 m=1
+irp vrp 0 100n
+xdrp vrp vrp vdd vdd sg13_hv_pmos w=1u l=8u ng=1 m=1
+
+* column load stand-in
+ibp vbp 0 1u
+xdbp vbp vbp vdd vdd sg13_hv_pmos w=1u l=8u ng=1 m=1
+xload col vbp vdd vdd sg13_hv_pmos w=1u l=8u ng=1 m=1
+ccol col 0 100f
+rsel rseln vdd 10k
+
+* pixel under test
+xdut vdd vsti 0 pd col rseln vlim vrp pixel
+xdpd pd 0 ddnwpsub l=8u w=8u
+iph pd 0 10p
+
+* second pixel, its node forced from a source, for C(V) and the photodiode's dark current
+xcap vdd vsti 0 cpd col rseln vlim vrp pixel
+vdark cpd cpdd dc 0
+xdcap cpdd 0 ddnwpsub l=8u w=8u
+vcap cpd 0 dc 1.2 ac 1
+
+.ic v(pd)=1.2
+
+.control
+save v(pd) i(vdark) i(vcap)
+tran 0.5u 120u
+meas tran v1 find v(pd) at=20u
+meas tran v2 find v(pd) at=120u
+let slope = (v1 - v2) / 100u
+let vmid = (v1 + v2) / 2
+set vbias = "$&vmid"
+set slopev = "$&slope"
+
+* the photodiode's dark current at the same voltage joins the photocurrent
+alter vcap dc = $vbias
+op
+let current = 10p + i(vdark)
+let dark_pa = i(vdark) * 1e12
+echo "dark_pa = $&dark_pa"
+set currentv = "$&current"
+
+ac lin 1 10k 10k
+let cnode = imag(-i(vcap)) / (2 * pi * 10k)
+let node_ff = cnode * 1e15
+let slope_err_pct = 100 * ($slopev * cnode / $currentv - 1)
+echo "node_ff = $&node_ff"
+echo "slope_err_pct = $&slope_err_pct"
+.endc
+
+.end

@@ -1,0 +1,64 @@
+trip point noise of the pixel trigger
+
+* Noise figures are an estimate from .noise at a static bias on the trigger's lower
+* threshold, since devices are silent in transient. Keep the default sparse solver.
+
+.option gmin=1e-15
+
+* supplies
+vdd vdd 0 {vdd}
+vsti vsti 0 {vsti}
+
+* stand-ins for bias_core's VLIM and VRP legs
+ilim vlim 0 20n
+xdlim vlim vlim vsti vsti sg13_hv_pmos w=1u l=8u ng=1 m=1
+irp vrp 0 100n
+xdrp vrp vrp vdd vdd sg13_hv_pmos w=1u l=8u ng=1 m=1
+
+* column load stand-in
+ibp vbp 0 1u
+xdbp vbp vbp vdd vdd sg13_hv_pmos w=1u l=8u ng=1 m=1
+xload col vbp vdd vdd sg13_hv_pmos w=1u l=8u ng=1 m=1
+ccol col 0 100f
+rsel rseln vdd 10k
+
+* pixel with PD forced, the source is also the noise input
+xdut vdd vsti 0 pd col rseln vlim vrp pixel
+xdpd pd 0 ddnwpsub l=8u w=8u
+vin pd 0 dc 1.2 ac 1
+
+* start every operating point on the idle branch of the trigger
+.nodeset v(xdut.a)=0 v(xdut.b)={vsti} v(xdut.rst_n)={vdd}
+
+.control
+* static lower threshold
+dc vin 1.2 0.3 -0.5m
+meas dc vth find v(pd) when v(xdut.a)=0.6 rise=1
+let trip_mv = vth * 1e3
+echo "trip_mv = $&trip_mv"
+
+* bias just above the jump, with the trigger output at 0.3 V
+let vhigh = vth + 5m
+let vlow = vth - 1m
+set vhighv = "$&vhigh"
+set vlowv = "$&vlow"
+dc vin $vhighv $vlowv -10u
+meas dc vbias find v(pd) when v(xdut.a)=0.3 rise=1
+set vbiasv = "$&vbias"
+alter vin dc = $vbiasv
+
+* above the frame rate: output noise over the trigger's own bandwidth, referred by the low-frequency gain
+noise v(xdut.a) vin dec 10 350 10g
+set outv = "$&onoise_total"
+setplot previous
+let gain = onoise_spectrum[0] / inoise_spectrum[0]
+let trip_white_mv = $outv / gain * 1e3
+echo "trip_white_mv = $&trip_white_mv"
+
+* below the frame rate: 1 Hz to 350 Hz, input referred
+noise v(xdut.a) vin dec 10 1 350
+let trip_flicker_mv = inoise_total * 1e3
+echo "trip_flicker_mv = $&trip_flicker_mv"
+.endc
+
+.end

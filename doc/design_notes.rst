@@ -1,0 +1,123 @@
+Design notes
+============
+
+Each design failure met while building the column, with its cause and fix. Figures name the run
+that made them. All of them come from schematic netlists.
+
+Pixel
+-----
+
+Reset racing the trigger
+    With a plain starved inverter as the trigger, the reset began before the trigger output had
+    switched fully, so PD rose only about 90 mV a reset. A second stage (MP3, MN3) whose output
+    opens the bypass pMOS makes the output switch fully before the reset starts.
+
+Dead time of 320 to 440 ns
+    Near the threshold the trigger output rises only on the small difference between the limiter
+    current and MN1's, so the delay is set by the current at the trip, not by the output's
+    capacitance (about 1.4 fF). At the planned 20 nA limiter the dead time was 320 to 440 ns at
+    every corner. The limiter is now a 3:1 copy of the VLIM leg (about 60 nA) and MN1 is
+    shortened to 2 um, which gives 134 to 182 ns at typical (``pixel_10n``). It still misses at
+    VSTI 1.5 V at the slow corner, and the crowbar current at 1 nA is 12.5 nA at typical against
+    the budget of 6 nA, so ``power_nw`` is 24 nW instead of the planned 15 nW.
+
+Feedback pMOS stole the limiter current
+    A 6T-style feedback pMOS on the trigger output drew the limiter current away from the first
+    stage and pushed the trip point down to about 0.14 V. It was dropped.
+
+Partial resets at slow and 0 C
+    Without a capacitor on RST_N, the reset gate rose again within about 10 ns of PD crossing the
+    upper threshold, so PD reached only 0.9 to 1.4 V and the charge per reset fell to 19,763 e-.
+    A 13 fF MIM (C2) on RST_N holds the reset switch on until PD is at VSTI, and the charge per
+    reset at slow and 0 C is back to 497,000 e- (``pixel_1n``, with the earlier photodiode).
+
+Wider reset switch leaked
+    Widening the reset switch to 1.5 um made resets more complete but tripled the idle leakage at
+    fast and 70 C to 1.31 pA, so it stays at 0.5 um (0.44 pA, ``pixel_leak`` at fast).
+
+First reset at t = 0
+    An ``.ic`` on PD alone sometimes started the trigger already switched, because PD inside the
+    hysteresis has two operating points. The pixel and column decks also set A, B and RST_N to
+    their idle levels.
+
+Bias reference
+--------------
+
+Start-up stayed partly on
+    The first start-up pull-up (0.5/50 um, gate on VSTI) drew 0.15 to 0.23 uA, and the sense
+    device (10/1 um) could not hold the start-up node low against it at fast and 0 C, so the
+    start-up device kept 3.2 nA flowing into the core. A 0.5/200 um pull-up and a 20/1 um sense
+    device fixed it; the start-up current afterwards is below 0.001 nA (``bias_startup``).
+
+Pair left weak inversion
+    At W/L of 40 the pair reached an inversion coefficient of 0.11 at fast and 70 C (from
+    gm n Vt / I with n of 1.33). It was widened to W/L of 50.
+
+VLIM leg 12% low
+    The VLIM sink was first sized by W/L from the 4 um VBN device (0.5/47 um), which gave 17.5 nA
+    instead of 20 nA, because devices of very different length do not scale as W/L. Shortening
+    it to 41 um gives 20.0 nA at typical.
+
+Sample-and-hold and follower
+----------------------------
+
+Hold pedestal of 6 mV
+    With a 1 um pMOS switch the pedestal was 6.1 mV when holding 2.7 V, because only the pMOS
+    conducts near the top of the range and nothing cancels its charge injection. Halving the
+    switch to 0.5 um brought both ends of the range to about 2 mV (``hold_track``, typical).
+
+Follower gain of 39 dB and 15 mV of offset
+    The first follower (20/1 um pair, 2/0.5 um mirror) had 39 dB of loop gain and up to 15 mV of
+    systematic offset from the mirror's drain-voltage mismatch. A 40/2 um pair and a 2/1 um
+    mirror give 46 dB and offsets within 5.6 mV, with the phase margin still above 88 degrees
+    (``ota_loop``, every corner).
+
+Droop read from the wrong node
+    Droop measured on the hold node right after the hold edge read 0.3 to 0.4 mV. That was the
+    input pair's gate capacitance being pulled while the follower settled the pedestal, not
+    leakage. Droop is now read at the output from 0.2 us after the edge, and the early part
+    counts as pedestal.
+
+Tail current misread
+    A hand check seemed to show 3.3 uA from the 8.5 um tail. The reference current had been
+    subtracted from a supply that does not carry it. The tail gives 4.2 uA at typical.
+
+Bench voided by deck parameters in .control
+    The first ``hold_track`` run failed because its ``.control`` block used ``vdd`` and
+    ``vddd``, which are deck parameters and not vectors there. The half-rail levels are now taken
+    from node voltages at the start of the run.
+
+Column benches
+--------------
+
+Presets could not be computed inside the column deck
+    The short run presets each dim pixel from the trigger's threshold and the node's discharge
+    curve, found at the same corner. Found with ``.control`` commands in the column deck itself,
+    they would need ``alterparam`` and ``reset`` before the transient, and ``reset`` breaks the
+    sequencer's d_cosim instance (it reports zero ports afterwards and the strobes never move).
+    The column benches therefore run a calibration deck first (``benches/column_trip.sp``), and
+    ``benches/column_run.py`` writes the presets that the column deck includes.
+
+Bench photodiode leaked more than the signal
+    The plan put the kit's ``dantenna`` (n+ to substrate, 8 um by 8 um) on PD as the bench
+    photodiode. Its model carries a soft-breakdown term (bv 11.64 V, nbv 48.9) that draws 18 to
+    65 pA at 0 C, 44 to 145 pA at 27 C and 140 to 395 pA at 70 C across PD's range of 0.3 to
+    1.8 V (hand run, typical models). That is several times the 10 pA signal, so the dim pixels
+    reset on the diode's dark current and the 10 pA case was never exercised. The first column
+    run showed it as a discharge 1.7 times faster than the photocurrent at 100 pA. The benches
+    now use the kit's n-well to substrate junction (``ddnwpsub``) of the same size, the usual
+    CMOS photodiode, which leaks 5 fA at 27 C and 0.45 pA at 70 C and adds 18 fF at 1 V
+    instead of 46 fF. The MIM capacitor alone still holds the charge per reset.
+
+Sequencer stayed unknown with the clock held
+    The sequencer's flops reset asynchronously on RST_N's falling edge. In the column run RST_N
+    started low and the clock was held until the frame, so the flops never saw a reset edge or
+    a clock edge and their outputs stayed unknown: the strobes never moved. The benches now
+    start RST_N high and pull it low for 0.4 us, as a power-on reset would. The sequencer's
+    Icarus reset test, when it is written, must start from the same state.
+
+Preset operating point did not converge
+    With sixteen PD nodes held by ``.ic`` near the trigger threshold, the whole column's
+    operating point failed (gmin and source stepping both gave up). Adding ``rshunt=1e15``,
+    1 fS from every node to ground and the same size as the decks' gmin, lets it converge. At
+    PD that is 1.6 fA, a six-thousandth of the 10 pA signal.
