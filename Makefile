@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := pixel bias_core mirror_bank sample_hold ota_follower level_shifter
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl venv test clean
+.PHONY: all netlists rtl venv test column review clean
 
 all: venv netlists rtl
 
@@ -26,8 +26,23 @@ build/rtl/readout_seq_cosim: rtl/readout_seq.sv benches/cosim/readout_seq_cosim.
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
-test: venv all
+test: all
 	$(PYTHON) -m pytest -q tests
+
+# short whole-column run at the typical corner, with each pixel's resets and each row's read
+column: all
+	signoff sim signoff/column.toml column --corner typical
+	@cat build/signoff/column.sim.column/spec/column/typical/command.log
+
+# runs for the design review's own targets, which no row of the specification gates
+review: all
+	signoff sim signoff/column.toml pixel_leak --corner fast
+	signoff sim signoff/column.toml pixel_slope --corner typical
+	signoff sim signoff/column.toml trip_noise --corner typical
+	signoff sim signoff/column.toml hold_track --corner typical
+	signoff sim signoff/column.toml bias --corner typical
+	signoff sim signoff/column.toml bias --corner slow
+	signoff sim signoff/column.toml bias --corner fast
 
 venv: build/venv/.done
 

@@ -21,7 +21,7 @@ xcol vdd vsti vddd 0
 cload out 0 2p
 
 * bench photodiodes: the kit's n-well to substrate junction, 8 um by 8 um, with the
-* photocurrent beside it; the light steps off at t_off
+* photocurrent beside it; each pixel's light steps off at its own time
 xd0 pd0 0 ddnwpsub l=8u w=8u
 xd1 pd1 0 ddnwpsub l=8u w=8u
 xd2 pd2 0 ddnwpsub l=8u w=8u
@@ -38,22 +38,22 @@ xd12 pd12 0 ddnwpsub l=8u w=8u
 xd13 pd13 0 ddnwpsub l=8u w=8u
 xd14 pd14 0 ddnwpsub l=8u w=8u
 xd15 pd15 0 ddnwpsub l=8u w=8u
-i0 pd0 0 pwl(0 {light0} {t_off} {light0} {t_off+1u} 0)
-i1 pd1 0 pwl(0 {light1} {t_off} {light1} {t_off+1u} 0)
-i2 pd2 0 pwl(0 {light2} {t_off} {light2} {t_off+1u} 0)
-i3 pd3 0 pwl(0 {light3} {t_off} {light3} {t_off+1u} 0)
-i4 pd4 0 pwl(0 {light4} {t_off} {light4} {t_off+1u} 0)
-i5 pd5 0 pwl(0 {light5} {t_off} {light5} {t_off+1u} 0)
-i6 pd6 0 pwl(0 {light6} {t_off} {light6} {t_off+1u} 0)
-i7 pd7 0 pwl(0 {light7} {t_off} {light7} {t_off+1u} 0)
-i8 pd8 0 pwl(0 {light8} {t_off} {light8} {t_off+1u} 0)
-i9 pd9 0 pwl(0 {light9} {t_off} {light9} {t_off+1u} 0)
-i10 pd10 0 pwl(0 {light10} {t_off} {light10} {t_off+1u} 0)
-i11 pd11 0 pwl(0 {light11} {t_off} {light11} {t_off+1u} 0)
-i12 pd12 0 pwl(0 {light12} {t_off} {light12} {t_off+1u} 0)
-i13 pd13 0 pwl(0 {light13} {t_off} {light13} {t_off+1u} 0)
-i14 pd14 0 pwl(0 {light14} {t_off} {light14} {t_off+1u} 0)
-i15 pd15 0 pwl(0 {light15} {t_off} {light15} {t_off+1u} 0)
+i0 pd0 0 pwl(0 {light0} {off0} {light0} {off0+1u} 0)
+i1 pd1 0 pwl(0 {light1} {off1} {light1} {off1+1u} 0)
+i2 pd2 0 pwl(0 {light2} {off2} {light2} {off2+1u} 0)
+i3 pd3 0 pwl(0 {light3} {off3} {light3} {off3+1u} 0)
+i4 pd4 0 pwl(0 {light4} {off4} {light4} {off4+1u} 0)
+i5 pd5 0 pwl(0 {light5} {off5} {light5} {off5+1u} 0)
+i6 pd6 0 pwl(0 {light6} {off6} {light6} {off6+1u} 0)
+i7 pd7 0 pwl(0 {light7} {off7} {light7} {off7+1u} 0)
+i8 pd8 0 pwl(0 {light8} {off8} {light8} {off8+1u} 0)
+i9 pd9 0 pwl(0 {light9} {off9} {light9} {off9+1u} 0)
+i10 pd10 0 pwl(0 {light10} {off10} {light10} {off10+1u} 0)
+i11 pd11 0 pwl(0 {light11} {off11} {light11} {off11+1u} 0)
+i12 pd12 0 pwl(0 {light12} {off12} {light12} {off12+1u} 0)
+i13 pd13 0 pwl(0 {light13} {off13} {light13} {off13+1u} 0)
+i14 pd14 0 pwl(0 {light14} {off14} {light14} {off14+1u} 0)
+i15 pd15 0 pwl(0 {light15} {off15} {light15} {off15+1u} 0)
 
 * clock held low until half a period before the frame; START is sampled by the edge at t_frame.
 * RST_N starts high and falls, because the flops' asynchronous reset acts on its falling edge
@@ -93,7 +93,7 @@ rsel14 c14 sel14 2k
 rsel15 c15 sel15 2k
 rsh csh sh 2k
 
-.tran 20n {t_end}
+.tran 20n {t_end} 0 {t_max}
 
 .control
 save v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7)

@@ -30,6 +30,9 @@ CALIBRATION_LIGHT = 2e-9  # A, light_cal in benches/column_trip.sp
 SLOW_LIGHT = 10e-12  # A, islow in benches/column_trip.sp
 FIRE_AFTER_HOLD = 2e-6  # s, aim of a preset pixel's reset after its own hold edge
 PREDICTION = 0.15  # share of a period by which a predicted reset may miss
+EARLY = 0.5e-3  # s, first reset of a dim pixel in the long run
+DIM_PERIOD = 2e-3  # s, longer periods are dim pixels in the long run
+BRIGHT_PERIODS = 3  # periods that a bright pixel shows in the long run
 SWEEP_CURRENT = 1e-7  # A through the swept PD once the reset switch is on
 
 # A PD preset inside the trigger's hysteresis has two operating points; these pin the idle one.
@@ -127,17 +130,23 @@ class Calibration:
 
 
 def schedule(calibration, long_run):
-    """Initial PD levels, light-off time, frame start and run end."""
+    """Initial PD levels, each pixel's light-off time, frame start, run end and largest time step."""
     start = {row: calibration.reset_level for row in range(ROWS)}
     if long_run:
-        # the 10 pA pixel fires early, again one period later, then the light goes off
-        dim = ROWS - 1
-        early = 0.5e-3
-        start[dim] = calibration.level_for(LIGHT[dim], early)
-        period = calibration.first_reset(LIGHT[dim]) + calibration.dead_time
-        light_off = early + (1 + PREDICTION) * period
+        # Dim pixels fire early and again one period later. Each bright pixel shows three periods
+        # and then goes dark, since a reset costs about 1.4 s of CPU and the 10 nA pixel alone
+        # would reset a thousand times while the 10 pA pixel ramps once.
+        period = {row: calibration.first_reset(LIGHT[row]) + calibration.dead_time for row in range(ROWS)}
+        light_off = EARLY + (1 + PREDICTION) * period[ROWS - 1]
+        off = {}
+        for row in range(ROWS):
+            if period[row] > DIM_PERIOD:
+                start[row] = calibration.level_for(LIGHT[row], EARLY)
+                off[row] = light_off
+            else:
+                off[row] = min(light_off, (BRIGHT_PERIODS + PREDICTION) * period[row])
         frame = CLOCK * np.ceil((light_off + 20e-6) / CLOCK)
-        return start, light_off, frame, frame + FRAME + 10e-6
+        return start, off, frame, frame + FRAME + 10e-6, 50e-9
 
     frame = 2.25e-6
     end = frame + FRAME + 30e-6
@@ -148,13 +157,13 @@ def schedule(calibration, long_run):
             raise MeasurementError(f"row {row} would reset before its hold edge; the schedule does not fit")
         if (1 + PREDICTION) * natural > end:
             start[row] = calibration.level_for(LIGHT[row], hold + FIRE_AFTER_HOLD)
-    return start, 1.0, frame, end
+    return start, {row: 1.0 for row in range(ROWS)}, frame, end, 20e-9
 
 
-def write_presets(folder, start, light_off, frame, end):
+def write_presets(folder, start, off, frame, end, step):
     lines = ["* written by benches/column_run.py from the calibration run"]
-    lines += [f".param light{row}={LIGHT[row]:.6g}" for row in range(ROWS)]
-    lines += [f".param t_off={light_off:.9g} t_frame={frame:.9g} t_end={end:.9g}"]
+    lines += [f".param light{row}={LIGHT[row]:.6g} off{row}={off[row]:.9g}" for row in range(ROWS)]
+    lines += [f".param t_frame={frame:.9g} t_end={end:.9g} t_max={step:.3g}"]
     for row, level in start.items():
         lines.append(f".ic v(pd{row})={level:.6f}")
         lines += [f".ic v(xcol.xpix{row}.{node})={value}" for node, value in IDLE.items()]
@@ -180,8 +189,8 @@ def main():
     print(f"calibration: threshold {calibration.swept:.4f} V swept, {calibration.threshold:.4f} V in effect at 10 pA, reset level {calibration.reset_level:.4f} V, "
           f"swing charge {calibration.swing_charge / 1.602e-19:.0f} e-, dead time {calibration.dead_time * 1e9:.0f} ns at 2 nA, "
           f"idle current from PD {np.interp(calibration.swept + 0.05, calibration.leak_level, calibration.leak) * 1e12:.2f} pA near the threshold")
-    start, light_off, frame, end = schedule(calibration, args.run == "long")
-    write_presets(folder, start, light_off, frame, end)
+    start, off, frame, end, step = schedule(calibration, args.run == "long")
+    write_presets(folder, start, off, frame, end, step)
     body = deck_body(ROOT / "benches/column.sp").replace(".include presets.spice", f".include presets.spice\n.include \"{ROOT}/spice/column.spice\"")
     log = ngspice(folder, "column", body)
     if cpu := re.search(r"Total analysis time \(seconds\) = (\S+)", log):
@@ -192,7 +201,7 @@ def main():
     for row in range(ROWS):
         found = trains.find_resets(run.time, run[f"v(pd{row})"])
         resets[row] = [reset.time for reset in found]
-        least = 2 if args.run == "long" and row == ROWS - 1 else 1
+        least = 2 if args.run == "long" else 1
         verdict = trains.judge_train(run.time, run[f"v(pd{row})"], found, calibration.threshold, vsti, least=least)
         clean += verdict.clean
         times = " ".join(f"{time * 1e6:.2f}" for time in resets[row][:8]) + (" ..." if len(found) > 8 else "")

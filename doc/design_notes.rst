@@ -121,3 +121,13 @@ Preset operating point did not converge
     operating point failed (gmin and source stepping both gave up). Adding ``rshunt=1e15``,
     1 fS from every node to ground and the same size as the decks' gmin, lets it converge. At
     PD that is 1.6 fA, a six-thousandth of the 10 pA signal.
+
+Column line clamped at the bottom of the swing
+    At fast, the first column run read rows 5 to 15, whose PD lay between 0.54 and 0.56 V, as
+    nearly one value: 21 mV of PD moved the output by 2.8 mV. The follower's source still tracked
+    PD, but the row-select pMOS, its well at VDD (3.6 V) and its source near 1.4 V, needed about
+    1.4 V of gate drive at the load current, so it took up the difference and clamped COL near
+    1.40 V. The follower is now 1/2 um instead of 1/0.5 um, which raises its VSG by about 0.3 V,
+    and the select is 4 um wide instead of 1 um. A DC sweep of PD then gives COL of 1.44 to
+    2.73 V at fast and 1.50 to 2.54 V at slow (PD from 0.45 V to 1.5 V at slow and 1.8 V at
+    fast), linear within 3% throughout, and the load keeps 0.46 V at slow (hand run).

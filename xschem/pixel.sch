@@ -38,10 +38,10 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -100 0 0 {name=MPR l=8u w=1u ng=1 m=1 model=
 T {pull-up: 1:1 copy of the VRP leg, 100 nA sets the release} 1260 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MRS l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {reset switch, narrow for low drain leakage, gate idles at VDD} 60 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 200 0 0 {name=MSF l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {follower, well on its own source} 460 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 200 0 0 {name=MSEL l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {row select} 860 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 200 0 0 {name=MSF l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {follower, well on its own source; long L raises VSG so COL clears the select drop} 460 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 200 0 0 {name=MSEL l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {row select, wide for a small drop with its well at VDD} 860 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 -400 0 0 {name=C1 model=cap_cmim w=6.7u l=6.7u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1600 -100 0 0 {name=C2 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
 T {13 fF on RST_N: with the 100 nA pull-up it holds the reset switch on long enough to finish the reset} 1640 -120 0 0 0.2 0.2 {}
