@@ -37,6 +37,7 @@ column: all
 # runs for the design review's own targets, which no row of the specification gates
 review: all
 	signoff sim signoff/column.toml pixel_leak --corner fast
+	signoff sim signoff/column.toml pixel_1n --corner fast
 	signoff sim signoff/column.toml pixel_slope --corner typical
 	signoff sim signoff/column.toml trip_noise --corner typical
 	signoff sim signoff/column.toml hold_track --corner typical

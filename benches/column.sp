@@ -1,7 +1,7 @@
 Whole column: sixteen self-resetting pixels read into 2 pF
-* 1e-15 S from every node to ground helps the preset operating point converge, and is
-* a thousandth of the 10 pA signal at PD
-.option gmin=1e-15 rshunt=1e15
+* 1e-14 S from every node to ground lets the operating point converge at slow and 0 C,
+* where the idle followers' sources are held by femtoamperes; at PD it is 15 fA, 0.15% of 10 pA
+.option gmin=1e-15 rshunt=1e14
 
 * photocurrents, schedule and initial PD levels from the calibration run
 .include presets.spice

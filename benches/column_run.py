@@ -35,6 +35,10 @@ DIM_PERIOD = 2e-3  # s, longer periods are dim pixels in the long run
 BRIGHT_PERIODS = 3  # periods that a bright pixel shows in the long run
 SWEEP_CURRENT = 1e-7  # A through the swept PD once the reset switch is on
 
+# The reference has a zero-current state too, and at slow the column's operating point falls into
+# it, so the column starts from the reference's nodes as the calibration run found them.
+BIAS_NODES = ("vbp", "vbn", "vlim", "vrp", "xbias.pa", "xbias.pc", "xbias.pn", "xbias.nc", "xbias.ng", "xbias.nb", "xbias.rs", "xbias.su")
+
 # A PD preset inside the trigger's hysteresis has two operating points; these pin the idle one.
 IDLE = {"a": "0", "b": "{vsti}", "rst_n": "{vdd}"}
 
@@ -100,6 +104,7 @@ class Calibration:
             self.threshold = middle
             low, high = (middle, high) if self.time_to_fire(start, SLOW_LIGHT) > fired else (low, middle)
         self.swing_charge = self.charge_above(self.level[0])
+        self.bias = {node: float(ramp[f"v({node})"][0]) for node in BIAS_NODES}
 
     def charge_above(self, level):
         """Photocharge that takes PD from this level down to the threshold."""
@@ -160,8 +165,9 @@ def schedule(calibration, long_run):
     return start, {row: 1.0 for row in range(ROWS)}, frame, end, 20e-9
 
 
-def write_presets(folder, start, off, frame, end, step):
+def write_presets(folder, calibration, start, off, frame, end, step):
     lines = ["* written by benches/column_run.py from the calibration run"]
+    lines += [".nodeset " + " ".join(f"v(xcol.{node})={level:.5f}" for node, level in calibration.bias.items())]
     lines += [f".param light{row}={LIGHT[row]:.6g} off{row}={off[row]:.9g}" for row in range(ROWS)]
     lines += [f".param t_frame={frame:.9g} t_end={end:.9g} t_max={step:.3g}"]
     for row, level in start.items():
@@ -190,13 +196,18 @@ def main():
           f"swing charge {calibration.swing_charge / 1.602e-19:.0f} e-, dead time {calibration.dead_time * 1e9:.0f} ns at 2 nA, "
           f"idle current from PD {np.interp(calibration.swept + 0.05, calibration.leak_level, calibration.leak) * 1e12:.2f} pA near the threshold")
     start, off, frame, end, step = schedule(calibration, args.run == "long")
-    write_presets(folder, start, off, frame, end, step)
+    write_presets(folder, calibration, start, off, frame, end, step)
     body = deck_body(ROOT / "benches/column.sp").replace(".include presets.spice", f".include presets.spice\n.include \"{ROOT}/spice/column.spice\"")
     log = ngspice(folder, "column", body)
     if cpu := re.search(r"Total analysis time \(seconds\) = (\S+)", log):
         print(f"ngspice analysis time {float(cpu[1]):.1f} s")
 
+    if "Transient op started" in log:
+        raise MeasurementError("the column's operating point did not converge, and ngspice's transient fallback ignores the presets")
     run = waves.load(folder / "column.raw")
+    for row, level in start.items():
+        if abs(run[f"v(pd{row})"][0] - level) > 1e-3:
+            raise MeasurementError(f"PD{row} starts at {run[f'v(pd{row})'][0]:.4f} V, not at its preset {level:.4f} V")
     resets, clean = {}, 0
     for row in range(ROWS):
         found = trains.find_resets(run.time, run[f"v(pd{row})"])

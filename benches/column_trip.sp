@@ -50,7 +50,8 @@ alterparam slow_start = $&start
 reset
 destroy all
 alter vpds dc = $&sweep_idle
-save v(pdc) v(pdl)
+save v(pdc) v(pdl) v(vbp) v(vbn) v(vlim) v(vrp) v(xbias.pa) v(xbias.pc) v(xbias.pn)
++ v(xbias.nc) v(xbias.ng) v(xbias.nb) v(xbias.rs) v(xbias.su)
 tran 50n 320u 0 0.2u
 write trip_tran.raw
 .endc

@@ -118,9 +118,14 @@ Sequencer stayed unknown with the clock held
 
 Preset operating point did not converge
     With sixteen PD nodes held by ``.ic`` near the trigger threshold, the whole column's
-    operating point failed (gmin and source stepping both gave up). Adding ``rshunt=1e15``,
-    1 fS from every node to ground and the same size as the decks' gmin, lets it converge. At
-    PD that is 1.6 fA, a six-thousandth of the 10 pA signal.
+    operating point failed at typical (gmin and source stepping both gave up), and at slow it
+    failed even with no ``.ic`` at all. ngspice then falls back to a transient operating point
+    that ignores the presets, so the first slow run started every PD in the wrong place and
+    read as three pixels fired. The idle followers' sources are held only by femtoamperes at
+    0 C, which leaves the matrix badly conditioned. ``rshunt=1e14``, 10 fS from every node to
+    ground, lets it converge at every corner; at PD that is 15 fA, 0.15% of the 10 pA signal.
+    The column bench now fails when ngspice reports the transient fallback or when a PD does
+    not start at its preset.
 
 Column line clamped at the bottom of the swing
     At fast, the first column run read rows 5 to 15, whose PD lay between 0.54 and 0.56 V, as
@@ -131,3 +136,30 @@ Column line clamped at the bottom of the swing
     and the select is 4 um wide instead of 1 um. A DC sweep of PD then gives COL of 1.44 to
     2.73 V at fast and 1.50 to 2.54 V at slow (PD from 0.45 V to 1.5 V at slow and 1.8 V at
     fast), linear within 3% throughout, and the load keeps 0.46 V at slow (hand run).
+
+Long run would have taken over an hour
+    The plan put about 3,500 resets in the long run and expected 10 to 15 minutes. A 1 ms slice
+    of the whole column with the clock held took 442 s for 259 resets with ngspice's default
+    maximum step of 20 ns, and 391 s with a 50 ns step, so a reset costs about 1.5 s of CPU and
+    the long run with every pixel lit to the end would take 75 to 90 minutes. Larger steps do not
+    help: at 100 ns to 2 us the solver stopped with "timestep too small" at a reset, with or
+    without the photodiodes, decoupling or ideal supplies, while a lone pixel ran. The long run
+    therefore lets each bright pixel show three periods before its light goes off, while pixels
+    with periods over 2 ms start near their threshold, fire early and fire again one period
+    later. Every train is still judged while its light is on, and the whole column is dark
+    while the frame is read.
+
+Reference started in its zero-current state at slow
+    At slow the whole column's operating point, with the PD presets, found the beta multiplier
+    in its zero-current state and then failed to converge. The calibration run, which starts the
+    same reference from its own operating point, now passes its bias-line levels to the column
+    deck as ``.nodeset`` values.
+
+A read kicks the pixel's PD up
+    Selecting a pixel swings its follower's source, and the follower's gate capacitance couples
+    part of that swing into PD. The calibration pixel, read once at 10 pA, fires as if its
+    threshold were 1.7 mV lower than the DC sweep's at typical and 8.5 mV lower at slow. At slow
+    that pushes the presets of pixels 10 to 15 below the static threshold, so they fire at the
+    start of the short run instead of just after their hold edges. Each still fires once and
+    reads cleanly (``column``, slow). The kick is an error in the charge of the frame in which a
+    pixel is read, up to about 1% of the swing at slow, and is not in the error budget yet.

@@ -28,12 +28,12 @@ does not exist yet, so no figure comes from it. Limits are the specification's.
 
 | Figure | Value | Limit | Bench and corner |
 |---|---|---|---|
-| Pixels that self-reset cleanly, short run | 16 of 16 | 16 | `column`, typical |
-| Rows read correctly into 2 pF, short run | 16 of 16 | 16 | `column`, typical |
+| Pixels that self-reset cleanly, short run | 16 of 16 | 16 | `column`, typical, slow and fast |
+| Rows read correctly into 2 pF, short run | 16 of 16 | 16 | `column`, typical, slow and fast |
 | Column power | 28.6 uW | at most 40 uW | `column`, typical |
-| Clean trains, long run | LONG_TRAINS of 16 | 16 | `column_long`, typical |
-| Resets of the 10 pA pixel, long run | LONG_RESETS | at least 2 | `column_long`, typical |
-| Rows read correctly, long run | LONG_ROWS of 16 | 16 | `column_long`, typical |
+| Clean trains, long run | 16 of 16 | 16 | `column_long`, typical |
+| Resets of the 10 pA pixel, long run | 2, 10.08 ms apart | at least 2 | `column_long`, typical |
+| Rows read correctly, long run | 16 of 16 | 16 | `column_long`, typical |
 | Charge per reset at 1 nA, VSTI 1.5 V | 532,000 e- at 0 C, 567,000 e- at 70 C | at least 250,000 e- | `pixel_1n`, typical |
 | Pixel power at 1 nA | 24.2 nW | at most 40 nW | `pixel_1n`, typical |
 | Reset dead time at 10 nA | 134 to 182 ns | at most 200 ns | `pixel_10n`, typical, 0 and 70 C, VSTI 1.5 and 1.8 V |
@@ -55,7 +55,7 @@ Figures that the review of the plan asked for, from the same kind of runs:
 | Crowbar current at 1 nA | 12.5 nA | at most 6 nA | `pixel_1n`, typical |
 
 The noise figures were made before the bench photodiode changed (see `doc/design_notes.rst`).
-The long run took LONG_WALL of wall time on one thread (`column_long`, typical). What is not met
+The long run (`column_long`, typical) spent 1,100 s in ngspice's analysis on one thread, about 19 minutes of wall time with its calibration; its bench limit is 30 minutes. The short run spends about 2 minutes at typical and 4 at slow. What is not met
 or not built yet is listed, with its reason, in `signoff/pending`.
 
 ## Getting started
