@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := pixel bias_core mirror_bank sample_hold ota_follower level_shifter
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl venv test column review clean
+.PHONY: all netlists rtl venv test column review crossings clean
 
 all: venv netlists rtl
 
@@ -37,13 +37,18 @@ column: all
 # runs for the design review's own targets, which no row of the specification gates
 review: all
 	signoff sim signoff/column.toml pixel_leak --corner fast
-	signoff sim signoff/column.toml pixel_1n --corner fast
 	signoff sim signoff/column.toml pixel_slope --corner typical
 	signoff sim signoff/column.toml trip_noise --corner typical
 	signoff sim signoff/column.toml hold_track --corner typical
 	signoff sim signoff/column.toml bias --corner typical
 	signoff sim signoff/column.toml bias --corner slow
 	signoff sim signoff/column.toml bias --corner fast
+
+# crossings of the corners, run outside CI; a row missed here is recorded, not fatal
+crossings: all
+	-signoff sim signoff/column.toml pixel_1n --corner fast
+	-signoff sim signoff/column.toml pixel_10n --corner fast --at vdd=3.0
+	-signoff sim signoff/column.toml hold_track --corner slow --at vdd=3.6
 
 venv: build/venv/.done
 

@@ -105,6 +105,6 @@ All from schematic netlists, with ``signoff sim`` on the bench named.
   estimated from .noise), inside the budget of 0.5 and 0.15 mV.
 - Fault 7: the dead time at 10 nA is met at typical and fast but is 260 ns at slow, 0 C,
   VSTI 1.5 V (``pixel_10n``). The limiter had to be 60 nA rather than 20 nA, and the crowbar
-  current at 1 nA is 12.5 nA at typical against a budget of 6 nA. The pixel power row is met at
-  24 nW. Both misses stand in ``signoff/pending``.
+  current at 1 nA is 12.5 nA at typical and 24.1 nA at fast, 70 C, VSTI 1.8 V (a crossing run,
+  ``make crossings``) against a budget of 6 nA. The pixel power row is met at 24 nW at typical. Both misses stand in ``signoff/pending``.
 - Fault 8: not covered yet; the model is not built.

@@ -53,6 +53,7 @@ Figures that the review of the plan asked for, from the same kind of runs:
 | Trip-point noise, white part, per reset | 0.23 mV rms | at most 0.5 mV | `trip_noise`, typical, estimate from .noise |
 | Trip-point noise below 350 Hz | 0.054 mV rms | at most 0.15 mV | `trip_noise`, typical, estimate from .noise |
 | Crowbar current at 1 nA | 12.5 nA | at most 6 nA | `pixel_1n`, typical |
+| Crowbar current at 1 nA, fast, 70 C, VSTI 1.8 V | 24.1 nA (pixel power 46.9 nW) | at most 6 nA | `pixel_1n`, fast, a crossing run (`make crossings`) |
 
 The noise figures were made before the bench photodiode changed (see `doc/design_notes.rst`).
 The long run (`column_long`, typical) spent 1,100 s in ngspice's analysis on one thread, about 19 minutes of wall time with its calibration; its bench limit is 30 minutes. The short run spends about 2 minutes at typical and 4 at slow. What is not met
@@ -74,6 +75,7 @@ Run the tests:
 
     make test
 
+`make review` repeats the review's runs above, and `make crossings` the crossing runs outside CI.
 `signoff run signoff/column.toml` judges every row of the specification at every corner. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed stands in `signoff/pending`. CI (`.ci/run`) builds everything, runs the tests and then
