@@ -35,6 +35,10 @@ DIM_PERIOD = 2e-3  # s, longer periods are dim pixels in the long run
 BRIGHT_PERIODS = 3  # periods that a bright pixel shows in the long run
 SWEEP_CURRENT = 1e-7  # A through the swept PD once the reset switch is on
 
+# Largest time steps, tried in turn. At 50 ns ngspice now and then stops at a reset with "timestep
+# too small"; 20 ns has carried every reset so far but makes the long run over twice as slow.
+STEPS = (50e-9, 20e-9)
+
 # The reference has a zero-current state too, and at slow the column's operating point falls into
 # it, so the column starts from the reference's nodes as the calibration run found them.
 BIAS_NODES = ("vbp", "vbn", "vlim", "vrp", "xbias.pa", "xbias.pc", "xbias.pn", "xbias.nc", "xbias.ng", "xbias.nb", "xbias.rs", "xbias.su")
@@ -103,6 +107,8 @@ class Calibration:
             middle = (low + high) / 2
             self.threshold = middle
             low, high = (middle, high) if self.time_to_fire(start, SLOW_LIGHT) > fired else (low, middle)
+        if self.threshold < self.swept - 0.0199:
+            raise MeasurementError(f"the 10 pA pixel fired more than 20 mV below the swept threshold {self.swept:.4f} V")
         self.swing_charge = self.charge_above(self.level[0])
         self.bias = {node: float(ramp[f"v({node})"][0]) for node in BIAS_NODES}
 
@@ -151,7 +157,7 @@ def schedule(calibration, long_run):
             else:
                 off[row] = min(light_off, (BRIGHT_PERIODS + PREDICTION) * period[row])
         frame = CLOCK * np.ceil((light_off + 20e-6) / CLOCK)
-        return start, off, frame, frame + FRAME + 10e-6, 50e-9
+        return start, off, frame, frame + FRAME + 10e-6, STEPS
 
     frame = 2.25e-6
     end = frame + FRAME + 30e-6
@@ -162,7 +168,7 @@ def schedule(calibration, long_run):
             raise MeasurementError(f"row {row} would reset before its hold edge; the schedule does not fit")
         if (1 + PREDICTION) * natural > end:
             start[row] = calibration.level_for(LIGHT[row], hold + FIRE_AFTER_HOLD)
-    return start, {row: 1.0 for row in range(ROWS)}, frame, end, 20e-9
+    return start, {row: 1.0 for row in range(ROWS)}, frame, end, STEPS[-1:]
 
 
 def write_presets(folder, calibration, start, off, frame, end, step):
@@ -195,10 +201,17 @@ def main():
     print(f"calibration: threshold {calibration.swept:.4f} V swept, {calibration.threshold:.4f} V in effect at 10 pA, reset level {calibration.reset_level:.4f} V, "
           f"swing charge {calibration.swing_charge / 1.602e-19:.0f} e-, dead time {calibration.dead_time * 1e9:.0f} ns at 2 nA, "
           f"idle current from PD {np.interp(calibration.swept + 0.05, calibration.leak_level, calibration.leak) * 1e12:.2f} pA near the threshold")
-    start, off, frame, end, step = schedule(calibration, args.run == "long")
-    write_presets(folder, calibration, start, off, frame, end, step)
+    start, off, frame, end, steps = schedule(calibration, args.run == "long")
     body = deck_body(ROOT / "benches/column.sp").replace(".include presets.spice", f".include presets.spice\n.include \"{ROOT}/spice/column.spice\"")
-    log = ngspice(folder, "column", body)
+    for step in steps:
+        write_presets(folder, calibration, start, off, frame, end, step)
+        try:
+            log = ngspice(folder, "column", body)
+            break
+        except MeasurementError as error:
+            if "timestep too small" not in str(error).lower() or step == steps[-1]:
+                raise
+            print(f"ngspice stopped at a reset with time steps up to {step * 1e9:.0f} ns; running again with smaller steps")
     if cpu := re.search(r"Total analysis time \(seconds\) = (\S+)", log):
         print(f"ngspice analysis time {float(cpu[1]):.1f} s")
 

@@ -30,7 +30,7 @@ does not exist yet, so no figure comes from it. Limits are the specification's.
 |---|---|---|---|
 | Pixels that self-reset cleanly, short run | 16 of 16 | 16 | `column`, typical, slow and fast |
 | Rows read correctly into 2 pF, short run | 16 of 16 | 16 | `column`, typical, slow and fast |
-| Column power | 28.6 uW | at most 40 uW | `column`, typical |
+| Column power | 28.9 uW | at most 40 uW | `column`, typical |
 | Clean trains, long run | 16 of 16 | 16 | `column_long`, typical |
 | Resets of the 10 pA pixel, long run | 2, 10.08 ms apart | at least 2 | `column_long`, typical |
 | Rows read correctly, long run | 16 of 16 | 16 | `column_long`, typical |
@@ -56,7 +56,7 @@ Figures that the review of the plan asked for, from the same kind of runs:
 | Crowbar current at 1 nA, fast, 70 C, VSTI 1.8 V | 24.1 nA (pixel power 46.9 nW) | at most 6 nA | `pixel_1n`, fast, a crossing run (`make crossings`) |
 
 The noise figures were made before the bench photodiode changed (see `doc/design_notes.rst`).
-The long run (`column_long`, typical) spent 1,100 s in ngspice's analysis on one thread, about 19 minutes of wall time with its calibration; its bench limit is 30 minutes. The short run spends about 2 minutes at typical and 4 at slow. What is not met
+The long run (`column_long`, typical) spent 1,100 s in ngspice's analysis on one thread, about 19 minutes of wall time with its calibration. When ngspice stops at a reset with steps of up to 50 ns, the bench reruns with steps of up to 20 ns, which takes about 45 minutes more; its bench limit is 75 minutes. The short run spends about 2 minutes at typical and 4 at slow. What is not met
 or not built yet is listed, with its reason, in `signoff/pending`.
 
 ## Getting started
