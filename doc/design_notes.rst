@@ -147,10 +147,11 @@ Long run would have taken over an hour
     therefore lets each bright pixel show three periods before its light goes off, while pixels
     with periods over 2 ms start near their threshold, fire early and fire again one period
     later. Every train is still judged while its light is on, and the whole column is dark
-    while the frame is read. With steps of up to 50 ns it spent 1,100 s in analysis at typical.
-    A second run with the same settings stopped at a reset at 3.0 ms with "timestep too small",
-    so the bench now reruns the column deck with steps of up to 20 ns when that happens, the
-    setting under which no run has stopped yet. That rerun would take about 45 minutes.
+    while the frame is read. With steps of up to 50 ns and ``rshunt=1e15`` it spent 1,100 s in
+    analysis at typical. Once ``rshunt`` became 1e14 for the slow corner, the same run stopped at
+    a reset at 3.0 ms with "timestep too small". The bench now reruns the column deck with steps
+    of up to 20 ns when that happens, the setting under which no run had stopped. From the 1 ms
+    slice, that rerun is estimated at about 45 minutes.
 
 Reference started in its zero-current state at slow
     At slow the whole column's operating point, with the PD presets, found the beta multiplier
