@@ -88,18 +88,18 @@ yet, the entry says so, and the item stands in ``signoff/pending``.
 What the runs showed
 --------------------
 
-All from schematic netlists, with ``signoff sim`` on the bench named.
+All from schematic netlists, in the CI run's ``signoff run`` and ``make review``, on the bench named.
 
 - Fault 1: ``ir_vt`` is 2.14 to 2.16 at every corner and both temperature ends, 3 to 4% above
   ln 8, and the load current stays within 0.82 to 1.24 uA (``bias``).
 - Fault 2: the idle pixel draws 0.44 pA net from PD at fast and 70 C (``pixel_leak``), below
   the 0.5 pA target with little margin. The 10 pA pixel fires in the short run at fast.
-- Fault 3: the slope at 10 pA is within 0.03% of I / C(V) at typical (``pixel_slope``). The
+- Fault 3: the slope at 10 pA is within 0.12% of I / C(V) at typical (``pixel_slope``). The
   bench photodiode of the plan, the kit's ``dantenna``, turned out to leak 44 to 395 pA, and was
   replaced (``doc/design_notes.rst``).
 - Fault 4: a 1 ms slice of the whole column took 442 s for 259 resets, so the long run as
   planned would take 75 to 90 minutes. It was restructured before it was set up, and now spends
-  1,100 s in analysis (``column_long``, typical).
+  2,702 s in analysis in CI at steps of up to 20 ns (``column_long``, typical).
 - Fault 5: the measurement tests pass, including the collision in reversed order.
 - Fault 6: 0.23 mV rms white and 0.054 mV rms below 350 Hz at typical (``trip_noise``,
   estimated from .noise), inside the budget of 0.5 and 0.15 mV.

@@ -22,41 +22,41 @@ to 3.6 V, VSTI 1.5 to 1.8 V and the logic rail VDDD 1.08 to 1.32 V, over 0 to 70
 
 ## Results
 
-Every figure below is from the schematic netlists (no block is drawn yet), made by
-`signoff sim signoff/column.toml BENCH --corner CORNER` on the bench named. The real-number model
-does not exist yet, so no figure comes from it. Limits are the specification's.
+Every figure below is from the schematic netlists (no block is drawn yet), made by the CI run of
+`signoff run signoff/column.toml` on commit fac39ac, on the bench named; CI takes the worst over the
+corners listed. The real-number model does not exist yet, so no figure comes from it. Limits are
+the specification's.
 
-| Figure | Value | Limit | Bench and corner |
+| Figure | Value | Limit | Bench and corners |
 |---|---|---|---|
 | Pixels that self-reset cleanly, short run | 16 of 16 | 16 | `column`, typical, slow and fast |
 | Rows read correctly into 2 pF, short run | 16 of 16 | 16 | `column`, typical, slow and fast |
 | Column power | 28.9 uW | at most 40 uW | `column`, typical |
 | Clean trains, long run | 16 of 16 | 16 | `column_long`, typical |
-| Resets of the 10 pA pixel, long run | 2, 10.08 ms apart | at least 2 | `column_long`, typical |
+| Resets of the 10 pA pixel, long run | 2, 10.02 ms apart | at least 2 | `column_long`, typical |
 | Rows read correctly, long run | 16 of 16 | 16 | `column_long`, typical |
-| Charge per reset at 1 nA, VSTI 1.5 V | 532,000 e- at 0 C, 567,000 e- at 70 C | at least 250,000 e- | `pixel_1n`, typical |
+| Charge per reset at 1 nA, VSTI 1.5 V | 471,000 to 591,000 e- | at least 250,000 e- | `pixel_1n`, every corner, 0 and 70 C |
 | Pixel power at 1 nA | 24.2 nW | at most 40 nW | `pixel_1n`, typical |
-| Reset dead time at 10 nA | 134 to 182 ns | at most 200 ns | `pixel_10n`, typical, 0 and 70 C, VSTI 1.5 and 1.8 V |
-| Reset dead time at 10 nA | 153 to 260 ns (missed at VSTI 1.5 V) | at most 200 ns | `pixel_10n`, slow |
+| Reset dead time at 10 nA | 122 to 183 ns | at most 200 ns | `pixel_10n`, typical and fast, 0 and 70 C, VSTI 1.5 and 1.8 V |
+| Reset dead time at 10 nA | 153 to 260 ns (missed at VSTI 1.5 V) | at most 200 ns | `pixel_10n`, slow, 0 and 70 C, VSTI 1.5 and 1.8 V |
 | Column load current | 0.82 to 1.24 uA | 0.65 to 1.35 uA | `bias`, every corner, 0 and 70 C |
 | Reference start-up from zero current | 1.7 to 5.1 us | at most 50 us | `bias_startup`, every corner, 0 and 70 C |
-| Column settling to 2 mV from row select | 0.99 us | at most 2 us | `readout`, slow, 70 C |
-| Follower phase margin into 2 pF | 88 degrees | at least 60 degrees | `ota_loop`, every corner, 0 and 70 C |
+| Column settling to 2 mV from row select | 1.09 us at 0 C, 1.18 us at 70 C | at most 2 us | `readout`, slow |
+| Follower phase margin into 2 pF | 88.4 degrees | at least 60 degrees | `ota_loop`, every corner, 0 and 70 C |
 
-Figures that the review of the plan asked for, from the same kind of runs:
+Figures that the review of the plan asked for, from `signoff sim` on the bench named (`make review`):
 
 | Figure | Value | Target | Bench and corner |
 |---|---|---|---|
 | Idle leakage into PD (pixel alone) | 0.44 pA | below 0.5 pA | `pixel_leak`, fast (70 C) |
-| PD slope at 10 pA against I / C(V) | 0.03% | within 2% | `pixel_slope`, typical |
+| PD slope at 10 pA against I / C(V) | 0.12% | within 2% | `pixel_slope`, typical |
 | I R / Vt of the reference | 2.14 to 2.16 | about 2.08 | `bias`, every corner, 0 and 70 C |
 | Trip-point noise, white part, per reset | 0.23 mV rms | at most 0.5 mV | `trip_noise`, typical, estimate from .noise |
 | Trip-point noise below 350 Hz | 0.054 mV rms | at most 0.15 mV | `trip_noise`, typical, estimate from .noise |
 | Crowbar current at 1 nA | 12.5 nA | at most 6 nA | `pixel_1n`, typical |
 | Crowbar current at 1 nA, fast, 70 C, VSTI 1.8 V | 24.1 nA (pixel power 46.9 nW) | at most 6 nA | `pixel_1n`, fast, a crossing run (`make crossings`) |
 
-The noise figures were made before the bench photodiode changed (see `doc/design_notes.rst`).
-The long run (`column_long`, typical) spent 1,100 s in ngspice's analysis on one thread, about 19 minutes of wall time with its calibration. When ngspice stops at a reset with steps of up to 50 ns, the bench reruns with steps of up to 20 ns, which takes about 45 minutes more; its bench limit is 75 minutes. The short run spends about 2 minutes at typical and 4 at slow. What is not met
+In that CI run the long run (`column_long`, typical) stopped at a reset with steps of up to 50 ns after about 5 minutes and reran with steps of up to 20 ns, which spent 2,702 s in ngspice's analysis on one thread; its bench limit is 75 minutes. The whole CI run took 3,072 s on 8 cores, against an aim of 30 minutes. The short run spends about 2 minutes at typical and 4 at slow. What is not met
 or not built yet is listed, with its reason, in `signoff/pending`.
 
 ## Getting started
