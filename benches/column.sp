@@ -17,8 +17,27 @@ rvddd vddd_in vddd 1
 xcol vdd vsti vddd 0
 + pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ sh out column
++ sh out
++ rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 rst8 rst9 rst10 rst11 rst12 rst13 rst14 rst15 column
 cload out 0 2p
+
+* each reset output drives one standard-cell input
+xrstin0 seen0 rst0 vddd 0 sg13g2_inv_1
+xrstin1 seen1 rst1 vddd 0 sg13g2_inv_1
+xrstin2 seen2 rst2 vddd 0 sg13g2_inv_1
+xrstin3 seen3 rst3 vddd 0 sg13g2_inv_1
+xrstin4 seen4 rst4 vddd 0 sg13g2_inv_1
+xrstin5 seen5 rst5 vddd 0 sg13g2_inv_1
+xrstin6 seen6 rst6 vddd 0 sg13g2_inv_1
+xrstin7 seen7 rst7 vddd 0 sg13g2_inv_1
+xrstin8 seen8 rst8 vddd 0 sg13g2_inv_1
+xrstin9 seen9 rst9 vddd 0 sg13g2_inv_1
+xrstin10 seen10 rst10 vddd 0 sg13g2_inv_1
+xrstin11 seen11 rst11 vddd 0 sg13g2_inv_1
+xrstin12 seen12 rst12 vddd 0 sg13g2_inv_1
+xrstin13 seen13 rst13 vddd 0 sg13g2_inv_1
+xrstin14 seen14 rst14 vddd 0 sg13g2_inv_1
+xrstin15 seen15 rst15 vddd 0 sg13g2_inv_1
 
 * bench photodiodes: the kit's n-well to substrate junction, 8 um by 8 um, with the
 * photocurrent beside it; each pixel's light steps off at its own time

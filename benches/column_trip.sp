@@ -6,6 +6,8 @@ vvdd vdd_in 0 {vdd}
 rvdd vdd_in vdd 1
 vvsti vsti_in 0 {vsti}
 rvsti vsti_in vsti 10
+vvddd vddd_in 0 {vddd}
+rvddd vddd_in vddd 1
 
 * bias and column load, as in the column
 xbias vdd vsti 0 vbp vbn vlim vrp bias_core
@@ -13,7 +15,10 @@ xload vdd vbp col mirror_bank
 xwcol col 0 cparasitic c=100f
 
 * pixel whose PD is swept, for the static threshold
-xsweep vdd vsti 0 pds col rsel vlim vrp pixel
+xsweep vdd vsti vddd 0 pds col rsel vlim vrp rst_sweep pixel
+* reset output: its wire to the column's edge and one standard-cell input
+xwsweep rst_sweep 0 cparasitic c=50f
+xcellsweep seen_sweep rst_sweep vddd 0 sg13g2_inv_1
 rsel rsel_in rsel 10k
 vrsel rsel_in 0 {vdd}
 xdsweep pds 0 ddnwpsub l=8u w=8u
@@ -24,7 +29,10 @@ vpds pds_in 0 {vsti}
 
 * pixel on its bench photodiode, for the discharge curve
 .param light_cal=2n
-xcal vdd vsti 0 pdc col rsel vlim vrp pixel
+xcal vdd vsti vddd 0 pdc col rsel vlim vrp rst_cal pixel
+* reset output: its wire to the column's edge and one standard-cell input
+xwcal rst_cal 0 cparasitic c=50f
+xcellcal seen_cal rst_cal vddd 0 sg13g2_inv_1
 xdcal pdc 0 ddnwpsub l=8u w=8u
 ical pdc 0 pwl(0 0 10n {light_cal})
 .ic v(pdc)={vsti}
@@ -32,7 +40,10 @@ ical pdc 0 pwl(0 0 10n {light_cal})
 * pixel at 10 pA started 3 mV above the swept threshold and read once, as a column row is,
 * for the level at which a dim pixel really fires
 .param slow_start=1.0
-xslow vdd vsti 0 pdl col rslow vlim vrp pixel
+xslow vdd vsti vddd 0 pdl col rslow vlim vrp rst_slow pixel
+* reset output: its wire to the column's edge and one standard-cell input
+xwslow rst_slow 0 cparasitic c=50f
+xcellslow seen_slow rst_slow vddd 0 sg13g2_inv_1
 vrslow rslow_in 0 pulse({vdd} 0 10u 1n 1n 3u 1)
 rrslow rslow_in rslow 10k
 xdslow pdl 0 ddnwpsub l=8u w=8u

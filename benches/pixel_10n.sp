@@ -5,6 +5,7 @@ pixel reset dead time at 10 nA
 * supplies
 vdd vdd 0 {vdd}
 vsti vsti 0 {vsti}
+vddd vddd 0 {vddd}
 
 * stand-ins for bias_core's VLIM and VRP legs
 ilim vlim 0 20n
@@ -20,12 +21,18 @@ ccol col 0 100f
 rsel rseln vdd 10k
 
 * pixel under test
-xdut vdd vsti 0 pd col rseln vlim vrp pixel
+xdut vdd vsti vddd 0 pd col rseln vlim vrp rst_dut pixel
+* reset output: its wire to the column's edge and one standard-cell input
+xwdut rst_dut 0 cparasitic c=50f
+xcelldut seen_dut rst_dut vddd 0 sg13g2_inv_1
 xdpd pd 0 ddnwpsub l=8u w=8u
 iph pd 0 dc 0
 
 * second pixel for the static lower threshold, its node forced from a source
-xref vdd vsti 0 refpd col rseln vlim vrp pixel
+xref vdd vsti vddd 0 refpd col rseln vlim vrp rst_ref pixel
+* reset output: its wire to the column's edge and one standard-cell input
+xwref rst_ref 0 cparasitic c=50f
+xcellref seen_ref rst_ref vddd 0 sg13g2_inv_1
 xdref refpd 0 ddnwpsub l=8u w=8u
 vref refpd 0 dc {vsti}
 

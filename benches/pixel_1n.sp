@@ -5,8 +5,10 @@ pixel self-reset train at 1 nA
 * supplies, the pixel on its own sources
 vdd vdd 0 {vdd}
 vsti vsti 0 {vsti}
+vddd vddd 0 {vddd}
 vddpix vddp 0 {vdd}
 vstipix vstip 0 {vsti}
+vdddpix vdddp 0 {vddd}
 
 * stand-ins for bias_core's VLIM and VRP legs
 ilim vlim 0 20n
@@ -21,7 +23,10 @@ xload col vbp vdd vdd sg13_hv_pmos w=1u l=8u ng=1 m=1
 ccol col 0 100f
 rsel rseln vdd 10k
 
-xdut vddp vstip 0 pd col rseln vlim vrp pixel
+xdut vddp vstip vdddp 0 pd col rseln vlim vrp rst_dut pixel
+* reset output: its wire to the column's edge and one standard-cell input
+xwdut rst_dut 0 cparasitic c=50f
+xcelldut seen_dut rst_dut vddd 0 sg13g2_inv_1
 xdpd pd 0 ddnwpsub l=8u w=8u
 iph pd 0 1n
 
@@ -29,12 +34,12 @@ iph pd 0 1n
 .ic v(pd)=0.75 v(xdut.a)=0 v(xdut.b)={vsti} v(xdut.rst_n)={vdd}
 
 .control
-save v(pd) v(vddp) v(vstip) v(xdut.rst_n) i(vddpix) i(vstipix)
+save v(pd) v(vddp) v(vstip) v(vdddp) v(xdut.rst_n) v(rst_dut) i(vddpix) i(vstipix) i(vdddpix)
 tran 20n 420u
 let halfvdd = 0.5 * v(vddp)
 meas tran t2 when v(xdut.rst_n)=halfvdd fall=2
 meas tran t3 when v(xdut.rst_n)=halfvdd fall=3
-let pixpower = -(v(vddp) * i(vddpix) + v(vstip) * i(vstipix))
+let pixpower = -(v(vddp) * i(vddpix) + v(vstip) * i(vstipix) + v(vdddp) * i(vdddpix))
 let ivsti = -i(vstipix)
 meas tran pavg avg pixpower from=t2 to=t3
 meas tran iavg avg ivsti from=t2 to=t3
@@ -44,6 +49,13 @@ let crowbar_na = (iavg - 1e-9) * 1e9
 echo "charge_e = $&charge_e"
 echo "power_nw = $&power_nw"
 echo "crowbar_na = $&crowbar_na"
+
+* reset output pulse width at half the logic rail
+let halfvddd = 0.5 * v(vdddp)
+meas tran rise2 when v(rst_dut)=halfvddd rise=2
+meas tran fall2 when v(rst_dut)=halfvddd fall=2
+let rst_pulse_ns = (fall2 - rise2) * 1e9
+echo "rst_pulse_ns = $&rst_pulse_ns"
 .endc
 
 .end

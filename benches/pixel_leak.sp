@@ -5,6 +5,7 @@ idle pixel leakage into PD
 * supplies
 vdd vdd 0 {vdd}
 vsti vsti 0 {vsti}
+vddd vddd 0 {vddd}
 
 * stand-ins for bias_core's VLIM and VRP legs
 ilim vlim 0 20n
@@ -20,7 +21,10 @@ ccol col 0 100f
 rsel rseln vdd 10k
 
 * no photocurrent, PD forced, reset gate left to idle at VDD
-xdut vdd vsti 0 pd col rseln vlim vrp pixel
+xdut vdd vsti vddd 0 pd col rseln vlim vrp rst_dut pixel
+* reset output: its wire to the column's edge and one standard-cell input
+xwdut rst_dut 0 cparasitic c=50f
+xcelldut seen_dut rst_dut vddd 0 sg13g2_inv_1
 * the bench photodiode's dark current flows with the light, so it is metered apart
 vdark pd pdd dc 0
 xdpd pdd 0 ddnwpsub l=8u w=8u

@@ -5,6 +5,7 @@ PD slope at 10 pA against I / C(V)
 * supplies
 vdd vdd 0 {vdd}
 vsti vsti 0 {vsti}
+vddd vddd 0 {vddd}
 
 * stand-ins for bias_core's VLIM and VRP legs
 ilim vlim 0 20n
@@ -20,12 +21,18 @@ ccol col 0 100f
 rsel rseln vdd 10k
 
 * pixel under test
-xdut vdd vsti 0 pd col rseln vlim vrp pixel
+xdut vdd vsti vddd 0 pd col rseln vlim vrp rst_dut pixel
+* reset output: its wire to the column's edge and one standard-cell input
+xwdut rst_dut 0 cparasitic c=50f
+xcelldut seen_dut rst_dut vddd 0 sg13g2_inv_1
 xdpd pd 0 ddnwpsub l=8u w=8u
 iph pd 0 10p
 
 * second pixel, its node forced from a source, for C(V) and the photodiode's dark current
-xcap vdd vsti 0 cpd col rseln vlim vrp pixel
+xcap vdd vsti vddd 0 cpd col rseln vlim vrp rst_cap pixel
+* reset output: its wire to the column's edge and one standard-cell input
+xwcap rst_cap 0 cparasitic c=50f
+xcellcap seen_cap rst_cap vddd 0 sg13g2_inv_1
 vdark cpd cpdd dc 0
 xdcap cpdd 0 ddnwpsub l=8u w=8u
 vcap cpd 0 dc 1.2 ac 1

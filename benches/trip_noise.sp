@@ -8,6 +8,7 @@ trip point noise of the pixel trigger
 * supplies
 vdd vdd 0 {vdd}
 vsti vsti 0 {vsti}
+vddd vddd 0 {vddd}
 
 * stand-ins for bias_core's VLIM and VRP legs
 ilim vlim 0 20n
@@ -23,7 +24,10 @@ ccol col 0 100f
 rsel rseln vdd 10k
 
 * pixel with PD forced, the source is also the noise input
-xdut vdd vsti 0 pd col rseln vlim vrp pixel
+xdut vdd vsti vddd 0 pd col rseln vlim vrp rst_dut pixel
+* reset output: its wire to the column's edge and one standard-cell input
+xwdut rst_dut 0 cparasitic c=50f
+xcelldut seen_dut rst_dut vddd 0 sg13g2_inv_1
 xdpd pd 0 ddnwpsub l=8u w=8u
 vin pd 0 dc 1.2 ac 1
 

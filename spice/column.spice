@@ -1,28 +1,29 @@
 * Self-resetting 16-pixel column: blocks and estimated wire loads
 
 .subckt column VDD VSTI VDDD VSS PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SH OUT
++ RST0 RST1 RST2 RST3 RST4 RST5 RST6 RST7 RST8 RST9 RST10 RST11 RST12 RST13 RST14 RST15
 
 * bias
 xbias VDD VSTI VSS vbp vbn vlim vrp bias_core
 xload VDD vbp col mirror_bank
 
 * pixels, row 0 at the top of the line
-xpix0 VDD VSTI VSS PD0 col rseln0 vlim vrp pixel
-xpix1 VDD VSTI VSS PD1 col rseln1 vlim vrp pixel
-xpix2 VDD VSTI VSS PD2 col rseln2 vlim vrp pixel
-xpix3 VDD VSTI VSS PD3 col rseln3 vlim vrp pixel
-xpix4 VDD VSTI VSS PD4 col rseln4 vlim vrp pixel
-xpix5 VDD VSTI VSS PD5 col rseln5 vlim vrp pixel
-xpix6 VDD VSTI VSS PD6 col rseln6 vlim vrp pixel
-xpix7 VDD VSTI VSS PD7 col rseln7 vlim vrp pixel
-xpix8 VDD VSTI VSS PD8 col rseln8 vlim vrp pixel
-xpix9 VDD VSTI VSS PD9 col rseln9 vlim vrp pixel
-xpix10 VDD VSTI VSS PD10 col rseln10 vlim vrp pixel
-xpix11 VDD VSTI VSS PD11 col rseln11 vlim vrp pixel
-xpix12 VDD VSTI VSS PD12 col rseln12 vlim vrp pixel
-xpix13 VDD VSTI VSS PD13 col rseln13 vlim vrp pixel
-xpix14 VDD VSTI VSS PD14 col rseln14 vlim vrp pixel
-xpix15 VDD VSTI VSS PD15 col rseln15 vlim vrp pixel
+xpix0 VDD VSTI VDDD VSS PD0 col rseln0 vlim vrp RST0 pixel
+xpix1 VDD VSTI VDDD VSS PD1 col rseln1 vlim vrp RST1 pixel
+xpix2 VDD VSTI VDDD VSS PD2 col rseln2 vlim vrp RST2 pixel
+xpix3 VDD VSTI VDDD VSS PD3 col rseln3 vlim vrp RST3 pixel
+xpix4 VDD VSTI VDDD VSS PD4 col rseln4 vlim vrp RST4 pixel
+xpix5 VDD VSTI VDDD VSS PD5 col rseln5 vlim vrp RST5 pixel
+xpix6 VDD VSTI VDDD VSS PD6 col rseln6 vlim vrp RST6 pixel
+xpix7 VDD VSTI VDDD VSS PD7 col rseln7 vlim vrp RST7 pixel
+xpix8 VDD VSTI VDDD VSS PD8 col rseln8 vlim vrp RST8 pixel
+xpix9 VDD VSTI VDDD VSS PD9 col rseln9 vlim vrp RST9 pixel
+xpix10 VDD VSTI VDDD VSS PD10 col rseln10 vlim vrp RST10 pixel
+xpix11 VDD VSTI VDDD VSS PD11 col rseln11 vlim vrp RST11 pixel
+xpix12 VDD VSTI VDDD VSS PD12 col rseln12 vlim vrp RST12 pixel
+xpix13 VDD VSTI VDDD VSS PD13 col rseln13 vlim vrp RST13 pixel
+xpix14 VDD VSTI VDDD VSS PD14 col rseln14 vlim vrp RST14 pixel
+xpix15 VDD VSTI VDDD VSS PD15 col rseln15 vlim vrp RST15 pixel
 
 * row select drivers
 xsel0 VDD VDDD VSS SEL0 selp0 rseln0 level_shifter
@@ -89,6 +90,23 @@ xwin13 SEL13 VSS cparasitic c=20f
 xwin14 SEL14 VSS cparasitic c=20f
 xwin15 SEL15 VSS cparasitic c=20f
 xwinsh SH VSS cparasitic c=20f
+* reset outputs, each on its own wire to the column's edge
+xwrst0 RST0 VSS cparasitic c=50f
+xwrst1 RST1 VSS cparasitic c=50f
+xwrst2 RST2 VSS cparasitic c=50f
+xwrst3 RST3 VSS cparasitic c=50f
+xwrst4 RST4 VSS cparasitic c=50f
+xwrst5 RST5 VSS cparasitic c=50f
+xwrst6 RST6 VSS cparasitic c=50f
+xwrst7 RST7 VSS cparasitic c=50f
+xwrst8 RST8 VSS cparasitic c=50f
+xwrst9 RST9 VSS cparasitic c=50f
+xwrst10 RST10 VSS cparasitic c=50f
+xwrst11 RST11 VSS cparasitic c=50f
+xwrst12 RST12 VSS cparasitic c=50f
+xwrst13 RST13 VSS cparasitic c=50f
+xwrst14 RST14 VSS cparasitic c=50f
+xwrst15 RST15 VSS cparasitic c=50f
 * hold strobes, hold node and output
 xwshp shp VSS cparasitic c=20f
 xwshn shn VSS cparasitic c=20f

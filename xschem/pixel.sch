@@ -8,6 +8,8 @@ C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {lab_pin.sym} -400 -600 0 1 {name=lp1 sig_type=std_logic lab=VDD}
 C {iopin.sym} -400 -560 0 0 {name=p2 lab=VSTI}
 C {lab_pin.sym} -400 -560 0 1 {name=lp2 sig_type=std_logic lab=VSTI}
+C {iopin.sym} -400 -540 0 0 {name=p9 lab=VDDD}
+C {lab_pin.sym} -400 -540 0 1 {name=lp9 sig_type=std_logic lab=VDDD}
 C {iopin.sym} -400 -520 0 0 {name=p3 lab=VSS}
 C {lab_pin.sym} -400 -520 0 1 {name=lp3 sig_type=std_logic lab=VSS}
 C {iopin.sym} -400 -480 0 0 {name=p4 lab=PD}
@@ -20,6 +22,8 @@ C {ipin.sym} -400 -360 0 0 {name=p7 lab=VLIM}
 C {lab_pin.sym} -400 -360 0 1 {name=lp7 sig_type=std_logic lab=VLIM}
 C {ipin.sym} -400 -320 0 0 {name=p8 lab=VRP}
 C {lab_pin.sym} -400 -320 0 1 {name=lp8 sig_type=std_logic lab=VRP}
+C {opin.sym} -400 -280 0 0 {name=p10 lab=RST}
+C {lab_pin.sym} -400 -280 0 1 {name=lp10 sig_type=std_logic lab=RST}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=MLIM l=8u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {limiter: 3:1 copy of the VLIM leg, about 60 nA, sets the trigger speed} 60 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -400 0 0 {name=MBYP l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -42,6 +46,18 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 400 200 0 0 {name=MSF l=2u w=1u ng=1 m=1 model=sg
 T {follower, well on its own source; long L raises VSG so COL clears the select drop} 460 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 200 0 0 {name=MSEL l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {row select, wide for a small drop with its well at VDD} 860 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=MOP l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {reset output on VDDD: off while RST_N idles at VDD} 1260 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 500 0 0 {name=MON l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {minimum size, about 1.5 fF on RST_N with MOP} 1260 480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 170 0 0 {name=l49 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 1180 200 0 0 {name=l50 sig_type=std_logic lab=B}
+C {lab_pin.sym} 1220 230 0 0 {name=l51 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 1220 200 0 0 {name=l52 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 1220 470 0 0 {name=l53 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 1180 500 0 0 {name=l54 sig_type=std_logic lab=B}
+C {lab_pin.sym} 1220 530 0 0 {name=l55 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 500 0 0 {name=l56 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1600 -400 0 0 {name=C1 model=cap_cmim w=6.7u l=6.7u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1600 -100 0 0 {name=C2 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
 T {13 fF on RST_N: with the 100 nA pull-up it holds the reset switch on long enough to finish the reset} 1640 -120 0 0 0.2 0.2 {}
