@@ -44,11 +44,18 @@ review: all
 	signoff sim signoff/column.toml bias --corner slow
 	signoff sim signoff/column.toml bias --corner fast
 
-# crossings of the corners, run outside CI; a row missed here is recorded, not fatal
-crossings: all
-	-signoff sim signoff/column.toml pixel_1n --corner fast
-	-signoff sim signoff/column.toml pixel_10n --corner fast --at vdd=3.0
-	-signoff sim signoff/column.toml hold_track --corner slow --at vdd=3.6
+# crossings of the corners, run outside CI; each run is a target, so make -k runs them all
+# and make stops on the first run that crashes or misses a row
+CROSSING_CORNERS := slow_high fast_low fast_wcs slow_bcs
+CROSSING_BENCHES := pixel_1n pixel_10n bias bias_startup ota_loop hold_track
+CROSSINGS := $(foreach corner,$(CROSSING_CORNERS),$(CROSSING_BENCHES:%=build/crossings/%.$(corner).log))
+
+crossings: $(CROSSINGS)
+
+build/crossings/%.log: all
+	@mkdir -p build/crossings
+	signoff sim benches/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) > $@.part 2>&1 || { tail -5 $@.part; exit 1; }
+	mv $@.part $@
 
 venv: build/venv/.done
 

@@ -85,6 +85,98 @@ yet, the entry says so, and the item stands in ``signoff/pending``.
        each corner, with the idle leakage.
      - Comes with the model (``model.period_error_pct``), which is not built yet.
 
+Second review, after the first column
+-------------------------------------
+
+The first column was run in CI and its waveforms and netlists were read. Two single-pixel runs
+confirmed what the waveforms showed. The changes that followed (reset outputs, a guarded read, a
+budget for read disturbance, the long run's cost) were reviewed again by a reviewer who had only
+the specification and the plan, and two more cases came from reading the plan against the
+specification. Each fix went into the plan, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 9
+     - Typical, 1 nA, one pixel read for 3 us every 64 us: PD rises 40 to 120 mV while its row
+       is selected, and the follower's source relaxes for tens of microseconds afterwards. Over
+       20 resets the total moved by 3,500 e- rms across four read phases, against a budget that
+       had no term for it.
+     - serious
+     - The spread of the 20-reset total across read phases is budgeted at 2,000 e- rms and its
+       mean is reported as a gain error. The follower's coupling into PD and the settling of its
+       source after a read are the levers, and the readout range at slow must hold.
+     - Bench ``pixel_read`` at every corner: eight read phases against a run without reads. It
+       prints ``read_spread_e`` (project row, at most 2,000 e-), ``read_gain_pct``,
+       ``reset_spread_e`` and ``read_kick_mv``.
+   * - 10
+     - Slow, VSTI 1.5 V, 10 nA, period about 7.7 us: a reset 0.2 us before the hold edge leaves
+       the column about 0.5 V low at the hold, some 300,000 e- of error, with VALID asserted.
+       About a quarter of the reads at 10 nA fall in that window, and every bench fixed the
+       phases so that it never happened.
+     - serious
+     - The sequencer watches the selected row's reset output and, when it saw a reset, keeps
+       VALID low and reads the row again in the next slot.
+     - Bench ``column_guard`` at every corner puts resets from 1 us before to 0.3 us after the
+       hold edge and judges every kept read against the settled column. It prints
+       ``wrong_kept`` (project row, at most 0) and ``repeats``.
+   * - 11
+     - VSTI 1.5 V, 10 nA: a pixel resets about seven times between two reads of its row, and
+       no port carried the resets out. 8.65 nA gives one reset fewer and the same two reads.
+     - serious
+     - Each pixel has a reset output, an inverter of sg13_hv devices on VDDD, brought out of the
+       column as RST0 to RST15 with its wire. It was added before anything was drawn.
+     - ``pixel_1n`` and ``pixel_10n`` load RST with 50 fF and one standard-cell input;
+       ``pixel_1n`` prints ``rst_pulse_ns``. The column bench counts the resets on every RST
+       against PD and fails on any difference.
+   * - 12
+     - 10 nA, any corner: the guard's result is known only 3.0 to 3.5 us into the slot, after the
+       hold edge at 2.5 us. A count latched on VALID includes a reset at 2.7 us that the held
+       sample missed, one whole reset too high in 7 to 13% of the reads.
+     - serious
+     - The count outside the IP is latched on the hold edge, by the strobe that opens the
+       switch, and VALID only says whether the held sample and its count are kept.
+     - The sequencer's self-checking bench with resets at every clock phase around the hold
+       edge. Not built yet; it stands in ``signoff/pending``.
+   * - 13
+     - 1 nA: the charge that a read adds to one ramp by leaving the follower's source high is
+       taken from the next, because a reset restores PD but not the source. Adding 3,100 e- a
+       reset as if independent gives 13,900 e- and 56.4 dB, a law that the transistors do not
+       follow (four phases gave 3,500 e- rms).
+     - serious
+     - The budget is set on the spread of the 20-reset total. The model carries the follower's
+       source through each reset as a state.
+     - ``pixel_read`` on transistors. The model's run of the same case is not built yet and
+       stands in ``signoff/pending``.
+   * - 14
+     - Slow, 0 C, VDD 3.6 V, VDDD 1.08 V, VSTI 1.5 V, 10 nA: the RST inverter turns on after the
+       reset switch, and the switch opens some 10 ns after the digital hold edge. A reset 4 ns
+       before the hold edge shows on RST after it, and the kept sample is about 30 mV off.
+     - serious
+     - The capture window closes on the falling clock edge 250 ns after the hold edge, and the
+       result is synchronised by 3.5 us into the slot.
+     - ``column_guard`` includes resets up to 0.3 us after the hold edge.
+   * - 15
+     - The long run spent 2,702 s in analysis with steps of at most 20 ns over about 11 ms, after
+       a first attempt at 50 ns stopped at a reset with "timestep too small".
+     - moderate
+     - The run holds about 60 resets and crosses the quiet intervals with steps of a
+       microsecond or more, for at most 10 minutes of analysis.
+     - ``column_long`` prints its accepted steps and analysis time; its bench limit is 15
+       minutes.
+   * - 16
+     - Slow, 0 C: the reference gives the limiter line 15.8 nA and the pull-up line 80 nA, while
+       the pixel benches forced 20 nA and 100 nA at every corner.
+     - moderate
+     - The pixel benches take VLIM and VRP from bias_core.
+     - Every pixel row is run with the reference in the deck.
+
 What the runs showed
 --------------------
 
