@@ -4,14 +4,9 @@
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 
-* stand-in for the VBN leg of bias_core
-* The reference follows the beta-multiplier law I = Vt ln(8) / R through a kit rppd, so the tail
-* tracks temperature and the resistor corner as it will with bias_core swapped in.
-bvt vt 0 v = 8.617333e-5*(temper+273.15)*log(8)
-vsense vt rb 0
-xrb rb 0 0 rppd w=0.5e-6 l=112e-6 b=0 m=1
-fref 0 vbn vsense 1
-xref vbn vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
+* tail bias from the column's own reference
+vsti vsti 0 {vsti}
+xbias vdd vsti 0 vbp vbn vlim vrp bias_core
 
 * SH strobe from a standard cell, 2 kOhm and 1 ns edges
 * Track 0 to 2.5 us presets the hold node at 1.3 V, then two 4 us slots step up and down.

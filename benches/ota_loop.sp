@@ -3,24 +3,16 @@
 * supply
 vdd vdd 0 {vdd}
 
-* stand-in for the VBN leg of bias_core, one per follower
-* The reference follows the beta-multiplier law I = Vt ln(8) / R through a kit rppd, so the tail
-* tracks temperature and the resistor corner as it will with bias_core swapped in.
-.subckt vbn_leg vbn
-bvt vt 0 v = 8.617333e-5*(temper+273.15)*log(8)
-vsense vt rb 0
-xrb rb 0 0 rppd w=0.5e-6 l=112e-6 b=0 m=1
-fref 0 vbn vsense 1
-xref vbn vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
-.ends
-
-xbias_mid vbn_mid vbn_leg
-xbias_low vbn_low vbn_leg
-xbias_high vbn_high vbn_leg
+* tail bias from the column's own reference, one for each follower
+vsti vsti 0 {vsti}
+xbias_mid vdd vsti 0 vbp_mid vbn_mid vlim_mid vrp_mid bias_core
+xbias_low vdd vsti 0 vbp_low vbn_low vlim_low vrp_low bias_core
+xbias_high vdd vsti 0 vbp_high vbn_high vlim_high vrp_high bias_core
 
 * followers at mid-range and at both ends of the column range
 vin_mid in_mid 0 dc 2.0 ac 1
-xmid vdd 0 in_mid out_mid vbn_mid ota_follower
+vtail_mid vss_mid 0 0
+xmid vdd vss_mid in_mid out_mid vbn_mid ota_follower
 cmid out_mid 0 2p
 
 vin_low in_low 0 dc 1.25 ac 1
@@ -35,7 +27,7 @@ chigh out_high 0 2p
 op
 let offset_low_mv = 1000*(v(out_low) - v(in_low))
 let offset_high_mv = 1000*(v(out_high) - v(in_high))
-let tail_ua = -1e6*i(vdd)/3
+let tail_ua = 1e6*i(vtail_mid)
 echo "offset_low_mv = $&offset_low_mv"
 echo "offset_high_mv = $&offset_high_mv"
 echo "tail_ua = $&tail_ua"
