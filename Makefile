@@ -6,9 +6,12 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := pixel bias_core mirror_bank sample_hold ota_follower level_shifter
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl venv test column review crossings clean
+LAYOUTS := bias_core mirror_bank
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-all: venv netlists rtl
+.PHONY: all netlists rtl layouts venv test column review crossings clean
+
+all: venv netlists rtl layouts
 
 netlists: $(NETLISTS)
 
@@ -19,6 +22,14 @@ build/xschem/%.spice: xschem/%.sch
 	  --rcfile $(XSCHEMRC) -o $(abspath build/xschem) $< > build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
+
+layouts: $(LAYOUTS:%=build/layout/%.gds)
+
+# Magic runs in build/layout so that the generated device cells stay out of the tree
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && MAGTYPE=mag magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "magic wrote no GDS for $*"; exit 1; }
 
 rtl: build/rtl/readout_seq_cosim
 
