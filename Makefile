@@ -7,6 +7,7 @@ CELLS := pixel bias_core mirror_bank sample_hold ota_follower level_shifter
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 LAYOUTS := bias_core mirror_bank
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlists rtl layouts venv test column review crossings clean
@@ -30,6 +31,7 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	cd build/layout && MAGTYPE=mag magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "magic wrote no GDS for $*"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
 rtl: build/rtl/readout_seq_cosim
 
