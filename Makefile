@@ -10,7 +10,7 @@ LAYOUTS := bias_core mirror_bank
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists rtl layouts venv test column review crossings clean
+.PHONY: all netlists rtl layouts pictures venv test column review crossings clean
 
 all: venv netlists rtl layouts
 
@@ -32,6 +32,9 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && MAGTYPE=mag magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "magic wrote no GDS for $*"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+pictures: layouts
+	klayout -zz -r layout/render.py
 
 rtl: build/rtl/readout_seq_cosim
 

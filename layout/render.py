@@ -1,0 +1,19 @@
+# Generates doc/layout_bias_core.png and doc/layout_mirror_bank.png from the built GDS.
+# Run with: klayout -zz -r layout/render.py
+import os
+
+import pya
+
+LAYER_PROPERTIES = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+CELLS = {"bias_core": (1200, 700), "mirror_bank": (600, 450)}
+
+for cell, (width, height) in CELLS.items():
+    view = pya.LayoutView()
+    view.load_layout(f"build/layout/{cell}.gds")
+    view.load_layer_props(LAYER_PROPERTIES)
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(f"doc/layout_{cell}.png", width, height)
