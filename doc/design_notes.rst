@@ -2,7 +2,7 @@ Design notes
 ============
 
 Each design failure met while building the column, with its cause and fix. Figures name the run
-that made them. All of them come from schematic netlists.
+that made them. They come from schematic netlists unless an entry says extracted.
 
 Pixel
 -----
@@ -57,6 +57,46 @@ VLIM leg 12% low
     The VLIM sink was first sized by W/L from the 4 um VBN device (0.5/47 um), which gave 17.5 nA
     instead of 20 nA, because devices of very different length do not scale as W/L. Shortening
     it to 41 um gives 20.0 nA at typical.
+
+Bias reference and column load layout
+-------------------------------------
+
+Both blocks are drawn by Magic scripts in ``layout/`` from the kit's own device generators. In
+``bias_core`` the K = 8 pair is one row: M1 (two 25 um fingers) sits between the two halves of M2
+(eight fingers each), with a shorted dummy at each end. MPA, MPB and MPN share one array of twelve
+10/8 um fingers whose drains run A B N A N B A, so all three have the same centroid. R1 is four
+55 um rppd segments in series. Every net has its own metal3 track in the channel under each row
+and its own metal4 spine at the right, where the ports are labelled. The column load is four
+10/8 um fingers. With both blocks extracted, the column load current is 0.813 to 1.007 uA at slow,
+0.896 to 1.111 uA at typical and 0.999 to 1.238 uA at fast (``bias``, 0 and 70 C), within 0.5% of
+the schematic, and the reference starts in 1.3 to 4.2 us (``bias_startup``, every corner).
+
+Gate vias too close to the stripes
+    With the generator's own gate vias (``viagate 100``), the metal2 pads over the gate contacts
+    came 0.105 um from the ends of the source and drain stripes, against 0.21 um (M2.b, five
+    errors in the first ``mirror_bank``). The generator now draws the gate contacts in metal1
+    only, the top ring segment has no contacts (``gtc 0``), and the script puts one via1 on the
+    top gate bar.
+
+Gate contacted at one end only
+    Contacting the gates at the top alone (``botc 0``) left the p+ implant short of the gate at
+    the bottom edge (pSD.i, four errors). The gates are contacted at both ends.
+
+Via1 painted over the generator's stripe vias
+    The first ``bias_core`` put a via1 pad on every source and drain stripe. The generator had
+    already filled the stripes with via1, and the merged cuts came out closer than 0.22 um
+    (V1.b, 82 errors). The stripes are now reached in metal2 alone.
+
+R1 was no device
+    Magic writes the rppd body without EXTBlock (111/0), so LVS saw no resistor and RS was left
+    with one connection. ``layout/extblock.py`` adds the layer over each body, grown by 0.18 um,
+    after Magic writes the GDS. Grown separately, the four segments left gaps of 0.12 um between
+    their blocks (EXTB.b needs 0.31 um), so the blocks are merged across the segments.
+
+Metal2 sliver at R1's top end
+    The jog from the first segment to the RS drop started at the drop's centre line, which left a
+    0.1 um stub of metal2 (M2.a). The jogs now cover the whole drop width and match the height of
+    the segment's contact pad.
 
 Sample-and-hold and follower
 ----------------------------
