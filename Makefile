@@ -7,8 +7,9 @@ CELLS := pixel bias_core mirror_bank sample_hold ota_follower level_shifter
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 LAYOUTS := bias_core mirror_bank
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.DELETE_ON_ERROR:
 
 .PHONY: all netlists rtl layouts pictures venv test column review crossings clean
 
@@ -26,12 +27,13 @@ build/xschem/%.spice: xschem/%.sch
 
 layouts: $(LAYOUTS:%=build/layout/%.gds)
 
-# Magic runs in build/layout so that the generated device cells stay out of the tree
+# Magic runs in build/layout, where the GDS is written. It leaves rppd without EXTBlock, which
+# layout/extblock.py adds.
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	cd build/layout && MAGTYPE=mag magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "magic wrote no GDS for $*"; exit 1; }
-	$(KLAYOUT_PYTHON) layout/extblock.py $@
+	klayout -b -r layout/extblock.py -rd path=$@
 
 pictures: layouts
 	klayout -zz -r layout/render.py

@@ -4,8 +4,8 @@ load bias_core
 units microns
 box values 0 0 0 0
 
-# Every net runs on its own metal3 track in the channel under each row, and the tracks of a net
-# meet on its own metal4 spine at the right. Stripes and gates drop to their tracks in metal2.
+# Every net runs on a metal3 track in the channel under each row, and the tracks of a net meet
+# on one metal4 spine at the right. Stripes and gates drop to their tracks in metal2.
 set track_pitch 0.8
 set spine_pitch 1.5
 set gap 3.0
@@ -33,7 +33,7 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# Generated device centred on (cx, cy); returns its fixed box in the layout
+# Generated device centred on (cx, cy), returning its fixed box
 proc device {gen name cx cy params} {
     box values 0 0 0 0
     magic::gencell sg13g2::$gen $name {*}[dict merge [sg13g2::${gen}_defaults] $params]
