@@ -20,7 +20,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# via pad centred on (x, y), with its metals around it
+# Via and its metal pads
 proc via {cut x y} {
     set lower [dict get {via1 metal1 via2 metal2 via3 metal3} $cut]
     set upper [dict get {via1 metal2 via2 metal3 via3 metal4} $cut]
