@@ -66,10 +66,14 @@ Both blocks are drawn by Magic scripts in ``layout/`` from the kit's own device 
 (eight fingers each), with a shorted dummy at each end. MPA, MPB and MPN share one array of twelve
 10/8 um fingers whose drains run A B N A N B A, so all three have the same centroid. R1 is four
 55 um rppd segments in series. Every net has a metal3 track in the channel under each row and a
-metal4 spine at the right, where the ports are labelled. The column load is four
-10/8 um fingers. With both blocks extracted, the column load current is 0.813 to 1.007 uA at slow,
+metal4 spine at the right, where the ports are labelled. The column load is four 10/8 um
+devices, the unit of the core's array, stacked so that it fits the 15 um column pitch (11 um by
+51 um). With both blocks extracted, the column load current is 0.813 to 1.007 uA at slow,
 0.896 to 1.111 uA at typical and 0.999 to 1.238 uA at fast (``bias``, 0 and 70 C), within 0.5% of
 the schematic, and the reference starts in 1.3 to 4.2 us (``bias_startup``, every corner).
+
+Note that the reference does not fit the column pitch: it is 239 um by 79 um, mostly the
+0.5/200 um start-up pull-up and R1.
 
 Gate vias too close to the stripes
     With the generator's own gate vias (``viagate 100``), the metal2 pads over the gate contacts

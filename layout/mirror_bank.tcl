@@ -35,56 +35,41 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# Four fingers of 10/8 um make the 40/8 um load of the schematic.
-# The stripes alternate drain and source, drains outside.
-set cx 20
-set cy 14
-set pitch 8.38
-device sg13_hv_pmos MP $cx $cy {w 10 l 8 nf 4 guard 1 gtc 0 conn_gates 1 viagate 0 doports 0}
+# Four 10/8 um devices, the unit of the core's mirror array, stacked so that the load fits the
+# 15 um column pitch. The source is on the left and the drain on the right of each.
+set cx 6.0
+set base 1.0
+set unit_pitch 12.4
+set source_x [expr {$cx - 4.19}]
+set drain_x [expr {$cx + 4.19}]
+set gate_x [expr {$cx + 0.6}]
+set bottom 0.0
+set top [expr {$base + 4 * $unit_pitch}]
 
-set stripe_bottom [expr {$cy - 4.9}]
-set ring_x [expr {$cx - 17.27}]
-set vdd_y [expr {$cy - 8.5}]
-set col_y [expr {$cy - 11.0}]
-set left [expr {$cx - 2 * $pitch - 1.0}]
-set right [expr {$cx + 2 * $pitch + 1.0}]
+for {set k 0} {$k < 4} {incr k} {
+    set cy [expr {$base + 5.59 + $k * $unit_pitch}]
+    device sg13_hv_pmos MP$k $cx $cy {w 10 l 8 nf 1 guard 1 gtc 0 conn_gates 1 viagate 0 doports 0}
 
-# VDD and COL rails
-rect metal3 $left [expr {$vdd_y - 0.5}] $right [expr {$vdd_y + 0.5}]
-rect metal3 $left [expr {$col_y - 0.5}] $right [expr {$col_y + 0.5}]
+    via via2 $source_x $cy
+    via via2 $drain_x $cy
 
-# Sources down to VDD
-foreach k {1 3} {
-    set x [expr {$cx + ($k - 2) * $pitch}]
-    rect metal2 [expr {$x - 0.1}] $vdd_y [expr {$x + 0.1}] $stripe_bottom
-    via via2 $x $vdd_y
+    # gate bar up to VBP; the ring has no contacts on top, so the via fits above the bar
+    set gate_y [expr {$cy + 5.125}]
+    via via1 $cx $gate_y
+    rect metal2 $cx [expr {$gate_y - 0.2}] $gate_x [expr {$gate_y + 0.2}]
+    via via2 $gate_x $gate_y
+
+    # well ring tied to the source beside it
+    set tie_x [expr {$cx - 4.82}]
+    via via1 $tie_x $cy
+    rect metal2 $tie_x [expr {$cy - 0.2}] $source_x [expr {$cy + 0.2}]
 }
 
-# Well ring to VDD from its left side. The pad sits off centre, outwards, to keep clear of the
-# first drain stripe.
-set tie_x [expr {$ring_x - 0.12}]
-via via1 $tie_x $cy
-rect metal2 [expr {$tie_x - 0.1}] $vdd_y [expr {$tie_x + 0.1}] $cy
-via via2 $tie_x $vdd_y
-
-# Drains down to COL
-foreach k {0 2 4} {
-    set x [expr {$cx + ($k - 2) * $pitch}]
-    rect metal2 [expr {$x - 0.1}] $col_y [expr {$x + 0.1}] $stripe_bottom
-    via via2 $x $col_y
+# VDD, COL and VBP lines
+foreach {net x} [list VDD $source_x COL $drain_x VBP $gate_x] {
+    rect metal3 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] $top
+    pin $net metal3 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] [expr {$bottom + 1.0}]
 }
-
-# Gate up to VBP. The ring has no contacts on top, so the via fits above the gate bar.
-set gate_x [expr {$cx - 1.5 * $pitch}]
-set vbp_y [expr {$cy + 8.0}]
-via via1 $gate_x [expr {$cy + 5.125}]
-rect metal2 [expr {$gate_x - 0.1}] [expr {$cy + 5.125}] [expr {$gate_x + 0.1}] $vbp_y
-via via2 $gate_x $vbp_y
-rect metal3 $left [expr {$vbp_y - 0.5}] $right [expr {$vbp_y + 0.5}]
-
-pin VDD metal3 $left [expr {$vdd_y - 0.5}] [expr {$left + 1}] [expr {$vdd_y + 0.5}]
-pin COL metal3 $left [expr {$col_y - 0.5}] [expr {$left + 1}] [expr {$col_y + 0.5}]
-pin VBP metal3 $left [expr {$vbp_y - 0.5}] [expr {$left + 1}] [expr {$vbp_y + 0.5}]
 
 select top cell
 gds write mirror_bank.gds
