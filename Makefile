@@ -6,9 +6,14 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := pixel bias_core mirror_bank sample_hold ota_follower level_shifter
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl venv test column review crossings clean
+LAYOUTS := bias_core mirror_bank
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-all: venv netlists rtl
+.DELETE_ON_ERROR:
+
+.PHONY: all netlists rtl layouts pictures venv test column review crossings clean
+
+all: venv netlists rtl layouts
 
 netlists: $(NETLISTS)
 
@@ -19,6 +24,19 @@ build/xschem/%.spice: xschem/%.sch
 	  --rcfile $(XSCHEMRC) -o $(abspath build/xschem) $< > build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
+
+layouts: $(LAYOUTS:%=build/layout/%.gds)
+
+# Magic runs in build/layout, where the GDS is written. It leaves rppd without EXTBlock, which
+# layout/extblock.py adds.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && MAGTYPE=mag magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "magic wrote no GDS for $*"; exit 1; }
+	klayout -b -r layout/extblock.py -rd path=$@
+
+pictures: layouts
+	klayout -zz -r layout/render.py
 
 rtl: build/rtl/readout_seq_cosim
 
