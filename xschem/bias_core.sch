@@ -41,7 +41,7 @@ C {lab_pin.sym} -20 400 0 0 {name=l25 lab=NC}
 C {lab_pin.sym} 20 430 0 0 {name=l26 lab=NG}
 C {lab_pin.sym} 20 400 0 0 {name=l27 lab=VSS}
 T {nMOS cascode diode} 50 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=MNCB l=1u w=10u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=MNCB l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l28 lab=PC}
 C {lab_pin.sym} 580 400 0 0 {name=l29 lab=NC}
 C {lab_pin.sym} 620 430 0 0 {name=l30 lab=NB}
@@ -53,7 +53,7 @@ C {lab_pin.sym} -20 600 0 0 {name=l33 lab=NG}
 C {lab_pin.sym} 20 630 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 20 600 0 0 {name=l35 lab=VSS}
 T {pair unit: W/L 50 keeps IC below 0.1 at 1.25 uA, body on VSS} 50 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=M2 l=1u w=50u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=M2 l=1u w=50u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l36 lab=NB}
 C {lab_pin.sym} 580 600 0 0 {name=l37 lab=NG}
 C {lab_pin.sym} 620 630 0 0 {name=l38 lab=RS}
@@ -123,3 +123,74 @@ C {lab_pin.sym} 2980 700 0 0 {name=l79 lab=SU}
 C {lab_pin.sym} 3020 730 0 0 {name=l80 lab=VSS}
 C {lab_pin.sym} 3020 700 0 0 {name=l81 lab=VSS}
 T {start-up: pulls VBP down only while SU is high} 3050 680 0 0 0.2 0.2 {}
+T {eight separate units each, so that every unit draws its own mismatch} 200 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1400 0 0 {name=MNCB_2 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1370 0 0 {name=l201 lab=PC}
+C {lab_pin.sym} 180 1400 0 0 {name=l202 lab=NC}
+C {lab_pin.sym} 220 1430 0 0 {name=l203 lab=NB}
+C {lab_pin.sym} 220 1400 0 0 {name=l204 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1400 0 0 {name=MNCB_3 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1370 0 0 {name=l205 lab=PC}
+C {lab_pin.sym} 380 1400 0 0 {name=l206 lab=NC}
+C {lab_pin.sym} 420 1430 0 0 {name=l207 lab=NB}
+C {lab_pin.sym} 420 1400 0 0 {name=l208 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1400 0 0 {name=MNCB_4 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1370 0 0 {name=l209 lab=PC}
+C {lab_pin.sym} 580 1400 0 0 {name=l210 lab=NC}
+C {lab_pin.sym} 620 1430 0 0 {name=l211 lab=NB}
+C {lab_pin.sym} 620 1400 0 0 {name=l212 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1400 0 0 {name=MNCB_5 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1370 0 0 {name=l213 lab=PC}
+C {lab_pin.sym} 780 1400 0 0 {name=l214 lab=NC}
+C {lab_pin.sym} 820 1430 0 0 {name=l215 lab=NB}
+C {lab_pin.sym} 820 1400 0 0 {name=l216 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1400 0 0 {name=MNCB_6 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1370 0 0 {name=l217 lab=PC}
+C {lab_pin.sym} 980 1400 0 0 {name=l218 lab=NC}
+C {lab_pin.sym} 1020 1430 0 0 {name=l219 lab=NB}
+C {lab_pin.sym} 1020 1400 0 0 {name=l220 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1400 0 0 {name=MNCB_7 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1370 0 0 {name=l221 lab=PC}
+C {lab_pin.sym} 1180 1400 0 0 {name=l222 lab=NC}
+C {lab_pin.sym} 1220 1430 0 0 {name=l223 lab=NB}
+C {lab_pin.sym} 1220 1400 0 0 {name=l224 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1400 0 0 {name=MNCB_8 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1370 0 0 {name=l225 lab=PC}
+C {lab_pin.sym} 1380 1400 0 0 {name=l226 lab=NC}
+C {lab_pin.sym} 1420 1430 0 0 {name=l227 lab=NB}
+C {lab_pin.sym} 1420 1400 0 0 {name=l228 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1700 0 0 {name=M2_2 l=1u w=50u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1670 0 0 {name=l229 lab=NB}
+C {lab_pin.sym} 180 1700 0 0 {name=l230 lab=NG}
+C {lab_pin.sym} 220 1730 0 0 {name=l231 lab=RS}
+C {lab_pin.sym} 220 1700 0 0 {name=l232 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1700 0 0 {name=M2_3 l=1u w=50u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1670 0 0 {name=l233 lab=NB}
+C {lab_pin.sym} 380 1700 0 0 {name=l234 lab=NG}
+C {lab_pin.sym} 420 1730 0 0 {name=l235 lab=RS}
+C {lab_pin.sym} 420 1700 0 0 {name=l236 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1700 0 0 {name=M2_4 l=1u w=50u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1670 0 0 {name=l237 lab=NB}
+C {lab_pin.sym} 580 1700 0 0 {name=l238 lab=NG}
+C {lab_pin.sym} 620 1730 0 0 {name=l239 lab=RS}
+C {lab_pin.sym} 620 1700 0 0 {name=l240 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1700 0 0 {name=M2_5 l=1u w=50u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1670 0 0 {name=l241 lab=NB}
+C {lab_pin.sym} 780 1700 0 0 {name=l242 lab=NG}
+C {lab_pin.sym} 820 1730 0 0 {name=l243 lab=RS}
+C {lab_pin.sym} 820 1700 0 0 {name=l244 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1700 0 0 {name=M2_6 l=1u w=50u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1670 0 0 {name=l245 lab=NB}
+C {lab_pin.sym} 980 1700 0 0 {name=l246 lab=NG}
+C {lab_pin.sym} 1020 1730 0 0 {name=l247 lab=RS}
+C {lab_pin.sym} 1020 1700 0 0 {name=l248 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1700 0 0 {name=M2_7 l=1u w=50u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1670 0 0 {name=l249 lab=NB}
+C {lab_pin.sym} 1180 1700 0 0 {name=l250 lab=NG}
+C {lab_pin.sym} 1220 1730 0 0 {name=l251 lab=RS}
+C {lab_pin.sym} 1220 1700 0 0 {name=l252 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1700 0 0 {name=M2_8 l=1u w=50u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1670 0 0 {name=l253 lab=NB}
+C {lab_pin.sym} 1380 1700 0 0 {name=l254 lab=NG}
+C {lab_pin.sym} 1420 1730 0 0 {name=l255 lab=RS}
+C {lab_pin.sym} 1420 1700 0 0 {name=l256 lab=VSS}
