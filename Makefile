@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := pixel bias_core mirror_bank sample_hold ota_follower level_shifter
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-LAYOUTS := bias_core mirror_bank
+LAYOUTS := bias_core mirror_bank pixel pixel_strip
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .DELETE_ON_ERROR:
@@ -34,6 +34,9 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && MAGTYPE=mag magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "magic wrote no GDS for $*"; exit 1; }
 	klayout -b -r layout/extblock.py -rd path=$@
+
+# the strip is made of the pixel's GDS and the port places that its script writes
+build/layout/pixel_strip.gds: build/layout/pixel.gds
 
 pictures: layouts
 	klayout -zz -r layout/render.py

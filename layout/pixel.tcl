@@ -31,7 +31,7 @@ set device_gap 0.55
 # Metal4 lines. The first seven run through the whole strip, right of the photodiode window.
 set spine_x [dict create \
     VSS 8.9 VSTI 9.6 VLIM 10.3 VRP 11.0 VDD 11.7 COL 12.4 VDDD 13.1 \
-    B 13.8 RST_N 14.5 \
+    RST_N 13.8 B 14.5 \
     A 0.7 VT 1.4 SRC 2.1 RSEL_N 2.8 RST 3.5 PD 4.9]
 set through {VSS VSTI VLIM VRP VDD COL VDDD}
 
@@ -367,11 +367,23 @@ dict for {net ey} $edge_y {
 }
 set sx [dict get $spine_x PD]
 set low [expr {[tcl::mathfunc::min {*}$spine_points(PD)] - 0.3}]
-box values [expr {$sx - 0.2}] $low [expr {$sx + 0.2}] [expr {$low + 0.6}]
+set pd_place [list metal4 [expr {$sx - 0.2}] $low [expr {$sx + 0.2}] [expr {$low + 0.6}]]
+box values {*}[lrange $pd_place 1 end]
 label PD c metal4
 port make
 
-puts "pixel size $width x $height"
+# Port places for the strip
+set out [open pixel_ports.tcl w]
+puts $out "set pixel_height $height"
+foreach net $through {
+    set sx [dict get $spine_x $net]
+    puts $out "dict set pixel_ports $net {metal4 [expr {$sx - 0.2}] 0 [expr {$sx + 0.2}] 0.6}"
+}
+dict for {net ey} $edge_y {
+    puts $out "dict set pixel_ports $net {metal3 0 [expr {$ey - 0.2}] 0.6 [expr {$ey + 0.2}]}"
+}
+puts $out "dict set pixel_ports PD {$pd_place}"
+close $out
 select top cell
 gds write pixel.gds
 quit -noprompt

@@ -1,0 +1,42 @@
+# Four pixels stacked along the column
+drc off
+gds read pixel.gds
+source pixel_ports.tcl
+load pixel_strip
+units microns
+box values 0 0 0 0
+
+for {set k 0} {$k < 4} {incr k} {
+    set y [expr {$k * $pixel_height}]
+    box values 0 $y 0 $y
+    getcell pixel
+    select cell [lindex [lindex [lindex [what -list] 2] 0] 0]
+    set placed [select bbox]
+    move e [expr {0 - [lindex $placed 0]}]
+    move n [expr {$y - [lindex $placed 1]}]
+    select clear
+}
+
+# Ports: the shared lines at the bottom, and each pixel's own nets with its row number
+proc pin {name layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+    label $name c $layer
+    port make
+}
+
+dict for {net place} $pixel_ports {
+    lassign $place layer x1 y1 x2 y2
+    if {$net in {RSEL_N RST PD}} {
+        for {set k 0} {$k < 4} {incr k} {
+            set dy [expr {$k * $pixel_height}]
+            pin $net$k $layer $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}]
+        }
+    } else {
+        pin $net $layer $x1 $y1 $x2 $y2
+    }
+}
+
+select top cell
+gds write pixel_strip.gds
+quit -noprompt
