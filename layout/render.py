@@ -1,11 +1,11 @@
-# Generates doc/layout_bias_core.png and doc/layout_mirror_bank.png from the built GDS.
+# Generates doc/layout_CELL.png for each drawn block from the built GDS.
 # Run with: klayout -zz -r layout/render.py
 import os
 
 import pya
 
 LAYER_PROPERTIES = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-CELLS = {"bias_core": (1200, 700), "mirror_bank": (300, 900)}
+CELLS = {"bias_core": (1200, 700), "mirror_bank": (300, 900), "pixel_strip": (200, 1800)}
 
 for cell, (width, height) in CELLS.items():
     view = pya.LayoutView()
