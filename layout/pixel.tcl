@@ -193,8 +193,8 @@ foreach {row kind devices} $rows {
         set k 0
         foreach net $stripes {
             set sx [expr {$cx + ($k - 0.5) * $pitch}]
-            if {$w < 0.4} {
-                # The generator leaves under 0.09 um2 of metal1 on a 0.3 um stripe. The pad grows
+            if {$w < 0.5} {
+                # The generator leaves under 0.09 um2 of metal1 on a stripe under 0.5 um. The pad grows
                 # outwards at full height, and towards the gate only as a thin strip, which clears
                 # the gate bars and the gate via.
                 set side [expr {$k == 0 ? -1 : 1}]
