@@ -102,6 +102,90 @@ Metal2 sliver at R1's top end
     0.1 um stub of metal2 (M2.a). The jogs now cover the whole drop width and match the height of
     the segment's contact pad.
 
+Pixel and strip layout
+----------------------
+
+The pixel is drawn by ``layout/pixel.tcl`` in the same way as the bias reference: the kit's
+generators, each device in its own guard ring, hand placement and explicit wires. Its device
+sizes sit in one table at the top of the script. The photodiode window (8 um by 8 um) is kept in
+the lower left corner, free of devices and metal. MP3 (0.3/16 um) is too long to lie across a
+15 um pixel, so it stands on its end beside the window. The other devices sit in five rows above
+the window, grouped by well: the VSTI devices (two rows, sharing MP3's well), the nMOS row, the VDD
+row (MPR and MSEL) and a top row with MSF in its own SRC well and MOP on VDDD.
+
+Every net has a metal3 lane in the channel under each row that uses it. Stripes and ring ties drop
+to their lanes in metal2, gates rise from a via on the top gate bar to the lanes of the channel
+above, and each lane ends on the net's metal4 line. The seven shared lines (VSS, VSTI, VLIM, VRP,
+VDD, COL, VDDD) run the full height right of the window, so that pixels stack by abutment. C1 and
+C2 sit over the top rows with their Metal5 plates joined to VSS. Their top plates leave on
+TopMetal1 and come down to PD and RST_N through a Metal5 island.
+
+``layout/pixel_strip.tcl`` stacks four pixels at a pitch of 45 um and labels the shared lines at
+the bottom, and each pixel's PD, RSEL_N and RST with its row number (``PD0``, ``RSEL_N0``,
+``RST0`` and so on). RSEL_N and RST reach the left edge of the strip on metal3 lanes at the top
+of each pixel. Both cells are clean in DRC and LVS (``signoff run signoff/pixel_strip.toml``).
+
+.. image:: layout_pixel_strip.png
+
+Charge per reset with the drawn pixel:
+
+===============  =======  ===================  ==============  ==============
+Bench            Corner   Condition            Schematic (e-)  Extracted (e-)
+===============  =======  ===================  ==============  ==============
+``pixel_1n``     typical  27 C, VSTI 1.65 V    631,760         732,360
+``pixel_1n``     typical  0 C, VSTI 1.5 V      537,062         623,467
+``pixel_1n``     typical  70 C, VSTI 1.5 V     572,370         663,060
+``strip_reset``  typical  27 C, VSTI 1.65 V                    732,803
+``strip_reset``  slow     0 C, VSTI 1.5 V                      645,564
+``strip_reset``  fast     70 C, VSTI 1.8 V                     830,487
+===============  =======  ===================  ==============  ==============
+
+The extracted pixel carries 147 fF of wiring capacitance, of which 15.8 fF is on PD and
+16.8 fF on RST_N. PD's share explains the 16% rise in the charge per reset. RST_N's wiring more
+than doubles the 13 fF of C2, so the reset gate moves more slowly than in the schematic.
+
+Pixel does not fit 15 um by 20 um
+    The pixel holds five well potentials (VSTI, VDD, SRC, VDDD and the substrate). Thick-oxide
+    n-wells of different nets need 1.8 um of p-well between them, and the generator's n-well
+    reaches 0.77 um beyond its fixed box, so two unlike pMOS rows are at least 3.3 um apart.
+    Above the 8.5 um taken by the window, the five rows and their well gaps need about 19 um of
+    height before any wiring, and the lanes of the channels add about 22 um (32 lanes at
+    0.7 um). The pixel is therefore drawn at 15 um by 45 um. Reaching 20 um would need shared
+    wells without a ring for each device, and wiring over the devices instead of in channels.
+
+Wells at the side edges
+    The row wells start 0.13 um inside the left edge and MP3's well ends at the right edge. The
+    column is a single strip, so this is legal here, but two columns placed side by side at a
+    15 um pitch would break the n-well spacing rules (NW.b, NW.b1).
+
+Gate vias shorted to the guard rings
+    A via lifted 0.2 um above the gate bar of the 0.45 um devices touched the ring's top
+    metal1, which the generator draws even with ``gtc 0``. LVS saw VSTI, VSS, VDDD and most
+    inner nets as one net. The via now sits on the bar itself with a 0.2 um wide metal2 pad,
+    which clears the stripes by 0.215 um.
+
+Gate vias with no cut
+    The narrow gate via was first painted as a 0.19 um square. Magic writes a via1 cut only
+    into a painted area of at least 0.2 um, so the gates of eight devices were open in LVS.
+
+Metal1 area on thin stripes
+    On 0.3 um stripes the generator leaves 0.063 um2 of metal1 (M1.d needs 0.09, eight errors).
+    The script grows the pad outwards and adds a 0.16 um strip towards the gate, which keeps
+    0.18 um from both the gate bar and the gate via.
+
+Rings too close together
+    With 0.3 um between fixed boxes, the rings' metal1 and contacts of neighbouring devices were
+    0.14 um apart (Cnt.b and M1.b, 63 errors). The gap is now 0.55 um. MRS then overlapped MP3
+    at the end of the upper VSTI row and was moved to the lower one.
+
+TopMetal1 short of the top-plate via
+    The TopMetal1 strip from C1 ended 0.31 um past its TopVia1 (TV1.d needs 0.42 um). It now
+    runs 0.49 um past it.
+
+Notches between lanes and via pads
+    Lanes 0.3 um wide left 0.13 um notches between the 0.4 um via pads at their ends (M3.b).
+    The lanes are now as wide as the pads.
+
 Sample-and-hold and follower
 ----------------------------
 
