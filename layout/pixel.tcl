@@ -29,10 +29,12 @@ set lane_pitch 0.7
 set device_gap 0.55
 
 # Metal4 lines. The first seven run through the whole strip, right of the photodiode window.
+# A and B drive the trigger on a few tens of nanoamperes, so their lines sit among their own
+# devices and away from the others.
 set spine_x [dict create \
     VSS 8.9 VSTI 9.6 VLIM 10.3 VRP 11.0 VDD 11.7 COL 12.4 VDDD 13.1 \
-    RST_N 13.8 B 14.5 \
-    A 0.7 VT 1.4 SRC 2.1 RSEL_N 2.8 RST 3.5 PD 4.9]
+    RST_N 13.8 \
+    VT 1.4 SRC 2.1 RSEL_N 2.8 RST 3.5 PD 4.9 A 6.3 B 7.6]
 set through {VSS VSTI VLIM VRP VDD COL VDDD}
 
 proc rect {layer x1 y1 x2 y2} {
@@ -259,7 +261,7 @@ foreach end {-1 1} {
     set ey [expr {$mp3_y + $end * $mp3_end}]
     rect metal1 [expr {$mp3_x - 0.11}] [expr {min($ey, $ey - $end * 0.3)}] [expr {$mp3_x + 0.11}] [expr {max($ey, $ey - $end * 0.3) + 0.0}]
 }
-set drain_y 5.5
+set drain_y [dict get $lane_y vsti_high gate B]
 rect metal2 [expr {$mp3_x - 0.1}] $drain_y [expr {$mp3_x + 0.1}] [expr {$mp3_y + $mp3_end}]
 lappend pieces [list B $mp3_x $drain_y $drain_y]
 set gate_x [expr {$mp3_x - 0.37}]
