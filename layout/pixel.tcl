@@ -98,15 +98,16 @@ proc place {gen name x y params {rotated 0}} {
     return [list $x $y [expr {$x + $box_w}] [expr {$y + $box_h}]]
 }
 
-# Rows of devices: name, its stripe nets from the left, gate and guard ring
+# Rows of devices: name, its stripe nets from the left, gate and guard ring. The trigger's rows
+# (vsti, nmos, mixed) are neighbours, so that A and B stay short.
 set rows {
-    vsti_low pmos {
+    limiter pmos {
+        MLIM {VSTI VT} VLIM VSTI
+    }
+    vsti pmos {
         MP1 {VT A} PD VSTI
         MBYP {VSTI VT} B VSTI
         MRS {VSTI PD} RST_N VSTI
-    }
-    vsti_high pmos {
-        MLIM {VSTI VT} VLIM VSTI
     }
     nmos nmos {
         MN1 {VSS A} PD VSS
@@ -114,19 +115,19 @@ set rows {
         MNR {VSS RST_N} A VSS
         MON {VSS RST} B VSS
     }
+    mixed pmos {
+        MSF {VSS SRC} PD SRC
+        MOP {VDDD RST} B VDDD
+    }
     vdd pmos {
         MPR {VDD RST_N} VRP VDD
         MSEL {SRC COL} RSEL_N VDD
     }
-    top pmos {
-        MSF {VSS SRC} PD SRC
-        MOP {VDDD RST} B VDDD
-    }
 }
 
 # Extra space between a row and the one below: n-well to n-well of another net, n-well to nMOS
-set row_gap {vsti_low 0 vsti_high 0 nmos 1.6 vdd 1.6 top 3.4}
-set column_gap {top 3.4}
+set row_gap {limiter 0 vsti 0 nmos 1.6 mixed 1.6 vdd 3.4}
+set column_gap {mixed 3.4}
 
 # Lanes: metal3 tracks in the channel under each row, the gates of the row below first
 proc unique {items} {
@@ -261,8 +262,19 @@ foreach end {-1 1} {
     set ey [expr {$mp3_y + $end * $mp3_end}]
     rect metal1 [expr {$mp3_x - 0.11}] [expr {min($ey, $ey - $end * 0.3)}] [expr {$mp3_x + 0.11}] [expr {max($ey, $ey - $end * 0.3) + 0.0}]
 }
-set drain_y [dict get $lane_y vsti_high gate B]
-rect metal2 [expr {$mp3_x - 0.1}] $drain_y [expr {$mp3_x + 0.1}] [expr {$mp3_y + $mp3_end}]
+set drain_top [expr {$mp3_y + $mp3_end}]
+set drain_y {}
+dict for {row lanes} $lane_y {
+    dict for {kind nets} $lanes {
+        if {[dict exists $nets B]} {
+            set candidate [dict get $nets B]
+            if {$drain_y eq "" || abs($candidate - $drain_top) < abs($drain_y - $drain_top)} {
+                set drain_y $candidate
+            }
+        }
+    }
+}
+rect metal2 [expr {$mp3_x - 0.1}] [expr {min($drain_y, $drain_top)}] [expr {$mp3_x + 0.1}] [expr {max($drain_y, $drain_top)}]
 lappend pieces [list B $mp3_x $drain_y $drain_y]
 set gate_x [expr {$mp3_x - 0.37}]
 gate_via $gate_x 3.0 1
