@@ -29,11 +29,12 @@ set lane_pitch 0.7
 set device_gap 0.55
 
 # Metal4 lines. The first seven run through the whole strip, right of the photodiode window.
-# A and B drive the trigger on a few tens of nanoamperes, so their lines sit among their own
-# devices and away from the others.
+# A, B and RST_N swing on a few tens of nanoamperes, so their lines sit among their own devices
+# or 0.7 um clear of the next line. RST_N stops at 14.18 um because the TopMetal1 around C2's
+# top-plate via must stay inside the pixel.
 set spine_x [dict create \
     VSS 8.9 VSTI 9.6 VLIM 10.3 VRP 11.0 VDD 11.7 COL 12.4 VDDD 13.1 \
-    RST_N 13.8 \
+    RST_N 14.18 \
     VT 1.4 SRC 2.1 RSEL_N 2.8 RST 3.5 PD 4.9 A 6.3 B 7.6]
 set through {VSS VSTI VLIM VRP VDD COL VDDD}
 
