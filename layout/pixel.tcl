@@ -61,7 +61,7 @@ proc gate_via {x y {upright 0}} {
 }
 
 proc via2 {x y} {
-    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
@@ -99,29 +99,28 @@ proc place {gen name x y params {rotated 0}} {
     return [list $x $y [expr {$x + $box_w}] [expr {$y + $box_h}]]
 }
 
-# Rows of devices: name, its stripe nets from the left, gate and guard ring. Gates reach the
-# channel above their row or, where the row says down, the one below. A stripe marked ^ goes up.
-# The trigger's rows meet in the channel under the nMOS row, so that A and B stay short there.
+# Rows of devices: name, its stripe nets from the left, gate and guard ring. The trigger's rows
+# (vsti, nmos, mixed) are neighbours, so that A and B stay short.
 set rows {
-    limiter pmos up {
+    limiter pmos {
         MLIM {VSTI VT} VLIM VSTI
     }
-    vsti pmos up {
-        MP1 {VT A^} PD VSTI
+    vsti pmos {
+        MP1 {VT A} PD VSTI
         MBYP {VSTI VT} B VSTI
         MRS {VSTI PD} RST_N VSTI
     }
-    nmos nmos down {
+    nmos nmos {
         MN1 {VSS A} PD VSS
         MN3 {VSS B} A VSS
         MNR {VSS RST_N} A VSS
         MON {VSS RST} B VSS
     }
-    mixed pmos down {
+    mixed pmos {
         MSF {VSS SRC} PD SRC
         MOP {VDDD RST} B VDDD
     }
-    vdd pmos up {
+    vdd pmos {
         MPR {VDD RST_N} VRP VDD
         MSEL {SRC COL} RSEL_N VDD
     }
@@ -131,6 +130,7 @@ set rows {
 set row_gap {limiter 0 vsti 0 nmos 1.6 mixed 1.6 vdd 3.4}
 set column_gap {mixed 3.4}
 
+# Lanes: metal3 tracks in the channel under each row, the gates of the row below first
 proc unique {items} {
     set out {}
     foreach item $items {
@@ -139,47 +139,38 @@ proc unique {items} {
     return $out
 }
 
-# Lanes: metal3 tracks in the channel under each row, one a net. Nets rising from the row below
-# come first, so that a drop from above never meets a drop from below at the same height.
-proc lanes {channel nets} {
-    global y lane_y lane_pitch
-    foreach net [unique $nets] {
-        dict set lane_y $channel $net $y
-        set y [expr {$y + $lane_pitch}]
-    }
-}
-
 set pieces {}
 set lane_y [dict create]
 set y [expr {[lindex $window 3] + 0.25}]
-set rising {}
-set rising_nets {}
+set below_gates {}
 set below_top 0.0
-set rising_top 0.0
+set below_gate_y 0.0
 set boxes [dict create]
-foreach {row kind gates devices} $rows {
-    set falling_nets {}
+foreach {row kind devices} $rows {
+    set stripe_nets {}
+    set gate_nets {}
     foreach {name stripes gate ring} $devices {
-        foreach net $stripes {
-            if {![string match *^ $net]} {lappend falling_nets $net}
-        }
-        lappend falling_nets $ring
-        if {$gates eq "down"} {lappend falling_nets $gate}
+        lappend stripe_nets {*}$stripes $ring
+        lappend gate_nets $gate
     }
+    set stripe_nets [unique $stripe_nets]
+    set gate_nets [unique $gate_nets]
 
-    set y [expr {max($y, $rising_top + 0.45, $below_top + 0.05)}]
-    lanes $row [concat $rising_nets $falling_nets]
-    foreach {net px py} $rising {
-        lappend pieces [list $net $px $py [dict get $lane_y $row $net]]
+    # gate lanes of the row below, then this row's stripe lanes
+    set y [expr {max($y, $below_gate_y + 0.45)}]
+    foreach net $below_gates {
+        dict set lane_y $row gate $net $y
+        set y [expr {$y + $lane_pitch}]
+    }
+    foreach net $stripe_nets {
+        dict set lane_y $row stripe $net $y
+        set y [expr {$y + $lane_pitch}]
     }
     set base [expr {max($y - 0.55, $below_top + [dict get $row_gap $row])}]
 
     set x 0.9
     set top $base
-    set rising {}
-    set rising_nets {}
-    set rising_stripes {}
-    set rising_top $base
+    set gate_top $base
     foreach {name stripes gate ring} $devices {
         set params [dict get $sizes $name]
         set gen [expr {$kind eq "pmos" ? "sg13_hv_pmos" : "sg13_hv_nmos"}]
@@ -188,11 +179,18 @@ foreach {row kind gates devices} $rows {
         }
         set box [place $gen $name $x $base [dict merge {nf 1 guard 1 gtc 0 conn_gates 1 viagate 0 doports 0} $params]]
         dict set boxes $name $box
+        lappend placed($row) $name $box $stripes $gate $ring
         set x [expr {[lindex $box 2] + $device_gap}]
         set top [expr {max($top, [lindex $box 3])}]
+    }
+    set below_top $top
+    set below_gates $gate_nets
+    set row_of($row) $placed($row)
 
-        set w [dict get $params w]
-        set l [dict get $params l]
+    # wire each device to its lanes
+    foreach {name box stripes gate ring} $placed($row) {
+        set w [dict get $sizes $name w]
+        set l [dict get $sizes $name l]
         set cx [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}]
         set cy [expr {$base + $w / 2.0 + 0.59}]
         set pitch [expr {$l + 0.38}]
@@ -209,49 +207,46 @@ foreach {row kind gates devices} $rows {
                 set inner [expr {$side > 0 ? max($cx + 0.1, $sx - 0.35) : min($cx - 0.1, $sx + 0.35)}]
                 rect metal1 [expr {min($inner, $sx)}] [expr {$cy - 0.08}] [expr {max($inner, $sx)}] [expr {$cy + 0.08}]
             }
-            if {[string match *^ $net]} {
-                set net [string trimright $net ^]
-                lappend rising $net $sx $cy
-                lappend rising_stripes $net
-            } else {
-                lappend pieces [list $net $sx $cy [dict get $lane_y $row $net]]
-            }
+            lappend pieces [list $net $sx $cy [dict get $lane_y $row stripe $net]]
             incr k
         }
 
-        # via on the top gate bar, or on the bottom one for a row whose gates go down
-        if {$gates eq "down"} {
-            set gy [expr {$cy - $w / 2.0 - 0.22}]
-            gate_via $cx $gy
-            lappend pieces [list $gate $cx $gy [dict get $lane_y $row $gate]]
-        } else {
-            set gy [expr {$cy + $w / 2.0 + 0.22}]
-            gate_via $cx $gy
-            lappend rising $gate $cx $gy
-            lappend rising_nets $gate
-            set rising_top [expr {max($rising_top, $gy)}]
-        }
+        set gy [expr {$cy + $w / 2.0 + 0.22}]
+        gate_via $cx $gy
+        lappend gate_pins($row) $gate $cx $gy
+        set gate_top [expr {max($gate_top, $gy)}]
 
         set tie_x [expr {[lindex $box 0] - 0.12}]
         via1 $tie_x $cy
-        lappend pieces [list $ring $tie_x $cy [dict get $lane_y $row $ring]]
+        lappend pieces [list $ring $tie_x $cy [dict get $lane_y $row stripe $ring]]
     }
-    set below_top $top
-
-    # a gate's lane lies below a rising stripe's, which clears MP1's gate drop from MN1's drain
-    set rising_nets [concat $rising_nets $rising_stripes]
+    set below_gate_y $gate_top
+    set last_row $row
 }
 
-# Nets rising from the last row, then the lanes that bring RSEL_N and RST to the left edge
-set y [expr {max($y, $rising_top + 0.45, $below_top + 0.05)}]
-lanes end $rising_nets
-foreach {net px py} $rising {
-    lappend pieces [list $net $px $py [dict get $lane_y end $net]]
+# Gate lanes of the last row, then the lanes that bring RSEL_N and RST to the left edge
+set y [expr {max($y, $below_gate_y + 0.45)}]
+foreach net $below_gates {
+    dict set lane_y end gate $net $y
+    set y [expr {$y + $lane_pitch}]
 }
 set edge_y [dict create]
 foreach net {RSEL_N RST} {
     dict set edge_y $net $y
     set y [expr {$y + $lane_pitch}]
+}
+
+# Gates up to the lanes of the channel above their row
+set row_names {}
+foreach {row kind devices} $rows {lappend row_names $row}
+lappend row_names end
+set i 0
+foreach {row kind devices} $rows {
+    set above [lindex $row_names [expr {$i + 1}]]
+    foreach {net gx gy} $gate_pins($row) {
+        lappend pieces [list $net $gx $gy [dict get $lane_y $above gate $net]]
+    }
+    incr i
 }
 
 # MP3 stands on its end right of the window, because 16 um does not fit across the pixel.
@@ -270,11 +265,13 @@ foreach end {-1 1} {
 }
 set drain_top [expr {$mp3_y + $mp3_end}]
 set drain_y {}
-dict for {channel nets} $lane_y {
-    if {[dict exists $nets B]} {
-        set candidate [dict get $nets B]
-        if {$drain_y eq "" || abs($candidate - $drain_top) < abs($drain_y - $drain_top)} {
-            set drain_y $candidate
+dict for {row lanes} $lane_y {
+    dict for {kind nets} $lanes {
+        if {[dict exists $nets B]} {
+            set candidate [dict get $nets B]
+            if {$drain_y eq "" || abs($candidate - $drain_top) < abs($drain_y - $drain_top)} {
+                set drain_y $candidate
+            }
         }
     }
 }
