@@ -110,8 +110,9 @@ generators, each device in its own guard ring, hand placement and explicit wires
 sizes sit in one table at the top of the script. The photodiode window (8 um by 8 um) is kept in
 the lower left corner, free of devices and metal. MP3 (0.3/16 um) is too long to lie across a
 15 um pixel, so it stands on its end beside the window. The other devices sit in five rows above
-the window, grouped by well: the VSTI devices (two rows, sharing MP3's well), the nMOS row, the VDD
-row (MPR and MSEL) and a top row with MSF in its own SRC well and MOP on VDDD.
+the window, grouped by well. From the bottom they are MLIM, then MP1, MBYP and MRS (both rows in
+VSTI wells next to MP3's), the nMOS row, MSF in its own SRC well beside MOP on VDDD, and MPR with
+MSEL on VDD at the top. The trigger's devices are in neighbouring rows to keep A and B short.
 
 Every net has a metal3 lane in the channel under each row that uses it. Stripes and ring ties drop
 to their lanes in metal2, gates rise from a via on the top gate bar to the lanes of the channel
@@ -127,31 +128,51 @@ of each pixel. Both cells are clean in DRC and LVS (``signoff run signoff/pixel_
 
 .. image:: layout_pixel_strip.png
 
-Charge per reset with the drawn pixel:
+Figures of the drawn pixel:
 
-===============  =======  ===================  ==============  ==============
-Bench            Corner   Condition            Schematic (e-)  Extracted (e-)
-===============  =======  ===================  ==============  ==============
-``pixel_1n``     typical  27 C, VSTI 1.65 V    631,760         732,360
-``pixel_1n``     typical  0 C, VSTI 1.5 V      537,062         623,467
-``pixel_1n``     typical  70 C, VSTI 1.5 V     572,370         663,060
-``strip_reset``  typical  27 C, VSTI 1.65 V                    732,803
-``strip_reset``  slow     0 C, VSTI 1.5 V                      645,564
-``strip_reset``  fast     70 C, VSTI 1.8 V                     830,487
-===============  =======  ===================  ==============  ==============
+===============  =======  ===================  =================  ==========  ==========
+Bench            Corner   Condition            Figure             Schematic   Extracted
+===============  =======  ===================  =================  ==========  ==========
+``pixel_1n``     typical  27 C, VSTI 1.65 V    charge (e-)        631,760     724,850
+``pixel_1n``     typical  0 C, VSTI 1.5 V      charge (e-)        537,062     617,173
+``pixel_1n``     typical  70 C, VSTI 1.5 V     charge (e-)        572,370     656,330
+``pixel_1n``     typical  27 C, VSTI 1.65 V    power (nW)         25.0        26.6
+``pixel_1n``     typical  27 C, VSTI 1.65 V    RST pulse (ns)     577         1,488
+``pixel_10n``    typical  four conditions      dead time (ns)     141 to 187  341 to 413
+``strip_reset``  typical  27 C, VSTI 1.65 V    charge (e-)                    725,304
+``strip_reset``  slow     0 C, VSTI 1.5 V      charge (e-)                    639,371
+``strip_reset``  fast     70 C, VSTI 1.8 V     charge (e-)                    820,965
+===============  =======  ===================  =================  ==========  ==========
 
-The extracted pixel carries 147 fF of wiring capacitance, of which 15.8 fF is on PD and
-16.8 fF on RST_N. PD's share explains the 16% rise in the charge per reset. RST_N's wiring more
-than doubles the 13 fF of C2, so the reset gate moves more slowly than in the schematic.
+The four conditions of ``pixel_10n`` are 0 and 70 C at VSTI 1.5 and 1.8 V. In ``strip_reset``
+one pixel of the strip is lit and the other three stay dark, and none of them resets. The
+extracted pixel carries 131 fF of wiring capacitance, of which 14.3 fF is on PD, which explains
+the rise of about 15% in the charge per reset.
 
 Pixel does not fit 15 um by 20 um
     The pixel holds five well potentials (VSTI, VDD, SRC, VDDD and the substrate). Thick-oxide
     n-wells of different nets need 1.8 um of p-well between them, and the generator's n-well
     reaches 0.77 um beyond its fixed box, so two unlike pMOS rows are at least 3.3 um apart.
-    Above the 8.5 um taken by the window, the five rows and their well gaps need about 19 um of
+    Above the 8.5 um taken by the window, the five rows and their well gaps need about 21 um of
     height before any wiring, and the lanes of the channels add about 22 um (32 lanes at
     0.7 um). The pixel is therefore drawn at 15 um by 45 um. Reaching 20 um would need shared
     wells without a ring for each device, and wiring over the devices instead of in channels.
+
+Dead time doubled on the extracted pixel
+    With the drawn pixel, ``pixel_10n`` at typical gives 341 to 413 ns against 141 to 187 ns on
+    the schematic (limit 200 ns). The trigger's nodes carry wiring capacitance that the
+    schematic does not have: 5.9 fF on A, 8.5 fF on B and 8.8 fF on RST_N. A and B rise on the
+    small difference between two currents near the trip, so this capacitance adds directly to
+    the delay. The first layout had 8.9 fF on A, 16.3 fF on B and 16.8 fF on RST_N and gave
+    356 to 443 ns. We put the A and B lines among their own devices, placed the trigger's rows
+    side by side and moved RST_N's line 0.7 um away from VDDD. That halved the wiring on B and
+    RST_N but gained only 15 to 30 ns. Meeting all the trigger's nets in one channel gave 361 to
+    452 ns and dropped the charge per reset at 0 C to 485,529 e-, so it was reverted. About half
+    of what is left on A and B is to the substrate (3.0 fF and 3.5 fF), from the gate bars and
+    drain pads beside each device's own guard ring. The reset output pulse also widens from
+    577 ns to 1,488 ns (``pixel_1n``, typical), because B has more to charge after each reset.
+    The row is still missed. A trigger drawn compactly, without a ring around each device, or
+    more current in the trigger stages would be needed.
 
 Wells at the side edges
     The row wells start 0.13 um inside the left edge and MP3's well ends at the right edge. The
@@ -175,8 +196,8 @@ Metal1 area on thin stripes
 
 Rings too close together
     With 0.3 um between fixed boxes, the rings' metal1 and contacts of neighbouring devices were
-    0.14 um apart (Cnt.b and M1.b, 63 errors). The gap is now 0.55 um. MRS then overlapped MP3
-    at the end of the upper VSTI row and was moved to the lower one.
+    0.14 um apart (Cnt.b and M1.b, 63 errors). The gap is now 0.55 um. MRS then no longer fitted
+    beside MLIM and MP3, so it moved to the row of MP1 and MBYP.
 
 TopMetal1 short of the top-plate via
     The TopMetal1 strip from C1 ended 0.31 um past its TopVia1 (TV1.d needs 0.42 um). It now
