@@ -23,7 +23,6 @@ set sizes {
     C2 {w 3 l 3}
 }
 
-set width 15.0
 set window {0.3 0.5 8.3 8.5}
 set lane_pitch 0.7
 set device_gap 0.55
@@ -185,7 +184,6 @@ foreach {row kind devices} $rows {
     }
     set below_top $top
     set below_gates $gate_nets
-    set row_of($row) $placed($row)
 
     # wire each device to its lanes
     foreach {name box stripes gate ring} $placed($row) {
@@ -221,7 +219,6 @@ foreach {row kind devices} $rows {
         lappend pieces [list $ring $tie_x $cy [dict get $lane_y $row stripe $ring]]
     }
     set below_gate_y $gate_top
-    set last_row $row
 }
 
 # Gate lanes of the last row, then the lanes that bring RSEL_N and RST to the left edge
@@ -259,10 +256,14 @@ set ring_y [expr {[lindex $mp3_box 1] - 0.12}]
 via1 $mp3_x $ring_y
 rect metal2 [expr {$mp3_x - 0.1}] $ring_y [expr {$mp3_x + 0.1}] [expr {$mp3_y - $mp3_end}]
 lappend pieces [list VSTI $mp3_x $ring_y $ring_y]
+
+# metal1 area on the thin stripes
 foreach end {-1 1} {
     set ey [expr {$mp3_y + $end * $mp3_end}]
-    rect metal1 [expr {$mp3_x - 0.11}] [expr {min($ey, $ey - $end * 0.3)}] [expr {$mp3_x + 0.11}] [expr {max($ey, $ey - $end * 0.3) + 0.0}]
+    rect metal1 [expr {$mp3_x - 0.11}] [expr {min($ey, $ey - $end * 0.3)}] [expr {$mp3_x + 0.11}] [expr {max($ey, $ey - $end * 0.3)}]
 }
+
+# drain to the nearest B lane
 set drain_top [expr {$mp3_y + $mp3_end}]
 set drain_y {}
 dict for {row lanes} $lane_y {
@@ -277,6 +278,8 @@ dict for {row lanes} $lane_y {
 }
 rect metal2 [expr {$mp3_x - 0.1}] [expr {min($drain_y, $drain_top)}] [expr {$mp3_x + 0.1}] [expr {max($drain_y, $drain_top)}]
 lappend pieces [list B $mp3_x $drain_y $drain_y]
+
+# gate via on the side bar, with enough metal2 for its minimum area
 set gate_x [expr {$mp3_x - 0.37}]
 gate_via $gate_x 3.0 1
 rect metal2 [expr {$gate_x - 0.1}] 2.6 [expr {$gate_x + 0.1}] 3.4
@@ -363,7 +366,6 @@ proc well {names} {
     }
     rect nwell [expr {$x1 - 0.77}] [expr {$y1 - 0.77}] [expr {$x2 + 0.77}] [expr {$y2 + 0.77}]
 }
-dict set boxes MP3 $mp3_box
 well {MP1 MBYP MRS}
 well {MLIM}
 well {MPR MSEL}
@@ -399,6 +401,7 @@ dict for {net ey} $edge_y {
 }
 puts $out "dict set pixel_ports PD {$pd_place}"
 close $out
+
 select top cell
 gds write pixel.gds
 quit -noprompt
