@@ -138,7 +138,10 @@ Bench            Corner   Condition            Figure             Schematic   Ex
 ``pixel_1n``     typical  70 C, VSTI 1.5 V     charge (e-)        572,370     656,330
 ``pixel_1n``     typical  27 C, VSTI 1.65 V    power (nW)         25.0        26.6
 ``pixel_1n``     typical  27 C, VSTI 1.65 V    RST pulse (ns)     577         1,488
+``pixel_1n``     slow     0 C, VSTI 1.5 V      charge (e-)                    639,984
 ``pixel_10n``    typical  four conditions      dead time (ns)     141 to 187  341 to 413
+``pixel_10n``    slow     four conditions      dead time (ns)     159 to 263  379 to 561
+``pixel_10n``    fast     four conditions      dead time (ns)     128 to 138  302 to 325
 ``strip_reset``  typical  27 C, VSTI 1.65 V    charge (e-)                    725,304
 ``strip_reset``  slow     0 C, VSTI 1.5 V      charge (e-)                    639,371
 ``strip_reset``  fast     70 C, VSTI 1.8 V     charge (e-)                    820,965
@@ -159,15 +162,15 @@ Pixel does not fit 15 um by 20 um
     wells without a ring for each device, and wiring over the devices instead of in channels.
 
 Dead time doubled on the extracted pixel
-    With the drawn pixel, ``pixel_10n`` at typical gives 341 to 413 ns against 141 to 187 ns on
-    the schematic (limit 200 ns). The trigger's nodes carry wiring capacitance that the
+    With the drawn pixel, ``pixel_10n`` gives 302 to 561 ns across the three corners against 128
+    to 263 ns on the schematic (limit 200 ns), so the row now misses at every corner. The trigger's nodes carry wiring capacitance that the
     schematic does not have: 5.9 fF on A, 8.5 fF on B and 8.8 fF on RST_N. A and B rise on the
     small difference between two currents near the trip, so this capacitance adds directly to
     the delay. The first layout had 8.9 fF on A, 16.3 fF on B and 16.8 fF on RST_N and gave
-    356 to 443 ns. We put the A and B lines among their own devices, placed the trigger's rows
+    356 to 443 ns at typical. We put the A and B lines among their own devices, placed the trigger's rows
     side by side and moved RST_N's line 0.7 um away from VDDD. That halved the wiring on B and
-    RST_N but gained only 15 to 30 ns. Meeting all the trigger's nets in one channel gave 361 to
-    452 ns and dropped the charge per reset at 0 C to 485,529 e-, so it was reverted. About half
+    RST_N but gained only 15 to 30 ns at typical. Meeting all the trigger's nets in one channel
+    gave 361 to 452 ns and dropped the charge per reset at 0 C to 485,529 e-, so it was reverted. About half
     of what is left on A and B is to the substrate (3.0 fF and 3.5 fF), from the gate bars and
     drain pads beside each device's own guard ring. The reset output pulse also widens from
     577 ns to 1,488 ns (``pixel_1n``, typical), because B has more to charge after each reset.
