@@ -7,17 +7,15 @@ vdd vdd 0 {vdd}
 vsti vsti 0 {vsti}
 vddd vddd 0 {vddd}
 
-* stand-ins for bias_core's VLIM and VRP legs
-ilim vlim 0 20n
-xdlim vlim vlim vsti vsti sg13_hv_pmos w=1u l=8u ng=1 m=1
-irp vrp 0 100n
-xdrp vrp vrp vdd vdd sg13_hv_pmos w=1u l=8u ng=1 m=1
-
-* column load stand-in
-ibp vbp 0 1u
-xdbp vbp vbp vdd vdd sg13_hv_pmos w=1u l=8u ng=1 m=1
-xload col vbp vdd vdd sg13_hv_pmos w=1u l=8u ng=1 m=1
-ccol col 0 100f
+* bias reference and column load, as in the column
+xbias vdd vsti 0 vbp vbn vlim vrp bias_core
+xload vdd vbp col mirror_bank
+xwcol col 0 cparasitic c=100f
+xwvlim vlim 0 cparasitic c=50f
+xwvrp vrp 0 cparasitic c=50f
+* gates of the other fifteen pixels, as bias.sp loads sixteen
+cvlim vlim vsti 940f
+cvrp vrp vdd 940f
 rsel rseln vdd 10k
 
 * no photocurrent, PD forced, reset gate left to idle at VDD

@@ -10,17 +10,15 @@ vdd vdd 0 {vdd}
 vsti vsti 0 {vsti}
 vddd vddd 0 {vddd}
 
-* stand-ins for bias_core's VLIM and VRP legs
-ilim vlim 0 20n
-xdlim vlim vlim vsti vsti sg13_hv_pmos w=1u l=8u ng=1 m=1
-irp vrp 0 100n
-xdrp vrp vrp vdd vdd sg13_hv_pmos w=1u l=8u ng=1 m=1
-
-* column load stand-in
-ibp vbp 0 1u
-xdbp vbp vbp vdd vdd sg13_hv_pmos w=1u l=8u ng=1 m=1
-xload col vbp vdd vdd sg13_hv_pmos w=1u l=8u ng=1 m=1
-ccol col 0 100f
+* bias reference and column load, as in the column
+xbias vdd vsti 0 vbp vbn vlim vrp bias_core
+xload vdd vbp col mirror_bank
+xwcol col 0 cparasitic c=100f
+xwvlim vlim 0 cparasitic c=50f
+xwvrp vrp 0 cparasitic c=50f
+* gates of the other fifteen pixels, as bias.sp loads sixteen
+cvlim vlim vsti 940f
+cvrp vrp vdd 940f
 rsel rseln vdd 10k
 
 * pixel with PD forced, the source is also the noise input
@@ -42,11 +40,11 @@ let trip_mv = vth * 1e3
 echo "trip_mv = $&trip_mv"
 
 * bias just above the jump, with the trigger output at 0.3 V
-let vhigh = vth + 5m
+* The fine sweep starts from 1.2 V again because an operating point inside the hysteresis can land
+* on the switched branch, whatever the nodeset says.
 let vlow = vth - 1m
-set vhighv = "$&vhigh"
 set vlowv = "$&vlow"
-dc vin $vhighv $vlowv -10u
+dc vin 1.2 $vlowv -20u
 meas dc vbias find v(pd) when v(xdut.a)=0.3 rise=1
 set vbiasv = "$&vbias"
 alter vin dc = $vbiasv
