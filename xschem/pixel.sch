@@ -24,8 +24,8 @@ C {ipin.sym} -400 -320 0 0 {name=p8 lab=VRP}
 C {lab_pin.sym} -400 -320 0 1 {name=lp8 sig_type=std_logic lab=VRP}
 C {opin.sym} -400 -280 0 0 {name=p10 lab=RST}
 C {lab_pin.sym} -400 -280 0 1 {name=lp10 sig_type=std_logic lab=RST}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=MLIM l=8u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {limiter: 3:1 copy of the VLIM leg, about 60 nA, sets the trigger speed} 60 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=MLIM l=8u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {limiter: 3:2 copy of the VLIM leg, about 30 nA, caps the crowbar current at fast and 70 C} 60 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -400 0 0 {name=MBYP l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {bypass: opened by B, carries the output edge} 460 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -400 0 0 {name=MP1 l=5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -36,14 +36,14 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=MP3 l=16u w=0.3u ng=1 m=1 model=
 T {weak pull-up, a few nA, keeps B's trip low} 60 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -100 0 0 {name=MN3 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {minimum size to keep A light} 460 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -100 0 0 {name=MNR l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {reset pull-down, beats the pull-up early in the edge} 860 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -100 0 0 {name=MNR l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {reset pull-down, minimum width because its gate loads A, still beats the 100 nA pull-up} 860 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -100 0 0 {name=MPR l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {pull-up: 1:1 copy of the VRP leg, 100 nA sets the release} 1260 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MRS l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {reset switch, narrow for low drain leakage, gate idles at VDD} 60 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 200 0 0 {name=MSF l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {follower, well on its own source; long L raises VSG so COL clears the select drop} 460 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 200 0 0 {name=MSF l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {follower, well on its own source; W/L of 0.5 raises VSG so COL clears the select drop, small gate area keeps a read's kick into PD small} 460 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 200 0 0 {name=MSEL l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {row select, wide for a small drop with its well at VDD} 860 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=MOP l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

@@ -1,0 +1,65 @@
+pixel charge per reset under reads at eight phases
+
+.option gmin=1e-12 rshunt=1e14
+
+* supplies
+vdd vdd 0 {vdd}
+vsti vsti 0 {vsti}
+vddd vddd 0 {vddd}
+
+* bias reference and column load, as in the column
+xbias vdd vsti 0 vbp vbn vlim vrp bias_core
+xload vdd vbp col mirror_bank
+xwcol col 0 cparasitic c=100f
+xwvlim vlim 0 cparasitic c=50f
+xwvrp vrp 0 cparasitic c=50f
+* gates of the other fifteen pixels, as bias.sp loads sixteen
+cvlim vlim vsti 940f
+cvrp vrp vdd 940f
+
+* row select and sample strobe from the logic rail, 3 us every 64 us from the read phase
+.param phase=20u
+.param high={vddd}
+vsel drive 0 pulse(0 {high} {phase} 0.2n 0.2n 3u 64u)
+rsel drive sel 2k
+xsel vdd vddd 0 sel selp rseln level_shifter
+xwsel rseln 0 cparasitic c=50f
+vsh sample 0 pulse(0 {high} {phase} 0.2n 0.2n 2.5u 64u)
+rsh sample sh 2k
+xshift vdd vddd 0 sh shp shn level_shifter
+xhold vdd 0 col hold shp shn sample_hold
+
+* pixel under test
+xdut vdd vsti vddd 0 pd col rseln vlim vrp rst pixel
+* reset output: its wire to the column's edge and one standard-cell input
+xwrst rst 0 cparasitic c=50f
+xcell seen rst vddd 0 sg13g2_inv_1
+xdpd pd 0 ddnwpsub l=8u w=8u
+iph pd 0 1n
+
+* start just above the trip point so the first reset comes early
+.ic v(pd)=0.75 v(xdut.a)=0 v(xdut.b)={vsti} v(xdut.rst_n)={vdd}
+
+.control
+* eight read phases 8 us apart
+foreach start 20u 28u 36u 44u 52u 60u 68u 76u
+  alterparam phase = $start
+  reset
+  save v(vdd) v(vddd) v(pd) v(rst) v(rseln) v(xdut.src) v(col)
+  * With steps over 0.1 us the trigger now and then stops the run with "timestep too small" as it trips.
+  tran 0.1u 2.5m
+  write pixel_read_{$start}.raw v(vdd) v(vddd) v(pd) v(rst) v(rseln) v(xdut.src) v(col)
+  rusage time tranpoints
+  destroy all
+end
+
+* the same pixel never read
+alterparam high = 0
+reset
+save v(vdd) v(vddd) v(pd) v(rst) v(rseln) v(xdut.src) v(col)
+tran 0.1u 2.5m
+write pixel_read_none.raw v(vdd) v(vddd) v(pd) v(rst) v(rseln) v(xdut.src) v(col)
+rusage time tranpoints
+.endc
+
+.end
