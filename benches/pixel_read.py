@@ -20,6 +20,7 @@ ELECTRON = 1.602177e-19
 SELECT = 3e-6  # s, select pulse width
 SLOPE_SPAN = 2e-6  # s before a select over which PD's own slope is fitted
 QUIET = 5e-6  # s around a read in which no reset may fall for its kick to count
+RESET_LIFT = 0.3  # V, a rise of PD within one read that only a reset makes
 
 
 def rising_edges(time, signal, level):
@@ -58,6 +59,8 @@ def kicks(run, resets):
         before = (run.time >= start - SLOPE_SPAN) & (run.time <= start)
         slope, offset = np.polyfit(run.time[before], pd[before], 1)
         during = (run.time >= start) & (run.time <= end)
+        if np.ptp(pd[during]) > RESET_LIFT:
+            raise MeasurementError(f"PD jumped {np.ptp(pd[during]):.2f} V during the read at {start * 1e6:.1f} us with no reset on RST")
         found.append(float(np.max(pd[during] - (slope * run.time[during] + offset))))
     return found
 

@@ -24,8 +24,8 @@ C {ipin.sym} -400 -320 0 0 {name=p8 lab=VRP}
 C {lab_pin.sym} -400 -320 0 1 {name=lp8 sig_type=std_logic lab=VRP}
 C {opin.sym} -400 -280 0 0 {name=p10 lab=RST}
 C {lab_pin.sym} -400 -280 0 1 {name=lp10 sig_type=std_logic lab=RST}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=MLIM l=8u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {limiter: 3:2 copy of the VLIM leg, about 30 nA, caps the crowbar current at fast and 70 C} 60 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=MLIM l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {limiter: 2:1 copy of the VLIM leg, about 40 nA; less current cuts the crowbar at fast but slows the trip at slow} 60 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -400 0 0 {name=MBYP l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {bypass: opened by B, carries the output edge} 460 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -400 0 0 {name=MP1 l=5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
