@@ -45,7 +45,7 @@ let trip_mv = vth * 1e3
 echo "trip_mv = $&trip_mv"
 alter iph dc = 10n
 
-save v(pd) v(xdut.a)
+save v(pd) v(xdut.a) v(rst_dut) v(vddd)
 tran 1n 26u
 * take the crossing after the first full reset
 meas tran tfirst when v(pd)=1.2 rise=1
@@ -55,6 +55,13 @@ let tend = tcross + 2u
 meas tran tpeak max_at v(pd) from=tcross to=tend
 let dead_time_ns = (tpeak - tcross) * 1e9
 echo "dead_time_ns = $&dead_time_ns"
+
+* reset output pulse width at half the logic rail
+let halfvddd = 0.5 * v(vddd)
+meas tran rise2 when v(rst_dut)=halfvddd rise=2
+meas tran fall2 when v(rst_dut)=halfvddd fall=2
+let rst_pulse_ns = (fall2 - rise2) * 1e9
+echo "rst_pulse_ns = $&rst_pulse_ns"
 .endc
 
 .end
