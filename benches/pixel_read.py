@@ -1,8 +1,13 @@
 #!/usr/bin/env python3
-"""Charge per reset of pixel_read's pixels, with and without reads."""
+"""Charge per reset of one pixel read at eight phases, against the same pixel never read.
+
+Each phase is its own run of benches/pixel_read.sp. A run that ngspice stops with "timestep too
+small" as the trigger trips is made again with smaller steps, as the column bench does.
+"""
 
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -38,7 +43,7 @@ def reset_times(run):
     found = rising_edges(run.time, run["v(rst)"], level)
     if len(found) < RESETS:
         raise MeasurementError(f"the pixel reset {len(found)} times, {RESETS} needed")
-    return found[:RESETS]
+    return found
 
 
 def kicks(run, resets):
@@ -66,19 +71,57 @@ def kicks(run, resets):
 
 
 PHASES = ("20u", "28u", "36u", "44u", "52u", "60u", "68u", "76u")
+STEPS = ("0.1u", "20n")  # largest time steps, tried in turn
+SAVED = "v(vdd) v(vddd) v(pd) v(rst) v(rseln) v(xdut.src) v(col)"
+
+
+def simulate(folder, name, phase):
+    """One run of the deck at a read phase (None: never read); its waves, time points and analysis time."""
+    body = (ROOT / "benches/pixel_read.sp").read_text().split("\n", 1)[1]
+    body = body.replace(".param phase=20u", f".param phase={phase or '20u'}")
+    if phase is None:
+        body = body.replace(".param high={vddd}", ".param high=0")
+    body = body.replace("write pixel_read.raw", f"write {name}.raw")
+    for step in STEPS:
+        deck = folder / f"{name}.sp"
+        deck.write_text(f"* {name}\n.include \"{os.environ['SIGNOFF_HEADER']}\"\n.include \"{os.environ['SIGNOFF_NETLIST']}\"\n"
+                        + body.replace("tran 0.1u 2.5m", f"tran 0.1u 2.5m 0 {step}"))
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (folder / f"{name}.log").write_text(log)
+        trouble = re.findall(r"(?im)^.*(?:\berror\b|timestep too small|simulation\(s\) aborted|no such vector).*$", log)
+        if not done.returncode and not trouble:
+            break
+        if "timestep too small" not in " ".join(trouble).lower() or step == STEPS[-1]:
+            raise MeasurementError(f"ngspice failed on {name}: {'; '.join(trouble[:3]) or f'exit code {done.returncode}'}")
+        print(f"{name}: ngspice stopped with steps up to {step}s; running again with smaller steps")
+    if "Transient op started" in log:
+        raise MeasurementError(f"{name}: the operating point did not converge and ngspice fell back to a transient one")
+    points = re.search(r"(?i)transient timepoints\s*=\s*(\d+)", log)
+    seconds = re.search(r"(?i)total analysis time \(seconds\) = (\S+)", log)
+    if not points or not seconds:
+        raise MeasurementError(f"{name}: ngspice printed no time points or analysis time")
+    return waves.load(folder / f"{name}.raw"), int(points[1]), float(seconds[1])
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    runs = [waves.load(folder / f"pixel_read_{phase}.raw") for phase in PHASES]
-    unread = waves.load(folder / "pixel_read_none.raw")
+    points = 0
+    seconds = 0.0
+    runs = []
+    for phase in PHASES + (None,):
+        run, count, analysis = simulate(folder, f"pixel_read_{phase or 'none'}", phase)
+        runs.append(run)
+        points += count
+        seconds += analysis
+    unread = runs.pop()
 
     totals = []
     spreads = []
     lifted = []
     for name, run in zip(PHASES + ("none",), runs + [unread]):
         resets = reset_times(run)
-        charge = LIGHT * np.diff(resets) / ELECTRON
+        charge = LIGHT * np.diff(resets[:RESETS]) / ELECTRON
         totals.append(float(np.sum(charge)))
         spreads.append(float(np.std(charge)))
         if name != "none":
@@ -89,10 +132,7 @@ def main():
         raise MeasurementError("no read fell clear of a reset, so the kick was not measured")
     difference = np.array(totals[:-1]) - totals[-1]
 
-    log = (folder / "run.log").read_text() if (folder / "run.log").is_file() else ""
-    times = [float(value) for value in re.findall(r"(?i)total analysis time \(seconds\) = (\S+)", log)]
-    points = [int(value) for value in re.findall(r"(?i)transient timepoints\s*=\s*(\d+)", log)]
-    print(f"accepted time points {sum(points)}, analysis time {sum(times):.1f} s, over {len(times)} runs")
+    print(f"accepted time points {points}, analysis time {seconds:.1f} s, over {len(PHASES) + 1} runs")
 
     print(f"read differences from the unread total: {', '.join(f'{value:.0f}' for value in difference)} e-")
     print(f"reset_spread_e = {max(spreads[:-1]):.1f}")

@@ -41,24 +41,9 @@ iph pd 0 1n
 .ic v(pd)=0.75 v(xdut.a)=0 v(xdut.b)={vsti} v(xdut.rst_n)={vdd}
 
 .control
-* eight read phases 8 us apart
-foreach start 20u 28u 36u 44u 52u 60u 68u 76u
-  alterparam phase = $start
-  reset
-  save v(vdd) v(vddd) v(pd) v(rst) v(rseln) v(xdut.src) v(col)
-  * With steps over 0.1 us the trigger now and then stops the run with "timestep too small" as it trips.
-  tran 0.1u 2.5m
-  write pixel_read_{$start}.raw v(vdd) v(vddd) v(pd) v(rst) v(rseln) v(xdut.src) v(col)
-  rusage time tranpoints
-  destroy all
-end
-
-* the same pixel never read
-alterparam high = 0
-reset
 save v(vdd) v(vddd) v(pd) v(rst) v(rseln) v(xdut.src) v(col)
 tran 0.1u 2.5m
-write pixel_read_none.raw v(vdd) v(vddd) v(pd) v(rst) v(rseln) v(xdut.src) v(col)
+write pixel_read.raw v(vdd) v(vddd) v(pd) v(rst) v(rseln) v(xdut.src) v(col)
 rusage time tranpoints
 .endc
 

@@ -40,6 +40,55 @@ First reset at t = 0
     hysteresis has two operating points. The pixel and column decks also set A, B and RST_N to
     their idle levels.
 
+Pixel benches biased from ideal currents
+    The pixel benches forced 20 nA into VLIM and 100 nA into VRP at every corner, which the
+    column never does (the reference gives the limiter line 15.8 nA at slow and 0 C). They now
+    take VLIM and VRP from ``bias_core`` with ``mirror_bank`` as the column load and the gates of
+    the other fifteen pixels as a capacitor on each line. Its operating point converged at every
+    corner, so no ``.nodeset`` was needed. With the same pixel, the dead time at slow, 0 C and
+    VSTI 1.5 V stayed at 262 ns, but pixel power at fast, 70 C and VSTI 1.8 V went from 50.1 to
+    59.4 nW (``pixel_1n``), because the reference gives the 3:1 limiter more than 60 nA there.
+    The white trip noise went from 0.23 to 0.88 mV at typical (``trip_noise``), because the
+    reference's own noise on VLIM now reaches the limiter.
+
+Trip noise sweep landed on the switched branch
+    With ``bias_core`` in the deck, the fine sweep around the threshold in ``trip_noise``
+    started from an operating point with A already high, and the measurement failed. An
+    operating point inside the hysteresis can land on either branch, whatever the nodeset says,
+    so the fine sweep now runs from 1.2 V down in 20 uV steps.
+
+Dead time at slow, second and third attempts
+    195 ns of the 259 ns at slow, 0 C and VSTI 1.5 V pass before A reaches mid-rail. At the
+    trip MP1 and MN1 carry about 20 nA each and VT stays at 1.47 V, so A rises only on their
+    difference, which grows with PD's slope. The second attempt added a feedback pMOS
+    (0.3/1 um) from VSTI to A, gated by B. It gave 236 ns, but pixel power at fast, 70 C and
+    VSTI 1.8 V rose from 59 to 107 nW: after a reset B climbs back slowly through MP3, and the
+    feedback device fights MN1 all that time. It was dropped. The third attempt lowers A's
+    capacitance by making MNR minimum width (0.3 um), which gave 242 ns with the 3:1 limiter.
+    The limiter then went to 2:1 (MLIM 2 um) to cut the crowbar current, and the dead time at
+    slow, 0 C and VSTI 1.5 V is 249.7 ns (216.7 ns at 70 C), still over 200 ns. Every other
+    condition is met, with 194.7 ns at slow, 0 C and VSTI 1.8 V as the closest
+    (``pixel_10n``). The RST pulse is 463 to 633 ns at every corner at 1 nA and 10 nA.
+
+Crowbar against dead time
+    The limiter sets both the crowbar current at 1 nA and the trip current at slow. The table
+    gives pixel power at fast, 70 C and VSTI 1.8 V and the dead time at slow, 0 C and VSTI
+    1.5 V, with MNR at 0.3 um (``pixel_1n`` and ``pixel_10n``, hand runs of their decks).
+
+    ============  ===========  ==============
+    MLIM          power (nW)   dead time (ns)
+    ============  ===========  ==============
+    1 um, 1:1     29.7         289
+    1.5 um        38.3         263
+    2 um, 2:1     46.2         250
+    3 um, 3:1     59.3         242
+    ============  ===========  ==============
+
+    At 1.5 um the fast power meets 40 nW, but the dead time at typical, 0 C and VSTI 1.5 V goes
+    to 201 ns and at slow, 0 C and VSTI 1.8 V to 220 ns, both of which were met. We keep 2 um,
+    which holds every dead-time condition that was met before, and pixel power at fast, 70 C
+    and VSTI 1.8 V is 46.2 nW against the 40 nW row (21.1 nW at typical).
+
 Bias reference
 --------------
 
