@@ -44,8 +44,9 @@ Pixel benches biased from ideal currents
     The pixel benches forced 20 nA into VLIM and 100 nA into VRP at every corner, which the
     column never does (the reference gives the limiter line 15.8 nA at slow and 0 C). They now
     take VLIM and VRP from ``bias_core`` with ``mirror_bank`` as the column load and the gates of
-    the other fifteen pixels as a capacitor on each line. Its operating point converged at every
-    corner, so no ``.nodeset`` was needed. With the same pixel, the dead time at slow, 0 C and
+    the other fifteen pixels as a capacitor on each line. The reference found its working state
+    at every corner without a ``.nodeset``, and no pixel bench fell back to a transient
+    operating point. With the same pixel, the dead time at slow, 0 C and
     VSTI 1.5 V stayed at 262 ns, but pixel power at fast, 70 C and VSTI 1.8 V went from 50.1 to
     59.4 nW (``pixel_1n``), because the reference gives the 3:1 limiter more than 60 nA there.
     The white trip noise went from 0.23 to 0.88 mV at typical (``trip_noise``), because the
@@ -68,7 +69,7 @@ Dead time at slow, second and third attempts
     The limiter then went to 2:1 (MLIM 2 um) to cut the crowbar current, and the dead time at
     slow, 0 C and VSTI 1.5 V is 249.7 ns (216.7 ns at 70 C), still over 200 ns. Every other
     condition is met, with 194.7 ns at slow, 0 C and VSTI 1.8 V as the closest
-    (``pixel_10n``). The RST pulse is 463 to 633 ns at every corner at 1 nA and 10 nA.
+    (``pixel_10n``). The RST pulse is 462 to 633 ns at every corner at 1 nA and 10 nA.
 
 Crowbar against dead time
     The limiter sets both the crowbar current at 1 nA and the trip current at slow. The table
@@ -88,6 +89,48 @@ Crowbar against dead time
     to 201 ns and at slow, 0 C and VSTI 1.8 V to 220 ns, both of which were met. We keep 2 um,
     which holds every dead-time condition that was met before, and pixel power at fast, 70 C
     and VSTI 1.8 V is 46.2 nW against the 40 nW row (21.1 nW at typical).
+
+A read changes the charge per reset
+    ``pixel_read`` runs one pixel at 1 nA for 21 resets, read for 3 us every 64 us at eight
+    phases 8 us apart, and once never read, each on its own column line with a ``mirror_bank``
+    load, 100 fF of wire and the sample-and-hold. Selecting the row lifts SRC from about a
+    threshold above PD to the follower's level at 1 uA, and the follower's gate couples that step
+    into PD. After the read SRC relaxes for tens of microseconds, so the charge moves between
+    ramps and mostly cancels over 20 resets. What does not cancel is a reset that falls inside a
+    read. The reset restores PD but the lift it had from the read is lost, and the drop of SRC at
+    the end of the read is taken from the next ramp. With the 1/2 um follower the kick was 75 mV
+    or more and the spread across phases 11,348 e- at typical.
+
+    A 0.5/1 um follower gave 595 e- at typical but 42,766 e- at slow, where a reset that began
+    with a read ended at 1.30 V instead of 1.50 V and moved the total by 140,000 e-. The follower
+    is now 0.4/1 um, a fifth of the first one's gate area, and its readout range is kept (COL
+    from 1.438 to 2.768 V at fast against 1.443 to 2.775 V before, hand DC sweep). Narrower
+    followers (0.35/1 and 0.3/0.9 um) made ``readout`` settle in 2.5 us at slow and 70 C,
+    because the output then crossed the 2 mV band again at the hold edge. The figures with the
+    0.4/1 um follower are below (``pixel_read``; at slow its script was run by hand with the
+    corner's models). At typical one phase stopped at a trip and was rerun with 20 ns steps.
+
+    =========  ==============  ================  ==============  ============
+    corner     read_spread_e   read_gain_pct     read_kick_mv    reset spread
+    =========  ==============  ================  ==============  ============
+    typical    2,460           -0.0022           20.3 to 28.7    1,989 e-
+    slow       774             -0.096            15.9 to 22.4    2,021 e-
+    fast       2,448           -0.018            23.4 to 37.2    2,366 e-
+    =========  ==============  ================  ==============  ============
+
+    Without reads the spread per reset is 39 to 66 e- at typical and slow and 680 e- at fast.
+    At slow every phase loses about 11,000 e- to the reads, which shows as a gain error of
+    0.1% and not as spread. Typical and fast still miss the 2,000 e- row, because with 21
+    resets and a 3 us read every 64 us about one reset in each run falls inside a read. A smaller kick needs a smaller follower than the readout allows, or
+    a source that settles before the next reset.
+
+pixel_read stopped at a trip
+    With time steps over 0.1 us, and now and then even at 0.1 us, ngspice stopped the run with
+    "timestep too small" on the photodiode or the reference as the trigger tripped, with gear and
+    with trap alike. Each phase is therefore a run of its own, and a run that stops is made again
+    with steps of up to 20 ns. A corner takes about 5 minutes of analysis (260 to 340 s for
+    350,000 to 440,000 accepted time points). Writing a run without naming its vectors stored
+    every node (125 MB a phase), which the measurement could not load.
 
 Bias reference
 --------------
