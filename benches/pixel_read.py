@@ -20,9 +20,10 @@ from measure import waves  # noqa: E402
 from measure.waves import MeasurementError  # noqa: E402
 
 RESETS = 21
+PHASES = ("20u", "28u", "36u", "44u", "52u", "60u", "68u", "76u")  # select delays, 8 us apart
+STEPS = ("0.1u", "20n")  # largest time steps, tried in turn
 LIGHT = 1e-9  # A, iph in benches/pixel_read.sp
 ELECTRON = 1.602177e-19
-SELECT = 3e-6  # s, select pulse width
 SLOPE_SPAN = 2e-6  # s before a select over which PD's own slope is fitted
 QUIET = 5e-6  # s around a read in which no reset may fall for its kick to count
 RESET_LIFT = 0.3  # V, a rise of PD within one read that only a reset makes
@@ -68,11 +69,6 @@ def kicks(run, resets):
             raise MeasurementError(f"PD jumped {np.ptp(pd[during]):.2f} V during the read at {start * 1e6:.1f} us with no reset on RST")
         found.append(float(np.max(pd[during] - (slope * run.time[during] + offset))))
     return found
-
-
-PHASES = ("20u", "28u", "36u", "44u", "52u", "60u", "68u", "76u")
-STEPS = ("0.1u", "20n")  # largest time steps, tried in turn
-SAVED = "v(vdd) v(vddd) v(pd) v(rst) v(rseln) v(xdut.src) v(col)"
 
 
 def simulate(folder, name, phase):
