@@ -16,10 +16,11 @@ Dead time of 320 to 440 ns
     Near the threshold the trigger output rises only on the small difference between the limiter
     current and MN1's, so the delay is set by the current at the trip, not by the output's
     capacitance (about 1.4 fF). At the planned 20 nA limiter the dead time was 320 to 440 ns at
-    every corner. The limiter is now a 3:1 copy of the VLIM leg (about 60 nA) and MN1 is
-    shortened to 2 um, which gives 134 to 182 ns at typical (``pixel_10n``). It still misses at
-    VSTI 1.5 V at the slow corner, and the crowbar current at 1 nA is 12.5 nA at typical against
-    the budget of 6 nA, so ``power_nw`` is 24 nW instead of the planned 15 nW.
+    every corner. The limiter was made a 3:1 copy of the VLIM leg (about 60 nA) and MN1
+    shortened to 2 um, which gave 134 to 182 ns at typical (``pixel_10n``). It still missed at
+    VSTI 1.5 V at the slow corner, and the crowbar current at 1 nA was 12.5 nA at typical against
+    the budget of 6 nA, so ``power_nw`` was 24 nW instead of the planned 15 nW. Later attempts are
+    under the dead time at slow below.
 
 Feedback pMOS stole the limiter current
     A 6T-style feedback pMOS on the trigger output drew the limiter current away from the first
