@@ -108,8 +108,8 @@ A read changes the charge per reset
     from 1.438 to 2.768 V at fast against 1.443 to 2.775 V before, hand DC sweep). Narrower
     followers (0.35/1 and 0.3/0.9 um) made ``readout`` settle in 2.5 us at slow and 70 C,
     because the output then crossed the 2 mV band again at the hold edge. The figures with the
-    0.4/1 um follower are below (``pixel_read``; at slow its script was run by hand with the
-    corner's models). At typical one phase stopped at a trip and was rerun with 20 ns steps.
+    0.4/1 um follower are below (``pixel_read``). At typical one phase stopped at a trip and was
+    rerun with 20 ns steps.
 
     =========  ==============  ================  ==============  ============
     corner     read_spread_e   read_gain_pct     read_kick_mv    reset spread
