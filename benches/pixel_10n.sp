@@ -7,17 +7,15 @@ vdd vdd 0 {vdd}
 vsti vsti 0 {vsti}
 vddd vddd 0 {vddd}
 
-* stand-ins for bias_core's VLIM and VRP legs
-ilim vlim 0 20n
-xdlim vlim vlim vsti vsti sg13_hv_pmos w=1u l=8u ng=1 m=1
-irp vrp 0 100n
-xdrp vrp vrp vdd vdd sg13_hv_pmos w=1u l=8u ng=1 m=1
-
-* column load stand-in
-ibp vbp 0 1u
-xdbp vbp vbp vdd vdd sg13_hv_pmos w=1u l=8u ng=1 m=1
-xload col vbp vdd vdd sg13_hv_pmos w=1u l=8u ng=1 m=1
-ccol col 0 100f
+* bias reference and column load, as in the column
+xbias vdd vsti 0 vbp vbn vlim vrp bias_core
+xload vdd vbp col mirror_bank
+xwcol col 0 cparasitic c=100f
+xwvlim vlim 0 cparasitic c=50f
+xwvrp vrp 0 cparasitic c=50f
+* gates of the other fifteen pixels, as bias.sp loads sixteen
+cvlim vlim vsti 940f
+cvrp vrp vdd 940f
 rsel rseln vdd 10k
 
 * pixel under test
@@ -47,7 +45,7 @@ let trip_mv = vth * 1e3
 echo "trip_mv = $&trip_mv"
 alter iph dc = 10n
 
-save v(pd) v(xdut.a)
+save v(pd) v(xdut.a) v(rst_dut) v(vddd)
 tran 1n 26u
 * take the crossing after the first full reset
 meas tran tfirst when v(pd)=1.2 rise=1
@@ -57,6 +55,13 @@ let tend = tcross + 2u
 meas tran tpeak max_at v(pd) from=tcross to=tend
 let dead_time_ns = (tpeak - tcross) * 1e9
 echo "dead_time_ns = $&dead_time_ns"
+
+* reset output pulse width at half the logic rail
+let halfvddd = 0.5 * v(vddd)
+meas tran rise2 when v(rst_dut)=halfvddd rise=2
+meas tran fall2 when v(rst_dut)=halfvddd fall=2
+let rst_pulse_ns = (fall2 - rise2) * 1e9
+echo "rst_pulse_ns = $&rst_pulse_ns"
 .endc
 
 .end

@@ -16,10 +16,11 @@ Dead time of 320 to 440 ns
     Near the threshold the trigger output rises only on the small difference between the limiter
     current and MN1's, so the delay is set by the current at the trip, not by the output's
     capacitance (about 1.4 fF). At the planned 20 nA limiter the dead time was 320 to 440 ns at
-    every corner. The limiter is now a 3:1 copy of the VLIM leg (about 60 nA) and MN1 is
-    shortened to 2 um, which gives 134 to 182 ns at typical (``pixel_10n``). It still misses at
-    VSTI 1.5 V at the slow corner, and the crowbar current at 1 nA is 12.5 nA at typical against
-    the budget of 6 nA, so ``power_nw`` is 24 nW instead of the planned 15 nW.
+    every corner. The limiter was made a 3:1 copy of the VLIM leg (about 60 nA) and MN1
+    shortened to 2 um, which gave 134 to 182 ns at typical (``pixel_10n``). It still missed at
+    VSTI 1.5 V at the slow corner, and the crowbar current at 1 nA was 12.5 nA at typical against
+    the budget of 6 nA, so ``power_nw`` was 24 nW instead of the planned 15 nW. Later attempts are
+    under the dead time at slow below.
 
 Feedback pMOS stole the limiter current
     A 6T-style feedback pMOS on the trigger output drew the limiter current away from the first
@@ -39,6 +40,98 @@ First reset at t = 0
     An ``.ic`` on PD alone sometimes started the trigger already switched, because PD inside the
     hysteresis has two operating points. The pixel and column decks also set A, B and RST_N to
     their idle levels.
+
+Pixel benches biased from ideal currents
+    The pixel benches forced 20 nA into VLIM and 100 nA into VRP at every corner, which the
+    column never does (the reference gives the limiter line 15.8 nA at slow and 0 C). They now
+    take VLIM and VRP from ``bias_core`` with ``mirror_bank`` as the column load and the gates of
+    the other fifteen pixels as a capacitor on each line. The reference found its working state
+    at every corner without a ``.nodeset``, and no pixel bench fell back to a transient
+    operating point. With the same pixel, the dead time at slow, 0 C and
+    VSTI 1.5 V stayed at 262 ns, but pixel power at fast, 70 C and VSTI 1.8 V went from 50.1 to
+    59.4 nW (``pixel_1n``), because the reference gives the 3:1 limiter more than 60 nA there.
+    The white trip noise went from 0.23 to 0.88 mV at typical (``trip_noise``), because the
+    reference's own noise on VLIM now reaches the limiter.
+
+Trip noise sweep landed on the switched branch
+    With ``bias_core`` in the deck, the fine sweep around the threshold in ``trip_noise``
+    started from an operating point with A already high, and the measurement failed. An
+    operating point inside the hysteresis can land on either branch, whatever the nodeset says,
+    so the fine sweep now runs from 1.2 V down in 20 uV steps.
+
+Dead time at slow, second and third attempts
+    195 ns of the 259 ns at slow, 0 C and VSTI 1.5 V pass before A reaches mid-rail. At the
+    trip MP1 and MN1 carry about 20 nA each and VT stays at 1.47 V, so A rises only on their
+    difference, which grows with PD's slope. The second attempt added a feedback pMOS
+    (0.3/1 um) from VSTI to A, gated by B. It gave 236 ns, but pixel power at fast, 70 C and
+    VSTI 1.8 V rose from 59 to 107 nW: after a reset B climbs back slowly through MP3, and the
+    feedback device fights MN1 all that time. It was dropped. The third attempt lowers A's
+    capacitance by making MNR minimum width (0.3 um), which gave 242 ns with the 3:1 limiter.
+    The limiter then went to 2:1 (MLIM 2 um) to cut the crowbar current, and the dead time at
+    slow, 0 C and VSTI 1.5 V is 249.7 ns (216.7 ns at 70 C), still over 200 ns. Every other
+    condition is met, with 194.7 ns at slow, 0 C and VSTI 1.8 V as the closest
+    (``pixel_10n``). The RST pulse is 462 to 633 ns at every corner at 1 nA and 10 nA.
+
+Crowbar against dead time
+    The limiter sets both the crowbar current at 1 nA and the trip current at slow. The table
+    gives pixel power at fast, 70 C and VSTI 1.8 V and the dead time at slow, 0 C and VSTI
+    1.5 V, with MNR at 0.3 um (``pixel_1n`` and ``pixel_10n``, hand runs of their decks).
+
+    ============  ===========  ==============
+    MLIM          power (nW)   dead time (ns)
+    ============  ===========  ==============
+    1 um, 1:1     29.7         289
+    1.5 um        38.3         263
+    2 um, 2:1     46.2         250
+    3 um, 3:1     59.3         242
+    ============  ===========  ==============
+
+    At 1.5 um the fast power meets 40 nW, but the dead time at typical, 0 C and VSTI 1.5 V goes
+    to 201 ns and at slow, 0 C and VSTI 1.8 V to 220 ns, both of which were met. We keep 2 um,
+    which holds every dead-time condition that was met before, and pixel power at fast, 70 C
+    and VSTI 1.8 V is 46.2 nW against the 40 nW row (21.1 nW at typical).
+
+A read changes the charge per reset
+    ``pixel_read`` runs one pixel at 1 nA for 21 resets, read for 3 us every 64 us at eight
+    phases 8 us apart, and once never read, each on its own column line with a ``mirror_bank``
+    load, 100 fF of wire and the sample-and-hold. Selecting the row lifts SRC from about a
+    threshold above PD to the follower's level at 1 uA, and the follower's gate couples that step
+    into PD. After the read SRC relaxes for tens of microseconds, so the charge moves between
+    ramps and mostly cancels over 20 resets. What does not cancel is a reset that falls inside a
+    read. The reset restores PD but the lift it had from the read is lost, and the drop of SRC at
+    the end of the read is taken from the next ramp. With the 1/2 um follower the kick was 75 mV
+    or more and the spread across phases 11,348 e- at typical.
+
+    A 0.5/1 um follower gave 595 e- at typical but 42,766 e- at slow, where a reset that began
+    with a read ended at 1.30 V instead of 1.50 V and moved the total by 140,000 e-. The follower
+    is now 0.4/1 um, a fifth of the first one's gate area, and its readout range is kept (COL
+    from 1.438 to 2.768 V at fast against 1.443 to 2.775 V before, hand DC sweep). Narrower
+    followers (0.35/1 and 0.3/0.9 um) made ``readout`` settle in 2.5 us at slow and 70 C,
+    because the output then crossed the 2 mV band again at the hold edge. The figures with the
+    0.4/1 um follower are below (``pixel_read``). At typical one phase stopped at a trip and was
+    rerun with 20 ns steps.
+
+    =========  ==============  ================  ==============  ============
+    corner     read_spread_e   read_gain_pct     read_kick_mv    reset spread
+    =========  ==============  ================  ==============  ============
+    typical    2,460           -0.0022           20.3 to 28.7    1,989 e-
+    slow       774             -0.096            15.9 to 22.4    2,021 e-
+    fast       2,448           -0.018            23.4 to 37.2    2,366 e-
+    =========  ==============  ================  ==============  ============
+
+    Without reads the spread per reset is 39 to 66 e- at typical and slow and 680 e- at fast.
+    At slow every phase loses about 11,000 e- to the reads, which shows as a gain error of
+    0.1% and not as spread. Typical and fast still miss the 2,000 e- row, because with 21
+    resets and a 3 us read every 64 us about one reset in each run falls inside a read. A smaller kick needs a smaller follower than the readout allows, or
+    a source that settles before the next reset.
+
+pixel_read stopped at a trip
+    With time steps over 0.1 us, and now and then even at 0.1 us, ngspice stopped the run with
+    "timestep too small" on the photodiode or the reference as the trigger tripped, with gear and
+    with trap alike. Each phase is therefore a run of its own, and a run that stops is made again
+    with steps of up to 20 ns. A corner takes about 5 minutes of analysis (260 to 340 s for
+    350,000 to 440,000 accepted time points). Writing a run without naming its vectors stored
+    every node (125 MB a phase), which the measurement could not load.
 
 Bias reference
 --------------
