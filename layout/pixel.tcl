@@ -6,16 +6,16 @@ box values 0 0 0 0
 
 # Device sizes, as in xschem/pixel.sch
 set sizes {
-    MLIM {w 3 l 8}
+    MLIM {w 2 l 8}
     MBYP {w 0.5 l 0.45}
     MP1 {w 0.3 l 5}
     MN1 {w 0.5 l 2}
     MP3 {w 0.3 l 16}
     MN3 {w 0.3 l 0.45}
-    MNR {w 0.5 l 0.45}
+    MNR {w 0.3 l 0.45}
     MPR {w 1 l 8}
     MRS {w 0.5 l 0.45}
-    MSF {w 1 l 2}
+    MSF {w 0.4 l 1}
     MSEL {w 4 l 0.45}
     MOP {w 0.5 l 0.45}
     MON {w 0.3 l 0.45}
