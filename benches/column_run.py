@@ -2,7 +2,8 @@
 """Whole-column bench: calibrate one pixel, preset the column from it, run the column, judge it.
 
 ngspice can't rerun a deck that holds the sequencer's d_cosim, so the threshold and discharge
-curve that the presets need come from a calibration deck run first at the same corner.
+curve that the presets need come from a calibration deck run first at the same corner. The guard
+run sweeps bright pixels' resets across their own hold edges and judges every kept read.
 """
 
 import argparse
@@ -17,7 +18,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import reads, trains, waves  # noqa: E402
+from measure import pulses, reads, trains, waves  # noqa: E402
 from measure.waves import MeasurementError  # noqa: E402
 
 ROWS = 16
@@ -34,10 +35,21 @@ EARLY = 0.5e-3  # s, first reset of a dim pixel in the long run
 DIM_PERIOD = 2e-3  # s, longer periods are dim pixels in the long run
 BRIGHT_PERIODS = 3  # periods that a bright pixel shows in the long run
 SWEEP_CURRENT = 1e-7  # A through the swept PD once the reset switch is on
+SLOW_SELECT = (10e-6, 13e-6)  # s, the 10 pA calibration pixel's select pulse in benches/column_trip.sp
 
-# Largest time steps, tried in turn. At 50 ns ngspice now and then stops at a reset with "timestep
-# too small"; 20 ns has carried every reset so far but makes the long run over twice as slow.
-STEPS = (50e-9, 20e-9)
+# Guard run: rows 0 to 7 at 10 nA, each aimed to reset at its own offset from its hold edge
+GUARD_LIGHT = 10e-9
+GUARD_OFFSETS = (-1.0e-6, -0.6e-6, -0.3e-6, -0.1e-6, -0.02e-6, 0.05e-6, 0.15e-6, 0.3e-6)
+GUARD_RANGE = (-1.0e-6, 0.3e-6)  # s, offsets that the sweep must cover
+GUARD_PHASES = 6  # least number of swept rows that land in that range
+WINDOW_END = 0.25e-6  # s after the hold edge, where the sequencer stops catching resets
+LIGHT_EDGE = 0.1e-6  # s, rise of a light that steps on
+
+SHORT_STEP = 20e-9  # s, largest time step of the short and guard runs
+
+# Largest time steps of the long run, tried in turn. At 50 ns ngspice now and then stops at a reset
+# with "timestep too small"; 20 ns has carried every reset so far but makes the run over twice as slow.
+LONG_STEPS = (50e-9, 20e-9)
 
 # The reference has a zero-current state too, and at slow the column's operating point falls into
 # it, so the column starts from the reference's nodes as the calibration run found them.
@@ -112,6 +124,12 @@ class Calibration:
         self.swing_charge = self.charge_above(self.level[0])
         self.bias = {node: float(ramp[f"v({node})"][0]) for node in BIAS_NODES}
 
+        # PD rises while its row is selected, which delays a reset that falls inside a read
+        select, release = SLOW_SELECT
+        self.kick = ramp.at("v(pdl)", release - 0.1e-6) - ramp.at("v(pdl)", select - 0.05e-6)
+        if slow[0].start < release:
+            raise MeasurementError(f"the 10 pA calibration pixel fired at {slow[0].start * 1e6:.2f} us, while it was read")
+
     def charge_above(self, level):
         """Photocharge that takes PD from this level down to the threshold."""
         fall = np.interp([level, self.threshold], self.level[::-1], self.time[::-1])
@@ -139,52 +157,181 @@ class Calibration:
     def first_reset(self, light):
         return self.time_to_fire(self.level[0], light)
 
+    def kick_delay(self, light):
+        """How much later a pixel fires when it is selected during its ramp."""
+        return self.charge_above(self.threshold + max(self.kick, 0.0)) / light
 
-def schedule(calibration, long_run):
-    """Initial PD levels, each pixel's light-off time, frame start, run end and largest time step."""
-    start = {row: calibration.reset_level for row in range(ROWS)}
-    if long_run:
-        # Dim pixels fire early and again one period later. Each bright pixel shows three periods
-        # and then goes dark, since a reset costs about 1.4 s of CPU and the 10 nA pixel alone
-        # would reset a thousand times while the 10 pA pixel ramps once.
-        period = {row: calibration.first_reset(LIGHT[row]) + calibration.dead_time for row in range(ROWS)}
-        light_off = EARLY + (1 + PREDICTION) * period[ROWS - 1]
-        off = {}
+
+class Schedule:
+    """Each pixel's start level and light, the frame's start, the run's end and the largest time step."""
+
+    def __init__(self, calibration, frame, end, step):
+        self.start = {row: calibration.reset_level for row in range(ROWS)}
+        self.light = dict(enumerate(LIGHT))
+        self.on = {row: None for row in range(ROWS)}  # light from the start unless a time is set
+        self.off = {row: 1.0 for row in range(ROWS)}
+        self.frame, self.end, self.step = frame, end, step
+        self.targets = {}  # swept rows of the guard run: aimed reset time
+        self.holds = {}  # expected first hold edge of each row
+
+    def write(self, folder, calibration):
+        lines = ["* written by benches/column_run.py from the calibration run"]
+        lines += [".nodeset " + " ".join(f"v(xcol.{node})={level:.5f}" for node, level in calibration.bias.items())]
         for row in range(ROWS):
-            if period[row] > DIM_PERIOD:
-                start[row] = calibration.level_for(LIGHT[row], EARLY)
-                off[row] = light_off
-            else:
-                off[row] = min(light_off, (BRIGHT_PERIODS + PREDICTION) * period[row])
-        frame = CLOCK * np.ceil((light_off + 20e-6) / CLOCK)
-        return start, off, frame, frame + FRAME + 10e-6, STEPS
+            on = LIGHT_EDGE if self.on[row] is None else self.on[row]
+            dark = self.light[row] if self.on[row] is None else 0.0
+            lines.append(f".param light{row}={self.light[row]:.6g} dark{row}={dark:.6g} on{row}={on:.9g} off{row}={self.off[row]:.9g}")
+        lines += [f".param t_frame={self.frame:.9g} t_end={self.end:.9g} t_max={self.step:.3g}"]
+        for row, level in self.start.items():
+            lines.append(f".ic v(pd{row})={level:.6f}")
+            lines += [f".ic v(xcol.xpix{row}.{node})={value}" for node, value in IDLE.items()]
+        (folder / "presets.spice").write_text("\n".join(lines) + "\n")
 
-    frame = 2.25e-6
-    end = frame + FRAME + 30e-6
+
+def preset_after_hold(calibration, plan, row, hold):
+    """Preset a row so that it fires once, FIRE_AFTER_HOLD after its hold edge, unless its own light does that."""
+    natural = calibration.first_reset(plan.light[row])
+    if (1 - PREDICTION) * natural <= hold + reads.SETTLE:
+        raise MeasurementError(f"row {row} would reset before its hold edge; the schedule does not fit")
+    if (1 + PREDICTION) * natural > plan.end:
+        plan.start[row] = calibration.level_for(plan.light[row], hold + FIRE_AFTER_HOLD)
+
+
+def long_schedule(calibration):
+    # Dim pixels fire early and again one period later. Each bright pixel shows three periods
+    # and then goes dark, since a reset costs about 1.4 s of CPU and the 10 nA pixel alone
+    # would reset a thousand times while the 10 pA pixel ramps once.
+    period = {row: calibration.first_reset(LIGHT[row]) + calibration.dead_time for row in range(ROWS)}
+    light_off = EARLY + (1 + PREDICTION) * period[ROWS - 1]
+    frame = CLOCK * np.ceil((light_off + 20e-6) / CLOCK)
+    plan = Schedule(calibration, frame, frame + FRAME + 10e-6, LONG_STEPS[0])
     for row in range(ROWS):
-        hold = frame + row * SLOT + HOLD
-        natural = calibration.first_reset(LIGHT[row])
-        if (1 - PREDICTION) * natural <= hold + reads.SETTLE:
-            raise MeasurementError(f"row {row} would reset before its hold edge; the schedule does not fit")
-        if (1 + PREDICTION) * natural > end:
-            start[row] = calibration.level_for(LIGHT[row], hold + FIRE_AFTER_HOLD)
-    return start, {row: 1.0 for row in range(ROWS)}, frame, end, STEPS[-1:]
+        if period[row] > DIM_PERIOD:
+            plan.start[row] = calibration.level_for(LIGHT[row], EARLY)
+            plan.off[row] = light_off
+        else:
+            plan.off[row] = min(light_off, (BRIGHT_PERIODS + PREDICTION) * period[row])
+    return plan
 
 
-def write_presets(folder, calibration, start, off, frame, end, step):
-    lines = ["* written by benches/column_run.py from the calibration run"]
-    lines += [".nodeset " + " ".join(f"v(xcol.{node})={level:.5f}" for node, level in calibration.bias.items())]
-    lines += [f".param light{row}={LIGHT[row]:.6g} off{row}={off[row]:.9g}" for row in range(ROWS)]
-    lines += [f".param t_frame={frame:.9g} t_end={end:.9g} t_max={step:.3g}"]
-    for row, level in start.items():
-        lines.append(f".ic v(pd{row})={level:.6f}")
-        lines += [f".ic v(xcol.xpix{row}.{node})={value}" for node, value in IDLE.items()]
-    (folder / "presets.spice").write_text("\n".join(lines) + "\n")
+def short_schedule(calibration):
+    frame = 2.25e-6
+    plan = Schedule(calibration, frame, frame + FRAME + 30e-6, SHORT_STEP)
+    for row in range(ROWS):
+        plan.holds[row] = frame + row * SLOT + HOLD
+        preset_after_hold(calibration, plan, row, plan.holds[row])
+    return plan
+
+
+def guard_schedule(calibration):
+    """Rows 0 to 7 at 10 nA, each aimed at its own offset from its hold edge. A swept row whose reset
+    falls in the capture window is read twice, which moves every later slot on by one."""
+    frame = 2.25e-6
+    slots, slot = {}, 0
+    for row in range(ROWS):
+        slots[row] = slot
+        slot += 2 if row < len(GUARD_OFFSETS) and GUARD_OFFSETS[row] < WINDOW_END else 1
+    plan = Schedule(calibration, frame, frame + slot * SLOT + 10e-6, SHORT_STEP)
+    ramp = calibration.first_reset(GUARD_LIGHT) + calibration.kick_delay(GUARD_LIGHT)
+    for row in range(ROWS):
+        hold = frame + slots[row] * SLOT + HOLD
+        plan.holds[row] = hold
+        if row >= len(GUARD_OFFSETS):
+            preset_after_hold(calibration, plan, row, hold)
+            continue
+        target = hold + GUARD_OFFSETS[row]
+        plan.targets[row] = target
+        plan.light[row] = GUARD_LIGHT
+        plan.off[row] = hold + SLOT + 2e-6
+
+        # a dark pixel sits at its reset level until its light steps on, one full ramp before the target
+        on = target - ramp - LIGHT_EDGE / 2
+        if on > 5 * LIGHT_EDGE:
+            plan.on[row] = on
+        else:
+            plan.start[row] = calibration.level_for(GUARD_LIGHT, target - calibration.kick_delay(GUARD_LIGHT))
+    return plan
+
+
+def statistics(log):
+    """Accepted and rejected time steps and the analysis time from ngspice's rusage report."""
+    found = {}
+    for key, pattern in (("accepted", r"Accepted timepoints = (\d+)"), ("rejected", r"Rejected timepoints = (\d+)"),
+                         ("seconds", r"Total analysis time \(seconds\) = (\S+)")):
+        match = re.search(pattern, log)
+        if not match:
+            raise MeasurementError(f"the ngspice log has no line matching '{pattern}'")
+        found[key] = float(match[1])
+    return found
+
+
+def judge_pulses(run, resets_found, vddd):
+    """Every reset on PD must show as one pulse on RST, and every pulse on RST as a reset on PD."""
+    trouble = []
+    for row in range(ROWS):
+        found = pulses.find_pulses(run.time, run[f"v(rst{row})"], 0.6 * vddd, 0.4 * vddd)
+        agreement = pulses.match(resets_found[row], found)
+        widths = [pulse.fall - pulse.rise for _, pulse in agreement.matched]
+        shortest = f", shortest pulse {min(widths) * 1e9:.0f} ns" if widths else ""
+        print(f"pixel {row:2d}: {len(resets_found[row])} resets on PD, {len(found)} pulses on RST{shortest}")
+        for reset in agreement.missing:
+            trouble.append(f"pixel {row} reset at {reset.time * 1e6:.3f} us with no pulse on RST")
+        for pulse in agreement.extra:
+            trouble.append(f"pixel {row} pulsed RST at {pulse.rise * 1e6:.3f} us with no reset on PD")
+    if trouble:
+        raise MeasurementError("; ".join(trouble[:4]) + (f" and {len(trouble) - 4} more" if len(trouble) > 4 else ""))
+
+
+def run_column(folder, calibration, plan, body, fallback=()):
+    steps = (plan.step, *fallback)
+    for step in steps:
+        plan.step = step
+        plan.write(folder, calibration)
+        try:
+            return ngspice(folder, "column", body)
+        except MeasurementError as error:
+            if "timestep too small" not in str(error).lower() or step == steps[-1]:
+                raise
+            print(f"ngspice stopped at a reset with time steps up to {step * 1e9:.0f} ns; running again with smaller steps")
+
+
+def judge_guard(run, taken, resets, plan):
+    """Print each swept row's offset and verdict; return the kept reads that are wrong and the repeats."""
+    reads.mark_collisions(taken, resets)
+    curve, gain = reads.settled_curve(taken)
+    if not all(reads.GAIN[0] <= slope <= reads.GAIN[1] for slope in gain):
+        raise MeasurementError(f"the settled column follows PD with a gain of {gain[0]:.3f} to {gain[1]:.3f}")
+    wrong = reads.wrong_kept(taken, curve)
+    for read in taken:
+        error = read.out - curve(read.pd)
+        state = "kept" if read.kept else "not kept"
+        verdict = "WRONG" if read in wrong else "ok"
+        print(f"row {read.row:2d}: held at {read.hold * 1e6:7.2f} us, out {read.out:.4f} V, PD {read.pd:.4f} V, "
+              f"{error * 1e3:+6.1f} mV from the settled column, {state}, {verdict}{'' if read.clean else ' (' + read.why + ')'}")
+
+    phases = []
+    for row, target in plan.targets.items():
+        first = next((read for read in taken if read.row == row), None)
+        if first is None:
+            raise MeasurementError(f"swept row {row} was never read")
+        near = [time for time in resets[row] if abs(time - target) < 2e-6]
+        if not near:
+            raise MeasurementError(f"swept row {row} did not reset within 2 us of its aim at {target * 1e6:.2f} us")
+        offset = near[0] - first.hold
+        phases.append(offset)
+        print(f"swept row {row}: reset {offset * 1e6:+.3f} us from its hold edge (aimed at {(target - plan.holds[row]) * 1e6:+.3f} us), "
+              f"first read {'kept' if first.kept else 'not kept'}")
+    covered = [offset for offset in phases if GUARD_RANGE[0] - 0.05e-6 <= offset <= GUARD_RANGE[1] + 0.05e-6]
+    if len(covered) < GUARD_PHASES or min(covered) > GUARD_RANGE[0] + 0.2e-6 or max(covered) < WINDOW_END:
+        raise MeasurementError(f"the swept resets landed at {', '.join(f'{offset * 1e6:+.2f}' for offset in phases)} us "
+                               f"from their hold edges, which does not cover {GUARD_RANGE[0] * 1e6:+.1f} to {GUARD_RANGE[1] * 1e6:+.1f} us "
+                               f"at {GUARD_PHASES} phases")
+    return len(wrong), sum(not read.kept for read in taken)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("run", choices=["short", "long"])
+    parser.add_argument("run", choices=["short", "long", "guard"])
     args = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     vsti, vddd = float(os.environ["SIGNOFF_VSTI"]), float(os.environ["SIGNOFF_VDDD"])
@@ -200,44 +347,49 @@ def main():
     calibration = Calibration(folder)
     print(f"calibration: threshold {calibration.swept:.4f} V swept, {calibration.threshold:.4f} V in effect at 10 pA, reset level {calibration.reset_level:.4f} V, "
           f"swing charge {calibration.swing_charge / 1.602e-19:.0f} e-, dead time {calibration.dead_time * 1e9:.0f} ns at 2 nA, "
-          f"idle current from PD {np.interp(calibration.swept + 0.05, calibration.leak_level, calibration.leak) * 1e12:.2f} pA near the threshold")
-    start, off, frame, end, steps = schedule(calibration, args.run == "long")
+          f"idle current from PD {np.interp(calibration.swept + 0.05, calibration.leak_level, calibration.leak) * 1e12:.2f} pA near the threshold, "
+          f"PD {calibration.kick * 1e3:.1f} mV higher while selected")
+    plan = {"short": short_schedule, "long": long_schedule, "guard": guard_schedule}[args.run](calibration)
     body = deck_body(ROOT / "benches/column.sp").replace(".include presets.spice", f".include presets.spice\n.include \"{ROOT}/spice/column.spice\"")
-    for step in steps:
-        write_presets(folder, calibration, start, off, frame, end, step)
-        try:
-            log = ngspice(folder, "column", body)
-            break
-        except MeasurementError as error:
-            if "timestep too small" not in str(error).lower() or step == steps[-1]:
-                raise
-            print(f"ngspice stopped at a reset with time steps up to {step * 1e9:.0f} ns; running again with smaller steps")
-    if cpu := re.search(r"Total analysis time \(seconds\) = (\S+)", log):
-        print(f"ngspice analysis time {float(cpu[1]):.1f} s")
+    log = run_column(folder, calibration, plan, body, LONG_STEPS[1:] if args.run == "long" else ())
+    cost = statistics(log)
+    print(f"ngspice: {cost['accepted']:.0f} accepted time steps ({cost['rejected']:.0f} rejected) of up to {plan.step * 1e9:.0f} ns "
+          f"over {plan.end * 1e6:.1f} us in {cost['seconds']:.1f} s of analysis")
 
     if "Transient op started" in log:
         raise MeasurementError("the column's operating point did not converge, and ngspice's transient fallback ignores the presets")
     run = waves.load(folder / "column.raw")
-    for row, level in start.items():
+    for row, level in plan.start.items():
         if abs(run[f"v(pd{row})"][0] - level) > 1e-3:
             raise MeasurementError(f"PD{row} starts at {run[f'v(pd{row})'][0]:.4f} V, not at its preset {level:.4f} V")
-    resets, clean = {}, 0
+    found, resets, clean = {}, {}, 0
     for row in range(ROWS):
-        found = trains.find_resets(run.time, run[f"v(pd{row})"])
-        resets[row] = [reset.time for reset in found]
+        found[row] = trains.find_resets(run.time, run[f"v(pd{row})"])
+        resets[row] = [reset.time for reset in found[row]]
         least = 2 if args.run == "long" else 1
-        verdict = trains.judge_train(run.time, run[f"v(pd{row})"], found, calibration.threshold, vsti, least=least)
+        verdict = trains.judge_train(run.time, run[f"v(pd{row})"], found[row], calibration.threshold, vsti, least=least)
         clean += verdict.clean
-        times = " ".join(f"{time * 1e6:.2f}" for time in resets[row][:8]) + (" ..." if len(found) > 8 else "")
-        print(f"pixel {row:2d} at {LIGHT[row] * 1e12:7.1f} pA: {len(found)} resets at {times} us; {verdict.why}")
+        times = " ".join(f"{time * 1e6:.2f}" for time in resets[row][:8]) + (" ..." if len(found[row]) > 8 else "")
+        print(f"pixel {row:2d} at {plan.light[row] * 1e12:7.1f} pA: {len(found[row])} resets at {times} us; {verdict.why}")
+    judge_pulses(run, found, vddd)
 
-    taken = reads.take_reads(run, "v(sh)", "v(out)", {row: (f"v(sel{row})", f"v(pd{row})") for row in range(ROWS)}, vddd / 2)
+    selects = {row: (f"v(sel{row})", f"v(pd{row})") for row in range(ROWS)}
+    taken = reads.take_reads(run, "v(sh)", "v(out)", selects, vddd / 2, valid="v(valid_v)")
+    if args.run == "guard":
+        errors = reads.order_errors(taken, range(ROWS))
+        if errors:
+            raise MeasurementError("; ".join(errors))
+        wrong, repeats = judge_guard(run, taken, resets, plan)
+        print(f"wrong_kept = {wrong}")
+        print(f"repeats = {repeats}")
+        return
+
     correct = reads.judge_reads(taken, resets, range(ROWS))
     for read in taken:
         state = "correct" if read.correct else f"wrong ({read.why})"
         print(f"row {read.row:2d}: held at {read.hold * 1e6:7.2f} us, out {read.out:.4f} V, PD {read.pd:.4f} V, {state}")
 
-    window = (run.time >= frame) & (run.time <= frame + FRAME)
+    window = (run.time >= plan.frame) & (run.time <= plan.frame + FRAME)
     supply = sum(level * np.trapezoid(run[name][window], run.time[window]) for name, level in
                  (("i(vvdd)", vdd), ("i(vvsti)", vsti), ("i(vvddd)", vddd)))
     power = -supply / FRAME

@@ -1,6 +1,15 @@
 Column readout settling: row select to output within 2 mV, into 2 pF
-.option gmin=1e-15
+.option gmin=1e-15 rshunt=1e14
 .include ../spice/column.spice
+
+* The whole column's operating point fails at slow and 0 C without these: the idle followers'
+* sources are held by femtoamperes, and the reference has a zero-current state. The bias guesses
+* are the typical levels, taken from the supply they sit under.
+.nodeset v(xcol.vbp)={vdd-0.746} v(xcol.xbias.pa)={vdd-0.746} v(xcol.xbias.pn)={vdd-0.746}
++ v(xcol.vrp)={vdd-0.877} v(xcol.vlim)={vsti-0.723} v(xcol.xbias.pc)=1.499 v(xcol.vbn)=0.785
++ v(xcol.xbias.nc)=1.293 v(xcol.xbias.ng)=0.545 v(xcol.xbias.nb)=0.607 v(xcol.xbias.rs)=0.056 v(xcol.xbias.su)=0.003
+* row 1's PD sits inside the trigger's hysteresis, where it has two operating points
+.nodeset v(xcol.xpix1.a)=0 v(xcol.xpix1.b)={vsti} v(xcol.xpix1.rst_n)={vdd}
 
 * supplies
 vvdd vdd_in 0 {vdd}
@@ -93,6 +102,10 @@ rsh csh sh 2k
 .tran 10n 14u
 
 .control
+* ngspice falls back to a transient operating point when this one fails, and a settling time from
+* that start means nothing; a failed op leaves no v(out) here, and that error voids the run
+op
+let op_out = v(out)
 save v(out) v(xcol.col)
 run
 * row 1 falls from VSTI's level, row 2 rises back to it

@@ -7,6 +7,9 @@ cannot have settled from such a jump. A clean read is correct when it lies withi
 smooth curve through the clean reads against their pixels' PD, and the curve's slope is a source
 follower's gain. The follower's gain drifts across the swing, so the curve is a quadratic, and
 reads that disagree with it are left out of the fit, so one wrong row does not move it.
+
+With the sequencer's guard, a read is kept when VALID is high just before its slot ends, and a
+read that is not kept must be followed by a read of the same row. Only kept reads count.
 """
 
 from dataclasses import dataclass
@@ -30,6 +33,7 @@ class Read:
     clean: bool = True
     correct: bool = False
     why: str = ""
+    kept: bool = True
 
 
 def fit(reads):
@@ -57,41 +61,79 @@ def falling_edges(time, signal, level):
     return found
 
 
-def take_reads(waves, strobe, output, rows, level, sample_after=1.4e-6):
-    """One Read a hold edge of the strobe trace. rows: {row: (select trace, PD trace)}; level: logic threshold."""
+def take_reads(waves, strobe, output, rows, level, sample_after=1.4e-6, valid=None, valid_after=1.45e-6):
+    """One Read a hold edge of the strobe trace. rows: {row: (select trace, PD trace)}; level: logic
+    threshold; valid: the VALID trace, sampled valid_after the hold edge, if the sequencer guards reads."""
     reads = []
     for hold in falling_edges(waves.time, waves[strobe], level):
         selected = [row for row, (select, _) in rows.items() if waves.at(select, hold) > level]
         if len(selected) != 1:
             raise MeasurementError(f"{len(selected)} rows are selected at the hold edge at {hold:.4g} s")
         row = selected[0]
-        reads.append(Read(row, hold, waves.at(output, hold + sample_after), waves.at(rows[row][1], hold)))
+        read = Read(row, hold, waves.at(output, hold + sample_after), waves.at(rows[row][1], hold))
+        if valid is not None:
+            read.kept = waves.at(valid, hold + valid_after) > level
+        reads.append(read)
     if not reads:
         raise MeasurementError("the hold strobe never fell, so no row was read")
     return reads
 
 
-def judge_reads(reads, resets, expected_rows):
-    """Mark each read clean and correct in place, and return how many of the expected rows read correctly."""
+def mark_collisions(reads, resets):
+    """Mark each read unclean, in place, when its own pixel reset within SETTLE before the hold edge."""
     for read in reads:
         late = [time for time in resets.get(read.row, []) if read.hold - SETTLE <= time <= read.hold]
         if late:
             read.clean, read.why = False, f"pixel reset {(read.hold - late[-1]) * 1e6:.2f} us before its hold edge"
+
+
+def settled_curve(reads):
+    """The column's output against PD, fitted through the clean reads, and its gain at both ends of their span."""
     clean = [read for read in reads if read.clean]
-    if clean:
-        curve, low, high = fit(clean)
-        gain = [float(curve.deriv()(level)) for level in (low, high)]
-        for read in clean:
+    if not clean:
+        raise MeasurementError("no read is clean, so the settled column is unknown")
+    curve, low, high = fit(clean)
+    return curve, [float(curve.deriv()(level)) for level in (low, high)]
+
+
+def wrong_kept(reads, curve):
+    """Kept reads that lie beyond TOLERANCE of the settled column for their pixel's PD, collisions or not."""
+    return [read for read in reads if read.kept and abs(read.out - curve(read.pd)) > TOLERANCE]
+
+
+def order_errors(reads, expected_rows):
+    """What is wrong with the order of the reads: kept reads must come in the expected order, and a read
+    that is not kept must be followed by a read of the same row."""
+    errors = []
+    kept = [read.row for read in reads if read.kept]
+    if kept != list(expected_rows):
+        errors.append(f"kept reads came in the order {kept}")
+    for read, after in zip(reads, reads[1:] + [None]):
+        if not read.kept and (after is None or after.row != read.row):
+            errors.append(f"row {read.row} was not kept at {read.hold * 1e6:.2f} us and was not read again")
+    return errors
+
+
+def judge_reads(reads, resets, expected_rows):
+    """Mark each read clean and correct in place, and return how many of the expected rows read correctly."""
+    mark_collisions(reads, resets)
+    if any(read.clean for read in reads):
+        curve, gain = settled_curve(reads)
+        for read in reads:
             error = read.out - curve(read.pd)
+            if not read.clean:
+                continue
             if not all(GAIN[0] <= slope <= GAIN[1] for slope in gain):
                 read.why = f"the output follows PD with a gain of {gain[0]:.3f} to {gain[1]:.3f}"
             elif abs(error) > TOLERANCE:
                 read.why = f"{error * 1e3:+.1f} mV off the curve through the other rows"
+            elif not read.kept:
+                read.why = "not kept, so the row is read again"
             else:
                 read.correct = True
-    order = [read.row for read in reads]
-    if order != list(expected_rows):
+    errors = order_errors(reads, expected_rows)
+    if errors:
         for read in reads:
             if read.correct:
-                read.correct, read.why = False, f"rows came in the order {order}"
+                read.correct, read.why = False, errors[0]
     return len({read.row for read in reads if read.correct} & set(expected_rows))

@@ -3,6 +3,8 @@
 
 module readout_seq_cosim (
     input  logic CLK, RST_N, START,
+    input  logic PIXRST0, PIXRST1, PIXRST2, PIXRST3, PIXRST4, PIXRST5, PIXRST6, PIXRST7,
+    input  logic PIXRST8, PIXRST9, PIXRST10, PIXRST11, PIXRST12, PIXRST13, PIXRST14, PIXRST15,
     output logic SEL0, SEL1, SEL2, SEL3, SEL4, SEL5, SEL6, SEL7,
     output logic SEL8, SEL9, SEL10, SEL11, SEL12, SEL13, SEL14, SEL15,
     output logic SH, VALID, DONE
@@ -11,7 +13,12 @@ module readout_seq_cosim (
   logic [15:0] sel;
   logic [3:0]  row;
 
-  readout_seq sequencer (.CLK, .RST_N, .START, .SEL(sel), .SH, .ROW(row), .VALID, .DONE);
+  readout_seq sequencer (
+      .CLK, .RST_N, .START,
+      .PIXRST({PIXRST15, PIXRST14, PIXRST13, PIXRST12, PIXRST11, PIXRST10, PIXRST9, PIXRST8,
+               PIXRST7, PIXRST6, PIXRST5, PIXRST4, PIXRST3, PIXRST2, PIXRST1, PIXRST0}),
+      .SEL(sel), .SH, .ROW(row), .VALID, .DONE
+  );
 
   assign {SEL15, SEL14, SEL13, SEL12, SEL11, SEL10, SEL9, SEL8,
           SEL7, SEL6, SEL5, SEL4, SEL3, SEL2, SEL1, SEL0} = sel;
