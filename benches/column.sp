@@ -142,6 +142,8 @@ rsh csh sh 2k
 .tran 20n {t_end} 0 {t_max}
 
 .control
+* no transient fallback for the operating point, which would ignore the presets
+optran 1 1 1 0 1u 0
 save v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7)
 + v(pd8) v(pd9) v(pd10) v(pd11) v(pd12) v(pd13) v(pd14) v(pd15)
 + v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7)

@@ -18,7 +18,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import pulses, reads, trains, waves  # noqa: E402
+from measure import pulses, reads, runlog, trains, waves  # noqa: E402
 from measure.waves import MeasurementError  # noqa: E402
 
 ROWS = 16
@@ -253,18 +253,6 @@ def guard_schedule(calibration):
     return plan
 
 
-def statistics(log):
-    """Accepted and rejected time steps and the analysis time from ngspice's rusage report."""
-    found = {}
-    for key, pattern in (("accepted", r"Accepted timepoints = (\d+)"), ("rejected", r"Rejected timepoints = (\d+)"),
-                         ("seconds", r"Total analysis time \(seconds\) = (\S+)")):
-        match = re.search(pattern, log)
-        if not match:
-            raise MeasurementError(f"the ngspice log has no line matching '{pattern}'")
-        found[key] = float(match[1])
-    return found
-
-
 def judge_pulses(run, resets_found, vddd):
     """Every reset on PD must show as one pulse on RST, and every pulse on RST as a reset on PD."""
     trouble = []
@@ -352,11 +340,11 @@ def main():
     plan = {"short": short_schedule, "long": long_schedule, "guard": guard_schedule}[args.run](calibration)
     body = deck_body(ROOT / "benches/column.sp").replace(".include presets.spice", f".include presets.spice\n.include \"{ROOT}/spice/column.spice\"")
     log = run_column(folder, calibration, plan, body, LONG_STEPS[1:] if args.run == "long" else ())
-    cost = statistics(log)
+    cost = runlog.statistics(log)
     print(f"ngspice: {cost['accepted']:.0f} accepted time steps ({cost['rejected']:.0f} rejected) of up to {plan.step * 1e9:.0f} ns "
           f"over {plan.end * 1e6:.1f} us in {cost['seconds']:.1f} s of analysis")
 
-    if "Transient op started" in log:
+    if runlog.fell_back(log):
         raise MeasurementError("the column's operating point did not converge, and ngspice's transient fallback ignores the presets")
     run = waves.load(folder / "column.raw")
     for row, level in plan.start.items():

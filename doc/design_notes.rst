@@ -167,3 +167,25 @@ A read kicks the pixel's PD up
     start of the short run instead of just after their hold edges. Each still fires once and
     reads cleanly (``column``, slow). The kick is an error in the charge of the frame in which a
     pixel is read, up to about 1% of the swing at slow, and is not in the error budget yet.
+
+Run stopped at a select edge once the reset outputs were loaded
+    When every reset output got its wire and one ``sg13g2_inv_1`` input, the short run at typical
+    stopped at 58.25 us, the select edge of row 14, with "timestep too small" and ngspice naming
+    the input node of that row's level shifter (``xcol.xsel14.a_n``). The stop did not depend on
+    the reset edges: driving the reset inverter from RST_N instead of B, or putting 2 pF on
+    VDDD, stopped the run at the same instant. Taking the cells out, or loading each cell's
+    output, let it pass (hand runs to 62 us, schematic). The cells' outputs had been left open,
+    with nothing on them but their own drains, and a node that switches with almost no
+    capacitance starves the solver at the next hard edge. Each output now carries 2 fF for the
+    counter input and wire that it drives, and the short run passes at typical (163 s of
+    analysis, 21,279 accepted steps) and at slow (336 s, 21,630 steps).
+
+Readout bench started from the transient fallback
+    At slow and 0 C the ``readout`` deck's operating point failed gmin and source stepping, and
+    ngspice's transient fallback supplied the start that settle_us was measured from. The deck
+    now sets ``rshunt=1e14`` and ``.nodeset`` values for the reference (the typical levels, taken
+    from the rail each one sits under) and for row 1, whose PD lies inside the trigger's
+    hysteresis. The operating point then converges by dynamic gmin stepping, and settle_us is
+    1.095 us (schematic). The deck turns the fallback off with ``optran 1 1 1 0 1u 0``, so a
+    failed operating point is an error that voids the run. With the old settings that is what
+    happens.
