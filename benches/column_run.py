@@ -37,23 +37,32 @@ BRIGHT_PERIODS = 3  # periods that a bright pixel shows in the long run
 SWEEP_CURRENT = 1e-7  # A through the swept PD once the reset switch is on
 SLOW_SELECT = (10e-6, 13e-6)  # s, the 10 pA calibration pixel's select pulse in benches/column_trip.sp
 
-# Guard run: rows 0 to 7 at 10 nA, each aimed to reset at its own offset from its hold edge
 GUARD_LIGHT = 10e-9
-GUARD_OFFSETS = (-1.0e-6, -0.6e-6, -0.3e-6, -0.1e-6, -0.02e-6, 0.05e-6, 0.15e-6, 0.3e-6)
+# Rows 0 to 8 at 10 nA, each aimed to reset at its own offset from its hold edge. The resets land
+# about 50 ns ahead of their aim at typical, so the last aim lies past the range.
+GUARD_OFFSETS = (-1.0e-6, -0.6e-6, -0.3e-6, -0.15e-6, -0.05e-6, 0.05e-6, 0.15e-6, 0.25e-6, 0.4e-6)
 GUARD_RANGE = (-1.0e-6, 0.3e-6)  # s, offsets that the sweep must cover
 GUARD_PHASES = 6  # least number of swept rows that land in that range
-WINDOW_END = 0.25e-6  # s after the hold edge, where the sequencer stops catching resets
+REPEAT_AIM = 0.3e-6  # s, rows aimed earlier than this are expected to be read twice
 LIGHT_EDGE = 0.1e-6  # s, rise of a light that steps on
 
 SHORT_STEP = 20e-9  # s, largest time step of the short and guard runs
 
-# Largest time steps of the long run, tried in turn. At 50 ns ngspice now and then stops at a reset
-# with "timestep too small"; 20 ns has carried every reset so far but makes the run over twice as slow.
-LONG_STEPS = (50e-9, 20e-9)
+LONG_STEP = 1e-6  # s, largest time step of the long run, taken across its quiet intervals
 
 # The reference has a zero-current state too, and at slow the column's operating point falls into
 # it, so the column starts from the reference's nodes as the calibration run found them.
 BIAS_NODES = ("vbp", "vbn", "vlim", "vrp", "xbias.pa", "xbias.pc", "xbias.pn", "xbias.nc", "xbias.ng", "xbias.nb", "xbias.rs", "xbias.su")
+
+# Bench photodiodes. The kit's n-well to substrate junction is used wherever the run affords steps
+# of 20 ns. Its capacitance-only junctions stop ngspice with "timestep too small" as a pixel nears
+# its trip when steps reach 50 ns to 1 us, so the long run, which needs microsecond steps across
+# its quiet intervals, takes the junction's capacitance at 1 V instead. Its dark current at 27 C is
+# 5 fA, 0.05% of the 10 pA signal, and the calibration run uses the same stand-in.
+PHOTODIODES = {
+    "junction": ".subckt bench_photodiode pd vss\nxjunction pd vss ddnwpsub l=8u w=8u\n.ends bench_photodiode\n",
+    "capacitance": ".subckt bench_photodiode pd vss\ncjunction pd vss 18f\n.ends bench_photodiode\n",
+}
 
 # A PD preset inside the trigger's hysteresis has two operating points; these pin the idle one.
 IDLE = {"a": "0", "b": "{vsti}", "rst_n": "{vdd}"}
@@ -204,7 +213,7 @@ def long_schedule(calibration):
     period = {row: calibration.first_reset(LIGHT[row]) + calibration.dead_time for row in range(ROWS)}
     light_off = EARLY + (1 + PREDICTION) * period[ROWS - 1]
     frame = CLOCK * np.ceil((light_off + 20e-6) / CLOCK)
-    plan = Schedule(calibration, frame, frame + FRAME + 10e-6, LONG_STEPS[0])
+    plan = Schedule(calibration, frame, frame + FRAME + 10e-6, LONG_STEP)
     for row in range(ROWS):
         if period[row] > DIM_PERIOD:
             plan.start[row] = calibration.level_for(LIGHT[row], EARLY)
@@ -224,13 +233,13 @@ def short_schedule(calibration):
 
 
 def guard_schedule(calibration):
-    """Rows 0 to 7 at 10 nA, each aimed at its own offset from its hold edge. A swept row whose reset
-    falls in the capture window is read twice, which moves every later slot on by one."""
+    """Bright rows aimed at their own offsets from their hold edges. A swept row whose reset falls in
+    the capture window is read twice, which moves every later slot on by one."""
     frame = 2.25e-6
     slots, slot = {}, 0
     for row in range(ROWS):
         slots[row] = slot
-        slot += 2 if row < len(GUARD_OFFSETS) and GUARD_OFFSETS[row] < WINDOW_END else 1
+        slot += 2 if row < len(GUARD_OFFSETS) and GUARD_OFFSETS[row] < REPEAT_AIM else 1
     plan = Schedule(calibration, frame, frame + slot * SLOT + 10e-6, SHORT_STEP)
     ramp = calibration.first_reset(GUARD_LIGHT) + calibration.kick_delay(GUARD_LIGHT)
     for row in range(ROWS):
@@ -270,19 +279,6 @@ def judge_pulses(run, resets_found, vddd):
         raise MeasurementError("; ".join(trouble[:4]) + (f" and {len(trouble) - 4} more" if len(trouble) > 4 else ""))
 
 
-def run_column(folder, calibration, plan, body, fallback=()):
-    steps = (plan.step, *fallback)
-    for step in steps:
-        plan.step = step
-        plan.write(folder, calibration)
-        try:
-            return ngspice(folder, "column", body)
-        except MeasurementError as error:
-            if "timestep too small" not in str(error).lower() or step == steps[-1]:
-                raise
-            print(f"ngspice stopped at a reset with time steps up to {step * 1e9:.0f} ns; running again with smaller steps")
-
-
 def judge_guard(run, taken, resets, plan):
     """Print each swept row's offset and verdict; return the kept reads that are wrong and the repeats."""
     reads.mark_collisions(taken, resets)
@@ -297,7 +293,7 @@ def judge_guard(run, taken, resets, plan):
         print(f"row {read.row:2d}: held at {read.hold * 1e6:7.2f} us, out {read.out:.4f} V, PD {read.pd:.4f} V, "
               f"{error * 1e3:+6.1f} mV from the settled column, {state}, {verdict}{'' if read.clean else ' (' + read.why + ')'}")
 
-    phases = []
+    phases, late_kept = [], False
     for row, target in plan.targets.items():
         first = next((read for read in taken if read.row == row), None)
         if first is None:
@@ -307,13 +303,17 @@ def judge_guard(run, taken, resets, plan):
             raise MeasurementError(f"swept row {row} did not reset within 2 us of its aim at {target * 1e6:.2f} us")
         offset = near[0] - first.hold
         phases.append(offset)
+        late_kept |= offset > 0 and first.kept
         print(f"swept row {row}: reset {offset * 1e6:+.3f} us from its hold edge (aimed at {(target - plan.holds[row]) * 1e6:+.3f} us), "
               f"first read {'kept' if first.kept else 'not kept'}")
-    covered = [offset for offset in phases if GUARD_RANGE[0] - 0.05e-6 <= offset <= GUARD_RANGE[1] + 0.05e-6]
-    if len(covered) < GUARD_PHASES or min(covered) > GUARD_RANGE[0] + 0.2e-6 or max(covered) < WINDOW_END:
+
+    # the sweep must reach both ends, and one reset must come after the window and leave its read kept
+    low, high = GUARD_RANGE
+    covered = [offset for offset in phases if low - 0.1e-6 <= offset <= high + 0.1e-6]
+    if len(covered) < GUARD_PHASES or min(phases) > low + 0.2e-6 or not late_kept:
         raise MeasurementError(f"the swept resets landed at {', '.join(f'{offset * 1e6:+.2f}' for offset in phases)} us "
-                               f"from their hold edges, which does not cover {GUARD_RANGE[0] * 1e6:+.1f} to {GUARD_RANGE[1] * 1e6:+.1f} us "
-                               f"at {GUARD_PHASES} phases")
+                               f"from their hold edges, which does not cover {low * 1e6:+.1f} to {high * 1e6:+.1f} us "
+                               f"at {GUARD_PHASES} phases with a kept read after the window")
     return len(wrong), sum(not read.kept for read in taken)
 
 
@@ -332,6 +332,7 @@ def main():
     link.unlink(missing_ok=True)
     link.symlink_to(sequencer)
 
+    (folder / "photodiode.spice").write_text(PHOTODIODES["capacitance" if args.run == "long" else "junction"])
     calibration = Calibration(folder)
     print(f"calibration: threshold {calibration.swept:.4f} V swept, {calibration.threshold:.4f} V in effect at 10 pA, reset level {calibration.reset_level:.4f} V, "
           f"swing charge {calibration.swing_charge / 1.602e-19:.0f} e-, dead time {calibration.dead_time * 1e9:.0f} ns at 2 nA, "
@@ -339,7 +340,8 @@ def main():
           f"PD {calibration.kick * 1e3:.1f} mV higher while selected")
     plan = {"short": short_schedule, "long": long_schedule, "guard": guard_schedule}[args.run](calibration)
     body = deck_body(ROOT / "benches/column.sp").replace(".include presets.spice", f".include presets.spice\n.include \"{ROOT}/spice/column.spice\"")
-    log = run_column(folder, calibration, plan, body, LONG_STEPS[1:] if args.run == "long" else ())
+    plan.write(folder, calibration)
+    log = ngspice(folder, "column", body)
     cost = runlog.statistics(log)
     print(f"ngspice: {cost['accepted']:.0f} accepted time steps ({cost['rejected']:.0f} rejected) of up to {plan.step * 1e9:.0f} ns "
           f"over {plan.end * 1e6:.1f} us in {cost['seconds']:.1f} s of analysis")
