@@ -5,7 +5,6 @@ Whole column: sixteen self-resetting pixels read into 2 pF
 
 * photocurrents, schedule and initial PD levels from the calibration run
 .include presets.spice
-.include photodiode.spice
 
 * supplies
 vvdd vdd_in 0 {vdd}
@@ -59,23 +58,24 @@ cseen13 seen13 0 2f
 cseen14 seen14 0 2f
 cseen15 seen15 0 2f
 
-* bench photodiodes, each with its photocurrent beside it; each pixel's light steps on and off at its own times
-xd0 pd0 0 bench_photodiode
-xd1 pd1 0 bench_photodiode
-xd2 pd2 0 bench_photodiode
-xd3 pd3 0 bench_photodiode
-xd4 pd4 0 bench_photodiode
-xd5 pd5 0 bench_photodiode
-xd6 pd6 0 bench_photodiode
-xd7 pd7 0 bench_photodiode
-xd8 pd8 0 bench_photodiode
-xd9 pd9 0 bench_photodiode
-xd10 pd10 0 bench_photodiode
-xd11 pd11 0 bench_photodiode
-xd12 pd12 0 bench_photodiode
-xd13 pd13 0 bench_photodiode
-xd14 pd14 0 bench_photodiode
-xd15 pd15 0 bench_photodiode
+* bench photodiodes: the kit's n-well to substrate junction, 8 um by 8 um, with the
+* photocurrent beside it; each pixel's light steps on and off at its own times
+xd0 pd0 0 ddnwpsub l=8u w=8u
+xd1 pd1 0 ddnwpsub l=8u w=8u
+xd2 pd2 0 ddnwpsub l=8u w=8u
+xd3 pd3 0 ddnwpsub l=8u w=8u
+xd4 pd4 0 ddnwpsub l=8u w=8u
+xd5 pd5 0 ddnwpsub l=8u w=8u
+xd6 pd6 0 ddnwpsub l=8u w=8u
+xd7 pd7 0 ddnwpsub l=8u w=8u
+xd8 pd8 0 ddnwpsub l=8u w=8u
+xd9 pd9 0 ddnwpsub l=8u w=8u
+xd10 pd10 0 ddnwpsub l=8u w=8u
+xd11 pd11 0 ddnwpsub l=8u w=8u
+xd12 pd12 0 ddnwpsub l=8u w=8u
+xd13 pd13 0 ddnwpsub l=8u w=8u
+xd14 pd14 0 ddnwpsub l=8u w=8u
+xd15 pd15 0 ddnwpsub l=8u w=8u
 i0 pd0 0 pwl(0 {dark0} {on0} {dark0} {on0+0.1u} {light0} {off0} {light0} {off0+1u} 0)
 i1 pd1 0 pwl(0 {dark1} {on1} {dark1} {on1+0.1u} {light1} {off1} {light1} {off1+1u} 0)
 i2 pd2 0 pwl(0 {dark2} {on2} {dark2} {on2+0.1u} {light2} {off2} {light2} {off2+1u} 0)

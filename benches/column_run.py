@@ -48,21 +48,13 @@ LIGHT_EDGE = 0.1e-6  # s, rise of a light that steps on
 
 SHORT_STEP = 20e-9  # s, largest time step of the short and guard runs
 
-LONG_STEP = 1e-6  # s, largest time step of the long run, taken across its quiet intervals
+# Largest time steps of the long run, tried in turn. At 50 ns ngspice now and then stops at a reset
+# with "timestep too small"; 20 ns has carried every reset so far but makes the run over twice as slow.
+LONG_STEPS = (50e-9, 20e-9)
 
 # The reference has a zero-current state too, and at slow the column's operating point falls into
 # it, so the column starts from the reference's nodes as the calibration run found them.
 BIAS_NODES = ("vbp", "vbn", "vlim", "vrp", "xbias.pa", "xbias.pc", "xbias.pn", "xbias.nc", "xbias.ng", "xbias.nb", "xbias.rs", "xbias.su")
-
-# Bench photodiodes. The kit's n-well to substrate junction is used wherever the run affords steps
-# of 20 ns. Its capacitance-only junctions stop ngspice with "timestep too small" as a pixel nears
-# its trip when steps reach 50 ns to 1 us, so the long run, which needs microsecond steps across
-# its quiet intervals, takes the junction's capacitance at 1 V instead. Its dark current at 27 C is
-# 5 fA, 0.05% of the 10 pA signal, and the calibration run uses the same stand-in.
-PHOTODIODES = {
-    "junction": ".subckt bench_photodiode pd vss\nxjunction pd vss ddnwpsub l=8u w=8u\n.ends bench_photodiode\n",
-    "capacitance": ".subckt bench_photodiode pd vss\ncjunction pd vss 18f\n.ends bench_photodiode\n",
-}
 
 # A PD preset inside the trigger's hysteresis has two operating points; these pin the idle one.
 IDLE = {"a": "0", "b": "{vsti}", "rst_n": "{vdd}"}
@@ -213,7 +205,7 @@ def long_schedule(calibration):
     period = {row: calibration.first_reset(LIGHT[row]) + calibration.dead_time for row in range(ROWS)}
     light_off = EARLY + (1 + PREDICTION) * period[ROWS - 1]
     frame = CLOCK * np.ceil((light_off + 20e-6) / CLOCK)
-    plan = Schedule(calibration, frame, frame + FRAME + 10e-6, LONG_STEP)
+    plan = Schedule(calibration, frame, frame + FRAME + 10e-6, LONG_STEPS[0])
     for row in range(ROWS):
         if period[row] > DIM_PERIOD:
             plan.start[row] = calibration.level_for(LIGHT[row], EARLY)
@@ -232,16 +224,90 @@ def short_schedule(calibration):
     return plan
 
 
-def guard_schedule(calibration):
+AIM_DECK = """
+.option gmin=1e-15 rshunt=1e14
+vvdd vdd_in 0 {vdd}
+rvdd vdd_in vdd 1
+vvsti vsti_in 0 {vsti}
+rvsti vsti_in vsti 10
+vvddd vddd_in 0 {vddd}
+rvddd vddd_in vddd 1
+xbias vdd vsti 0 vbp vbn vlim vrp bias_core
+xload vdd vbp col mirror_bank
+xwcol col 0 cparasitic c=100f
+"""
+
+# The hold capacitor and the follower's input load the line while a row is selected. At slow the
+# select edge pulls the line from VDD to about 0.9 V, and PD stalls for half a microsecond.
+AIM_HOLD = """xshift vdd vddd 0 sh shp shn level_shifter
+vsh sh_in 0 pulse(0 {{vddd}} {first:.9g} 0.2n 0.2n 2.5u {spacing:.9g})
+rsh sh_in sh 2k
+xhold vdd 0 col hold shp shn sample_hold
+xout vdd 0 hold out vbn ota_follower
+cout out 0 2p
+"""
+AIM_SPACING = 5e-6  # s between the aim pixels' select edges
+
+AIM_PIXEL = """xaim{k} vdd vsti vddd 0 pd{k} col rsel{k} vlim vrp rst{k} pixel
+xwrst{k} rst{k} 0 cparasitic c=50f
+xcell{k} seen{k} rst{k} vddd 0 sg13g2_inv_1
+cseen{k} seen{k} 0 2f
+vrsel{k} rsel{k}_in 0 pulse({{vdd}} 0 {select:.9g} 1n 1n 3u 1)
+rrsel{k} rsel{k}_in rsel{k} 10k
+xd{k} pd{k} 0 ddnwpsub l=8u w=8u
+i{k} pd{k} 0 pwl(0 0 {on:.9g} 0 {lit:.9g} {light:.6g})
+.ic v(pd{k})={level:.6f} v(xaim{k}.a)=0 v(xaim{k}.b)={{vsti}} v(xaim{k}.rst_n)={{vdd}}
+"""
+
+AIM_OFFSETS = (-1.0e-6, -0.5e-6, 0.0, 0.2e-6, 0.4e-6)  # s from the hold edge
+
+
+def aim_errors(folder, calibration, light):
+    """How far a selected pixel's reset lands from its aim, at a few aims around the hold edge.
+
+    The read kick and the trigger's delay at high current move a bright pixel's reset by tens of
+    nanoseconds at typical and most of a microsecond at slow, more than the calibration predicts.
+    Each pixel here ramps once from its reset level and is selected for 3 us through a resistor,
+    on a column line with the column's hold switch and follower, as a row of the column is."""
+    ramp = calibration.first_reset(light) + calibration.kick_delay(light)
+    first = ramp + 4e-6
+    lines, holds = [AIM_DECK, AIM_HOLD.format(first=first, spacing=AIM_SPACING)], []
+    lines.append(".nodeset " + " ".join(f"v({node})={level:.5f}" for node, level in calibration.bias.items()))
+    for k, offset in enumerate(AIM_OFFSETS):
+        select = first + AIM_SPACING * k
+        hold = select + HOLD
+        on = hold + offset - ramp - LIGHT_EDGE / 2
+        holds.append(hold)
+        lines.append(AIM_PIXEL.format(k=k, select=select, on=on, lit=on + LIGHT_EDGE, light=light, level=calibration.reset_level))
+    end = holds[-1] + 4e-6
+    save = " ".join(f"v(pd{k})" for k in range(len(AIM_OFFSETS)))
+    lines.append(f".tran 20n {end:.9g} 0 20n\n.control\noptran 1 1 1 0 1u 0\nsave {save}\nrun\nwrite aim.raw\n.endc")
+    ngspice(folder, "aim", "\n".join(lines))
+    run = waves.load(folder / "aim.raw")
+    errors = []
+    for k, (offset, hold) in enumerate(zip(AIM_OFFSETS, holds)):
+        near = [reset.time for reset in trains.find_resets(run.time, run[f"v(pd{k})"]) if abs(reset.time - hold - offset) < 3e-6]
+        if not near:
+            raise MeasurementError(f"the aim pixel for {offset * 1e6:+.1f} us did not reset within 3 us of its aim")
+        errors.append(near[0] - hold - offset)
+    return errors
+
+
+def guard_schedule(calibration, folder):
     """Bright rows aimed at their own offsets from their hold edges. A swept row whose reset falls in
-    the capture window is read twice, which moves every later slot on by one."""
-    frame = 2.25e-6
+    the capture window is read twice, which moves every later slot on by one. Every swept pixel sits
+    dark at its reset level until its light steps on one whole ramp before its aim, so the frame
+    starts one ramp into the run."""
+    ramp = calibration.first_reset(GUARD_LIGHT) + calibration.kick_delay(GUARD_LIGHT)
+    frame = 2.25e-6 + CLOCK * np.ceil(ramp / CLOCK)
     slots, slot = {}, 0
     for row in range(ROWS):
         slots[row] = slot
         slot += 2 if row < len(GUARD_OFFSETS) and GUARD_OFFSETS[row] < REPEAT_AIM else 1
     plan = Schedule(calibration, frame, frame + slot * SLOT + 10e-6, SHORT_STEP)
-    ramp = calibration.first_reset(GUARD_LIGHT) + calibration.kick_delay(GUARD_LIGHT)
+    errors = aim_errors(folder, calibration, GUARD_LIGHT)
+    print("aim pixels: resets landed " + ", ".join(f"{error * 1e9:+.0f} ns" for error in errors) + " from aims at "
+          + ", ".join(f"{offset * 1e6:+.1f}" for offset in AIM_OFFSETS) + " us from the hold edge")
     for row in range(ROWS):
         hold = frame + slots[row] * SLOT + HOLD
         plan.holds[row] = hold
@@ -250,15 +316,12 @@ def guard_schedule(calibration):
             continue
         target = hold + GUARD_OFFSETS[row]
         plan.targets[row] = target
+        target -= float(np.interp(GUARD_OFFSETS[row], AIM_OFFSETS, errors))
         plan.light[row] = GUARD_LIGHT
         plan.off[row] = hold + SLOT + 2e-6
-
-        # a dark pixel sits at its reset level until its light steps on, one full ramp before the target
-        on = target - ramp - LIGHT_EDGE / 2
-        if on > 5 * LIGHT_EDGE:
-            plan.on[row] = on
-        else:
-            plan.start[row] = calibration.level_for(GUARD_LIGHT, target - calibration.kick_delay(GUARD_LIGHT))
+        plan.on[row] = target - ramp - LIGHT_EDGE / 2
+        if plan.on[row] < LIGHT_EDGE:
+            raise MeasurementError(f"swept row {row} would need its light before the run starts")
     return plan
 
 
@@ -277,6 +340,19 @@ def judge_pulses(run, resets_found, vddd):
             trouble.append(f"pixel {row} pulsed RST at {pulse.rise * 1e6:.3f} us with no reset on PD")
     if trouble:
         raise MeasurementError("; ".join(trouble[:4]) + (f" and {len(trouble) - 4} more" if len(trouble) > 4 else ""))
+
+
+def run_column(folder, calibration, plan, body, fallback=()):
+    steps = (plan.step, *fallback)
+    for step in steps:
+        plan.step = step
+        plan.write(folder, calibration)
+        try:
+            return ngspice(folder, "column", body)
+        except MeasurementError as error:
+            if "timestep too small" not in str(error).lower() or step == steps[-1]:
+                raise
+            print(f"ngspice stopped at a reset with time steps up to {step * 1e9:.0f} ns; running again with smaller steps")
 
 
 def judge_guard(run, taken, resets, plan):
@@ -332,16 +408,14 @@ def main():
     link.unlink(missing_ok=True)
     link.symlink_to(sequencer)
 
-    (folder / "photodiode.spice").write_text(PHOTODIODES["capacitance" if args.run == "long" else "junction"])
     calibration = Calibration(folder)
     print(f"calibration: threshold {calibration.swept:.4f} V swept, {calibration.threshold:.4f} V in effect at 10 pA, reset level {calibration.reset_level:.4f} V, "
           f"swing charge {calibration.swing_charge / 1.602e-19:.0f} e-, dead time {calibration.dead_time * 1e9:.0f} ns at 2 nA, "
           f"idle current from PD {np.interp(calibration.swept + 0.05, calibration.leak_level, calibration.leak) * 1e12:.2f} pA near the threshold, "
           f"PD {calibration.kick * 1e3:.1f} mV higher while selected")
-    plan = {"short": short_schedule, "long": long_schedule, "guard": guard_schedule}[args.run](calibration)
+    plan = guard_schedule(calibration, folder) if args.run == "guard" else {"short": short_schedule, "long": long_schedule}[args.run](calibration)
     body = deck_body(ROOT / "benches/column.sp").replace(".include presets.spice", f".include presets.spice\n.include \"{ROOT}/spice/column.spice\"")
-    plan.write(folder, calibration)
-    log = ngspice(folder, "column", body)
+    log = run_column(folder, calibration, plan, body, LONG_STEPS[1:] if args.run == "long" else ())
     cost = runlog.statistics(log)
     print(f"ngspice: {cost['accepted']:.0f} accepted time steps ({cost['rejected']:.0f} rejected) of up to {plan.step * 1e9:.0f} ns "
           f"over {plan.end * 1e6:.1f} us in {cost['seconds']:.1f} s of analysis")

@@ -1,6 +1,5 @@
 Column calibration: trigger threshold and one pixel's discharge curve
 .option gmin=1e-15
-.include photodiode.spice
 
 * supplies
 vvdd vdd_in 0 {vdd}
@@ -22,7 +21,7 @@ xwsweep rst_sweep 0 cparasitic c=50f
 xcellsweep seen_sweep rst_sweep vddd 0 sg13g2_inv_1
 rsel rsel_in rsel 10k
 vrsel rsel_in 0 {vdd}
-xdsweep pds 0 bench_photodiode
+xdsweep pds 0 ddnwpsub l=8u w=8u
 rpds pds pds_in 1k
 vpds pds_in 0 {vsti}
 .csparam sweep_top={vsti-0.01}
@@ -34,7 +33,7 @@ xcal vdd vsti vddd 0 pdc col rsel vlim vrp rst_cal pixel
 * reset output: its wire to the column's edge and one standard-cell input
 xwcal rst_cal 0 cparasitic c=50f
 xcellcal seen_cal rst_cal vddd 0 sg13g2_inv_1
-xdcal pdc 0 bench_photodiode
+xdcal pdc 0 ddnwpsub l=8u w=8u
 ical pdc 0 pwl(0 0 10n {light_cal})
 .ic v(pdc)={vsti}
 
@@ -47,7 +46,7 @@ xwslow rst_slow 0 cparasitic c=50f
 xcellslow seen_slow rst_slow vddd 0 sg13g2_inv_1
 vrslow rslow_in 0 pulse({vdd} 0 10u 1n 1n 3u 1)
 rrslow rslow_in rslow 10k
-xdslow pdl 0 bench_photodiode
+xdslow pdl 0 ddnwpsub l=8u w=8u
 islow pdl 0 10p
 .ic v(pdl)={slow_start} v(xslow.a)=0 v(xslow.b)={vsti} v(xslow.rst_n)={vdd}
 

@@ -189,3 +189,34 @@ Readout bench started from the transient fallback
     1.095 us (schematic). The deck turns the fallback off with ``optran 1 1 1 0 1u 0``, so a
     failed operating point is an error that voids the run. With the old settings that is what
     happens.
+
+Reset output edges are slower than a standard-cell input allows
+    The reset output inverter is driven from B, the trigger's second stage, which rises on the
+    VLIM-biased pull-up alone and stalls on the inverter's Miller capacitance. In the short run at
+    typical every RST pulse is 515 to 560 ns wide and rises in 7.6 ns, but falls in 96 to 100 ns
+    (90% to 10%, schematic). The kit's cells are characterised up to 2.5 ns of input transition,
+    so a counter or the sequencer's guard can see a slow fall as several edges. RST_N, which the
+    plan names as the inverter's input, rises at about 6 V/us after a reset, so it too would give
+    an edge of tens of nanoseconds. The pixel needs a restoring stage on its output, and the column
+    benches do not judge the edge yet.
+
+Bench photodiode stops the whole column at large steps
+    With steps of 50 ns or more the whole column stops with "timestep too small" as a pixel nears
+    its trip, and ngspice names a bench photodiode (for example ``d.xd0.douter``). A 40 us slice at
+    typical with steps of up to 1 us stopped at 28 us. With each kit n-well junction replaced by 18
+    fF it ran to the end in 1,225 steps, and removing only the junction's capacitance-only diodes
+    (``doutcapcorner``, ``doutcaparea``) was enough. A gmin of 1e-12, or keeping every light on, did
+    not help (hand runs, schematic). That stand-in did not carry the long run, though. With 18 fF
+    and 10 fA/V of leakage on every PD, in its calibration too, the long run stopped at 9.9 us, at
+    the first bright reset, with steps of up to 1 us and no node named. The long run therefore still
+    reruns at 20 ns when its 50 ns attempt stops, and why a lone pixel on the same junction runs
+    with large steps is not yet known.
+
+Select edge pulls the column line below its range at slow
+    At slow the column line sits at VDD between rows, and the select edge pulls it down through the
+    selected follower to about 0.9 V before the load brings it back to about 1.8 V. The selected PD
+    stalls for about half a microsecond meanwhile, so a bright pixel that trips during its read
+    fires 0.55 to 0.79 us later than its ramp alone gives, against about 50 ns earlier at typical
+    (``column_guard``, schematic). A bench that aims a reset at a read must take that from a run
+    with the hold switch and follower on the line. The guard bench runs five aim pixels on such a
+    line first, and corrects its presets by what they show.
