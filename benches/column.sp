@@ -39,8 +39,7 @@ xrstin13 seen13 rst13 vddd 0 sg13g2_inv_1
 xrstin14 seen14 rst14 vddd 0 sg13g2_inv_1
 xrstin15 seen15 rst15 vddd 0 sg13g2_inv_1
 
-* the counter's input and wire on each cell output; left unloaded, these nodes stopped the run
-* at a select edge with "timestep too small"
+* the counter's input and wire on each cell output
 cseen0 seen0 0 2f
 cseen1 seen1 0 2f
 cseen2 seen2 0 2f

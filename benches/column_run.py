@@ -352,7 +352,9 @@ def run_column(folder, calibration, plan, body, fallback=()):
         except MeasurementError as error:
             if "timestep too small" not in str(error).lower() or step == steps[-1]:
                 raise
-            print(f"ngspice stopped at a reset with time steps up to {step * 1e9:.0f} ns; running again with smaller steps")
+            cost = runlog.statistics((folder / "column.log").read_text())
+            print(f"ngspice stopped at a reset after {cost['accepted']:.0f} accepted time steps of up to {step * 1e9:.0f} ns "
+                  f"in {cost['seconds']:.1f} s of analysis; running again with smaller steps")
 
 
 def judge_guard(run, taken, resets, plan):

@@ -170,15 +170,27 @@ A read kicks the pixel's PD up
 
 Run stopped at a select edge once the reset outputs were loaded
     When every reset output got its wire and one ``sg13g2_inv_1`` input, the short run at typical
-    stopped at 58.25 us, the select edge of row 14, with "timestep too small" and ngspice naming
-    the input node of that row's level shifter (``xcol.xsel14.a_n``). The stop did not depend on
-    the reset edges: driving the reset inverter from RST_N instead of B, or putting 2 pF on
-    VDDD, stopped the run at the same instant. Taking the cells out, or loading each cell's
-    output, let it pass (hand runs to 62 us, schematic). The cells' outputs had been left open,
-    with nothing on them but their own drains, and a node that switches with almost no
-    capacitance starves the solver at the next hard edge. Each output now carries 2 fF for the
-    counter input and wire that it drives, and the short run passes at typical (163 s of
-    analysis, 21,279 accepted steps) and at slow (336 s, 21,630 steps).
+    stopped at 58.2523 us, 2.3 ns after the select edge of row 14, with "timestep too small" and
+    ngspice naming the input node of that row's level shifter (``xcol.xsel14.a_n``). Driving the
+    reset inverter from RST_N instead of B, or putting 2 pF on VDDD, stopped the run at the same
+    instant. Taking the cells out, or loading each cell's output with 2 fF or with a second cell,
+    let it pass (hand runs to 62 us, schematic), and with 2 fF on each output the short run passed
+    at typical and slow. The same stop came back at fast, at the same instant, after a change to the
+    co-simulation wrapper alone, so the loads only moved the solver's path. The stop comes 2.3 ns
+    after a clock edge, where the sequencer's outputs reach their bridges, and the fast run also
+    showed ngspice handing the sequencer one clock edge twice (next entry). The cause is most likely
+    in how events cross between ngspice and the co-simulated sequencer around a rejected time step,
+    and it is not fixed. The 2 fF loads stay, since each output drives a counter input and its wire.
+
+Sequencer saw one clock edge twice at fast
+    In the short run at fast, row 9's slot lasted seven clocks instead of eight, so row 9 was
+    neither kept nor read again and every later hold edge came 0.5 us early (``rows_ok`` 0). A
+    trace of the Icarus side showed two rising edges of CLK at one instant, 41.751 us, after a
+    rejected time step had handed the edge over again. Bridging the guard from the reset cells'
+    outputs instead of RST gave the same slot. The co-simulation wrapper now drops any CLK edge
+    within 100 ns of the previous one, which the logic on chip never sees. With that, the fast
+    short run stopped at 58.2523 us as in the previous entry, so the short run at fast is not
+    passing yet.
 
 Readout bench started from the transient fallback
     At slow and 0 C the ``readout`` deck's operating point failed gmin and source stepping, and
@@ -210,7 +222,9 @@ Bench photodiode stops the whole column at large steps
     and 10 fA/V of leakage on every PD, in its calibration too, the long run stopped at 9.9 us, at
     the first bright reset, with steps of up to 1 us and no node named. The long run therefore still
     reruns at 20 ns when its 50 ns attempt stops, and why a lone pixel on the same junction runs
-    with large steps is not yet known.
+    with large steps is not yet known. With the guard and the reset checks in place, the long run
+    then passed on its first attempt at 50 ns (264,405 accepted steps, 7,001 rejected, 1,578 s of
+    analysis, typical), still well over the 10 minutes it is meant to take.
 
 Select edge pulls the column line below its range at slow
     At slow the column line sits at VDD between rows, and the select edge pulls it down through the

@@ -12,9 +12,26 @@ module readout_seq_cosim (
 
   logic [15:0] sel;
   logic [3:0]  row;
+  logic        clock = 1'b0;
+  realtime     last_rise = -1.0e9, last_fall = -1.0e9;
+
+  // Clock as the sequencer sees it
+  // After a rejected time step ngspice can hand CLK over twice at one instant (seen at fast as a
+  // posedge, negedge and posedge at 41.751 us), which would advance the sequencer by two clocks.
+  // An edge within 100 ns of the last one is therefore dropped. Nothing on chip does this.
+  always @(posedge CLK)
+    if ($realtime - last_rise > 100.0 && $realtime - last_fall > 100.0) begin
+      clock     <= 1'b1;
+      last_rise = $realtime;
+    end
+  always @(negedge CLK)
+    if ($realtime - last_rise > 100.0 && $realtime - last_fall > 100.0) begin
+      clock     <= 1'b0;
+      last_fall = $realtime;
+    end
 
   readout_seq sequencer (
-      .CLK, .RST_N, .START,
+      .CLK(clock), .RST_N, .START,
       .PIXRST({PIXRST15, PIXRST14, PIXRST13, PIXRST12, PIXRST11, PIXRST10, PIXRST9, PIXRST8,
                PIXRST7, PIXRST6, PIXRST5, PIXRST4, PIXRST3, PIXRST2, PIXRST1, PIXRST0}),
       .SEL(sel), .SH, .ROW(row), .VALID, .DONE
