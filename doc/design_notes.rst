@@ -213,7 +213,7 @@ Reset output edges are slower than a standard-cell input allows
     benches do not judge the edge yet.
 
 Bench photodiode stops the whole column at large steps
-    With steps of 50 ns or more the whole column stops with "timestep too small" as a pixel nears
+    With steps of up to 1 us the whole column stops with "timestep too small" as a pixel nears
     its trip, and ngspice names a bench photodiode (for example ``d.xd0.douter``). A 40 us slice at
     typical with steps of up to 1 us stopped at 28 us. With each kit n-well junction replaced by 18
     fF it ran to the end in 1,225 steps, and removing only the junction's capacitance-only diodes
