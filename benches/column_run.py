@@ -37,9 +37,9 @@ BRIGHT_PERIODS = 3  # periods that a bright pixel shows in the long run
 SWEEP_CURRENT = 1e-7  # A through the swept PD once the reset switch is on
 SLOW_SELECT = (10e-6, 13e-6)  # s, the 10 pA calibration pixel's select pulse in benches/column_trip.sp
 
+# Guard run: rows 0 to 8 at 10 nA, each aimed to reset at its own offset from its hold edge. The
+# last aim lies past the range, so that one reset comes after the capture window at every corner.
 GUARD_LIGHT = 10e-9
-# Rows 0 to 8 at 10 nA, each aimed to reset at its own offset from its hold edge. The resets land
-# about 50 ns ahead of their aim at typical, so the last aim lies past the range.
 GUARD_OFFSETS = (-1.0e-6, -0.6e-6, -0.3e-6, -0.15e-6, -0.05e-6, 0.05e-6, 0.15e-6, 0.25e-6, 0.4e-6)
 GUARD_RANGE = (-1.0e-6, 0.3e-6)  # s, offsets that the sweep must cover
 GUARD_PHASES = 6  # least number of swept rows that land in that range
