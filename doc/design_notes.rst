@@ -179,10 +179,10 @@ Run stopped at a select edge once the reset outputs were loaded
     co-simulation wrapper alone, so the loads only moved the solver's path. The stop comes 2.3 ns
     after a clock edge, where the sequencer's outputs reach their bridges, and the fast run also
     showed ngspice handing the sequencer one clock edge twice (next entry). At fast the stop
-    reproduces in a hand run to 62 us, and neither ``minbreak`` of 1 ps or 10 ps nor the co-
-    simulation's ``irreversible=1`` moved it. The cause is most likely in how events cross between
-    ngspice and the co-simulated sequencer around a rejected time step, and it is not fixed. The 2
-    fF loads stay, since each output drives a counter input and its wire.
+    reproduces in a hand run to 62 us, and neither ``minbreak`` of 1 ps or 10 ps nor the
+    co-simulation's ``irreversible=1`` moved it. The cause is most likely in how events cross
+    between ngspice and the co-simulated sequencer around a rejected time step, and it is not fixed.
+    The 2 fF loads stay, since each output drives a counter input and its wire.
 
 Sequencer saw one clock edge twice at fast
     In the short run at fast, row 9's slot lasted seven clocks instead of eight, so row 9 was
