@@ -111,7 +111,9 @@ arst [rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 rst8 rst9 rst10 rst11 rst12 rst13 
 
 aseq [clk rst_n start p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15]
 + [s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 shd valid done] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["./seq"]
+* 0.5 ns from clock to output, inside the kit flip-flop's 0.2 to 0.5 ns at typical. With the default
+* the short run at fast stopped at one select edge with "timestep too small".
+.model sequencer d_cosim simulation="ivlng" sim_args=["./seq"] delay=0.5n
 
 * VALID and DONE are observed only
 aflag [valid done] [valid_v done_v] cell_out

@@ -180,9 +180,13 @@ Run stopped at a select edge once the reset outputs were loaded
     after a clock edge, where the sequencer's outputs reach their bridges, and the fast run also
     showed ngspice handing the sequencer one clock edge twice (next entry). At fast the stop
     reproduces in a hand run to 62 us, and neither ``minbreak`` of 1 ps or 10 ps nor the
-    co-simulation's ``irreversible=1`` moved it. The cause is most likely in how events cross
-    between ngspice and the co-simulated sequencer around a rejected time step, and it is not fixed.
-    The 2 fF loads stay, since each output drives a counter input and its wire.
+    co-simulation's ``irreversible=1`` moved it. It went away with 0.5 ns instead of 0.2 ns edges on
+    the bridges, and with 0.5 ns from clock to output in the co-simulation, so it depends on where
+    the sequencer's output events fall against the bridges' ramps. The deck now gives the sequencer
+    0.5 ns from clock to output, inside the 0.2 to 0.5 ns of the kit's flip-flops at typical, and
+    the short run passes at fast (198 s of analysis, 21,326 accepted steps). What in ngspice
+    collapses the step is not known, so another timing can bring the stop back. The 2 fF loads stay,
+    since each output drives a counter input and its wire.
 
 Sequencer saw one clock edge twice at fast
     In the short run at fast, row 9's slot lasted seven clocks instead of eight, so row 9 was
@@ -190,9 +194,7 @@ Sequencer saw one clock edge twice at fast
     trace of the Icarus side showed two rising edges of CLK at one instant, 41.751 us, after a
     rejected time step had handed the edge over again. Bridging the guard from the reset cells'
     outputs instead of RST gave the same slot. The co-simulation wrapper now drops any CLK edge
-    within 100 ns of the previous one, which the logic on chip never sees. With that, the fast
-    short run stopped at 58.2523 us as in the previous entry, so the short run at fast is not
-    passing yet.
+    within 100 ns of the previous one, which the logic on chip never sees.
 
 Readout bench started from the transient fallback
     At slow and 0 C the ``readout`` deck's operating point failed gmin and source stepping, and
