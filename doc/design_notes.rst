@@ -412,3 +412,74 @@ A read kicks the pixel's PD up
     start of the short run instead of just after their hold edges. Each still fires once and
     reads cleanly (``column``, slow). The kick is an error in the charge of the frame in which a
     pixel is read, up to about 1% of the swing at slow, and is not in the error budget yet.
+
+Run stopped at a select edge once the reset outputs were loaded
+    When every reset output got its wire and one ``sg13g2_inv_1`` input, the short run at typical
+    stopped at 58.2523 us, 2.3 ns after the select edge of row 14, with "timestep too small" and
+    ngspice naming the input node of that row's level shifter (``xcol.xsel14.a_n``). Driving the
+    reset inverter from RST_N instead of B, or putting 2 pF on VDDD, stopped the run at the same
+    instant. Taking the cells out, or loading each cell's output with 2 fF or with a second cell,
+    let it pass (hand runs to 62 us, schematic), and with 2 fF on each output the short run passed
+    at typical and slow. The same stop came back at fast, at the same instant, after a change to the
+    co-simulation wrapper alone, so the loads only moved the solver's path. The stop comes 2.3 ns
+    after a clock edge, where the sequencer's outputs reach their bridges, and the fast run also
+    showed ngspice handing the sequencer one clock edge twice (next entry). At fast the stop
+    reproduces in a hand run to 62 us, and neither ``minbreak`` of 1 ps or 10 ps nor the
+    co-simulation's ``irreversible=1`` moved it. It went away with 0.5 ns instead of 0.2 ns edges on
+    the bridges, and with 0.5 ns from clock to output in the co-simulation, so it depends on where
+    the sequencer's output events fall against the bridges' ramps. The deck now gives the sequencer
+    0.5 ns from clock to output, inside the 0.2 to 0.5 ns of the kit's flip-flops at typical, and
+    the short run passes at fast (198 s of analysis, 21,326 accepted steps). What in ngspice
+    collapses the step is not known, so another timing can bring the stop back. The 2 fF loads stay,
+    since each output drives a counter input and its wire.
+
+Sequencer saw one clock edge twice at fast
+    In the short run at fast, row 9's slot lasted seven clocks instead of eight, so row 9 was
+    neither kept nor read again and every later hold edge came 0.5 us early (``rows_ok`` 0). A
+    trace of the Icarus side showed two rising edges of CLK at one instant, 41.751 us, after a
+    rejected time step had handed the edge over again. Bridging the guard from the reset cells'
+    outputs instead of RST gave the same slot. The co-simulation wrapper now drops any CLK edge
+    within 100 ns of the previous one, which the logic on chip never sees.
+
+Readout bench started from the transient fallback
+    At slow and 0 C the ``readout`` deck's operating point failed gmin and source stepping, and
+    ngspice's transient fallback supplied the start that settle_us was measured from. The deck
+    now sets ``rshunt=1e14`` and ``.nodeset`` values for the reference (the typical levels, taken
+    from the rail each one sits under) and for row 1, whose PD lies inside the trigger's
+    hysteresis. The operating point then converges by dynamic gmin stepping, and settle_us is
+    1.095 us (schematic). The deck turns the fallback off with ``optran 1 1 1 0 1u 0``, so a
+    failed operating point is an error that voids the run. With the old settings that is what
+    happens.
+
+Reset output edges are slower than a standard-cell input allows
+    The reset output inverter is driven from B, the trigger's second stage, which rises on the
+    VLIM-biased pull-up alone and stalls on the inverter's Miller capacitance. In the short run at
+    typical every RST pulse is 515 to 560 ns wide and rises in 7.6 ns, but falls in 96 to 100 ns
+    (90% to 10%, schematic). The kit's cells are characterised up to 2.5 ns of input transition,
+    so a counter or the sequencer's guard can see a slow fall as several edges. RST_N, which the
+    plan names as the inverter's input, rises at about 6 V/us after a reset, so it too would give
+    an edge of tens of nanoseconds. The pixel needs a restoring stage on its output, and the column
+    benches do not judge the edge yet.
+
+Bench photodiode stops the whole column at large steps
+    With steps of up to 1 us the whole column stops with "timestep too small" as a pixel nears
+    its trip, and ngspice names a bench photodiode (for example ``d.xd0.douter``). A 40 us slice at
+    typical with steps of up to 1 us stopped at 28 us. With each kit n-well junction replaced by 18
+    fF it ran to the end in 1,225 steps, and removing only the junction's capacitance-only diodes
+    (``doutcapcorner``, ``doutcaparea``) was enough. A gmin of 1e-12, or keeping every light on, did
+    not help (hand runs, schematic). That stand-in did not carry the long run, though. With 18 fF
+    and 10 fA/V of leakage on every PD, in its calibration too, the long run stopped at 9.9 us, at
+    the first bright reset, with steps of up to 1 us and no node named. The long run therefore still
+    reruns at 20 ns when its 50 ns attempt stops, and why a lone pixel on the same junction runs
+    with large steps is not yet known. With the guard and the reset checks in place, the long run
+    then passed on its first attempt at 50 ns (264,405 accepted steps, 7,001 rejected, 1,578 s of
+    analysis, typical), still well over the 10 minutes it is meant to take.
+
+Select edge pulls the column line below its range at slow
+    At slow the column line sits at VDD between rows, and the select edge pulls it down through the
+    selected follower to about 0.9 V before the load brings it back to about 1.8 V. The selected PD
+    stalls for about half a microsecond meanwhile, so a bright pixel that trips during its read
+    fires 0.55 to 0.79 us later than its ramp alone gives, against about 50 ns earlier at typical
+    (``column_guard``, schematic). A bench that aims a reset at a read must take that from a run
+    with the hold switch and follower on the line. The guard bench runs five aim pixels on such a
+    line first, and corrects its presets by what they show.
