@@ -81,7 +81,7 @@ def simulate(folder, name, phase):
     for step in STEPS:
         deck = folder / f"{name}.sp"
         deck.write_text(f"* {name}\n.include \"{os.environ['SIGNOFF_HEADER']}\"\n.include \"{os.environ['SIGNOFF_NETLIST']}\"\n"
-                        + body.replace("tran 0.1u 2.5m", f"tran 0.1u 2.5m 0 {step}"))
+                        + body.replace("tran 0.1u 3.2m", f"tran 0.1u 3.2m 0 {step}"))
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
         log = done.stdout + done.stderr
         (folder / f"{name}.log").write_text(log)

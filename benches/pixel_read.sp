@@ -42,7 +42,7 @@ iph pd 0 1n
 
 .control
 save v(vdd) v(vddd) v(pd) v(rst) v(rseln) v(xdut.src) v(col)
-tran 0.1u 2.5m
+tran 0.1u 3.2m
 write pixel_read.raw v(vdd) v(vddd) v(pd) v(rst) v(rseln) v(xdut.src) v(col)
 rusage time tranpoints
 .endc
