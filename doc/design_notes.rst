@@ -7,6 +7,15 @@ that made them. They come from schematic netlists unless an entry says extracted
 Pixel
 -----
 
+Reset output could not hang on RST_N
+    The reset output was first an inverter on VDDD with its gate on RST_N. RST_N only reaches
+    0.33 V at typical and 0 C, because MNR lets go as soon as PD passes the upper threshold and
+    the pull-up brings RST_N back at once, so the VDDD pMOS never turned on (RST reached
+    0.47 V, ``pixel_1n``, typical, 0 C, VSTI 1.5 V). The inverter is now driven from B, which
+    idles at VSTI, above VDDD, and falls to 0 V for the reset. The pulse is 470 to 640 ns wide at
+    every corner on the schematic (``pixel_1n``). Its falling edge follows B's slow recovery
+    and takes about 100 ns, which a restoring stage should sharpen.
+
 Reset racing the trigger
     With a plain starved inverter as the trigger, the reset began before the trigger output had
     switched fully, so PD rose only about 90 mV a reset. A second stage (MP3, MN3) whose output
@@ -135,6 +144,12 @@ pixel_read stopped at a trip
 
 Bias reference
 --------------
+
+Pair units shared one mismatch draw
+    The pair's K = 8 side (M2) and its cascode (MNCB) were single instances with m=8, so a
+    mismatch run gave the eight units one draw and no spread between them. They are now eight
+    instances each, as they are drawn. LVS merges them again, so the drawn reference still
+    matches.
 
 Start-up stayed partly on
     The first start-up pull-up (0.5/50 um, gate on VSTI) drew 0.15 to 0.23 uA, and the sense
@@ -483,3 +498,16 @@ Select edge pulls the column line below its range at slow
     (``column_guard``, schematic). A bench that aims a reset at a read must take that from a run
     with the hold switch and follower on the line. The guard bench runs five aim pixels on such a
     line first, and corrects its presets by what they show.
+
+Column with the drawn pixel
+    With the drawn pixel in the column configuration, the short run at slow stopped with a time
+    reversal in the Icarus shim of the co-simulated sequencer, and the guard bench at typical
+    aimed two of its swept pixels 3.7 us early, because their presets come from a calibration
+    that does not yet see the drawn pixel's longer reset. The drawn pixel is also 15 um by
+    43 um, not the column's pitch. The column's benches therefore keep the pixel's schematic, and
+    ``signoff/pixel_strip.toml`` runs ``pixel_1n``, ``pixel_10n`` and ``pixel_read`` on the
+    extracted pixel.
+
+Read bench too short for the drawn pixel
+    ``pixel_read`` ran 2.5 ms, which held 21 resets on the schematic. The extracted pixel holds
+    about 15% more charge a reset, and at fast only 19 resets fitted. The run is now 3.2 ms.

@@ -200,3 +200,20 @@ All from schematic netlists, in the CI run's ``signoff run`` and ``make review``
   current at 1 nA is 12.5 nA at typical and 24.1 nA at fast, 70 C, VSTI 1.8 V (a crossing run,
   ``make crossings``) against a budget of 6 nA. The pixel power row is met at 24 nW at typical. Both misses stand in ``signoff/pending``.
 - Fault 8: not covered yet; the model is not built.
+- Fault 9: ``pixel_read`` gives a spread of the 20-reset total of 774 e- at slow and 2,460 and
+  2,448 e- at typical and fast on the schematic, and 1,391 to 5,314 e- on the extracted pixel,
+  against 2,000 e-. PD rises 16 to 44 mV while its row is selected. The follower is now 0.4/1 um,
+  a fifth of the gate area it had, which still settles the readout at slow. The misses stand in
+  ``signoff/pending``.
+- Fault 10: ``column_guard`` sweeps resets from 1.0 us before to 0.43 us after the hold edge at
+  every corner and keeps no wrong read (7 or 8 repeats a run, schematic pixel).
+- Fault 11: every pixel has RST, and the column brings out RST0 to RST15. In the short and guard
+  runs every reset on PD matched one pulse on RST. The pulse is 470 to 640 ns on the schematic.
+- Fault 12: the sequencer's bench is not built yet.
+- Fault 13: the model is not built yet. ``pixel_read`` runs the transistor case.
+- Fault 14: ``column_guard`` puts a reset 0.26 us after the hold edge at slow, and that read is
+  repeated.
+- Fault 15: the long run prints its steps and analysis time. It spent about 1,580 s at steps of
+  at most 50 ns, so its limit stays at 75 minutes, and the miss stands in ``signoff/pending``.
+- Fault 16: the pixel benches and the follower benches take their bias from bias_core. The dead
+  time at slow moved from 262.8 ns to 262.4 ns with the same pixel.
