@@ -1,6 +1,12 @@
 pixel reset dead time at 10 nA
 
-.option gmin=1e-15
+.option gmin=1e-15 rshunt=1e14
+
+* Both pixels idle and the reference in its working state: with the drawn pixel at fast, 0 C and
+* VSTI 1.8 V the operating point otherwise found neither and fell back to a transient.
+.nodeset v(xbias.pa)={vdd-0.746} v(vbp)={vdd-0.746} v(vrp)={vdd-0.877} v(vlim)={vsti-0.723}
++ v(vbn)=0.785 v(xbias.ng)=0.545
+.nodeset v(xdut.a)=0 v(xdut.b)={vsti} v(xdut.rst_n)={vdd} v(xref.a)=0 v(xref.b)={vsti} v(xref.rst_n)={vdd}
 
 * supplies
 vdd vdd 0 {vdd}
@@ -37,6 +43,8 @@ vref refpd 0 dc {vsti}
 .ic v(pd)=0.75 v(xdut.a)=0 v(xdut.b)={vsti} v(xdut.rst_n)={vdd}
 
 .control
+* a failed operating point stops the run instead of falling back to a transient
+optran 1 1 1 0 1u 0
 * static threshold: sweep down from VSTI so the trigger starts idle
 dc vref 1.2 0.3 -0.5m
 meas dc vth find v(refpd) when v(xref.a)=0.6 rise=1
