@@ -200,9 +200,10 @@ All from schematic netlists, in the CI run's ``signoff run`` and ``make review``
   current at 1 nA is 12.5 nA at typical and 24.1 nA at fast, 70 C, VSTI 1.8 V (a crossing run,
   ``make crossings``) against a budget of 6 nA. The pixel power row is met at 24 nW at typical. Both misses stand in ``signoff/pending``.
 - Fault 8: not covered yet; the model is not built.
-- Fault 9: ``pixel_read`` gives a spread of the 20-reset total of 774 e- at slow and 2,460 and
-  2,448 e- at typical and fast on the schematic, and 1,391 to 5,314 e- on the extracted pixel,
-  against 2,000 e-. PD rises 16 to 44 mV while its row is selected. The follower is now 0.4/1 um,
+- Fault 9: ``pixel_read`` gives a spread of the 20-reset total of 1,382 e- at slow and 4,260 and
+  2,963 e- at typical and fast on the schematic, and 1,391 to 5,314 e- on the extracted pixel,
+  against 2,000 e-. PD rises 22 to 56 mV while its row is selected. The figure also moves with
+  the simulator's time steps by up to about 2,000 e-, so the bench needs finer steps. The follower is now 0.4/1 um,
   a fifth of the gate area it had, which still settles the readout at slow. The misses stand in
   ``signoff/pending``.
 - Fault 10: ``column_guard`` sweeps resets from 1.0 us before to 0.43 us after the hold edge at

@@ -46,7 +46,7 @@ exist yet, so no figure comes from it. Limits are the specification's, and proje
 | Reset dead time at 10 nA | 129 to 186 ns | at most 200 ns | schematic | `pixel_10n`, typical and fast, 0 and 70 C, VSTI 1.5 and 1.8 V |
 | Reset dead time at 10 nA | 185 to 250 ns (missed at VSTI 1.5 V) | at most 200 ns | schematic | `pixel_10n`, slow, 0 and 70 C, VSTI 1.5 and 1.8 V |
 | Reset dead time at 10 nA | 320 to 622 ns (missed) | at most 200 ns | extracted pixel | `pixel_10n` in `pixel_strip`, every corner |
-| Read spread of the 20-reset total, eight read phases | 774 to 2,460 e- (missed at typical and fast) | at most 2,000 e- (project row) | schematic | `pixel_read`, every corner |
+| Read spread of the 20-reset total, eight read phases | 1,382 to 4,260 e- (missed at typical and fast) | at most 2,000 e- (project row) | schematic | `pixel_read`, every corner |
 | Read spread of the 20-reset total, eight read phases | 1,391 to 5,314 e- (missed at slow and fast) | at most 2,000 e- (project row) | extracted pixel | `pixel_read` in `pixel_strip`, every corner |
 | Column load current | 0.81 to 1.24 uA | 0.65 to 1.35 uA | extracted reference and load | `bias`, every corner, 0 and 70 C |
 | Column load current, 20 mismatch samples | 0.95 to 1.01 uA, sigma 0.016 uA | 0.65 to 1.35 uA (project row) | extracted reference and load | `bias`, typical |
