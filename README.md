@@ -53,7 +53,7 @@ exist yet, so no figure comes from it. Limits are the specification's, and proje
 | Reference start-up from zero current | 1.3 to 4.2 us | at most 50 us | extracted reference and load | `bias_startup`, every corner, 0 and 70 C |
 | Column settling to 2 mV from row select | 1.14 us at 0 C, 1.23 us at 70 C | at most 2 us | schematic pixel | `readout`, slow |
 | Follower phase margin into 2 pF | 88.3 degrees or more | at least 60 degrees | schematic follower, extracted reference | `ota_loop`, every corner, 0 and 70 C |
-| Swing mismatch, 20 samples | sigma 8.35 mV | at most 15 mV (stretch) | schematic | `pixel_swing`, typical |
+| Swing mismatch, 20 samples | sigma 8.35 mV; in CI one sample stops in the photodiode model and the row is printed as not measured | at most 15 mV (stretch) | schematic | `pixel_swing`, typical |
 
 Every pixel bench loads the reset output RST with 50 fF of wire and one standard-cell input. The
 RST pulse is 470 to 640 ns wide on the schematic (`pixel_1n`, every corner) and about 1.5 us on
@@ -72,7 +72,7 @@ The drawn blocks pass DRC with zero errors and match in LVS (`signoff run` on
 The long run (`column_long`, typical) spent about 1,580 s in ngspice's analysis with steps of at
 most 50 ns in a run made while the sequencer's read guard was built, against an aim of 10
 minutes, and its bench limit stays at 75 minutes. The short run spends about 3 to 6 minutes a
-corner. Every run prints its accepted time steps beside its analysis time. Corner crossings are
+corner on an idle machine and up to twice that while CI runs every configuration side by side. Every run prints its accepted time steps beside its analysis time. Corner crossings are
 recorded in `doc/crossings.rst`. What is not met or not built yet is listed, with its reason, in
 `signoff/pending`.
 
