@@ -38,15 +38,19 @@ SWEEP_CURRENT = 1e-7  # A through the swept PD once the reset switch is on
 SLOW_SELECT = (10e-6, 13e-6)  # s, the 10 pA calibration pixel's select pulse in benches/column_trip.sp
 
 # Guard run: rows 0 to 8 at 10 nA, each aimed to reset at its own offset from its hold edge. The
-# last aim lies past the range, so that one reset comes after the capture window at every corner.
+# aim at 0.4 us lies past the range, so that one reset comes after the capture window at every
+# corner. The last swept row lands at the window's end, where either verdict is right, so it comes
+# last and only the dim rows' slots move with it.
 GUARD_LIGHT = 10e-9
-GUARD_OFFSETS = (-1.0e-6, -0.6e-6, -0.3e-6, -0.15e-6, -0.05e-6, 0.05e-6, 0.15e-6, 0.25e-6, 0.4e-6)
+GUARD_OFFSETS = (-1.0e-6, -0.6e-6, -0.3e-6, -0.15e-6, -0.05e-6, 0.05e-6, 0.15e-6, 0.4e-6, 0.25e-6)
 GUARD_RANGE = (-1.0e-6, 0.3e-6)  # s, offsets that the sweep must cover
 GUARD_PHASES = 6  # least number of swept rows that land in that range
-REPEAT_AIM = 0.3e-6  # s, rows aimed earlier than this are expected to be read twice
+REPEAT_AIM = 0.3e-6  # s, rows aimed earlier than this are expected to be read again
+PULSE_MARGIN = 0.05e-6  # s, least gap between a reset pulse's end and a repeat's select edge
 LIGHT_EDGE = 0.1e-6  # s, rise of a light that steps on
 
 SHORT_STEP = 20e-9  # s, largest time step of the short and guard runs
+SHIM_SLACK = 0.1e-9  # s, longest step back in time that the co-simulated sequencer may be asked for
 
 # Largest time steps of the long run, tried in turn. At 50 ns ngspice now and then stops at a reset
 # with "timestep too small"; 20 ns has carried every reset so far but makes the run over twice as slow.
@@ -68,6 +72,14 @@ def ngspice(folder, name, body):
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     trouble = re.findall(r"(?im)^.*(?:\berror\b|timestep too small|simulation\(s\) aborted|no such vector).*$", log)
+
+    # After a rejected step ngspice can ask the Icarus shim for a time a few picoseconds before the
+    # one it already reached. The shim waits for ngspice to catch up and goes on, so a step back of
+    # well under a clock edge's rise is only reported; a longer one fails the run.
+    reversals = [float(ahead) - float(asked) for ahead, asked in re.findall(r"time reversal \(([-+.\de]+)->([-+.\de]+)\) in Icarus", log)]
+    if reversals and max(reversals) < SHIM_SLACK:
+        trouble = [line for line in trouble if "time reversal" not in line]
+        print(f"{name}: the Icarus shim was asked {len(reversals)} times for an earlier time, by at most {max(reversals) * 1e12:.0f} ps")
     if done.returncode or trouble:
         raise MeasurementError(f"ngspice failed on {name}: {'; '.join(trouble[:3]) or f'exit code {done.returncode}'}")
     return log
@@ -262,8 +274,9 @@ i{k} pd{k} 0 pwl(0 0 {on:.9g} 0 {lit:.9g} {light:.6g})
 AIM_OFFSETS = (-1.0e-6, -0.5e-6, 0.0, 0.2e-6, 0.4e-6)  # s from the hold edge
 
 
-def aim_errors(folder, calibration, light):
-    """How far a selected pixel's reset lands from its aim, at a few aims around the hold edge.
+def aim_errors(folder, calibration, light, vddd):
+    """How far a selected pixel's reset lands from its aim, at a few aims around the hold edge, and
+    the longest reset pulse as the sequencer's input sees it.
 
     The read kick and the trigger's delay at high current move a bright pixel's reset by tens of
     nanoseconds at typical and most of a microsecond at slow, more than the calibration predicts.
@@ -280,7 +293,7 @@ def aim_errors(folder, calibration, light):
         holds.append(hold)
         lines.append(AIM_PIXEL.format(k=k, select=select, on=on, lit=on + LIGHT_EDGE, light=light, level=calibration.reset_level))
     end = holds[-1] + 4e-6
-    save = " ".join(f"v(pd{k})" for k in range(len(AIM_OFFSETS)))
+    save = " ".join(f"v(pd{k}) v(rst{k})" for k in range(len(AIM_OFFSETS)))
     lines.append(f".tran 20n {end:.9g} 0 20n\n.control\noptran 1 1 1 0 1u 0\nsave {save}\nrun\nwrite aim.raw\n.endc")
     ngspice(folder, "aim", "\n".join(lines))
     run = waves.load(folder / "aim.raw")
@@ -290,38 +303,68 @@ def aim_errors(folder, calibration, light):
         if not near:
             raise MeasurementError(f"the aim pixel for {offset * 1e6:+.1f} us did not reset within 3 us of its aim")
         errors.append(near[0] - hold - offset)
-    return errors
+    widths = [pulse.fall - pulse.rise for k in range(len(AIM_OFFSETS))
+              for pulse in pulses.find_pulses(run.time, run[f"v(rst{k})"], 0.55 * vddd, 0.45 * vddd)]
+    if len(widths) < len(AIM_OFFSETS):
+        raise MeasurementError(f"the aim pixels gave {len(widths)} reset pulses for {len(AIM_OFFSETS)} resets")
+    return errors, max(widths)
 
 
-def guard_schedule(calibration, folder):
+def reads_of_swept_row(offset, pulse):
+    """How many times a swept row is read. A reset caught in the first read's window costs a repeat,
+    and so does a reset pulse that is still high at a repeat's select edge."""
+    if offset >= REPEAT_AIM:
+        return 1
+    count = 2
+    while offset + pulse > (count - 1) * SLOT - HOLD:
+        count += 1
+    return count
+
+
+def clear_of_select_edges(offset, pulse):
+    """The offset, moved to the nearer side where the reset pulse would end too near a repeat's select
+    edge to tell whether the guard sees it there."""
+    for count in range(2, 4):
+        edge = (count - 1) * SLOT - HOLD - pulse
+        if offset < REPEAT_AIM and abs(offset - edge) < PULSE_MARGIN:
+            return edge + (PULSE_MARGIN if offset > edge else -PULSE_MARGIN)
+    return offset
+
+
+def guard_schedule(calibration, folder, vddd):
     """Bright rows aimed at their own offsets from their hold edges. A swept row whose reset falls in
-    the capture window is read twice, which moves every later slot on by one. Every swept pixel sits
-    dark at its reset level until its light steps on one whole ramp before its aim, so the frame
-    starts one ramp into the run."""
+    the capture window is read again, which moves every later slot on. Every swept pixel sits dark at
+    its reset level until its light steps on one whole ramp before its aim, so the frame starts one
+    ramp into the run, and its light stays on until after its last read."""
     ramp = calibration.first_reset(GUARD_LIGHT) + calibration.kick_delay(GUARD_LIGHT)
     frame = 2.25e-6 + CLOCK * np.ceil(ramp / CLOCK)
-    slots, slot = {}, 0
+    errors, pulse = aim_errors(folder, calibration, GUARD_LIGHT, vddd)
+    print("aim pixels: resets landed " + ", ".join(f"{error * 1e9:+.0f} ns" for error in errors) + " from aims at "
+          + ", ".join(f"{offset * 1e6:+.1f}" for offset in AIM_OFFSETS) + f" us from the hold edge; reset pulses up to {pulse * 1e9:.0f} ns")
+
+    offsets = [clear_of_select_edges(offset, pulse) for offset in GUARD_OFFSETS]
+    slots, reads_of, slot = {}, {}, 0
     for row in range(ROWS):
         slots[row] = slot
-        slot += 2 if row < len(GUARD_OFFSETS) and GUARD_OFFSETS[row] < REPEAT_AIM else 1
+        reads_of[row] = reads_of_swept_row(offsets[row], pulse) if row < len(offsets) else 1
+        slot += reads_of[row]
     plan = Schedule(calibration, frame, frame + slot * SLOT + 10e-6, SHORT_STEP)
-    errors = aim_errors(folder, calibration, GUARD_LIGHT)
-    print("aim pixels: resets landed " + ", ".join(f"{error * 1e9:+.0f} ns" for error in errors) + " from aims at "
-          + ", ".join(f"{offset * 1e6:+.1f}" for offset in AIM_OFFSETS) + " us from the hold edge")
+
     for row in range(ROWS):
         hold = frame + slots[row] * SLOT + HOLD
         plan.holds[row] = hold
-        if row >= len(GUARD_OFFSETS):
+        if row >= len(offsets):
             preset_after_hold(calibration, plan, row, hold)
             continue
-        target = hold + GUARD_OFFSETS[row]
+        target = hold + offsets[row]
         plan.targets[row] = target
-        target -= float(np.interp(GUARD_OFFSETS[row], AIM_OFFSETS, errors))
+        target -= float(np.interp(offsets[row], AIM_OFFSETS, errors))
         plan.light[row] = GUARD_LIGHT
-        plan.off[row] = hold + SLOT + 2e-6
+        plan.off[row] = hold + (reads_of[row] - 1) * SLOT + 2e-6
         plan.on[row] = target - ramp - LIGHT_EDGE / 2
         if plan.on[row] < LIGHT_EDGE:
             raise MeasurementError(f"swept row {row} would need its light before the run starts")
+        print(f"swept row {row}: aimed {offsets[row] * 1e6:+.2f} us from its hold edge, {reads_of[row]} reads expected")
     return plan
 
 
@@ -415,7 +458,7 @@ def main():
           f"swing charge {calibration.swing_charge / 1.602e-19:.0f} e-, dead time {calibration.dead_time * 1e9:.0f} ns at 2 nA, "
           f"idle current from PD {np.interp(calibration.swept + 0.05, calibration.leak_level, calibration.leak) * 1e12:.2f} pA near the threshold, "
           f"PD {calibration.kick * 1e3:.1f} mV higher while selected")
-    plan = guard_schedule(calibration, folder) if args.run == "guard" else {"short": short_schedule, "long": long_schedule}[args.run](calibration)
+    plan = guard_schedule(calibration, folder, vddd) if args.run == "guard" else {"short": short_schedule, "long": long_schedule}[args.run](calibration)
     body = deck_body(ROOT / "benches/column.sp").replace(".include presets.spice", f".include presets.spice\n.include \"{ROOT}/spice/column.spice\"")
     log = run_column(folder, calibration, plan, body, LONG_STEPS[1:] if args.run == "long" else ())
     cost = runlog.statistics(log)
