@@ -1,6 +1,8 @@
 pixel self-reset swing and trip point, for mismatch
 
-.option gmin=1e-15
+* The default chgtol of 1e-14 C is more than the trigger's nodes carry, so the steps stayed at
+* 20 ns across a trip and one mismatch sample stopped there with "timestep too small".
+.option gmin=1e-15 chgtol=1e-15
 
 * supplies
 vdd vdd 0 {vdd}
