@@ -3,7 +3,7 @@ Whole column: sixteen self-resetting pixels read into 2 pF
 * where the idle followers' sources are held by femtoamperes; at PD it is 15 fA, 0.15% of 10 pA
 .option gmin=1e-15 rshunt=1e14
 
-* photocurrents, schedule and initial PD levels from the calibration run
+* photocurrents, schedule, initial PD levels and the long run's step pacing from the calibration run
 .include presets.spice
 
 * supplies

@@ -48,9 +48,21 @@ LIGHT_EDGE = 0.1e-6  # s, rise of a light that steps on
 
 SHORT_STEP = 20e-9  # s, largest time step of the short and guard runs
 
-# Largest time steps of the long run, tried in turn. At 50 ns ngspice now and then stops at a reset
-# with "timestep too small"; 20 ns has carried every reset so far but makes the run over twice as slow.
-LONG_STEPS = (50e-9, 20e-9)
+# Long run: steps of up to LONG_STEP across the quiet spans and short steps around every predicted
+# reset. ngspice's PSP devices start a rejected time step again from the failed Newton iterate, so a
+# step that jumps across a trip is cut down to nothing and the run stops.
+LONG_STEP = 2e-6  # s
+BRIGHT_PACE = 160e-9  # s between pacing corners around a bright pixel's reset; steps stay below 0.4 of it
+DIM_PACE = 400e-9  # s, the same for pixels at or below DIM_LIGHT
+DIM_LIGHT = 200e-12  # A
+PACE_LEAD = 2e-6  # s before a predicted reset, plus PACE_SPREAD of the time to it
+PACE_SPREAD = 0.02
+PACE_TRAIL = 1e-6  # s after it, plus PACE_LATE of the time to it
+PACE_LATE = 0.005
+
+# ngspice's default of 1e-14 C is more than the trigger's nodes carry, so without this the
+# truncation error does not shorten the steps across a trip.
+LONG_CHGTOL = 1e-15  # C
 
 # The reference has a zero-current state too, and at slow the column's operating point falls into
 # it, so the column starts from the reference's nodes as the calibration run found them.
@@ -174,6 +186,28 @@ class Schedule:
         self.frame, self.end, self.step = frame, end, step
         self.targets = {}  # swept rows of the guard run: aimed reset time
         self.holds = {}  # expected first hold edge of each row
+        self.paced = []  # spans of short steps: start, stop and corner spacing
+        self.options = ""
+
+    def pace(self, start, stop, spacing):
+        self.paced.append((max(start, 0.0), min(stop, self.end), spacing))
+
+    def pacing_source(self):
+        # Every corner is a breakpoint, and ngspice takes a tenth of the next interval as its first
+        # step after one and then doubles it. The source drives nothing but its own resistor.
+        edges = sorted({time for low, high, _ in self.paced for time in (low, high)})
+        corners = []
+        for low, high in zip(edges, edges[1:]):
+            spacings = [spacing for start, stop, spacing in self.paced if start <= low and high <= stop]
+            if not spacings:
+                continue
+            count = max(1, int(np.ceil((high - low) / min(spacings))))
+            for time in np.linspace(low, high, count + 1):
+                if not corners or time - corners[-1] > 10e-9:
+                    corners.append(time)
+        pairs = [f"{time:.10g} {1e-3 * (k % 2):g}" for k, time in enumerate(corners)]
+        body = "\n".join("+ " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8))
+        return [f"vpace pace 0 pwl(\n{body}\n+ )", "rpace pace 0 1meg"]
 
     def write(self, folder, calibration):
         lines = ["* written by benches/column_run.py from the calibration run"]
@@ -183,9 +217,13 @@ class Schedule:
             dark = self.light[row] if self.on[row] is None else 0.0
             lines.append(f".param light{row}={self.light[row]:.6g} dark{row}={dark:.6g} on{row}={on:.9g} off{row}={self.off[row]:.9g}")
         lines += [f".param t_frame={self.frame:.9g} t_end={self.end:.9g} t_max={self.step:.3g}"]
+        if self.options:
+            lines.append(f".option {self.options}")
         for row, level in self.start.items():
             lines.append(f".ic v(pd{row})={level:.6f}")
             lines += [f".ic v(xcol.xpix{row}.{node})={value}" for node, value in IDLE.items()]
+        if self.paced:
+            lines += self.pacing_source()
         (folder / "presets.spice").write_text("\n".join(lines) + "\n")
 
 
@@ -205,13 +243,26 @@ def long_schedule(calibration):
     period = {row: calibration.first_reset(LIGHT[row]) + calibration.dead_time for row in range(ROWS)}
     light_off = EARLY + (1 + PREDICTION) * period[ROWS - 1]
     frame = CLOCK * np.ceil((light_off + 20e-6) / CLOCK)
-    plan = Schedule(calibration, frame, frame + FRAME + 10e-6, LONG_STEPS[0])
+    plan = Schedule(calibration, frame, frame + FRAME + 10e-6, LONG_STEP)
+    plan.options = f"chgtol={LONG_CHGTOL:g}"
     for row in range(ROWS):
         if period[row] > DIM_PERIOD:
             plan.start[row] = calibration.level_for(LIGHT[row], EARLY)
             plan.off[row] = light_off
         else:
             plan.off[row] = min(light_off, (BRIGHT_PERIODS + PREDICTION) * period[row])
+
+    # Short steps around every predicted reset and over the frame. Pixels that are never read
+    # before the frame fire up to the read kick's worth of charge early.
+    early = calibration.threshold + 2 * (calibration.swept - calibration.threshold)
+    for row in range(ROWS):
+        spacing = DIM_PACE if LIGHT[row] <= DIM_LIGHT else BRIGHT_PACE
+        kick = calibration.time_to_fire(early, LIGHT[row])
+        reset = calibration.time_to_fire(plan.start[row], LIGHT[row])
+        while reset - kick - PACE_SPREAD * reset < plan.off[row]:
+            plan.pace(reset - PACE_LEAD - kick - PACE_SPREAD * reset, reset + PACE_TRAIL + PACE_LATE * reset, spacing)
+            reset += period[row]
+    plan.pace(frame - 5e-6, plan.end, BRIGHT_PACE)
     return plan
 
 
@@ -342,19 +393,33 @@ def judge_pulses(run, resets_found, vddd):
         raise MeasurementError("; ".join(trouble[:4]) + (f" and {len(trouble) - 4} more" if len(trouble) > 4 else ""))
 
 
-def run_column(folder, calibration, plan, body, fallback=()):
-    steps = (plan.step, *fallback)
-    for step in steps:
-        plan.step = step
-        plan.write(folder, calibration)
-        try:
-            return ngspice(folder, "column", body)
-        except MeasurementError as error:
-            if "timestep too small" not in str(error).lower() or step == steps[-1]:
-                raise
-            cost = runlog.statistics((folder / "column.log").read_text())
-            print(f"ngspice stopped at a reset after {cost['accepted']:.0f} accepted time steps of up to {step * 1e9:.0f} ns "
-                  f"in {cost['seconds']:.1f} s of analysis; running again with smaller steps")
+def run_column(folder, calibration, plan, body):
+    plan.write(folder, calibration)
+    try:
+        return ngspice(folder, "column", body)
+    except MeasurementError:
+        log = folder / "column.log"
+        if log.is_file() and "Accepted timepoints" in log.read_text():
+            cost = runlog.statistics(log.read_text())
+            print(f"ngspice stopped after {cost['accepted']:.0f} accepted time steps ({cost['rejected']:.0f} rejected) "
+                  f"in {cost['seconds']:.1f} s of analysis")
+        raise
+
+
+def paced_share(plan, resets):
+    """Paced time, and the resets that fell outside every paced span."""
+    def inside(time):
+        return any(low <= time <= high for low, high, _ in plan.paced)
+
+    spans = sorted((low, high) for low, high, _ in plan.paced)
+    merged = []
+    for low, high in spans:
+        if merged and low <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], high)
+        else:
+            merged.append([low, high])
+    stray = [(row, time) for row, times in resets.items() for time in times if not inside(time)]
+    return sum(high - low for low, high in merged), len(merged), stray
 
 
 def judge_guard(run, taken, resets, plan):
@@ -417,7 +482,7 @@ def main():
           f"PD {calibration.kick * 1e3:.1f} mV higher while selected")
     plan = guard_schedule(calibration, folder) if args.run == "guard" else {"short": short_schedule, "long": long_schedule}[args.run](calibration)
     body = deck_body(ROOT / "benches/column.sp").replace(".include presets.spice", f".include presets.spice\n.include \"{ROOT}/spice/column.spice\"")
-    log = run_column(folder, calibration, plan, body, LONG_STEPS[1:] if args.run == "long" else ())
+    log = run_column(folder, calibration, plan, body)
     cost = runlog.statistics(log)
     print(f"ngspice: {cost['accepted']:.0f} accepted time steps ({cost['rejected']:.0f} rejected) of up to {plan.step * 1e9:.0f} ns "
           f"over {plan.end * 1e6:.1f} us in {cost['seconds']:.1f} s of analysis")
@@ -437,6 +502,11 @@ def main():
         clean += verdict.clean
         times = " ".join(f"{time * 1e6:.2f}" for time in resets[row][:8]) + (" ..." if len(found[row]) > 8 else "")
         print(f"pixel {row:2d} at {plan.light[row] * 1e12:7.1f} pA: {len(found[row])} resets at {times} us; {verdict.why}")
+    if plan.paced:
+        span, count, stray = paced_share(plan, resets)
+        print(f"steps paced over {span * 1e6:.0f} us of {plan.end * 1e6:.0f} us in {count} spans; "
+              f"{len(stray)} resets fell outside them"
+              + "".join(f", pixel {row} at {time * 1e6:.2f} us" for row, time in stray))
     judge_pulses(run, found, vddd)
 
     selects = {row: (f"v(sel{row})", f"v(pd{row})") for row in range(ROWS)}
