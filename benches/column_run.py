@@ -252,12 +252,13 @@ def long_schedule(calibration):
         else:
             plan.off[row] = min(light_off, (BRIGHT_PERIODS + PREDICTION) * period[row])
 
-    # Short steps around every predicted reset and over the frame. Pixels that are never read
-    # before the frame fire up to the read kick's worth of charge early.
-    early = calibration.threshold + 2 * (calibration.swept - calibration.threshold)
+    # Short steps around every predicted reset and over the frame. The calibrated threshold holds
+    # a read kick that these pixels never see before the frame, so a window opens earlier by the
+    # time to fall twice the gap to the swept threshold.
+    unread = calibration.threshold + 2 * (calibration.swept - calibration.threshold)
     for row in range(ROWS):
         spacing = DIM_PACE if LIGHT[row] <= DIM_LIGHT else BRIGHT_PACE
-        kick = calibration.time_to_fire(early, LIGHT[row])
+        kick = calibration.time_to_fire(unread, LIGHT[row])
         reset = calibration.time_to_fire(plan.start[row], LIGHT[row])
         while reset - kick - PACE_SPREAD * reset < plan.off[row]:
             plan.pace(reset - PACE_LEAD - kick - PACE_SPREAD * reset, reset + PACE_TRAIL + PACE_LATE * reset, spacing)
