@@ -8,8 +8,6 @@ run sweeps bright pixels' resets across their own hold edges and judges every ke
 
 import argparse
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -19,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import pulses, reads, runlog, trains, waves  # noqa: E402
+from measure.spice import ngspice  # noqa: E402
 from measure.waves import MeasurementError  # noqa: E402
 
 ROWS = 16
@@ -58,19 +57,6 @@ BIAS_NODES = ("vbp", "vbn", "vlim", "vrp", "xbias.pa", "xbias.pc", "xbias.pn", "
 
 # A PD preset inside the trigger's hysteresis has two operating points; these pin the idle one.
 IDLE = {"a": "0", "b": "{vsti}", "rst_n": "{vdd}"}
-
-
-def ngspice(folder, name, body):
-    """Run a deck with the corner's models and the cells; fail on any error."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"* {name}\n.include \"{os.environ['SIGNOFF_HEADER']}\"\n.include \"{os.environ['SIGNOFF_NETLIST']}\"\n{body}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    trouble = re.findall(r"(?im)^.*(?:\berror\b|timestep too small|simulation\(s\) aborted|no such vector).*$", log)
-    if done.returncode or trouble:
-        raise MeasurementError(f"ngspice failed on {name}: {'; '.join(trouble[:3]) or f'exit code {done.returncode}'}")
-    return log
 
 
 def deck_body(path):

@@ -1,0 +1,49 @@
+"""Running ngspice decks on the corner's models and the cells that signoff writes for a bench."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .waves import MeasurementError
+
+TROUBLE = re.compile(r"(?im)^.*(?:\berror\b|timestep too small|simulation\(s\) aborted|no such vector).*$")
+STOPPED = "timestep too small"
+
+
+def deck_body(path):
+    """A deck's lines after its title, without its closing .end."""
+    body = Path(path).read_text().split("\n", 1)[1]
+    return re.sub(r"(?im)^\s*\.end\s*\Z", "", body.rstrip() + "\n")
+
+
+def ngspice(folder, name, body, program="ngspice"):
+    """Run a deck with the corner's models and the cells; fail on any error."""
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(f"* {name}\n.include \"{os.environ['SIGNOFF_HEADER']}\"\n.include \"{os.environ['SIGNOFF_NETLIST']}\"\n{body}\n.end\n")
+    done = subprocess.run([program, "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    trouble = TROUBLE.findall(log)
+    if done.returncode or trouble:
+        raise MeasurementError(f"ngspice failed on {name}: {'; '.join(trouble[:3]) or f'exit code {done.returncode}'}")
+    return log
+
+
+def stopped(error):
+    """Whether ngspice gave up on a run with 'timestep too small'."""
+    return STOPPED in str(error).lower()
+
+
+def ngspice_steps(folder, name, body, steps, program="ngspice"):
+    """Run a deck with each largest time step in turn until one carries the run to its end.
+
+    body: the deck's body for a step. Only 'timestep too small' moves on to the next step, and the
+    last step's failure is raised. Returns the log and the step that carried the run."""
+    for step in steps:
+        try:
+            return ngspice(folder, name, body(step), program), step
+        except MeasurementError as error:
+            if not stopped(error) or step == steps[-1]:
+                raise
+            print(f"{name}: ngspice stopped with steps of up to {step}s; running again with smaller steps")
