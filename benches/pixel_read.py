@@ -1,13 +1,10 @@
 #!/usr/bin/env python3
 """Charge per reset of one pixel read at eight phases, against the same pixel never read.
 
-Each phase is its own run of benches/pixel_read.sp. A run that ngspice stops with "timestep too
-small" as the trigger trips is made again with smaller steps, as the column bench does.
+Each phase is its own run of benches/pixel_read.sp, and every run takes the same largest time step.
 """
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import waves  # noqa: E402
+from measure import pulses, reads, runlog, spice, waves  # noqa: E402
 from measure.waves import MeasurementError  # noqa: E402
 
 RESETS = 21
@@ -27,32 +24,29 @@ ELECTRON = 1.602177e-19
 SLOPE_SPAN = 2e-6  # s before a select over which PD's own slope is fitted
 QUIET = 5e-6  # s around a read in which no reset may fall for its kick to count
 RESET_LIFT = 0.3  # V, a rise of PD within one read that only a reset makes
+FULL_RESET = 0.05  # V below VSTI that PD must reach after each reset
+RESET_SPAN = 5e-6  # s after a reset's RST edge in which PD must get there
 
 
-def rising_edges(time, signal, level):
-    above = signal > level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    return time[index] + (level - signal[index]) * (time[index + 1] - time[index]) / (signal[index + 1] - signal[index])
-
-
-def falling_edges(time, signal, level):
-    return rising_edges(time, -signal, -level)
-
-
-def reset_times(run):
+def reset_times(run, vsti):
     level = 0.5 * float(np.median(run["v(vddd)"]))
-    found = rising_edges(run.time, run["v(rst)"], level)
+    found = np.array(pulses.crossings(run.time, run["v(rst)"], level)[0])
     if len(found) < RESETS:
         raise MeasurementError(f"the pixel reset {len(found)} times, {RESETS} needed")
+
+    # Steps that are too large for the reset pulse leave PD far below VSTI, a reset the pixel never makes.
+    for when in found[:RESETS]:
+        after = (run.time >= when) & (run.time <= when + RESET_SPAN)
+        if np.max(run["v(pd)"][after]) < vsti - FULL_RESET:
+            raise MeasurementError(f"the reset at {when * 1e6:.2f} us took PD only to {np.max(run['v(pd)'][after]):.3f} V")
     return found
 
 
 def kicks(run, resets):
     """PD's rise during each select above the line its own slope was following."""
     half = 0.5 * float(np.median(run["v(vdd)"]))
-    select = run["v(rseln)"]
-    starts = falling_edges(run.time, select, half)
-    ends = rising_edges(run.time, select, half)
+    starts = reads.falling_edges(run.time, run["v(rseln)"], half)
+    ends = np.array(pulses.crossings(run.time, run["v(rseln)"], half)[0])
     pd = run["v(pd)"]
     found = []
     for start in starts:
@@ -71,64 +65,61 @@ def kicks(run, resets):
     return found
 
 
-def simulate(folder, name, phase):
-    """One run of the deck at a read phase (None: never read); its waves, time points and analysis time."""
-    body = (ROOT / "benches/pixel_read.sp").read_text().split("\n", 1)[1]
+def deck(phase):
+    """The bench deck's body for a read phase (None: never read), as a function of the largest step."""
+    body = spice.deck_body(ROOT / "benches/pixel_read.sp")
     body = body.replace(".param phase=20u", f".param phase={phase or '20u'}")
     if phase is None:
         body = body.replace(".param high={vddd}", ".param high=0")
-    body = body.replace("write pixel_read.raw", f"write {name}.raw")
-    for step in STEPS:
-        deck = folder / f"{name}.sp"
-        deck.write_text(f"* {name}\n.include \"{os.environ['SIGNOFF_HEADER']}\"\n.include \"{os.environ['SIGNOFF_NETLIST']}\"\n"
-                        + body.replace("tran 0.1u 3.2m", f"tran 0.1u 3.2m 0 {step}"))
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (folder / f"{name}.log").write_text(log)
-        trouble = re.findall(r"(?im)^.*(?:\berror\b|timestep too small|simulation\(s\) aborted|no such vector).*$", log)
-        if not done.returncode and not trouble:
-            break
-        if "timestep too small" not in " ".join(trouble).lower() or step == STEPS[-1]:
-            raise MeasurementError(f"ngspice failed on {name}: {'; '.join(trouble[:3]) or f'exit code {done.returncode}'}")
-        print(f"{name}: ngspice stopped with steps up to {step}s; running again with smaller steps")
-    if "Transient op started" in log:
-        raise MeasurementError(f"{name}: the operating point did not converge and ngspice fell back to a transient one")
-    points = re.search(r"(?i)transient timepoints\s*=\s*(\d+)", log)
-    seconds = re.search(r"(?i)total analysis time \(seconds\) = (\S+)", log)
-    if not points or not seconds:
-        raise MeasurementError(f"{name}: ngspice printed no time points or analysis time")
-    return waves.load(folder / f"{name}.raw"), int(points[1]), float(seconds[1])
+    body = body.replace("write pixel_read.raw", f"write {name(phase)}.raw")
+    return lambda step: body.replace("tran 0.1u 3.2m", f"tran 0.1u 3.2m 0 {step}")
+
+
+def name(phase):
+    return f"pixel_read_{phase or 'none'}"
+
+
+def simulate(folder, phases):
+    """Run every phase with one largest step. A run that ngspice stops moves every run to the next,
+    smaller step, because the charge per reset shifts by about 100 e- with the step."""
+    steps = list(STEPS)
+    logs = {}
+    for phase in phases:
+        logs[phase], step = spice.ngspice_steps(folder, name(phase), deck(phase), steps)
+        if step != steps[0]:
+            steps = steps[steps.index(step):]
+            for earlier in [done for done in logs if done != phase]:
+                print(f"{name(earlier)}: running again with steps of up to {step}s like the others")
+                logs[earlier] = spice.ngspice(folder, name(earlier), deck(earlier)(step))
+    for phase, log in logs.items():
+        if runlog.fell_back(log):
+            raise MeasurementError(f"{name(phase)}: the operating point did not converge and ngspice fell back to a transient one")
+    cost = [runlog.statistics(log) for log in logs.values()]
+    return steps[0], sum(item["accepted"] for item in cost), sum(item["seconds"] for item in cost)
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    points = 0
-    seconds = 0.0
-    runs = []
-    for phase in PHASES + (None,):
-        run, count, analysis = simulate(folder, f"pixel_read_{phase or 'none'}", phase)
-        runs.append(run)
-        points += count
-        seconds += analysis
-    unread = runs.pop()
+    vsti = float(os.environ["SIGNOFF_VSTI"])
+    step, points, seconds = simulate(folder, PHASES + (None,))
+    print(f"accepted time steps {points:.0f}, analysis time {seconds:.1f} s, over {len(PHASES) + 1} runs with steps of up to {step}s")
 
     totals = []
     spreads = []
     lifted = []
-    for name, run in zip(PHASES + ("none",), runs + [unread]):
-        resets = reset_times(run)
+    for phase in PHASES + (None,):
+        run = waves.load(folder / f"{name(phase)}.raw")
+        resets = reset_times(run, vsti)
         charge = LIGHT * np.diff(resets[:RESETS]) / ELECTRON
         totals.append(float(np.sum(charge)))
         spreads.append(float(np.std(charge)))
-        if name != "none":
+        if phase is not None:
             lifted += kicks(run, resets)
-        print(f"{'unread' if name == 'none' else 'read from ' + name + 's'}: mean charge per reset {np.mean(charge):.0f} e-, "
+        print(f"{f'read from {phase}s' if phase else 'unread'}: mean charge per reset {np.mean(charge):.0f} e-, "
               f"spread {spreads[-1]:.0f} e-, 20-reset total {totals[-1]:.0f} e-")
     if not lifted:
         raise MeasurementError("no read fell clear of a reset, so the kick was not measured")
     difference = np.array(totals[:-1]) - totals[-1]
-
-    print(f"accepted time points {points}, analysis time {seconds:.1f} s, over {len(PHASES) + 1} runs")
 
     print(f"read differences from the unread total: {', '.join(f'{value:.0f}' for value in difference)} e-")
     print(f"reset_spread_e = {max(spreads[:-1]):.1f}")

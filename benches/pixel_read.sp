@@ -1,6 +1,8 @@
 pixel charge per reset under reads at eight phases
 
-.option gmin=1e-12 rshunt=1e14
+* The default chgtol of 10 fC is more than the trigger's nodes ever hold, so their truncation error
+* never cut the step and the charge per reset moved by about 100 e- with the largest step.
+.option gmin=1e-12 rshunt=1e14 chgtol=1e-16
 
 * supplies
 vdd vdd 0 {vdd}
@@ -44,7 +46,7 @@ iph pd 0 1n
 save v(vdd) v(vddd) v(pd) v(rst) v(rseln) v(xdut.src) v(col)
 tran 0.1u 3.2m
 write pixel_read.raw v(vdd) v(vddd) v(pd) v(rst) v(rseln) v(xdut.src) v(col)
-rusage time tranpoints
+rusage everything
 .endc
 
 .end
