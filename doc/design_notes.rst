@@ -142,6 +142,59 @@ pixel_read stopped at a trip
     350,000 to 440,000 accepted time points). Writing a run without naming its vectors stored
     every node (125 MB a phase), which the measurement could not load.
 
+Read spread moved with the time step
+    ``pixel_read`` ran with ngspice's default chgtol of 10 fC, more charge than the trigger's
+    nodes ever hold, so the truncation error on A and B never cut the step and the largest step
+    alone set how finely each trip and each reset were followed. With steps of up to 0.1 us the
+    charge per reset scattered by about 100 e- from ramp to ramp and lay about 100 e- below a run
+    with 20 ns steps. A phase that had stopped and run again at 20 ns therefore sat some 2,000 e-
+    away from the others, which made up much of the 4,260 e- at typical. Every run now sets
+    chgtol to 0.1 fC with steps of up to 0.1 us, and if one phase has to fall back to 20 ns, the
+    phases already run are made again at 20 ns. Unread, the spread per reset fell from 39 to
+    680 e- to 0.6 e- at typical and 1.3 e- at fast.
+
+    The table compares the 20-reset total of one phase (reads from 20 us, typical, schematic) with
+    a run at steps of up to 10 ns and the default chgtol.
+
+    ===================  ==========  ================  ====================
+    largest step         chgtol      total against     ramps against
+                                     10 ns (e-)        10 ns, rms (e-)
+    ===================  ==========  ================  ====================
+    20 ns                10 fC       -339              7
+    0.1 us               1 aC        -359              8
+    0.1 us               0.1 fC      +16               9
+    0.5 us               1 aC        not measured      two partial resets
+    ===================  ==========  ================  ====================
+
+    At 0.5 us one reset took PD only to 0.69 V, so the bench now fails a run in which PD does not
+    come within 50 mV of VSTI after every reset. The whole bench at typical gave 1,596 e- with
+    1 aC and 1,706 e- with 0.1 fC, and no phase's difference from the unread total moved by more
+    than 492 e- between the two. A corner takes 790 to 1,020 s of analysis for 580,000 to 680,000
+    accepted time steps.
+
+Which reads move the total
+    To see which reads leave charge behind, we ran two ramps at typical with a single read placed
+    against the second trip and compared them with the same ramps unread (hand runs, schematic,
+    0.4/1 um follower). A read that ends before the trip, or begins after the reset, moves the
+    two ramps by at most a few hundred electrons. Three cases do not cancel.
+
+    ============================================  ===========  ========================================
+    read against the second trip                  two ramps    cause
+    ============================================  ===========  ========================================
+    read ends 0.5 us after the unread trip        +2,760 e-    the fast part of SRC's fall at the
+                                                               release drags PD 4.4 mV past the
+                                                               threshold before the trigger responds
+    trip 0.3 us before the read ends              -2,669 e-    SRC is driven up with PD by the whole
+                                                               reset and relaxes over the next ramp
+    read begins with the trip                     -8,103 e-    the reset swallows the select's kick and
+                                                               SRC is left near 2.0 V
+    ============================================  ===========  ========================================
+
+    Each case scales with the follower's gate capacitance, and with the capacitance of SRC in
+    series with it. A 0.3/0.75 um follower gave +1,516, -2,114 and -5,108 e-, and a 0.3/0.45 um
+    one at most -3,091 e- but lowered COL at the bottom of the range to 1.315 V at fast. Halving
+    the select to 2 um reduced them by at most a further 19%.
+
 Bias reference
 --------------
 
