@@ -8,8 +8,6 @@ run sweeps bright pixels' resets across their own hold edges and judges every ke
 
 import argparse
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -19,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import pulses, reads, runlog, trains, waves  # noqa: E402
+from measure.spice import deck_body, ngspice  # noqa: E402
 from measure.waves import MeasurementError  # noqa: E402
 
 ROWS = 16
@@ -50,7 +49,6 @@ PULSE_MARGIN = 0.05e-6  # s, least gap between a reset pulse's end and a repeat'
 LIGHT_EDGE = 0.1e-6  # s, rise of a light that steps on
 
 SHORT_STEP = 20e-9  # s, largest time step of the short and guard runs
-SHIM_SLACK = 0.1e-9  # s, longest step back in time that the co-simulated sequencer may be asked for
 
 # Long run: steps of up to LONG_STEP across the quiet spans and short steps around every predicted
 # reset. ngspice's PSP devices start a rejected time step again from the failed Newton iterate, so a
@@ -74,32 +72,6 @@ BIAS_NODES = ("vbp", "vbn", "vlim", "vrp", "xbias.pa", "xbias.pc", "xbias.pn", "
 
 # A PD preset inside the trigger's hysteresis has two operating points; these pin the idle one.
 IDLE = {"a": "0", "b": "{vsti}", "rst_n": "{vdd}"}
-
-
-def ngspice(folder, name, body):
-    """Run a deck with the corner's models and the cells; fail on any error."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"* {name}\n.include \"{os.environ['SIGNOFF_HEADER']}\"\n.include \"{os.environ['SIGNOFF_NETLIST']}\"\n{body}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    trouble = re.findall(r"(?im)^.*(?:\berror\b|timestep too small|simulation\(s\) aborted|no such vector).*$", log)
-
-    # After a rejected step ngspice can ask the Icarus shim for a time a few picoseconds before the
-    # one it already reached. The shim waits for ngspice to catch up and goes on, so a step back of
-    # well under a clock edge's rise is only reported; a longer one fails the run.
-    reversals = [float(ahead) - float(asked) for ahead, asked in re.findall(r"time reversal \(([-+.\de]+)->([-+.\de]+)\) in Icarus", log)]
-    if reversals and max(reversals) < SHIM_SLACK:
-        trouble = [line for line in trouble if "time reversal" not in line]
-        print(f"{name}: the Icarus shim was asked {len(reversals)} times for an earlier time, by at most {max(reversals) * 1e12:.0f} ps")
-    if done.returncode or trouble:
-        raise MeasurementError(f"ngspice failed on {name}: {'; '.join(trouble[:3]) or f'exit code {done.returncode}'}")
-    return log
-
-
-def deck_body(path):
-    """A deck's lines after its title."""
-    return path.read_text().split("\n", 1)[1]
 
 
 class Calibration:
