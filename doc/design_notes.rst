@@ -479,51 +479,55 @@ Reset output edges are slower than a standard-cell input allows
 
 Large steps stop the whole column at a trip
     With steps of up to 1 us the whole column stopped with "timestep too small" as a pixel neared
-    its trip, and ngspice named a bench photodiode (for example ``d.xd0.douter``). The photodiode
-    is not the cause. With every kit junction replaced by a linear 18 fF capacitor, a 60 us slice
-    at typical with steps of up to 500 ns stopped at the first bright trip just the same, with no
+    its trip, and ngspice named a bench photodiode (for example ``d.xd0.douter``). The photodiode is
+    not the cause. With every kit junction replaced by a linear 18 fF capacitor, a 60 us slice at
+    typical with steps of up to 500 ns stopped at the first bright trip just the same, with no
     device named (hand runs, schematic). Earlier, a 40 us slice without the junction's
     capacitance-only diodes had run to its end, and the long run on the 18 fF stand-in had stopped
     at 9.9 us.
 
     The stop comes from the way ngspice retries a step. A step that jumps across a trip fails to
-    converge, and ngspice tries it again at an eighth of its length. The built-in devices start
-    each retry from their own prediction, but the PSP transistors, which are loaded through OSDI,
-    start from the last Newton iterate of the failed attempt, in which the trigger has already
-    flipped. Every retry then fails down to steps of 1e-18 s. The diode is named only because the
-    built-in devices report the last one that failed its convergence test, and the PSP transistors
-    report nothing. An ``itl4`` of 100 or trapezoidal integration did not help. An ``abstol`` of 1 nA carried
-    the 60 us slice at 1 us, which shows that the retries fail on current tolerances, but it would
-    loosen every solution in the run, so it is not used.
+    converge, and ngspice tries it again at an eighth of its length. The built-in devices start each
+    retry from their own prediction, but the PSP transistors, which are loaded through OSDI, start
+    from the last Newton iterate of the failed attempt, in which the trigger has already flipped.
+    Every retry then fails down to steps of 1e-18 s. The diode is named only because the built-in
+    devices report the last one that failed its convergence test, and the PSP transistors report
+    nothing. An ``itl4`` of 100 or trapezoidal integration did not help. An ``abstol`` of 1 nA
+    carried the 60 us slice at 1 us, which shows that the retries fail on current tolerances, but it
+    would loosen every solution in the run, so it is not used.
 
-    Steps short enough to resolve the trip seldom fail. In the 60 us slice at typical, largest
-    steps of 50, 100 and 200 ns passed, and 300 ns, 500 ns and 1 us stopped. Pixels at 158 pA and
-    below passed their first trips with steps of up to 2 us, and those at 630 pA stopped (hand
-    slices, schematic). In whole runs, though, the 100 pA pixel stopped at 1.01 ms with 2 us steps,
-    and with a breakpoint every 400 ns around the dim pixels' resets the 63 pA pixel still stopped
-    at 3.21 ms with steps of 50 to 100 ns. ngspice's default ``chgtol`` of 1e-14 C is more than the trigger's nodes carry,
-    so the truncation error does not shorten the steps while the trigger flips.
+    Steps short enough to resolve the trip seldom fail. In the 60 us slice at typical, largest steps
+    of 50, 100 and 200 ns passed, and 300 ns, 500 ns and 1 us stopped. Pixels at 158 pA and below
+    passed their first trips with steps of up to 2 us, and those at 630 pA stopped (hand slices,
+    schematic). In whole runs, though, the 100 pA pixel stopped at 1.01 ms with 2 us steps, and with
+    a breakpoint every 400 ns around the dim pixels' resets the 63 pA pixel still stopped at 3.21 ms
+    with steps of 50 to 100 ns. ngspice's default ``chgtol`` of 1e-14 C is more than the trigger's
+    nodes carry, so the truncation error does not shorten the steps while the trigger flips.
 
     The long run now takes steps of up to 2 us with ``chgtol`` at 1e-15 C. A pacing source in the
     bench, a PWL source driving its own resistor, puts a breakpoint every 160 ns around each
     predicted reset of a pixel above 200 pA and over the frame, and every 400 ns around the resets
     of dimmer pixels. After a breakpoint ngspice takes a tenth of the next interval as its step and
     then doubles it, so the steps stay below 64 ns and 160 ns in those windows. A window opens 2 us
-    plus 2% of the predicted time before the reset, and the pixels that are not read before the
-    frame get another 2 mV of ramp, since they fire without the read kick that the calibration
-    sees. It closes 1 us plus 0.5% of the predicted time after the reset. In the whole run the
-    resets landed from 96 us early (the 10 pA pixel's second reset, 0.9%) to 0.5 us late (the
-    10 nA pixel's third), inside windows of 2.24 ms in all. The run passed on its first attempt
-    with 68,206 accepted steps, 10,746 rejected and 505 s of analysis (``column_long``, typical,
-    schematic pixel), against 264,405 steps and 1,578 s at 50 ns. The frame alone takes about
-    18,700 of those steps. With 1% instead of 2% the run took 59,790 steps and 477 s, but the 10 pA
-    pixel's second reset then used 64% of its window's lead, so the windows stay at 2%. The bench
-    prints how much of the run is paced and every reset that
-    fell outside a window, and a stop fails the run, since no rerun fits in its 15 minutes.
+    plus 2% of the predicted time before the reset, and earlier still by the time the pixel takes to
+    fall 4 mV (twice the gap between the calibrated and the swept threshold), because a pixel that
+    is not read before the frame fires without the read kick that the calibration holds. It closes 1
+    us plus 0.5% of the predicted time after the reset. In the whole run the resets landed from 96
+    us early (the 10 pA pixel's second reset, 0.9%) to 0.5 us late (the 10 nA pixel's third), inside
+    windows of 2.24 ms in all.
 
-    ``pixel_swing`` stopped in the same way in mismatch sample 14, during a trip at 115.6 us with
-    20 ns steps. With ``chgtol`` at 1e-15 C the truncation error follows the trip, and all 20
-    samples run, with a swing sigma of 10.6 mV (typical, schematic).
+    The run passed on its first attempt with 68,206 accepted steps, 10,746 rejected and 505 s of
+    analysis (``column_long``, typical, schematic pixel), against 264,405 steps and 1,578 s at 50
+    ns. A second run took the same steps in 540 s on a busier machine. The frame alone takes about
+    18,700 of those steps, and leaving it unpaced saved only 1,900 of them with the same reads. With
+    1% instead of 2% the run took 59,790 steps and 477 s, but the 10 pA pixel's second reset then
+    used 64% of its window's lead, so the windows stay at 2%. The bench prints how much of the run
+    is paced and every reset that fell outside a window, and a stop fails the run, since no rerun
+    fits in its 15 minutes.
+
+    ``pixel_swing`` stopped in the same way in mismatch sample 14, during a trip at 115.6 us with 20
+    ns steps. With ``chgtol`` at 1e-15 C the truncation error follows the trip, and all 20 samples
+    run, with a swing sigma of 10.6 mV (typical, schematic).
 
 Select edge pulls the column line below its range at slow
     At slow the column line sits at VDD between rows, and the select edge pulls it down through the
