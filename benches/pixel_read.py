@@ -81,7 +81,7 @@ def name(phase):
 
 def simulate(folder, phases):
     """Run every phase with one largest step. A run that ngspice stops moves every run to the next,
-    smaller step, because the charge per reset shifts by about 100 e- with the step."""
+    smaller step, because the 20-reset total still moves by a few hundred electrons with the step."""
     steps = list(STEPS)
     logs = {}
     for phase in phases:
