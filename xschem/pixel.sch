@@ -42,8 +42,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -100 0 0 {name=MPR l=8u w=1u ng=1 m=1 model=
 T {pull-up: 1:1 copy of the VRP leg, 100 nA sets the release} 1260 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MRS l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {reset switch, narrow for low drain leakage, gate idles at VDD} 60 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 200 0 0 {name=MSF l=1u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {follower, well on its own source; W/L of 0.4 raises VSG so COL clears the select drop, small gate area keeps a read's kick into PD small} 460 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 200 0 0 {name=MSF l=0.75u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {follower, well on its own source; W/L of 0.4 raises VSG so COL clears the select drop, minimum width for the least gate area, because a read's kick into PD scales with it} 460 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 200 0 0 {name=MSEL l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {row select, wide for a small drop with its well at VDD} 860 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=MOP l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
