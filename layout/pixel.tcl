@@ -1,8 +1,9 @@
-# Self-resetting pixel, drawn with the kit's generators and wired by hand
+# Self-resetting pixel at the column's 15 um by 20 um pitch, devices and wiring drawn by hand
 drc off
 load pixel
 units microns
 box values 0 0 0 0
+source [file join [file dirname [info script]] draw.tcl]
 
 # Device sizes, as in xschem/pixel.sch
 set sizes {
@@ -10,7 +11,8 @@ set sizes {
     MBYP {w 0.5 l 0.45}
     MP1 {w 0.3 l 5}
     MN1 {w 0.5 l 2}
-    MP3 {w 0.3 l 16}
+    MP3A {w 0.3 l 8}
+    MP3B {w 0.3 l 8}
     MN3 {w 0.3 l 0.45}
     MNR {w 0.3 l 0.45}
     MPR {w 1 l 8}
@@ -22,63 +24,322 @@ set sizes {
     C1 {w 6.7 l 6.7}
     C2 {w 3 l 3}
 }
-
-set window {0.3 0.5 8.3 8.5}
-set lane_pitch 0.7
-set device_gap 0.55
-
-# Metal4 lines. The first seven run through the whole strip, right of the photodiode window.
-# A, B and RST_N swing on a few tens of nanoamperes, so their lines sit among their own devices
-# or 0.7 um clear of the next line. RST_N stops at 14.18 um because the TopMetal1 around C2's
-# top-plate via must stay inside the pixel.
-set spine_x [dict create \
-    VSS 8.9 VSTI 9.6 VLIM 10.3 VRP 11.0 VDD 11.7 COL 12.4 VDDD 13.1 \
-    RST_N 14.18 \
-    VT 1.4 SRC 2.1 RSEL_N 2.8 RST 3.5 PD 4.9 A 6.3 B 7.6]
-set through {VSS VSTI VLIM VRP VDD COL VDDD}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
+proc size {name key} {
+    global sizes
+    return [dict get $sizes $name $key]
 }
 
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
-    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+set width 15.0
+set height 20.0
+set window {0.5 0.5 8.5 8.5}
+
+# Metal4 lines through the strip, right of the photodiode window. The gap between VRP and VDD
+# holds C2's top-plate via stack.
+set line_x [dict create VSS 9.0 VSTI 9.6 VLIM 10.2 VRP 10.8 VDD 13.2 COL 13.8 VDDD 14.4]
+
+# Wells are painted over what they hold, grown by 0.62 um
+set well_content [dict create]
+proc hold {well x1 y1 x2 y2} {
+    global well_content
+    dict lappend well_content $well [list $x1 $y1 $x2 $y2]
 }
 
-# Gate via with a narrow metal2 pad, which clears the stripes of a 0.45 um gate
-proc gate_via {x y {upright 0}} {
-    if {$upright} {
-        rect metal1 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
-    } else {
-        rect metal1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
+# VSTI well beside the window
+# MLIM and the two halves of MP3 stand upright on one VLIM gate band.
+set band_y 1.52
+set mlim [mos p v 9.2 $band_y [size MLIM w] [size MLIM l]]
+set mp3a [mos p v 11.6 $band_y [size MP3A w] [size MP3A l]]
+set mp3b [mos p v 12.3 $band_y [size MP3B w] [size MP3B l]]
+set band_top [expr {$band_y + 0.68 + [size MLIM l]}]
+set gate_y1 [expr {$band_y + 0.34}]
+set gate_y2 [expr {$gate_y1 + [size MLIM l]}]
+rect poly 11.2 $gate_y1 11.6 $gate_y2
+rect poly 11.9 $gate_y1 12.3 $gate_y2
+polycon 8.98 5.0
+rect poly 8.98 4.85 9.2 5.15
+hold VSTI 9.2 $band_y 12.6 $band_top
+
+# VT at the top of MLIM, VSTI at its bottom; MP3A runs from VSTI at the top to the middle node
+# at the bottom, and MP3B from there up to B
+set vsti_bottom [lindex $mlim 0 1]
+set vt_y [lindex $mlim 1 1]
+wire metal1 0.2 [lindex $mp3a 0 0] $vsti_bottom [lindex $mp3b 0 0] $vsti_bottom
+
+# MBYP and MRS above the band, both drawn from VSTI in the middle
+set row_y 10.95
+set mbyp [mos p h 9.2 $row_y [size MBYP w] [size MBYP l]]
+set mrs [mos p h 10.6 $row_y [size MRS w] [size MRS l]]
+set row_top [expr {$row_y + max([size MBYP w], [size MRS w])}]
+hold VSTI 9.2 $row_y [expr {10.6 + 0.68 + [size MRS l]}] $row_top
+set gate_pad_y [expr {$row_top + 0.22}]
+foreach device [list $mbyp $mrs] {
+    lassign [lindex $device 2] gx gy
+    polycon $gx $gate_pad_y
+    rect poly [expr {$gx - 0.15}] $row_top [expr {$gx + 0.15}] $gate_pad_y
+}
+
+# MP1 upright at the right, VT at the bottom and A at the top
+set mp1_y 7.39
+set mp1 [mos p v 13.18 $mp1_y [size MP1 w] [size MP1 l]]
+set mp1_top [expr {$mp1_y + 0.68 + [size MP1 l]}]
+set mp1_gate_y [lindex $mp1 2 1]
+polycon 13.7 $mp1_gate_y
+rect poly 13.48 [expr {$mp1_gate_y - 0.15}] 13.7 [expr {$mp1_gate_y + 0.15}]
+hold VSTI 13.18 $mp1_y 13.48 $mp1_top
+
+tap n 13.3 6.5
+hold VSTI 13.12 6.32 13.48 6.68
+
+# nMOS in the gap between the VSTI and VDD wells
+set nrow_y 14.59
+foreach {name} {MN3 MNR} {
+    if {[size $name w] != [size MN3 w] || [size $name l] != [size MN3 l]} {
+        error "MN3 and MNR share one diffusion and must have the same size"
     }
-    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+set mn3r [mos n h 9.1 [expr {$nrow_y - [size MN3 w] / 2.0}] [size MN3 w] [size MN3 l] 2]
+set mn1 [mos n h 11.9 [expr {$nrow_y - [size MN1 w] / 2.0}] [size MN1 w] [size MN1 l]]
+set mon [mos n h 6.9 [expr {$nrow_y - [size MON w] / 2.0}] [size MON w] [size MON l]]
+tap p 6.40 $nrow_y 0.25
+
+# A strap over both gates of MN3 and MNR
+set strap_y [expr {$nrow_y + [size MN3 w] / 2.0 + 0.18}]
+lassign [lindex $mn3r 3] gate_a_x
+lassign [lindex $mn3r 4] gate_b_x
+set half_l [expr {[size MN3 l] / 2.0}]
+rect poly [expr {$gate_a_x - $half_l}] $strap_y [expr {$gate_b_x + $half_l}] [expr {$strap_y + 0.33}]
+set a_pad [list [lindex $mn3r 1 0] [expr {$strap_y + 0.18}]]
+polycon {*}$a_pad
+
+# gate pads below MN1 and MON
+set mn1_pad_y [expr {$nrow_y - [size MN1 w] / 2.0 - 0.3}]
+polycon 13.7 $mn1_pad_y
+rect poly 13.55 $mn1_pad_y 13.85 [expr {$nrow_y - [size MN1 w] / 2.0}]
+set mon_gate_x [lindex $mon 2 0]
+set mon_pad_y [expr {$nrow_y - [size MON w] / 2.0 - 0.3}]
+polycon $mon_gate_x $mon_pad_y
+
+# VDD well at the top: tap, MPR lying down, MSEL as two fingers
+set top_y 16.11
+tap n 1.70 16.35
+hold VDD 1.52 16.17 1.88 16.53
+set mpr [mos p h 2.09 $top_y [size MPR w] [size MPR l]]
+set mpr_end [expr {2.09 + 0.68 + [size MPR l]}]
+hold VDD 2.09 $top_y $mpr_end [expr {$top_y + [size MPR w]}]
+polycon 3.0 [expr {$top_y + [size MPR w] + 0.22}]
+set finger [expr {[size MSEL w] / 2.0}]
+set msel_x [expr {$mpr_end + 0.47}]
+set msel [mos p h $msel_x $top_y $finger [size MSEL l] 2]
+set msel_end [expr {$msel_x + 0.68 + 2 * [size MSEL l] + 0.38}]
+hold VDD $msel_x $top_y $msel_end [expr {$top_y + $finger}]
+
+# RSEL_N strap under both fingers, SRC strap over the outer stripes
+set rsel_y 15.68
+lassign [lindex $msel 3] gate_a_x
+lassign [lindex $msel 4] gate_b_x
+set half_l [expr {[size MSEL l] / 2.0}]
+rect poly [expr {$gate_a_x - $half_l}] [expr {$rsel_y - 0.15}] [expr {$gate_b_x + $half_l}] [expr {$rsel_y + 0.15}]
+rect poly [expr {$gate_a_x - $half_l}] $rsel_y [expr {$gate_a_x + $half_l}] $top_y
+rect poly [expr {$gate_b_x - $half_l}] $rsel_y [expr {$gate_b_x + $half_l}] $top_y
+set col_x [lindex $msel 1 0]
+polycon $col_x $rsel_y
+set src_strap_y [expr {$top_y + $finger + 0.29}]
+foreach k {0 2} {
+    set sx [lindex $msel $k 0]
+    rect metal1 [expr {$sx - 0.08}] [expr {$top_y + 1}] [expr {$sx + 0.08}] $src_strap_y
+}
+wire metal1 0.2 [lindex $msel 0 0] $src_strap_y [lindex $msel 2 0] $src_strap_y
+
+# SRC well: MSF upright over its tap, the gate pad on the right. The space up to x = 3.2 um
+# is kept free for a larger follower.
+set msf_x 1.52
+set msf_y 9.79
+tap n 1.70 9.40
+set msf [mos p v $msf_x $msf_y [size MSF w] [size MSF l]]
+set msf_right [expr {$msf_x + [size MSF w]}]
+set msf_top [expr {$msf_y + 0.68 + [size MSF l]}]
+hold SRC 1.52 9.22 $msf_right $msf_top
+set msf_gate [list [expr {$msf_right + 0.5}] [lindex $msf 2 1]]
+polycon {*}$msf_gate
+rect poly $msf_right [expr {[lindex $msf_gate 1] - 0.15}] [lindex $msf_gate 0] [expr {[lindex $msf_gate 1] + 0.15}]
+wire metal1 0.16 1.70 9.40 [lindex $msf 0 0] [lindex $msf 0 1]
+
+# VDDD well: MOP upright over its tap, the gate pad on the left
+tap n 5.74 9.40
+set mop [mos p v 5.56 9.79 [size MOP w] [size MOP l]]
+set mop_top [expr {9.79 + 0.68 + [size MOP l]}]
+hold VDDD 5.56 9.22 [expr {5.56 + [size MOP w]}] $mop_top
+set mop_gate [list 5.28 [lindex $mop 2 1]]
+polycon {*}$mop_gate
+wire metal1 0.16 5.74 9.40 [lindex $mop 0 0] [lindex $mop 0 1]
+
+dict for {net boxes} $well_content {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach item $boxes {
+        lassign $item a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    rect nwell [expr {$x1 - 0.62}] [expr {$y1 - 0.62}] [expr {$x2 + 0.62}] [expr {$y2 + 0.62}]
+    set well_box($net) [list [expr {$x1 - 0.62}] [expr {$y1 - 0.62}] [expr {$x2 + 0.62}] [expr {$y2 + 0.62}]]
 }
 
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+# Wells stay 0.9 um inside the side edges, so that columns placed side by side keep 1.8 um
+# between unlike wells
+foreach net [array names well_box] {
+    lassign $well_box($net) x1 y1 x2 y2
+    if {$x1 < 0.9 - 1e-6 || $x2 > $width - 0.9 + 1e-6 || $y1 < 0.9 - 1e-6 || $y2 > $height - 0.9 + 1e-6} {
+        error "well $net at $well_box($net) is closer than 0.9 um to the pixel's edge"
+    }
 }
 
-proc via3 {x y} {
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]
-    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+# Lane on metal3 from a metal2 drop to a metal4 line
+proc to_line {net x y} {
+    global line_x
+    set lx [dict get $line_x $net]
+    wire metal3 0.2 $x $y $lx $y
+    via3 $lx $y
 }
 
-proc via4 {x y} {
-    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]
-    rect metal5 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
+# VSTI
+stack 9.6 $vsti_bottom
+lassign [lindex $mrs 0] vsti_x vsti_row
+lassign [lindex $mp3a 1] mp3a_x mp3a_top
+wire metal1 0.16 [lindex $mbyp 1 0] $vsti_row $vsti_x $vsti_row
+wire metal1 0.2 $vsti_x $vsti_row $vsti_x 10.55 $mp3a_x 10.55 $mp3a_x $mp3a_top
+stack 11.3 10.55 1 3
+to_line VSTI 11.3 10.55
+stack 13.3 6.5 1 3
+to_line VSTI 13.3 6.5
 
-# Generated cell with its fixed box's lower left corner at (x, y), returning that box
-proc place {gen name x y params {rotated 0}} {
+# VLIM
+wire metal1 0.2 8.98 5.0 10.2 5.0
+stack 10.2 5.0
+
+# VT
+wire metal1 0.16 [lindex $mbyp 0 0] $vt_y [lindex $mbyp 0 0] [lindex $mbyp 0 1]
+lassign [lindex $mp1 0] mp1_x mp1_vt
+via1 9.8 $vt_y
+via1 $mp1_x $mp1_vt
+wire metal2 0.2 9.8 $vt_y 9.8 $mp1_vt $mp1_x $mp1_vt
+
+# A
+lassign [lindex $mp1 1] mp1_x mp1_a
+lassign [lindex $mn1 0] mn1_a_x
+wire metal1 0.2 $mp1_x $mp1_a $mp1_x 13.45 $mn1_a_x 13.45 $mn1_a_x [lindex $a_pad 1] {*}$a_pad
+
+# PD on one metal3 lane at y = 11.7
+set pd_y 11.7
+lassign [lindex $mrs 1] pd_x pd_row
+via1 $pd_x $pd_row
+wire metal2 0.3 $pd_x $pd_row $pd_x $pd_y
+via2 $pd_x $pd_y
+via1 13.7 $mp1_gate_y
+via1 13.7 $mn1_pad_y
+wire metal2 0.2 13.7 $mp1_gate_y 13.7 $mn1_pad_y
+via2 13.7 $pd_y
+via1 {*}$msf_gate
+wire metal2 0.2 {*}$msf_gate [lindex $msf_gate 0] $pd_y
+via2 [lindex $msf_gate 0] $pd_y
+wire metal3 0.2 [lindex $msf_gate 0] $pd_y 13.7 $pd_y
+
+# B on one metal3 lane at y = 12.4, from MP3B to the output inverter
+set b_y 12.4
+set b_drops [list [lindex $mp3b 1] [list [lindex $mbyp 2 0] $gate_pad_y] [lindex $mn3r 0] \
+    [list $mon_gate_x $mon_pad_y] $mop_gate]
+foreach point $b_drops {
+    lassign $point bx by
+    via1 $bx $by
+    wire metal2 0.2 $bx $by $bx $b_y
+    via2 $bx $b_y
+}
+wire metal3 0.2 [lindex $mop_gate 0] $b_y [lindex $mp3b 1 0] $b_y
+# the drops to MN3 and MBYP are too close for a notch in between
+rect metal3 [expr {[lindex $mn3r 0 0] - 0.2}] [expr {$b_y - 0.2}] [expr {[lindex $mbyp 2 0] + 0.2}] [expr {$b_y + 0.2}]
+
+# VSS on a metal3 lane at y = 13.6
+set vss_y 13.6
+lassign [lindex $mon 0] mon_vss_x
+wire metal1 0.2 6.40 $nrow_y $mon_vss_x $nrow_y
+set vss_drops [list [list 6.40 $nrow_y] [lindex $mn3r 1] [lindex $mn1 1] [lindex $msf 1]]
+foreach point $vss_drops {
+    lassign $point vx vy
+    via1 $vx $vy
+    wire metal2 0.2 $vx $vy $vx $vss_y
+    via2 $vx $vss_y
+}
+wire metal3 0.2 [lindex $msf 1 0] $vss_y 14.43 $vss_y
+via3 [dict get $line_x VSS] $vss_y
+
+# RST_N on metal2 at x = 10.62, from MPR's drain down to MRS's gate
+set rst_n_x [lindex $mpr 1 0]
+lassign [lindex $mrs 2] mrs_gate_x
+set rst_n_low [expr {$gate_pad_y + 0.23}]
+wire metal1 0.2 $mrs_gate_x $gate_pad_y $mrs_gate_x $rst_n_low $rst_n_x $rst_n_low
+via1 $rst_n_x $rst_n_low
+lassign [lindex $mn3r 2] mnr_x
+wire metal1 0.3 $mnr_x $nrow_y $rst_n_x $nrow_y
+via1 $rst_n_x $nrow_y
+via1 $rst_n_x [lindex $mpr 1 1]
+wire metal2 0.2 $rst_n_x $rst_n_low $rst_n_x [lindex $mpr 1 1]
+
+# RST out to the left edge on metal3 at y = 14.25
+set rst_y 14.25
+lassign [lindex $mon 1] mon_rst_x
+wire metal1 0.2 $mon_rst_x $nrow_y 8.4 $nrow_y
+via1 8.4 $nrow_y
+wire metal2 0.3 8.4 $nrow_y 8.4 $rst_y
+via2 8.4 $rst_y
+lassign [lindex $mop 1] mop_rst_x mop_rst_y
+via1 $mop_rst_x $mop_rst_y
+wire metal2 0.2 $mop_rst_x $mop_rst_y $mop_rst_x $rst_y
+via2 $mop_rst_x $rst_y
+wire metal3 0.2 0.1 $rst_y 8.4 $rst_y
+
+# VDDD
+via1 5.74 9.40
+wire metal2 0.3 5.74 9.40 5.74 9.0
+via2 5.74 9.0
+to_line VDDD 5.74 9.0
+
+# SRC from the follower's well up to the select's outer stripes
+set src_y 15.55
+via1 1.2 9.40
+wire metal1 0.2 1.2 9.40 1.70 9.40
+wire metal2 0.2 1.2 9.40 1.2 $src_y
+via2 1.2 $src_y
+set src_x [lindex $msel 0 0]
+via1 $src_x 16.5
+wire metal2 0.2 $src_x 16.5 $src_x $src_y
+via2 $src_x $src_y
+wire metal3 0.2 1.2 $src_y $src_x $src_y
+
+# RSEL_N out to the left edge on metal3 at y = 16.9
+set rsel_lane 16.9
+via1 $col_x $rsel_y
+wire metal2 0.2 $col_x $rsel_y $col_x $rsel_lane
+via2 $col_x $rsel_lane
+wire metal3 0.2 0.1 $rsel_lane $col_x $rsel_lane
+
+# COL
+stack $col_x 17.65 1 3
+to_line COL $col_x 17.65
+
+# VRP and VDD
+set vrp_pad [list 3.0 [expr {$top_y + [size MPR w] + 0.22}]]
+via1 {*}$vrp_pad
+wire metal2 0.2 {*}$vrp_pad 3.0 18.0
+via2 3.0 18.0
+to_line VRP 3.0 18.0
+lassign [lindex $mpr 0] vdd_x vdd_y
+wire metal1 0.3 1.70 16.35 $vdd_x 16.35
+via1 $vdd_x $vdd_y
+wire metal2 0.2 $vdd_x $vdd_y $vdd_x 18.7
+via2 $vdd_x 18.7
+to_line VDD $vdd_x 18.7
+
+# MIM capacitors over the devices, plates on VSS
+proc place {gen name x y params} {
     box values 0 0 0 0
     magic::gencell sg13g2::$gen $name {*}[dict merge [sg13g2::${gen}_defaults] $params]
     select cell $name
@@ -86,318 +347,60 @@ proc place {gen name x y params {rotated 0}} {
     set bb [cellname list property $child FIXED_BBOX]
     set box_w [expr {[lindex $bb 2] - [lindex $bb 0]}]
     set box_h [expr {[lindex $bb 3] - [lindex $bb 1]}]
-    # rotation keeps the lower left corner of the whole cell, and the n-well margin is the same
-    # on every side, so the fixed box stays at the origin
-    if {$rotated} {
-        rotate 90
-        lassign [list $box_h $box_w] box_w box_h
-    }
     move e $x
     move n $y
     select clear
     return [list $x $y [expr {$x + $box_w}] [expr {$y + $box_h}]]
 }
+set c1_box [place cap_cmim C1 0.3 11.8 [dict merge {doports 0} [dict get $sizes C1]]]
+set c2_box [place cap_cmim C2 10.2 15.55 [dict merge {doports 0} [dict get $sizes C2]]]
+rect metal5 [lindex $c1_box 2] 16.0 [lindex $c2_box 0] 19.5
+via4 [dict get $line_x VSS] 17.5
 
-# Rows of devices: name, its stripe nets from the left, gate and guard ring. The trigger's rows
-# (vsti, nmos, mixed) are neighbours, so that A and B stay short.
-set rows {
-    limiter pmos {
-        MLIM {VSTI VT} VLIM VSTI
-    }
-    vsti pmos {
-        MP1 {VT A} PD VSTI
-        MBYP {VSTI VT} B VSTI
-        MRS {VSTI PD} RST_N VSTI
-    }
-    nmos nmos {
-        MN1 {VSS A} PD VSS
-        MN3 {VSS B} A VSS
-        MNR {VSS RST_N} A VSS
-        MON {VSS RST} B VSS
-    }
-    mixed pmos {
-        MSF {VSS SRC} PD SRC
-        MOP {VDDD RST} B VDDD
-    }
-    vdd pmos {
-        MPR {VDD RST_N} VRP VDD
-        MSEL {SRC COL} RSEL_N VDD
-    }
-}
-
-# Extra space between a row and the one below: n-well to n-well of another net, n-well to nMOS
-set row_gap {limiter 0 vsti 0 nmos 1.6 mixed 1.6 vdd 3.4}
-set column_gap {mixed 3.4}
-
-# Lanes: metal3 tracks in the channel under each row, the gates of the row below first
-proc unique {items} {
-    set out {}
-    foreach item $items {
-        if {[lsearch -exact $out $item] < 0} {lappend out $item}
-    }
-    return $out
-}
-
-set pieces {}
-set lane_y [dict create]
-set y [expr {[lindex $window 3] + 0.25}]
-set below_gates {}
-set below_top 0.0
-set below_gate_y 0.0
-set boxes [dict create]
-foreach {row kind devices} $rows {
-    set stripe_nets {}
-    set gate_nets {}
-    foreach {name stripes gate ring} $devices {
-        lappend stripe_nets {*}$stripes $ring
-        lappend gate_nets $gate
-    }
-    set stripe_nets [unique $stripe_nets]
-    set gate_nets [unique $gate_nets]
-
-    # gate lanes of the row below, then this row's stripe lanes
-    set y [expr {max($y, $below_gate_y + 0.45)}]
-    foreach net $below_gates {
-        dict set lane_y $row gate $net $y
-        set y [expr {$y + $lane_pitch}]
-    }
-    foreach net $stripe_nets {
-        dict set lane_y $row stripe $net $y
-        set y [expr {$y + $lane_pitch}]
-    }
-    set base [expr {max($y - 0.55, $below_top + [dict get $row_gap $row])}]
-
-    set x 0.9
-    set top $base
-    set gate_top $base
-    foreach {name stripes gate ring} $devices {
-        set params [dict get $sizes $name]
-        set gen [expr {$kind eq "pmos" ? "sg13_hv_pmos" : "sg13_hv_nmos"}]
-        if {[dict exists $column_gap $row] && $x > 1.0} {
-            set x [expr {$x + [dict get $column_gap $row]}]
-        }
-        set box [place $gen $name $x $base [dict merge {nf 1 guard 1 gtc 0 conn_gates 1 viagate 0 doports 0} $params]]
-        dict set boxes $name $box
-        lappend placed($row) $name $box $stripes $gate $ring
-        set x [expr {[lindex $box 2] + $device_gap}]
-        set top [expr {max($top, [lindex $box 3])}]
-    }
-    set below_top $top
-    set below_gates $gate_nets
-
-    # wire each device to its lanes
-    foreach {name box stripes gate ring} $placed($row) {
-        set w [dict get $sizes $name w]
-        set l [dict get $sizes $name l]
-        set cx [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}]
-        set cy [expr {$base + $w / 2.0 + 0.59}]
-        set pitch [expr {$l + 0.38}]
-        set k 0
-        foreach net $stripes {
-            set sx [expr {$cx + ($k - 0.5) * $pitch}]
-            if {$w < 0.5} {
-                # The generator leaves under 0.09 um2 of metal1 on a stripe under 0.5 um. The pad grows
-                # outwards at full height, and towards the gate only as a thin strip, which clears
-                # the gate bars and the gate via.
-                set side [expr {$k == 0 ? -1 : 1}]
-                set outer [expr {$sx + $side * 0.245}]
-                rect metal1 [expr {min($sx - $side * 0.15, $outer)}] [expr {$cy - 0.105}] [expr {max($sx - $side * 0.15, $outer)}] [expr {$cy + 0.105}]
-                set inner [expr {$side > 0 ? max($cx + 0.1, $sx - 0.35) : min($cx - 0.1, $sx + 0.35)}]
-                rect metal1 [expr {min($inner, $sx)}] [expr {$cy - 0.08}] [expr {max($inner, $sx)}] [expr {$cy + 0.08}]
-            }
-            lappend pieces [list $net $sx $cy [dict get $lane_y $row stripe $net]]
-            incr k
-        }
-
-        set gy [expr {$cy + $w / 2.0 + 0.22}]
-        gate_via $cx $gy
-        lappend gate_pins($row) $gate $cx $gy
-        set gate_top [expr {max($gate_top, $gy)}]
-
-        set tie_x [expr {[lindex $box 0] - 0.12}]
-        via1 $tie_x $cy
-        lappend pieces [list $ring $tie_x $cy [dict get $lane_y $row stripe $ring]]
-    }
-    set below_gate_y $gate_top
-}
-
-# Gate lanes of the last row, then the lanes that bring RSEL_N and RST to the left edge
-set y [expr {max($y, $below_gate_y + 0.45)}]
-foreach net $below_gates {
-    dict set lane_y end gate $net $y
-    set y [expr {$y + $lane_pitch}]
-}
-set edge_y [dict create]
-foreach net {RSEL_N RST} {
-    dict set edge_y $net $y
-    set y [expr {$y + $lane_pitch}]
-}
-
-# Gates up to the lanes of the channel above their row
-set row_names {}
-foreach {row kind devices} $rows {lappend row_names $row}
-lappend row_names end
-set i 0
-foreach {row kind devices} $rows {
-    set above [lindex $row_names [expr {$i + 1}]]
-    foreach {net gx gy} $gate_pins($row) {
-        lappend pieces [list $net $gx $gy [dict get $lane_y $above gate $net]]
-    }
-    incr i
-}
-
-# MP3 stands on its end right of the window, because 16 um does not fit across the pixel.
-# The ring is contacted only at the two ends, away from the gate bars.
-set mp3_box [place sg13_hv_pmos MP3 12.75 0.9 [dict merge {nf 1 guard 1 gtc 0 gbc 0 conn_gates 1 viagate 0 doports 0} [dict get $sizes MP3]] 1]
-set mp3_x [expr {([lindex $mp3_box 0] + [lindex $mp3_box 2]) / 2.0}]
-set mp3_y [expr {([lindex $mp3_box 1] + [lindex $mp3_box 3]) / 2.0}]
-set mp3_end [expr {([dict get $sizes MP3 l] + 0.38) / 2.0}]
-set ring_y [expr {[lindex $mp3_box 1] - 0.12}]
-via1 $mp3_x $ring_y
-rect metal2 [expr {$mp3_x - 0.1}] $ring_y [expr {$mp3_x + 0.1}] [expr {$mp3_y - $mp3_end}]
-lappend pieces [list VSTI $mp3_x $ring_y $ring_y]
-
-# metal1 area on the thin stripes
-foreach end {-1 1} {
-    set ey [expr {$mp3_y + $end * $mp3_end}]
-    rect metal1 [expr {$mp3_x - 0.11}] [expr {min($ey, $ey - $end * 0.3)}] [expr {$mp3_x + 0.11}] [expr {max($ey, $ey - $end * 0.3)}]
-}
-
-# drain to the nearest B lane
-set drain_top [expr {$mp3_y + $mp3_end}]
-set drain_y {}
-dict for {row lanes} $lane_y {
-    dict for {kind nets} $lanes {
-        if {[dict exists $nets B]} {
-            set candidate [dict get $nets B]
-            if {$drain_y eq "" || abs($candidate - $drain_top) < abs($drain_y - $drain_top)} {
-                set drain_y $candidate
-            }
-        }
-    }
-}
-rect metal2 [expr {$mp3_x - 0.1}] [expr {min($drain_y, $drain_top)}] [expr {$mp3_x + 0.1}] [expr {max($drain_y, $drain_top)}]
-lappend pieces [list B $mp3_x $drain_y $drain_y]
-
-# gate via on the side bar, with enough metal2 for its minimum area
-set gate_x [expr {$mp3_x - 0.37}]
-gate_via $gate_x 3.0 1
-rect metal2 [expr {$gate_x - 0.1}] 2.6 [expr {$gate_x + 0.1}] 3.4
-lappend pieces [list VLIM $gate_x 3.0 3.0]
-
-# Metal2 drops, lanes and their vias onto the metal4 lines
-foreach piece $pieces {
-    lassign $piece net px py ly
-    if {$py != $ly} {
-        rect metal2 [expr {$px - 0.1}] [expr {min($py, $ly)}] [expr {$px + 0.1}] [expr {max($py, $ly)}]
-    }
-    via2 $px $ly
-    lappend lane_points($ly) $px
-    set lane_net($ly) $net
-}
-foreach ly [array names lane_points] {
-    set net $lane_net($ly)
-    set sx [dict get $spine_x $net]
-    set low [expr {min($sx, [tcl::mathfunc::min {*}$lane_points($ly)])}]
-    set high [expr {max($sx, [tcl::mathfunc::max {*}$lane_points($ly)])}]
-    rect metal3 [expr {$low - 0.2}] [expr {$ly - 0.2}] [expr {$high + 0.2}] [expr {$ly + 0.2}]
-    via3 $sx $ly
-    lappend spine_points($net) $ly
-}
-
-# RSEL_N and RST out to the left edge
-dict for {net ey} $edge_y {
-    set sx [dict get $spine_x $net]
-    rect metal3 0 [expr {$ey - 0.2}] [expr {$sx + 0.2}] [expr {$ey + 0.2}]
-    via3 $sx $ey
-    lappend spine_points($net) $ey
-}
-
-# MIM capacitors over the top rows, plates on VSS
-set height [expr {ceil($y + 0.3)}]
-set c1_box [place cap_cmim C1 0.5 [expr {$height - 8.4}] [dict merge {doports 0} [dict get $sizes C1]]]
-set c2_box [place cap_cmim C2 8.6 [expr {$height - 4.7}] [dict merge {doports 0} [dict get $sizes C2]]]
-rect metal5 [lindex $c1_box 2] [lindex $c2_box 1] [lindex $c2_box 0] [lindex $c2_box 3]
-via4 [dict get $spine_x VSS] [expr {[lindex $c2_box 1] + 1.0}]
-
-# Top plates on metal6 out past the plates, down through a metal5 island to the metal4 line
-proc top_plate {box net side} {
-    global spine_x spine_points
+# Top plates on TopMetal1 down past the plate to a Metal5 island, then to metal3
+proc top_plate {box} {
     set cx [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}]
     set cy [expr {([lindex $box 1] + [lindex $box 3]) / 2.0}]
-    set sx [dict get $spine_x $net]
-    if {$side eq "below"} {
-        set iy [expr {[lindex $box 1] - 0.65}]
-        rect metal6 [expr {$sx - 0.82}] [expr {$iy - 0.8}] [expr {$sx + 0.82}] $cy
-        set ix $sx
-    } else {
-        set iy $cy
-        set ix $sx
-        rect metal6 $cx [expr {$cy - 0.82}] [expr {$sx + 0.82}] [expr {$cy + 0.82}]
-    }
-    rect metal5 [expr {$ix - 0.36}] [expr {$iy - 0.36}] [expr {$ix + 0.36}] [expr {$iy + 0.36}]
-    rect via5 [expr {$ix - 0.31}] [expr {$iy - 0.31}] [expr {$ix + 0.31}] [expr {$iy + 0.31}]
-    via4 $ix $iy
-    lappend spine_points($net) $iy
+    set iy [expr {[lindex $box 1] - 0.65}]
+    rect metal6 [expr {$cx - 0.82}] [expr {$iy - 0.8}] [expr {$cx + 0.82}] $cy
+    square metal5 $cx $iy 0.36
+    square via5 $cx $iy 0.31
+    via4 $cx $iy
+    via3 $cx $iy
+    return [list $cx $iy]
 }
-top_plate $c1_box PD below
-top_plate $c2_box RST_N right
+lassign [top_plate $c1_box] c1_x c1_y
+wire metal3 0.2 $c1_x $c1_y $c1_x $pd_y
+lassign [top_plate $c2_box] c2_x c2_y
+wire metal3 0.2 $c2_x $c2_y $rst_n_x $c2_y
+via2 $rst_n_x $c2_y
+rect metal2 [expr {$rst_n_x - 0.15}] $nrow_y [expr {$rst_n_x + 0.15}] $c2_y
 
-# Metal4 lines: the through lines span the pixel, the others their own lanes
-foreach net [dict keys $spine_x] {
-    set sx [dict get $spine_x $net]
-    if {[lsearch $through $net] >= 0} {
-        rect metal4 [expr {$sx - 0.2}] 0 [expr {$sx + 0.2}] $height
-    } else {
-        set low [expr {[tcl::mathfunc::min {*}$spine_points($net)] - 0.3}]
-        set high [expr {[tcl::mathfunc::max {*}$spine_points($net)] + 0.3}]
-        rect metal4 [expr {$sx - 0.2}] $low [expr {$sx + 0.2}] $high
-    }
-}
-
-# Wells merged over each row of one net, so that no notch is left between devices
-proc well {names} {
-    global boxes
-    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
-    foreach name $names {
-        lassign [dict get $boxes $name] a b c d
-        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
-        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
-    }
-    rect nwell [expr {$x1 - 0.77}] [expr {$y1 - 0.77}] [expr {$x2 + 0.77}] [expr {$y2 + 0.77}]
-}
-well {MP1 MBYP MRS}
-well {MLIM}
-well {MPR MSEL}
-
-# Ports
-foreach net $through {
-    set sx [dict get $spine_x $net]
-    box values [expr {$sx - 0.2}] 0 [expr {$sx + 0.2}] 0.6
+# Metal4 lines and ports
+dict for {net lx} $line_x {
+    rect metal4 [expr {$lx - 0.15}] 0 [expr {$lx + 0.15}] $height
+    box values [expr {$lx - 0.15}] 0 [expr {$lx + 0.15}] 0.6
     label $net c metal4
     port make
 }
-dict for {net ey} $edge_y {
-    box values 0 [expr {$ey - 0.2}] 0.6 [expr {$ey + 0.2}]
+foreach {net ly} [list RSEL_N $rsel_lane RST $rst_y] {
+    box values 0 [expr {$ly - 0.1}] 0.6 [expr {$ly + 0.1}]
     label $net c metal3
     port make
 }
-set sx [dict get $spine_x PD]
-set low [expr {[tcl::mathfunc::min {*}$spine_points(PD)] - 0.3}]
-set pd_place [list metal4 [expr {$sx - 0.2}] $low [expr {$sx + 0.2}] [expr {$low + 0.6}]]
+set pd_place [list metal3 [lindex $msf_gate 0] [expr {$pd_y - 0.1}] [expr {[lindex $msf_gate 0] + 0.6}] [expr {$pd_y + 0.1}]]
 box values {*}[lrange $pd_place 1 end]
-label PD c metal4
+label PD c metal3
 port make
 
 # Port places for the strip
 set out [open pixel_ports.tcl w]
 puts $out "set pixel_height $height"
-foreach net $through {
-    set sx [dict get $spine_x $net]
-    puts $out "dict set pixel_ports $net {metal4 [expr {$sx - 0.2}] 0 [expr {$sx + 0.2}] 0.6}"
+dict for {net lx} $line_x {
+    puts $out "dict set pixel_ports $net {metal4 [expr {$lx - 0.15}] 0 [expr {$lx + 0.15}] 0.6}"
 }
-dict for {net ey} $edge_y {
-    puts $out "dict set pixel_ports $net {metal3 0 [expr {$ey - 0.2}] 0.6 [expr {$ey + 0.2}]}"
+foreach {net ly} [list RSEL_N $rsel_lane RST $rst_y] {
+    puts $out "dict set pixel_ports $net {metal3 0 [expr {$ly - 0.1}] 0.6 [expr {$ly + 0.1}]}"
 }
 puts $out "dict set pixel_ports PD {$pd_place}"
 close $out

@@ -32,8 +32,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 800 -400 0 0 {name=MP1 l=5u w=0.3u ng=1 m=1 model
 T {long L trims the crowbar window, short enough for VSTI 1.5 V} 860 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -400 0 0 {name=MN1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {input: sets the trip against the limiter} 1260 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=MP3 l=16u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {weak pull-up, a few nA, keeps B's trip low} 60 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=MP3A l=8u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {weak pull-up, a few nA, keeps B's trip low; upper half of 0.3/16 um, split so that it fits the pitch} 60 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -100 0 0 {name=MN3 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {minimum size to keep A light} 460 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -100 0 0 {name=MNR l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 1220 -370 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 -400 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -130 0 0 {name=l17 sig_type=std_logic lab=VSTI}
 C {lab_pin.sym} -20 -100 0 0 {name=l18 sig_type=std_logic lab=VLIM}
-C {lab_pin.sym} 20 -70 0 0 {name=l19 sig_type=std_logic lab=B}
+C {lab_pin.sym} 20 -70 0 0 {name=l19 sig_type=std_logic lab=B_PULLUP}
 C {lab_pin.sym} 20 -100 0 0 {name=l20 sig_type=std_logic lab=VSTI}
 C {lab_pin.sym} 420 -130 0 0 {name=l21 sig_type=std_logic lab=B}
 C {lab_pin.sym} 380 -100 0 0 {name=l22 sig_type=std_logic lab=A}
@@ -110,3 +110,9 @@ C {lab_pin.sym} 1600 -430 0 0 {name=l45 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 1600 -370 0 0 {name=l46 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1600 -130 0 0 {name=l47 sig_type=std_logic lab=RST_N}
 C {lab_pin.sym} 1600 -70 0 0 {name=l48 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=MP3B l=8u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {lower half of the pull-up, in series with MP3A} 60 480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 470 0 0 {name=l57 sig_type=std_logic lab=B_PULLUP}
+C {lab_pin.sym} -20 500 0 0 {name=l58 sig_type=std_logic lab=VLIM}
+C {lab_pin.sym} 20 530 0 0 {name=l59 sig_type=std_logic lab=B}
+C {lab_pin.sym} 20 500 0 0 {name=l60 sig_type=std_logic lab=VSTI}
