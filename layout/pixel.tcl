@@ -97,24 +97,26 @@ foreach {name} {MN3 MNR} {
         error "MN3 and MNR share one diffusion and must have the same size"
     }
 }
-set mn3r [mos n h 9.1 [expr {$nrow_y - [size MN3 w] / 2.0}] [size MN3 w] [size MN3 l] 2]
-set mn1 [mos n h 11.9 [expr {$nrow_y - [size MN1 w] / 2.0}] [size MN1 w] [size MN1 l]]
+set mn1 [mos n h 9.6 [expr {$nrow_y - [size MN1 w] / 2.0}] [size MN1 w] [size MN1 l]]
+set mn3r [mos n h 12.5 [expr {$nrow_y - [size MN3 w] / 2.0}] [size MN3 w] [size MN3 l] 2]
 set mon [mos n h 6.9 [expr {$nrow_y - [size MON w] / 2.0}] [size MON w] [size MON l]]
 tap p 6.40 $nrow_y 0.25
 
-# A strap over both gates of MN3 and MNR
-set strap_y [expr {$nrow_y + [size MN3 w] / 2.0 + 0.18}]
+# A strap under both gates of MN3 and MNR, its contact right over MP1's drain. A swings on
+# tens of nanoamperes, so every femtofarad on it adds to the dead time.
+set strap_y [expr {$nrow_y - [size MN3 w] / 2.0 - 0.18}]
 lassign [lindex $mn3r 3] gate_a_x
 lassign [lindex $mn3r 4] gate_b_x
 set half_l [expr {[size MN3 l] / 2.0}]
-rect poly [expr {$gate_a_x - $half_l}] $strap_y [expr {$gate_b_x + $half_l}] [expr {$strap_y + 0.33}]
-set a_pad [list [lindex $mn3r 1 0] [expr {$strap_y + 0.18}]]
+rect poly [expr {$gate_a_x - $half_l}] [expr {$strap_y - 0.33}] [expr {$gate_b_x + $half_l}] $strap_y
+set a_pad [list 13.33 [expr {$strap_y - 0.18}]]
 polycon {*}$a_pad
 
 # gate pads below MN1 and MON
 set mn1_pad_y [expr {$nrow_y - [size MN1 w] / 2.0 - 0.3}]
-polycon 13.7 $mn1_pad_y
-rect poly 13.55 $mn1_pad_y 13.85 [expr {$nrow_y - [size MN1 w] / 2.0}]
+set mn1_pad_x 11.58
+polycon $mn1_pad_x $mn1_pad_y
+rect poly [expr {$mn1_pad_x - 0.15}] $mn1_pad_y [expr {$mn1_pad_x + 0.15}] [expr {$nrow_y - [size MN1 w] / 2.0}]
 set mon_gate_x [lindex $mon 2 0]
 set mon_pad_y [expr {$nrow_y - [size MON w] / 2.0 - 0.3}]
 polycon $mon_gate_x $mon_pad_y
@@ -225,8 +227,8 @@ wire metal2 0.2 9.8 $vt_y 9.8 $mp1_vt $mp1_x $mp1_vt
 
 # A
 lassign [lindex $mp1 1] mp1_x mp1_a
-lassign [lindex $mn1 0] mn1_a_x
-wire metal1 0.2 $mp1_x $mp1_a $mp1_x 13.45 $mn1_a_x 13.45 $mn1_a_x [lindex $a_pad 1] {*}$a_pad
+lassign [lindex $mn1 1] mn1_a_x
+wire metal1 0.2 $mp1_x $mp1_a {*}$a_pad $mn1_a_x [lindex $a_pad 1] $mn1_a_x $nrow_y
 
 # PD on one metal3 lane at y = 11.7
 set pd_y 11.7
@@ -234,9 +236,10 @@ lassign [lindex $mrs 1] pd_x pd_row
 via1 $pd_x $pd_row
 wire metal2 0.3 $pd_x $pd_row $pd_x $pd_y
 via2 $pd_x $pd_y
+wire metal2 0.2 $pd_x $pd_y $pd_x $mn1_pad_y
+via1 $pd_x $mn1_pad_y
 via1 13.7 $mp1_gate_y
-via1 13.7 $mn1_pad_y
-wire metal2 0.2 13.7 $mp1_gate_y 13.7 $mn1_pad_y
+wire metal2 0.2 13.7 $mp1_gate_y 13.7 $pd_y
 via2 13.7 $pd_y
 via1 {*}$msf_gate
 wire metal2 0.2 {*}$msf_gate [lindex $msf_gate 0] $pd_y
@@ -247,28 +250,27 @@ wire metal3 0.2 [lindex $msf_gate 0] $pd_y 13.7 $pd_y
 set b_y 12.4
 set b_drops [list [lindex $mp3b 1] [list [lindex $mbyp 2 0] $gate_pad_y] [lindex $mn3r 0] \
     [list $mon_gate_x $mon_pad_y] $mop_gate]
+set b_end [lindex $mn3r 0 0]
 foreach point $b_drops {
     lassign $point bx by
     via1 $bx $by
     wire metal2 0.2 $bx $by $bx $b_y
     via2 $bx $b_y
 }
-wire metal3 0.2 [lindex $mop_gate 0] $b_y [lindex $mp3b 1 0] $b_y
-# the drops to MN3 and MBYP are too close for a notch in between
-rect metal3 [expr {[lindex $mn3r 0 0] - 0.2}] [expr {$b_y - 0.2}] [expr {[lindex $mbyp 2 0] + 0.2}] [expr {$b_y + 0.2}]
+wire metal3 0.2 [lindex $mop_gate 0] $b_y $b_end $b_y
 
 # VSS on a metal3 lane at y = 13.6
 set vss_y 13.6
 lassign [lindex $mon 0] mon_vss_x
 wire metal1 0.2 6.40 $nrow_y $mon_vss_x $nrow_y
-set vss_drops [list [list 6.40 $nrow_y] [lindex $mn3r 1] [lindex $mn1 1] [lindex $msf 1]]
+set vss_drops [list [list 6.40 $nrow_y] [lindex $mn3r 1] [lindex $mn1 0] [lindex $msf 1]]
 foreach point $vss_drops {
     lassign $point vx vy
     via1 $vx $vy
     wire metal2 0.2 $vx $vy $vx $vss_y
     via2 $vx $vss_y
 }
-wire metal3 0.2 [lindex $msf 1 0] $vss_y 14.43 $vss_y
+wire metal3 0.2 [lindex $msf 1 0] $vss_y [lindex $mn3r 1 0] $vss_y
 via3 [dict get $line_x VSS] $vss_y
 
 # RST_N on metal2 at x = 10.62, from MPR's drain down to MRS's gate
@@ -277,9 +279,6 @@ lassign [lindex $mrs 2] mrs_gate_x
 set rst_n_low [expr {$gate_pad_y + 0.23}]
 wire metal1 0.2 $mrs_gate_x $gate_pad_y $mrs_gate_x $rst_n_low $rst_n_x $rst_n_low
 via1 $rst_n_x $rst_n_low
-lassign [lindex $mn3r 2] mnr_x
-wire metal1 0.3 $mnr_x $nrow_y $rst_n_x $nrow_y
-via1 $rst_n_x $nrow_y
 via1 $rst_n_x [lindex $mpr 1 1]
 wire metal2 0.2 $rst_n_x $rst_n_low $rst_n_x [lindex $mpr 1 1]
 
@@ -372,9 +371,11 @@ proc top_plate {box} {
 lassign [top_plate $c1_box] c1_x c1_y
 wire metal3 0.2 $c1_x $c1_y $c1_x $pd_y
 lassign [top_plate $c2_box] c2_x c2_y
-wire metal3 0.2 $c2_x $c2_y $rst_n_x $c2_y
+lassign [lindex $mn3r 2] mnr_x
+wire metal1 0.2 $mnr_x $nrow_y $mnr_x $c2_y
+stack $mnr_x $c2_y 1 3
+wire metal3 0.2 $mnr_x $c2_y $rst_n_x $c2_y
 via2 $rst_n_x $c2_y
-rect metal2 [expr {$rst_n_x - 0.15}] $nrow_y [expr {$rst_n_x + 0.15}] $c2_y
 
 # Metal4 lines and ports
 dict for {net lx} $line_x {
