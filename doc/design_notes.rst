@@ -213,52 +213,59 @@ Metal2 sliver at R1's top end
 Pixel and strip layout
 ----------------------
 
-The pixel is drawn by ``layout/pixel.tcl`` in the same way as the bias reference: the kit's
-generators, each device in its own guard ring, hand placement and explicit wires. Its device
-sizes sit in one table at the top of the script. The photodiode window (8 um by 8 um) is kept in
-the lower left corner, free of devices and metal. MP3 (0.3/16 um) is too long to lie across a
-15 um pixel, so it stands on its end beside the window. The other devices sit in five rows above
-the window, grouped by well. From the bottom they are MLIM, then MP1, MBYP and MRS (both rows in
-VSTI wells next to MP3's), the nMOS row, MSF in its own SRC well beside MOP on VDDD, and MPR with
-MSEL on VDD at the top. The trigger's devices are in neighbouring rows to keep A and B short.
+The pixel is drawn by ``layout/pixel.tcl`` at the column's pitch of 15 um by 20 um. Its
+devices are painted by hand from the procedures in ``layout/draw.tcl``, without a ring around
+each device, and share one n-well for each potential: VSTI, VDD, SRC and VDDD. Each well holds
+one tap. The device sizes sit in one table at the top of the script, and every placement that
+depends on a size is computed from it. The photodiode window (8 um by 8 um) is kept in the lower
+left corner, free of devices and metal.
 
-Every net has a metal3 lane in the channel under each row that uses it. Stripes and ring ties drop
-to their lanes in metal2, gates rise from a via on the top gate bar to the lanes of the channel
-above, and each lane ends on the net's metal4 line. The seven shared lines (VSS, VSTI, VLIM, VRP,
-VDD, COL, VDDD) run the full height right of the window, so that pixels stack by abutment. C1 and
-C2 sit over the top rows with their Metal5 plates joined to VSS. Their top plates leave on
-TopMetal1 and come down to PD and RST_N through a Metal5 island.
+The VSTI well stands beside the window. MLIM and the two halves of MP3 are upright on one VLIM
+gate band, MP1 stands at the right with its drain at the top, and MBYP and MRS lie above the
+band. The VDD well runs across the top with MPR lying down and MSEL as two 2 um fingers. Left
+of the VSTI well, above the window, sit the SRC well with MSF and the VDDD well with MOP. The
+nMOS devices and the substrate tap lie in the 1.8 um gap between the VSTI and VDD wells, where
+MN3 and MNR share one diffusion. The SRC well has room up to x = 3.2 um and y = 13.7 um for a
+follower of up to 1/2 um.
 
-``layout/pixel_strip.tcl`` stacks four pixels at a pitch of 45 um and labels the shared lines at
+Metal1 joins the devices, metal2 runs up and down and metal3 across. The seven shared lines
+(VSS, VSTI, VLIM, VRP, VDD, COL, VDDD) run the full height on metal4 right of the window, so that
+pixels stack by abutment. C1 and C2 sit over the devices with their Metal5 plates joined to VSS.
+Their top plates leave on TopMetal1 and come down to PD and RST_N through a Metal5 island.
+Every well keeps 0.9 um from each edge of the pixel (the script stops otherwise), so two pixels
+side by side or stacked keep the 1.8 um between unlike wells.
+
+``layout/pixel_strip.tcl`` stacks four pixels at a pitch of 20 um and labels the shared lines at
 the bottom, and each pixel's PD, RSEL_N and RST with its row number (``PD0``, ``RSEL_N0``,
-``RST0`` and so on). RSEL_N and RST reach the left edge of the strip on metal3 lanes at the top
-of each pixel. Both cells are clean in DRC and LVS (``signoff run signoff/pixel_strip.toml``).
+``RST0`` and so on). RSEL_N and RST reach the left edge of the strip on metal3. Both cells are
+clean in DRC and match in LVS (``signoff run signoff/pixel_strip.toml --only drawn``). Three
+strips placed side by side at 15 um were clean in the kit's DRC decks too (hand run).
 
 .. image:: layout_pixel_strip.png
 
-Figures of the drawn pixel:
+Figures of the drawn pixel at 15 um by 20 um (``signoff sim`` runs of ``signoff/pixel_strip.toml``):
 
 ===============  =======  ===================  =================  ==========  ==========
 Bench            Corner   Condition            Figure             Schematic   Extracted
 ===============  =======  ===================  =================  ==========  ==========
-``pixel_1n``     typical  27 C, VSTI 1.65 V    charge (e-)        631,760     724,850
-``pixel_1n``     typical  0 C, VSTI 1.5 V      charge (e-)        537,062     617,173
-``pixel_1n``     typical  70 C, VSTI 1.5 V     charge (e-)        572,370     656,330
-``pixel_1n``     typical  27 C, VSTI 1.65 V    power (nW)         25.0        26.6
-``pixel_1n``     typical  27 C, VSTI 1.65 V    RST pulse (ns)     577         1,488
-``pixel_1n``     slow     0 C, VSTI 1.5 V      charge (e-)                    639,984
-``pixel_10n``    typical  four conditions      dead time (ns)     141 to 187  341 to 413
-``pixel_10n``    slow     four conditions      dead time (ns)     159 to 263  379 to 561
-``pixel_10n``    fast     four conditions      dead time (ns)     128 to 138  302 to 325
-``strip_reset``  typical  27 C, VSTI 1.65 V    charge (e-)                    725,304
-``strip_reset``  slow     0 C, VSTI 1.5 V      charge (e-)                    639,371
-``strip_reset``  fast     70 C, VSTI 1.8 V     charge (e-)                    820,965
+``pixel_1n``     typical  27 C, VSTI 1.65 V    charge (e-)                    693,380
+``pixel_1n``     typical  0 C, VSTI 1.5 V      charge (e-)                    589,227
+``pixel_1n``     typical  70 C, VSTI 1.5 V     charge (e-)                    624,140
+``pixel_1n``     typical  27 C, VSTI 1.65 V    power (nW)                     20.9
+``pixel_1n``     typical  27 C, VSTI 1.65 V    RST pulse (ns)                 677
+``pixel_1n``     slow     0 C, VSTI 1.5 V      charge (e-)                    606,183
+``pixel_1n``     fast     70 C, VSTI 1.8 V     power (nW)                     46.8
+``pixel_10n``    typical  four conditions      dead time (ns)                 184 to 219
+``pixel_10n``    slow     four conditions      dead time (ns)     186 to 251  217 to 290
+``pixel_10n``    fast     four conditions      dead time (ns)                 153 to 174
+``strip_reset``  typical  27 C, VSTI 1.65 V    charge (e-)                    693,363
 ===============  =======  ===================  =================  ==========  ==========
 
-The four conditions of ``pixel_10n`` are 0 and 70 C at VSTI 1.5 and 1.8 V. In ``strip_reset``
-one pixel of the strip is lit and the other three stay dark, and none of them resets. The
-extracted pixel carries 131 fF of wiring capacitance, of which 14.3 fF is on PD, which explains
-the rise of about 15% in the charge per reset.
+The four conditions of ``pixel_10n`` are 0 and 70 C at VSTI 1.5 and 1.8 V. The schematic
+figure at slow is the column's run with MP3 split in two (``signoff/column.toml``). In
+``strip_reset`` one pixel of the strip is lit and the other three stay dark, and none of them
+resets. The extracted pixel carries 49 fF of wiring capacitance, against 131 fF at 15 um by
+45 um. A has 0.84 fF, B 3.8 fF, RST_N 3.4 fF and PD 6.6 fF.
 
 Pixel does not fit 15 um by 20 um
     The pixel holds five well potentials (VSTI, VDD, SRC, VDDD and the substrate). Thick-oxide
@@ -286,9 +293,61 @@ Dead time doubled on the extracted pixel
     more current in the trigger stages would be needed.
 
 Wells at the side edges
-    The row wells start 0.13 um inside the left edge and MP3's well ends at the right edge. The
-    column is a single strip, so this is legal here, but two columns placed side by side at a
-    15 um pitch would break the n-well spacing rules (NW.b, NW.b1).
+    In the pixel at 15 um by 45 um the row wells started 0.13 um inside the left edge and MP3's
+    well ended at the right edge. Two columns placed side by side at a 15 um pitch would have
+    broken the n-well spacing rules (NW.b, NW.b1). The pixel at 20 um keeps every well 0.9 um
+    inside each edge.
+
+Pixel at the column's pitch
+    The 15 um by 45 um pixel was redrawn at 15 um by 20 um. Each potential has one well and one
+    tap, the devices have no rings, the nMOS devices sit in the gap between two wells, and the
+    caps lie over the devices. MP3 (0.3/16 um) did not fit in the VSTI well, which is about
+    12 um tall beside the window, so it became two 0.3/8 um devices in series (MP3A and MP3B)
+    on the same gate band as MLIM. On the schematic the dead time at slow, 0 C and VSTI 1.5 V
+    was 250.5 ns against 250.4 ns before (``pixel_10n``). The wiring fell from 131 fF to 49 fF,
+    and the extracted dead time from 302 to 622 ns to 153 to 315 ns (``pixel_10n``, every
+    corner).
+
+Dead time set by the wiring on A
+    With 1.13 fF of wiring on A the extracted dead time at slow, 0 C and VSTI 1.5 V was
+    315 ns. A hand run of that netlist without A's wiring gave 216 ns, and without the wiring of
+    A, B, RST_N and VT together 217 ns, so A alone sets it. At the trip the first stage carries
+    about 25 nA, and A rises on the difference between MP1's and MN1's currents. That
+    difference grows with PD's slope, so the time to reach MN3's threshold goes with the square
+    root of A's capacitance. A now runs straight up from MP1's drain to a poly strap under MN3
+    and MNR, with MN1's drain beside it. That gave 0.84 fF on A and 290.5 ns (``pixel_10n``,
+    slow, extracted). Typical now misses only at VSTI 1.5 V (219 ns at 0 C, 201 ns at 70 C),
+    and fast is met (153 to 174 ns).
+
+Dead time at slow, extracted attempts
+    These hand runs change the sizes in the extracted netlist of the 20 um pixel. They give the
+    dead time at slow, 0 C and VSTI 1.5 V (``pixel_10n``) and the power at fast, 70 C and VSTI
+    1.8 V (``pixel_1n``). The first five rows used the netlist with 1.13 fF on A, and the rest
+    the netlist with 0.84 fF.
+
+    ==================================  ==============  ===========
+    change                              dead time (ns)  power (nW)
+    ==================================  ==============  ===========
+    none, 1.13 fF on A                  314.5           47.0
+    MN3 and MNR 1/0.45 um               372.0           47.3
+    MP3A and MP3B 0.3/16 um             315.4           50.8
+    MPR 1/16 um                         314.3           46.8
+    MN1 1/2 um and MP1 0.6/5 um         314.1           50.5
+    MP1 0.3/10 um                       391.8           41.0
+    none, 0.84 fF on A                  290.5           46.8
+    MLIM 1.5 um                         309.2           39.2
+    MP1 0.3/3 um and MN1 0.5/3 um       277.0           49.7
+    the same with MLIM 1.6 um           295.6           43.1
+    ==================================  ==============  ===========
+
+    Wider MN3 and MNR load A more than they speed up B. A weaker pull-up on B or on RST_N does
+    not move the trip, which waits for A to reach MN3's threshold. In weak inversion a wider
+    first stage carries the same limited current with the same transconductance. Only more
+    limiter current or less capacitance on A shortens the trip, and the limiter current also
+    sets the crowbar at fast. A 1.5 um limiter meets 40 nW at fast (39.2 nW) but lengthens the
+    dead time at slow, and on the schematic it breaks conditions that are met now, so MLIM
+    stays at 2 um. Without any wiring on A the dead time is still 216 ns, so the row at slow
+    needs more than sizes and layout.
 
 Gate vias shorted to the guard rings
     A via lifted 0.2 um above the gate bar of the 0.45 um devices touched the ring's top
