@@ -142,6 +142,11 @@ pixel_read stopped at a trip
     350,000 to 440,000 accepted time points). Writing a run without naming its vectors stored
     every node (125 MB a phase), which the measurement could not load.
 
+    With the pixel at 15 um by 20 um, the phase at 28 us stopped at typical at 2.12 ms with steps
+    of up to 20 ns too, naming the bench photodiode (extracted). The same deck with steps of up
+    to 10 ns ran to the end (334,638 accepted time points, 334 s of analysis, hand run), so the
+    bench now tries 10 ns after 20 ns.
+
 Bias reference
 --------------
 
