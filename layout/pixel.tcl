@@ -186,7 +186,7 @@ dict for {net boxes} $well_content {
     set well_box($net) [list [expr {$x1 - 0.62}] [expr {$y1 - 0.62}] [expr {$x2 + 0.62}] [expr {$y2 + 0.62}]]
 }
 
-# Wells stay 0.9 um inside the side edges, so that columns placed side by side keep 1.8 um
+# Wells stay 0.9 um inside every edge, so that pixels side by side or stacked keep 1.8 um
 # between unlike wells
 foreach net [array names well_box] {
     lassign $well_box($net) x1 y1 x2 y2
@@ -230,7 +230,7 @@ lassign [lindex $mp1 1] mp1_x mp1_a
 lassign [lindex $mn1 1] mn1_a_x
 wire metal1 0.2 $mp1_x $mp1_a {*}$a_pad $mn1_a_x [lindex $a_pad 1] $mn1_a_x $nrow_y
 
-# PD on one metal3 lane at y = 11.7
+# PD
 set pd_y 11.7
 lassign [lindex $mrs 1] pd_x pd_row
 via1 $pd_x $pd_row
@@ -246,7 +246,7 @@ wire metal2 0.2 {*}$msf_gate [lindex $msf_gate 0] $pd_y
 via2 [lindex $msf_gate 0] $pd_y
 wire metal3 0.2 [lindex $msf_gate 0] $pd_y 13.7 $pd_y
 
-# B on one metal3 lane at y = 12.4, from MP3B to the output inverter
+# B, from MP3B to the output inverter
 set b_y 12.4
 set b_drops [list [lindex $mp3b 1] [list [lindex $mbyp 2 0] $gate_pad_y] [lindex $mn3r 0] \
     [list $mon_gate_x $mon_pad_y] $mop_gate]
@@ -259,7 +259,7 @@ foreach point $b_drops {
 }
 wire metal3 0.2 [lindex $mop_gate 0] $b_y $b_end $b_y
 
-# VSS on a metal3 lane at y = 13.6
+# VSS
 set vss_y 13.6
 lassign [lindex $mon 0] mon_vss_x
 wire metal1 0.2 6.40 $nrow_y $mon_vss_x $nrow_y
@@ -273,7 +273,7 @@ foreach point $vss_drops {
 wire metal3 0.2 [lindex $msf 1 0] $vss_y [lindex $mn3r 1 0] $vss_y
 via3 [dict get $line_x VSS] $vss_y
 
-# RST_N on metal2 at x = 10.62, from MPR's drain down to MRS's gate
+# RST_N, from MPR's drain down to MRS's gate
 set rst_n_x [lindex $mpr 1 0]
 lassign [lindex $mrs 2] mrs_gate_x
 set rst_n_low [expr {$gate_pad_y + 0.23}]
@@ -282,7 +282,7 @@ via1 $rst_n_x $rst_n_low
 via1 $rst_n_x [lindex $mpr 1 1]
 wire metal2 0.2 $rst_n_x $rst_n_low $rst_n_x [lindex $mpr 1 1]
 
-# RST out to the left edge on metal3 at y = 14.25
+# RST out to the left edge
 set rst_y 14.25
 lassign [lindex $mon 1] mon_rst_x
 wire metal1 0.2 $mon_rst_x $nrow_y 8.4 $nrow_y
@@ -313,7 +313,7 @@ wire metal2 0.2 $src_x 16.5 $src_x $src_y
 via2 $src_x $src_y
 wire metal3 0.2 1.2 $src_y $src_x $src_y
 
-# RSEL_N out to the left edge on metal3 at y = 16.9
+# RSEL_N out to the left edge
 set rsel_lane 16.9
 via1 $col_x $rsel_y
 wire metal2 0.2 $col_x $rsel_y $col_x $rsel_lane
