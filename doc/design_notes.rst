@@ -264,12 +264,16 @@ Bench            Corner   Condition            Figure             Schematic   Ex
 ``pixel_10n``    slow     four conditions      dead time (ns)     186 to 251  217 to 290
 ``pixel_10n``    fast     four conditions      dead time (ns)                 153 to 174
 ``strip_reset``  typical  27 C, VSTI 1.65 V    charge (e-)                    693,363
+``pixel_read``   typical  27 C, VSTI 1.65 V    read spread (e-)               3,232
+``pixel_read``   typical  27 C, VSTI 1.65 V    read kick (mV)                 19.3 to 28.5
 ===============  =======  ===================  =================  ==========  ==========
 
 The four conditions of ``pixel_10n`` are 0 and 70 C at VSTI 1.5 and 1.8 V. The schematic
 figure at slow is the column's run with MP3 split in two (``signoff/column.toml``). In
 ``strip_reset`` one pixel of the strip is lit and the other three stay dark, and none of them
-resets. The extracted pixel carries 49 fF of wiring capacitance, against 131 fF at 15 um by
+resets. In ``pixel_read`` the sample-and-hold and the level shifter are still schematics. The
+read spread at typical is larger than the 1,391 e- of the pixel at 15 um by 45 um, while the kick
+is about half of the 43 to 56 mV seen there. The extracted pixel carries 49 fF of wiring capacitance, against 131 fF at 15 um by
 45 um. A has 0.84 fF, B 3.8 fF, RST_N 3.4 fF and PD 6.6 fF.
 
 Pixel does not fit 15 um by 20 um
