@@ -250,9 +250,9 @@ strips placed side by side at 15 um were clean in the kit's DRC decks too (hand 
 
 Figures of the drawn pixel at 15 um by 20 um (``signoff sim`` runs of ``signoff/pixel_strip.toml``):
 
-===============  =======  ===================  =================  ==========  ==========
+===============  =======  ===================  =================  ==========  ============
 Bench            Corner   Condition            Figure             Schematic   Extracted
-===============  =======  ===================  =================  ==========  ==========
+===============  =======  ===================  =================  ==========  ============
 ``pixel_1n``     typical  27 C, VSTI 1.65 V    charge (e-)                    693,380
 ``pixel_1n``     typical  0 C, VSTI 1.5 V      charge (e-)                    589,227
 ``pixel_1n``     typical  70 C, VSTI 1.5 V     charge (e-)                    624,140
@@ -266,7 +266,7 @@ Bench            Corner   Condition            Figure             Schematic   Ex
 ``strip_reset``  typical  27 C, VSTI 1.65 V    charge (e-)                    693,363
 ``pixel_read``   typical  27 C, VSTI 1.65 V    read spread (e-)               3,232
 ``pixel_read``   typical  27 C, VSTI 1.65 V    read kick (mV)                 19.3 to 28.5
-===============  =======  ===================  =================  ==========  ==========
+===============  =======  ===================  =================  ==========  ============
 
 The four conditions of ``pixel_10n`` are 0 and 70 C at VSTI 1.5 and 1.8 V. The schematic
 figure at slow is the column's run with MP3 split in two (``signoff/column.toml``). In
