@@ -17,7 +17,7 @@ set sizes {
     MNR {w 0.3 l 0.45}
     MPR {w 1 l 8}
     MRS {w 0.5 l 0.45}
-    MSF {w 0.4 l 1}
+    MSF {w 0.3 l 0.75}
     MSEL {w 4 l 0.45}
     MOP {w 0.5 l 0.45}
     MON {w 0.3 l 0.45}
@@ -157,6 +157,7 @@ wire metal1 0.2 [lindex $msel 0 0] $src_strap_y [lindex $msel 2 0] $src_strap_y
 set msf_x 1.52
 set msf_y 9.79
 tap n 1.70 9.40
+hold SRC 1.52 9.22 1.88 9.58
 set msf [mos p v $msf_x $msf_y [size MSF w] [size MSF l]]
 set msf_right [expr {$msf_x + [size MSF w]}]
 set msf_top [expr {$msf_y + 0.68 + [size MSF l]}]
