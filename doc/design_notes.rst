@@ -195,6 +195,36 @@ Which reads move the total
     one at most -3,091 e- but lowered COL at the bottom of the range to 1.315 V at fast. Halving
     the select to 2 um reduced them by at most a further 19%.
 
+Read spread with a 0.3/0.75 um follower
+    The follower is now 0.3/0.75 um, the same W/L of 0.4 at minimum width, with 56% of the gate
+    area of the 0.4/1 um one. COL spans 1.404 to 2.728 V at fast (PD from 0.45 to 1.8 V) and
+    1.475 to 2.513 V at slow, where the load keeps 0.487 V, against 1.437 to 2.767 V and 1.495 to
+    2.535 V with the 0.4/1 um follower (hand DC sweep). ``readout`` settles in 1.133 us at slow
+    and 0 C and in 1.225 us at 70 C, and the short ``column`` run at slow fires 16 pixels and
+    reads 16 rows, unlike the 0.3/0.9 um follower, which settled in 2.5 us earlier. The figures
+    below come from ``pixel_read`` with chgtol at 0.1 fC (schematic), follower sizes in um.
+
+    ==========  =======  =============  =============  ============  =============
+    follower    corner   read_spread_e  read_gain_pct  read_kick_mv  reset spread
+    ==========  =======  =============  =============  ============  =============
+    0.4/1       typical  1,706          -0.0045        20.7 to 28.5  2,311 e-
+    0.4/1       slow     2,051          -0.1077        15.8 to 22.8  2,274 e-
+    0.4/1       fast     2,118          0.0037         24.0 to 37.7  2,155 e-
+    0.3/0.75    typical  1,122          -0.0109        12.2 to 16.8  1,401 e-
+    0.3/0.75    slow     1,749          -0.0996        9.8 to 14.0   1,523 e-
+    0.3/0.75    fast     2,535          -0.0082        14.2 to 22.2  1,391 e-
+    ==========  =======  =============  =============  ============  =============
+
+    With the 0.4/1 um follower the row missed at slow and fast. With 0.3/0.75 um the kick fell by
+    about 40% at every corner and slow and typical are met, but fast still misses and came out
+    worse, because one phase (reads from 68 us) lost 6,293 e- and another 3,077 e-. About one
+    reset in each run meets a read, so with eight phases the figure rests on which of the three
+    cases above each phase happens to hit, and a change of the period by a few tenths of a
+    percent deals them out afresh. Smaller errors in each case need a still smaller follower,
+    which the range at fast does not allow (0.3/0.45 um clamped COL near 1.315 V, with a gain of
+    0.28 at the bottom of the range), or a source that is held at a defined level through every
+    reset.
+
 Bias reference
 --------------
 
