@@ -1,5 +1,5 @@
 Column calibration: trigger threshold and one pixel's discharge curve
-.option gmin=1e-15
+.option gmin=1e-15 chgtol=1e-15
 
 * supplies
 vvdd vdd_in 0 {vdd}

@@ -6,6 +6,7 @@ Each phase is its own run of benches/pixel_read.sp, and every run takes the same
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +20,7 @@ from measure.waves import MeasurementError  # noqa: E402
 RESETS = 21
 PHASES = ("20u", "28u", "36u", "44u", "52u", "60u", "68u", "76u")  # select delays, 8 us apart
 STEPS = ("0.1u", "20n", "10n")  # largest time steps, tried in turn
+WORKERS = 3  # ngspice runs at once, one thread each
 LIGHT = 1e-9  # A, iph in benches/pixel_read.sp
 ELECTRON = 1.602177e-19
 SLOPE_SPAN = 2e-6  # s before a select over which PD's own slope is fitted
@@ -80,22 +82,23 @@ def name(phase):
 
 
 def simulate(folder, phases):
-    """Run every phase with one largest step. A run that ngspice stops moves every run to the next,
-    smaller step, because the 20-reset total still moves by a few hundred electrons with the step."""
-    steps = list(STEPS)
-    logs = {}
-    for phase in phases:
-        logs[phase], step = spice.ngspice_steps(folder, name(phase), deck(phase), steps)
-        if step != steps[0]:
-            steps = steps[steps.index(step):]
-            for earlier in [done for done in logs if done != phase]:
-                print(f"{name(earlier)}: running again with steps of up to {step}s like the others")
-                logs[earlier] = spice.ngspice(folder, name(earlier), deck(earlier)(step))
+    """Run every phase with one largest step, a few runs at a time. A phase that ngspice stops
+    moves every phase to its smaller step, because the 20-reset total still moves by a few hundred
+    electrons with the step."""
+    with ThreadPoolExecutor(WORKERS) as pool:
+        done = dict(zip(phases, pool.map(lambda phase: spice.ngspice_steps(folder, name(phase), deck(phase), STEPS), phases)))
+        step = max((step for _, step in done.values()), key=STEPS.index)
+        again = [phase for phase, (_, taken) in done.items() if taken != step]
+        for phase in again:
+            print(f"{name(phase)}: running again with steps of up to {step}s like the others")
+        for phase, log in zip(again, pool.map(lambda phase: spice.ngspice(folder, name(phase), deck(phase)(step)), again)):
+            done[phase] = (log, step)
+    logs = {phase: log for phase, (log, _) in done.items()}
     for phase, log in logs.items():
         if runlog.fell_back(log):
             raise MeasurementError(f"{name(phase)}: the operating point did not converge and ngspice fell back to a transient one")
     cost = [runlog.statistics(log) for log in logs.values()]
-    return steps[0], sum(item["accepted"] for item in cost), sum(item["seconds"] for item in cost)
+    return step, sum(item["accepted"] for item in cost), sum(item["seconds"] for item in cost)
 
 
 def main():

@@ -692,12 +692,35 @@ Select edge pulls the column line below its range at slow
 Column with the drawn pixel
     With the drawn pixel in the column configuration, the short run at slow stopped with a time
     reversal in the Icarus shim of the co-simulated sequencer, and the guard bench at typical
-    aimed two of its swept pixels 3.7 us early, because their presets come from a calibration
-    that does not yet see the drawn pixel's longer reset. The drawn pixel is also 15 um by
-    43 um, not the column's pitch. The column's benches therefore keep the pixel's schematic, and
-    ``signoff/pixel_strip.toml`` runs ``pixel_1n``, ``pixel_10n`` and ``pixel_read`` on the
-    extracted pixel.
+    aimed two of its swept pixels 3.7 us early. Both causes are described below ("Icarus shim
+    asked for an earlier time" and "Guard bench with the drawn pixel"). Once they were mended the
+    column's benches moved to the drawn pixel, which is now at the column's pitch, so every column
+    figure comes from the extracted pixel.
 
 Read bench too short for the drawn pixel
     ``pixel_read`` ran 2.5 ms, which held 21 resets on the schematic. The extracted pixel holds
     about 15% more charge a reset, and at fast only 19 resets fitted. The run is now 3.2 ms.
+
+Guard bench with the drawn pixel
+    With the extracted pixel in the column, the drawn pixel's reset pulse is 1.4 us long at typical
+    and 1.9 us at slow, against 0.5 us on the schematic. A swept row that resets just after its hold
+    edge then still holds RST high at its repeat's select edge, so the guard withholds VALID a second
+    time and the row is read three times (``column_guard``, typical). The bench had planned two
+    reads, so every later swept row was aimed one slot early and landed 3.7 us before its hold edge.
+    Its light also went off in the middle of a select window, and that read was flagged 16.6 mV
+    below the settled column. The read was right. The settled column is fitted through reads of
+    pixels that ramp at 10 nA, and the column's output lags such a pixel by about 120 ns, which is
+    16.6 mV of PD. The bench now takes the longest reset pulse from its aim pixels, expects a
+    further repeat while a pulse is high at a repeat's select edge, keeps each swept light on until
+    after that row's last read, and moves an aim by up to 50 ns where a pulse would end within 50 ns
+    of a select edge. The aim at the window's end (0.25 us) goes last, because either verdict is
+    right there. With these changes wrong_kept was 0 at typical (9 repeats) and slow (13 repeats)
+    on the extracted 15 um by 43 um pixel.
+
+Icarus shim asked for an earlier time
+    With the drawn pixel the short run at slow stopped once with "time reversal (28.751311 us to
+    28.75128982 us) in Icarus Shim VPI". After a rejected step ngspice asked the co-simulated
+    sequencer for a time 21 ps before the one it had reached. The shim reports this and waits for
+    ngspice to catch up, and the run went on to its end. The bench now counts these reports, prints
+    them, and fails only on a step back of 0.1 ns or more. The short run then passed at slow with
+    16 rows read (extracted pixel, 464 s of analysis).
