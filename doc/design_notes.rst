@@ -724,3 +724,18 @@ Icarus shim asked for an earlier time
     ngspice to catch up, and the run went on to its end. The bench now counts these reports, prints
     them, and fails only on a step back of 0.1 ns or more. The short run then passed at slow with
     16 rows read (extracted pixel, 464 s of analysis).
+
+Calibration stopped on the drawn pixel
+    With the pixel at the column's pitch in the column, the calibration deck stopped at typical
+    with "timestep too small" at 276 us, naming the swept bench photodiode, with steps of up to
+    0.2 us. It is the same stop as in the long run ("Large steps stop the whole column at a
+    trip"), and the same setting mends it: with ``chgtol`` at 1 fC the calibration runs through,
+    and the long run then passed on the extracted pixel with 69,570 accepted steps and 730 s of
+    analysis while three other benches shared the machine (``column_long``, typical).
+
+Benches that share the machine with the long run
+    In CI every configuration runs at once, and the long run's bench limit of 15 minutes is the
+    tightest. ``pixel_read`` now runs three of its nine phases at a time, which takes one corner
+    from about 17 minutes to about 7 (990 s of analysis at fast on the extracted pixel), and both
+    ``pixel_read`` and the short and guard runs of the column lower their own priority, so that
+    the long run keeps a core to itself.
