@@ -49,7 +49,7 @@ PULSE_MARGIN = 0.05e-6  # s, least gap between a reset pulse's end and a repeat'
 LIGHT_EDGE = 0.1e-6  # s, rise of a light that steps on
 
 SHORT_STEP = 20e-9  # s, largest time step of the short and guard runs
-STEP_ASIDE = 5  # niceness of the runs other than the long one
+STEP_ASIDE = 10  # niceness of the runs other than the long one
 
 # Long run: steps of up to LONG_STEP across the quiet spans and short steps around every predicted
 # reset. ngspice's PSP devices start a rejected time step again from the failed Newton iterate, so a

@@ -103,7 +103,7 @@ def simulate(folder, phases):
 
 def main():
     # gives way to the whole-column long run, which has the tightest time limit
-    os.nice(5)
+    os.nice(15)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vsti = float(os.environ["SIGNOFF_VSTI"])
     step, points, seconds = simulate(folder, PHASES + (None,))

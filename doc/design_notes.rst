@@ -738,4 +738,12 @@ Benches that share the machine with the long run
     tightest. ``pixel_read`` now runs three of its nine phases at a time, which takes one corner
     from about 17 minutes to about 7 (990 s of analysis at fast on the extracted pixel), and both
     ``pixel_read`` and the short and guard runs of the column lower their own priority, so that
-    the long run keeps a core to itself.
+    the long run keeps a core to itself. CI also runs every configuration but the column's at a
+    lower priority. A first CI run without these settings stopped the long run at its limit of
+    15 minutes, because it had shared the machine with over twenty other simulations.
+
+    Once the column's benches took the drawn pixel, ``pixel_1n``, ``pixel_10n`` and
+    ``pixel_read`` in ``signoff/pixel_strip.toml`` simulated exactly the netlist that the
+    column's own runs of them simulate, which doubled the most expensive bench. The strip's
+    configuration therefore keeps only its DRC, LVS and ``strip_reset``, and the pixel's rows are
+    judged once, in ``signoff/column.toml``.
