@@ -82,23 +82,20 @@ def name(phase):
 
 
 def simulate(folder, phases):
-    """Run every phase with one largest step, a few runs at a time. A phase that ngspice stops
-    moves every phase to its smaller step, because the 20-reset total still moves by a few hundred
-    electrons with the step."""
+    """Run every phase, a few runs at a time. A phase that ngspice stops runs again alone with
+    smaller steps, since with chgtol at 0.1 fC the 20-reset total moves by tens of electrons with
+    the step."""
     with ThreadPoolExecutor(WORKERS) as pool:
         done = dict(zip(phases, pool.map(lambda phase: spice.ngspice_steps(folder, name(phase), deck(phase), STEPS), phases)))
-        step = max((step for _, step in done.values()), key=STEPS.index)
-        again = [phase for phase, (_, taken) in done.items() if taken != step]
-        for phase in again:
-            print(f"{name(phase)}: running again with steps of up to {step}s like the others")
-        for phase, log in zip(again, pool.map(lambda phase: spice.ngspice(folder, name(phase), deck(phase)(step)), again)):
-            done[phase] = (log, step)
     logs = {phase: log for phase, (log, _) in done.items()}
     for phase, log in logs.items():
         if runlog.fell_back(log):
             raise MeasurementError(f"{name(phase)}: the operating point did not converge and ngspice fell back to a transient one")
     cost = [runlog.statistics(log) for log in logs.values()]
-    return step, sum(item["accepted"] for item in cost), sum(item["seconds"] for item in cost)
+    steps = sorted({step for _, step in done.values()}, key=STEPS.index)
+    for step in steps[1:]:
+        print(f"steps of up to {step}s in {', '.join(name(phase) for phase, (_, taken) in done.items() if taken == step)}")
+    return "/".join(steps), sum(item["accepted"] for item in cost), sum(item["seconds"] for item in cost)
 
 
 def main():

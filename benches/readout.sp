@@ -6,7 +6,7 @@ Column readout settling: row select to output within 2 mV, into 2 pF
 * sources are held by femtoamperes, and the reference has a zero-current state. The bias guesses
 * are the typical levels, taken from the supply they sit under.
 .nodeset v(xcol.vbp)={vdd-0.746} v(xcol.xbias.pa)={vdd-0.746} v(xcol.xbias.pn)={vdd-0.746}
-+ v(xcol.vrp)={vdd-0.877} v(xcol.vlim)={vsti-0.723} v(xcol.xbias.pc)=1.499 v(xcol.vbn)=0.785
++ v(xcol.vrp)={vdd-0.877} v(xcol.vlim)={vsti-0.723} v(xcol.xbias.pc)={vdd-1.8} v(xcol.vbn)=0.785
 + v(xcol.xbias.nc)=1.293 v(xcol.xbias.ng)=0.545 v(xcol.xbias.nb)=0.607 v(xcol.xbias.rs)=0.056 v(xcol.xbias.su)=0.003
 * row 1's PD sits inside the trigger's hysteresis, where it has two operating points
 .nodeset v(xcol.xpix1.a)=0 v(xcol.xpix1.b)={vsti} v(xcol.xpix1.rst_n)={vdd}

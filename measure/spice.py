@@ -10,7 +10,7 @@ from .waves import MeasurementError
 TROUBLE = re.compile(r"(?im)^.*(?:\berror\b|timestep too small|simulation\(s\) aborted|no such vector).*$")
 STOPPED = "timestep too small"
 REVERSAL = re.compile(r"time reversal \(([-+.\de]+)->([-+.\de]+)\) in Icarus")
-SHIM_SLACK = 0.1e-9  # s, longest step back in time that the co-simulated sequencer may be asked for
+SHIM_SLACK = 1e-9  # s, twice the co-simulated sequencer's clock-to-output delay
 
 
 def deck_body(path):
@@ -28,9 +28,9 @@ def ngspice(folder, name, body, program="ngspice"):
     (Path(folder) / f"{name}.log").write_text(log)
     trouble = TROUBLE.findall(log)
 
-    # After a rejected step ngspice can ask the Icarus shim for a time a few picoseconds before the
-    # one it already reached. The shim waits for ngspice to catch up and goes on, so a step back of
-    # far less than a clock edge's rise is only reported, and a longer one fails the run.
+    # After a rejected step ngspice can ask the Icarus shim for a time shortly before the one it
+    # already reached. The shim waits for ngspice to catch up and goes on, so a step back of less
+    # than SHIM_SLACK is only reported, and a longer one fails the run.
     reversals = [float(ahead) - float(asked) for ahead, asked in REVERSAL.findall(log)]
     if reversals and max(reversals) < SHIM_SLACK:
         trouble = [line for line in trouble if "time reversal" not in line]

@@ -82,6 +82,6 @@ def test_a_picosecond_step_back_of_the_shim_is_only_reported(corner, capsys):
 
 
 def test_a_longer_step_back_of_the_shim_fails(corner):
-    program = shim_reporting(corner, "2.8752e-05", "2.8751e-05")
+    program = shim_reporting(corner, "2.8753e-05", "2.8751e-05")
     with pytest.raises(MeasurementError, match="time reversal"):
         spice.ngspice(corner, "rc", RC.format(step="0.1u"), program)
