@@ -83,8 +83,8 @@ def name(phase):
 
 def simulate(folder, phases):
     """Run every phase, a few runs at a time. A phase that ngspice stops runs again alone with
-    smaller steps, since with chgtol at 0.1 fC the 20-reset total moves by tens of electrons with
-    the step."""
+    smaller steps, because running every phase again does not fit in the bench's time. The spread
+    then moves by up to about 600 e-, so the bench prints which phases took smaller steps."""
     with ThreadPoolExecutor(WORKERS) as pool:
         done = dict(zip(phases, pool.map(lambda phase: spice.ngspice_steps(folder, name(phase), deck(phase), STEPS), phases)))
     logs = {phase: log for phase, (log, _) in done.items()}

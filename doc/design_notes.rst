@@ -353,7 +353,9 @@ Bench            Corner   Condition            Figure             Schematic   Ex
 The four conditions of ``pixel_10n`` are 0 and 70 C at VSTI 1.5 and 1.8 V. The schematic
 figure at slow is the column's run with MP3 split in two (``signoff/column.toml``). In
 ``strip_reset`` one pixel of the strip is lit and the other three stay dark, and none of them
-resets. In ``pixel_read`` the sample-and-hold and the level shifter are still schematics. The
+resets. In ``pixel_read`` the sample-and-hold and the level shifter are still schematics, and
+the follower was still 0.4/1 um. The pixel's rows are now judged in ``signoff/column.toml``,
+whose CI run is quoted in the README. The
 read spread at typical is larger than the 1,391 e- of the pixel at 15 um by 45 um, while the kick
 is about half of the 43 to 56 mV seen there. The extracted pixel carries 49 fF of wiring capacitance, against 131 fF at 15 um by
 45 um. A has 0.84 fF, B 3.8 fF, RST_N 3.4 fF and PD 6.6 fF.
@@ -751,10 +753,15 @@ Benches that share the machine with the long run
 
     In the next CI run one phase of ``pixel_read`` at typical stopped at 0.1 us, and the bench
     ran the other eight again at 20 ns so that every phase took the same step. That took 12 more
-    minutes and ended less than three minutes inside the bench's limit. With chgtol at 0.1 fC
-    the 20-reset total of one phase moved by 16 e- between steps of 0.1 us and 10 ns (see "Read
-    spread moved with the time step"), so only the phase that stopped runs again now, and the
-    bench prints which phases took smaller steps.
+    minutes and ended less than four minutes inside the bench's limit. With chgtol at 0.1 fC
+    the 20-reset total of one phase had moved by 16 e- between steps of 0.1 us and 10 ns (see
+    "Read spread moved with the time step"), so only the phase that stopped runs again now, and
+    the bench prints which phases took smaller steps. That is not enough on the drawn pixel. In
+    the following CI run the same phase stopped, ran again alone at 20 ns, and the read spread
+    at typical came out at 2,309 e-, against 1,714 e- with every phase at 20 ns. The figure
+    therefore still moves by about 600 e- with the step of one phase, and the bench needs
+    breakpoints around each trip, as the long run has, before its phases can take one step at
+    an acceptable cost.
 
 Readout operating point at slow and 70 C
     With the drawn pixel in the column, the readout bench's operating point failed at slow and

@@ -200,21 +200,27 @@ All from schematic netlists, in the CI run's ``signoff run`` and ``make review``
   current at 1 nA is 12.5 nA at typical and 24.1 nA at fast, 70 C, VSTI 1.8 V (a crossing run,
   ``make crossings``) against a budget of 6 nA. The pixel power row is met at 24 nW at typical. Both misses stand in ``signoff/pending``.
 - Fault 8: not covered yet; the model is not built.
-- Fault 9: ``pixel_read`` gives a spread of the 20-reset total of 1,382 e- at slow and 4,260 and
-  2,963 e- at typical and fast on the schematic, and 1,391 to 5,314 e- on the extracted pixel,
-  against 2,000 e-. PD rises 22 to 56 mV while its row is selected. The figure also moves with
-  the simulator's time steps by up to about 2,000 e-, so the bench needs finer steps. The follower is now 0.4/1 um,
-  a fifth of the gate area it had, which still settles the readout at slow. The misses stand in
+- Fault 9: with chgtol at 0.1 fC ``pixel_read`` resolves the 20-reset total to a few hundred
+  electrons, though a phase that has to run at smaller steps still moves the spread by about
+  600 e-. On the schematic with the 0.3/0.75 um follower it gives 1,122, 1,749 and
+  2,535 e- at typical, slow and fast, and on the extracted pixel 2,309, 6,820 and 2,292 e- (CI
+  run), against 2,000 e-. PD rises 12 to 23 mV while its row is selected. The misses stand in
   ``signoff/pending``.
-- Fault 10: ``column_guard`` sweeps resets from 1.0 us before to 0.43 us after the hold edge at
-  every corner and keeps no wrong read (7 or 8 repeats a run, schematic pixel).
-- Fault 11: every pixel has RST, and the column brings out RST0 to RST15. In the short and guard
-  runs every reset on PD matched one pulse on RST. The pulse is 470 to 640 ns on the schematic.
+- Fault 10: ``column_guard`` sweeps resets from 1.0 us before to 0.4 us after the hold edge at
+  every corner and keeps no wrong read (7 or 8 repeats a run, extracted pixel, CI run).
+- Fault 11: every pixel has RST, and the column brings out RST0 to RST15. In the short, guard
+  and long runs every reset on PD matched one pulse on RST. The pulse is 0.57 to 0.96 us on the
+  extracted pixel.
 - Fault 12: the sequencer's bench is not built yet.
 - Fault 13: the model is not built yet. ``pixel_read`` runs the transistor case.
-- Fault 14: ``column_guard`` puts a reset 0.26 us after the hold edge at slow, and that read is
-  repeated.
-- Fault 15: the long run prints its steps and analysis time. It spent about 1,580 s at steps of
-  at most 50 ns, so its limit stays at 75 minutes, and the miss stands in ``signoff/pending``.
-- Fault 16: the pixel benches and the follower benches take their bias from bias_core. The dead
-  time at slow moved from 262.8 ns to 262.4 ns with the same pixel.
+- Fault 14: ``column_guard`` aims its last swept reset at the end of the capture window. In CI it
+  landed 0.254 to 0.262 us after the hold edge, and the read was repeated at one corner and kept
+  at the other two, each judged right against the settled column.
+- Fault 15: the long run stopped at large steps because the PSP transistors restart a rejected
+  step from a state in which the trigger has already flipped, and ngspice's default chgtol did
+  not shorten the steps at a trip. With chgtol at 1 fC and breakpoints around every predicted
+  reset it takes steps of up to 2 us, and it spent 686.5 s in analysis in CI (69,570 steps)
+  against the aim of 600 s. Its bench limit is 15 minutes, and the whole CI run took 1,086 s.
+- Fault 16: the pixel benches and the follower benches take their bias from bias_core. The
+  dead time on the extracted pixel at the column's pitch is 216 to 290 ns at slow and 184 to
+  219 ns at typical (CI run), and the attempts are recorded in ``doc/design_notes.rst``.
