@@ -415,9 +415,10 @@ def run_column(folder, calibration, plan, body):
     try:
         return ngspice(folder, "column", body)
     except MeasurementError:
-        log = folder / "column.log"
-        if log.is_file() and "Accepted timepoints" in log.read_text():
-            cost = runlog.statistics(log.read_text())
+        path = folder / "column.log"
+        log = path.read_text() if path.is_file() else ""
+        if "Accepted timepoints" in log:
+            cost = runlog.statistics(log)
             print(f"ngspice stopped after {cost['accepted']:.0f} accepted time steps ({cost['rejected']:.0f} rejected) "
                   f"in {cost['seconds']:.1f} s of analysis")
         raise

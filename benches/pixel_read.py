@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Charge per reset of one pixel read at eight phases, against the same pixel never read.
 
-Each phase is its own run of benches/pixel_read.sp, and every run takes the same largest time step.
+Each phase is its own run of benches/pixel_read.sp. A phase that ngspice stops runs again with
+smaller steps.
 """
 
 import os
