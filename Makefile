@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists rtl layouts pictures venv test column review crossings clean
+.PHONY: all netlists rtl layouts pictures plots venv test column review crossings clean
 
 all: venv netlists rtl layouts
 
@@ -40,6 +40,10 @@ build/layout/pixel_strip.gds: build/layout/pixel.gds
 
 pictures: layouts
 	klayout -zz -r layout/render.py
+
+# datasheet plots, from the runs that signoff leaves in build/signoff
+plots: venv pictures
+	$(PYTHON) doc/plots.py
 
 rtl: build/rtl/readout_seq_cosim
 

@@ -55,6 +55,8 @@ alter iph dc = 10n
 
 save v(pd) v(xdut.a) v(rst_dut) v(vddd)
 tran 1n 26u
+* waveforms for doc/plots.py
+wrdata pixel_10n_train.txt v(pd) v(rst_dut)
 * take the crossing after the first full reset
 meas tran tfirst when v(pd)=1.2 rise=1
 set tfirstv = "$&tfirst"

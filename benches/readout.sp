@@ -107,6 +107,8 @@ rsh csh sh 2k
 optran 1 1 1 0 1u 0
 save v(out) v(xcol.col)
 run
+* waveforms for doc/plots.py
+wrdata readout_settling.txt v(out) v(xcol.col)
 * row 1 falls from VSTI's level, row 2 rises back to it
 meas tran final1 find v(out) at=9.9u
 let error1 = abs(v(out) - final1)
