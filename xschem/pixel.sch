@@ -116,7 +116,7 @@ because its gate loads A, still
 beats the 100 nA pull-up} 1320 -170 0 0 0.2 0.2 {}
 T {13 fF on RST_N: with the 100 nA
 pull-up it holds the reset switch
-on long enough to finish the reset} 1440 -300 0 0 0.2 0.2 {}
+on long enough to finish the reset} 1530 -300 0 0 0.2 0.2 {}
 N 1200 -510 1200 -640 {}
 N 1200 -450 1200 -330 {}
 N 1200 -330 1200 -200 {}
