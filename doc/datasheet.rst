@@ -231,12 +231,19 @@ beyond the specification.
      - at most 50 us
      - ``bias_startup``, every corner, 0 and 70 C
      - extracted reference and load
-   * - Column settling to 2 mV from row select
-     - 1.14 us (slow, 0 C)
+   * - Column settling to 2 mV from row select, slow
+     - 1.14 us (0 C)
+     -
+     - 1.24 us (70 C)
+     - at most 2 us
+     - ``readout``, slow, 0 and 70 C
+     - extracted pixel
+   * - Column settling to 2 mV from row select, typical
+     -
      - 2.50 us (see below)
-     - 1.24 us (slow, 70 C)
-     - at most 2 us, at slow
-     - ``readout``
+     -
+     - not specified
+     - ``readout``, typical, 0 and 70 C
      - extracted pixel
    * - Hold pedestal
      - -1.88 mV (at 1.3 V)
@@ -288,7 +295,7 @@ beyond the specification.
      - stock OpenROAD flow
      - synthesised logic
 
-The typical charge per reset, period, settling and hold pedestal come from runs of this draft's
+The typical charge per reset, period, settling, hold pedestal and trip noise come from runs of this draft's
 design on the same benches, not from the CI run. At typical the output comes within 2 mV of its
 level before the hold edge about 1 us after a rising select edge. The hold edge then steps it up
 by 1.3 mV, and it moves another 0.6 mV when the row is released, so against the value held at
@@ -322,10 +329,10 @@ across the resets and adds N times.
      - 3,390 e- at 573,900 e- a reset, the least from ``pixel_1n``
    * - White trip noise, each reset
      - 0.5 mV rms
-     - 0.66 to 1.95 mV rms (``trip_noise``, estimate from .noise, with the reference)
-   * - Trip noise below the frame rate
+     - 1.27 mV rms at typical (``trip_noise``, extracted pixel), 0.66 to 1.95 mV over the corners
+   * - Trip noise below the frame rate (1 to 350 Hz)
      - 0.15 mV rms
-     - 0.054 mV rms at typical, before the reference was in the deck (``trip_noise``)
+     - 0.045 mV rms at typical (``trip_noise``, extracted pixel)
    * - Hold capacitor kTC, once
      - 130 uV
      - not simulated, 250 fF by design
@@ -339,7 +346,8 @@ across the resets and adds N times.
      - at least 64 dB
      - (model run pending)
 
-The white trip noise and the read spread are both over budget, so the effective SNR of 64 dB is
+Trip noise figures are estimates from .noise at a static bias on the trigger's threshold. The
+white trip noise and the read spread are both over budget, so the effective SNR of 64 dB is
 not expected to hold until the model has been run with the measured terms.
 
 Read timing

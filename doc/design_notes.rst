@@ -499,6 +499,16 @@ Bench voided by deck parameters in .control
     ``vddd``, which are deck parameters and not vectors there. The half-rail levels are now taken
     from node voltages at the start of the run.
 
+Settling at typical ends on the hold edge
+    At typical the readout bench gives 2.50 us at 0 C and 2.51 us at 70 C for the rising step
+    (``readout``, extracted pixel), against 2 us. The output is within 2 mV of its level before
+    the hold edge about 1 us after the select edge, but the hold edge steps it up by 1.3 mV and
+    the row's release by another 0.6 mV. Measured against the value held at the end of the
+    slot, the last crossing of the 2 mV band is therefore the hold edge. ``hold_track`` gives a
+    pedestal of 1.75 mV at 2.7 V and -1.88 mV at 1.3 V at typical. The row is specified at slow,
+    where it is met, so nothing is changed yet. A smaller pedestal needs a change to the switch,
+    which is an open item.
+
 Column benches
 --------------
 

@@ -28,11 +28,13 @@ class MissingRun(Exception):
 
 
 def condition_folders(bench, config="column"):
-    """Run folders of a bench, typical first, so that a plot takes the typical run where there is one."""
-    spec = RUNS / f"{config}.sim.{bench}" / "spec" / bench
-    folders = sorted(path for path in spec.glob("*") if path.is_dir()) if spec.is_dir() else []
+    """Run folders of a bench, typical first, from `signoff sim` and then from a whole `signoff run`."""
     rank = {corner: i for i, corner in enumerate(CORNERS)}
-    return sorted(folders, key=lambda path: (rank.get(path.name.split("_")[0], len(rank)), path.name))
+    folders = []
+    for spec in (RUNS / f"{config}.sim.{bench}" / "spec" / bench, RUNS / config / "spec" / bench):
+        found = [path for path in spec.glob("*") if path.is_dir()] if spec.is_dir() else []
+        folders += sorted(found, key=lambda path: (rank.get(path.name.split("_")[0], len(rank)), path.name))
+    return folders
 
 
 def find_output(bench, name, config="column"):
@@ -121,9 +123,7 @@ def reset_train():
 # period against photocurrent
 
 def period():
-    log = RUNS / "column.sim.column_long" / "spec" / "column_long" / "typical" / "command.log"
-    if not log.is_file():
-        raise MissingRun(f"{log.relative_to(ROOT)} is missing: run `signoff sim signoff/column.toml column_long --corner typical`")
+    log = find_output("column_long", "command.log") / "command.log"
     text = log.read_text()
     lights, periods = [], []
     for light, times in re.findall(r"^pixel\s+\d+ at\s+([\d.]+) pA: \d+ resets at ([\d. ]+?)(?: \.\.\.)? us;", text, re.M):
@@ -144,8 +144,7 @@ def period():
     axis.set_xlabel("photocurrent (A)")
     axis.set_ylabel("reset period (s)")
     axis.legend(loc="upper right")
-    folder = log.parent
-    axis.set_title(f"Period against photocurrent, column_long, typical, {netlist(folder, 'pixel')} pixel")
+    axis.set_title(f"Period against photocurrent, column_long, {condition(log.parent)}, {netlist(log.parent, 'pixel')} pixel")
     figure.tight_layout()
     save(figure, "plot_period.png")
 
@@ -205,8 +204,7 @@ def snr():
         shot = np.array([float(row["shot_limit_db"]) for row in rows])
     except (KeyError, ValueError) as error:
         raise MissingRun(f"{table.relative_to(ROOT)} does not have the columns resets, snr_db, shot_limit_db ({error})")
-    run = table.relative_to(RUNS).parts[0]
-    bench = run.split(".sim.")[-1] if ".sim." in run else run
+    bench = table.parent.parent.name
 
     figure, axis = plt.subplots(figsize=(5, 3.2))
     axis.semilogx(resets, shot, color="grey", lw=0.9, ls="--", label="shot-noise limit")
