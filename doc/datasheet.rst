@@ -180,7 +180,14 @@ beyond the specification.
      - 111 us
      -
      -
-     - ``pixel_1n``, typical
+     - ``pixel_1n`` and ``column_long``, typical
+     - extracted pixel
+   * - Reset period from 10 nA to 10 pA
+     - 11.4 us
+     -
+     - 10.96 ms
+     -
+     - ``column_long``, typical
      - extracted pixel
    * - Reset dead time at 10 nA
      - 153 ns (fast)
@@ -295,7 +302,7 @@ beyond the specification.
      - stock OpenROAD flow
      - synthesised logic
 
-The typical charge per reset, period, settling, hold pedestal and trip noise come from runs of this draft's
+The typical charge per reset, periods, settling, hold pedestal and trip noise come from runs of this draft's
 design on the same benches, not from the CI run. At typical the output comes within 2 mV of its
 level before the hold edge about 1 us after a rising select edge. The hold edge then steps it up
 by 1.3 mV, and it moves another 0.6 mV when the row is released, so against the value held at
