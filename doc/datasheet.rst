@@ -302,9 +302,9 @@ beyond the specification.
      - stock OpenROAD flow
      - synthesised logic
 
-The typical charge per reset, periods, settling, hold pedestal and trip noise come from runs of this draft's
-design on the same benches, not from the CI run. At typical the output comes within 2 mV of its
-level before the hold edge about 1 us after a rising select edge. The hold edge then steps it up
+The typical charge per reset, periods, settling, hold pedestal and trip noise come from runs of
+this draft's design on the same benches, not from the CI run. At typical the output comes within
+2 mV of its level before the hold edge about 1 us after a rising select edge. The hold edge then steps it up
 by 1.3 mV, and it moves another 0.6 mV when the row is released, so against the value held at
 the end of the slot its last crossing of the 2 mV band is the hold edge itself, 2.50 us after
 the select edge (``readout``, typical, 0 and 70 C). The row is specified at slow only, where it
