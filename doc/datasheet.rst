@@ -303,12 +303,12 @@ beyond the specification.
      - synthesised logic
 
 The typical charge per reset, periods, settling, hold pedestal and trip noise come from runs of
-this draft's design on the same benches, not from the CI run. At typical the output comes within
-2 mV of its level before the hold edge about 1 us after a rising select edge. The hold edge then steps it up
-by 1.3 mV, and it moves another 0.6 mV when the row is released, so against the value held at
-the end of the slot its last crossing of the 2 mV band is the hold edge itself, 2.50 us after
-the select edge (``readout``, typical, 0 and 70 C). The row is specified at slow only, where it
-is met.
+this draft's design on the same benches, not from the CI run. At typical the output comes within 2
+mV of its level before the hold edge about 1 us after a rising select edge. The hold edge then
+steps it up by 1.3 mV, and it moves another 0.6 mV when the row is released, so against the value
+held at the end of the slot its last crossing of the 2 mV band is the hold edge itself, 2.50 us
+after the select edge (``readout``, typical, 0 and 70 C). The row is specified at slow only, where
+it is met.
 
 In the short whole-column run all sixteen pixels self-reset cleanly and all sixteen rows are read
 correctly into 2 pF at every corner (``column``). The long run shows sixteen clean trains from
@@ -372,7 +372,8 @@ count belong to the same instant.
    * - Time in slot
      - Event
    * - 0
-     - SEL of the row rises, SH rises, the hold switch tracks the column line and the guard window opens
+     - SEL of the row rises, SH rises, the hold switch tracks the column line and the guard
+       window opens
    * - 2.5 us
      - SH falls (hold edge). OUT holds the sample and the counter latches the row's count
    * - 2.75 us
