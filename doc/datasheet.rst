@@ -219,7 +219,7 @@ beyond the specification.
      - extracted pixel
    * - Column load current
      - 0.81 uA
-     -
+     - 0.90 uA (0 C), 1.11 uA (70 C)
      - 1.24 uA
      - 0.65 to 1.35 uA
      - ``bias``, every corner, 0 and 70 C
@@ -261,10 +261,24 @@ beyond the specification.
      - schematic
    * - Follower phase margin into 2 pF
      - 88.4 degrees
-     -
+     - 88.4 degrees
      -
      - at least 60 degrees
      - ``ota_loop``, every corner, 0 and 70 C
+     - schematic follower, extracted reference
+   * - Follower loop gain and unity-gain frequency
+     -
+     - 46.5 dB, 3.8 MHz
+     -
+     -
+     - ``ota_loop``, typical, 0 and 70 C
+     - schematic follower, extracted reference
+   * - Follower offset at 1.25 V and 2.75 V, 20 mismatch samples
+     -
+     - sigma 1.73 mV and 1.89 mV
+     -
+     - at most 3 mV (stretch)
+     - ``ota_loop``, typical
      - schematic follower, extracted reference
    * - Read spread of the 20-reset total, eight read phases
      - 2,292 e- (fast)
@@ -302,13 +316,13 @@ beyond the specification.
      - stock OpenROAD flow
      - synthesised logic
 
-The typical charge per reset, periods, settling, hold pedestal and trip noise come from runs of
-this draft's design on the same benches, not from the CI run. At typical the output comes within 2
-mV of its level before the hold edge about 1 us after a rising select edge. The hold edge then
-steps it up by 1.3 mV, and it moves another 0.6 mV when the row is released, so against the value
-held at the end of the slot its last crossing of the 2 mV band is the hold edge itself, 2.50 us
-after the select edge (``readout``, typical, 0 and 70 C). The row is specified at slow only, where
-it is met.
+The typical charge per reset, periods, load current, follower, settling, hold pedestal and trip
+noise come from runs of this draft's design on the same benches, not from the CI run. At typical
+the output comes within 2 mV of its level before the hold edge about 1 us after a rising select
+edge. The hold edge then steps it up by 1.3 mV, and it moves another 0.6 mV when the row is
+released, so against the value held at the end of the slot its last crossing of the 2 mV band is
+the hold edge itself, 2.50 us after the select edge (``readout``, typical, 0 and 70 C). The row is
+specified at slow only, where it is met.
 
 In the short whole-column run all sixteen pixels self-reset cleanly and all sixteen rows are read
 correctly into 2 pF at every corner (``column``). The long run shows sixteen clean trains from
