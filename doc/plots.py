@@ -11,7 +11,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.image as mpimg  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
-import matplotlib.ticker  # noqa: E402,F401
+from matplotlib.ticker import ScalarFormatter  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -51,7 +51,7 @@ def netlist(folder, cell):
     if not cells.is_file():
         raise MissingRun(f"{cells.relative_to(ROOT)} is missing, so the run's netlist is unknown")
     for line in cells.read_text().splitlines():
-        if line.startswith(f"* {cell}"):
+        if line == f"* {cell}" or line.startswith(f"* {cell},"):
             return "extracted" if "extracted" in line else "schematic"
     raise MissingRun(f"{cells.relative_to(ROOT)} holds no cell {cell}")
 
@@ -212,7 +212,7 @@ def snr():
     axis.set_xlabel("resets in a frame")
     axis.set_ylabel("effective SNR (dB)")
     axis.legend(loc="lower right")
-    axis.xaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axis.xaxis.set_major_formatter(ScalarFormatter())
     axis.set_title(f"Effective SNR against resets, {bench}, {table.parent.name}, real-number model")
     figure.tight_layout()
     save(figure, "plot_snr.png")
