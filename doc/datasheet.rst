@@ -154,7 +154,7 @@ Electrical characteristics
 --------------------------
 
 Minimum and maximum are taken over the corners that the bench runs, including both temperature
-ends and both VSTI ends where the row asks for them. Project rows are limits that the team set
+ends and both VSTI ends where the row asks for them. Project rows are the project's own limits,
 beyond the specification.
 
 .. list-table::
