@@ -11,9 +11,9 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists rtl layouts pictures venv test column review crossings clean
+.PHONY: all netlists rtl model layouts pictures venv test column review crossings clean
 
-all: venv netlists rtl layouts
+all: venv netlists rtl model layouts
 
 netlists: $(NETLISTS)
 
@@ -77,6 +77,16 @@ build/crossings/%.log: all
 	@mkdir -p build/crossings
 	signoff sim benches/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) > $@.part 2>&1 || { tail -5 $@.part; exit 1; }
 	mv $@.part $@
+
+# real-number pixel model, its bench top and the noise generator's top, under Verilator
+MODEL_TOPS := pixel_model_tb
+VERILATOR_FLAGS := --binary --timing -Wno-fatal -Wno-lint -Wno-style
+
+model: $(MODEL_TOPS:%=build/model/%)
+
+build/model/%: model/pixel_model.sv model/%.sv
+	@mkdir -p build/model
+	verilator $(VERILATOR_FLAGS) --top-module $* --Mdir build/model/$*.obj -o $(abspath $@) $^ > build/model/$*.log 2>&1 || { tail -20 build/model/$*.log; exit 1; }
 
 venv: build/venv/.done
 
