@@ -6,14 +6,17 @@ root=$(pwd)
 work=${SIGNOFF_DIR:-$root/build/seq}
 mkdir -p "$work"
 
-case "${1:-}" in
+mode=${1:-}
+[ $# -gt 0 ] && shift
+
+case "$mode" in
   bench)
-    verilator --binary --timing -j 2 -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL -Wno-UNUSEDPARAM \
+    verilator --binary --timing --no-sched-zero-delay -j 2 \
       --top-module seq_bench -Mdir "$work/seq_bench.obj" -o seq_bench \
       "$root/rtl/readout_seq.sv" "$root/model/pixel_model.sv" "$root/benches/seq/seq_bench.sv" \
       > "$work/seq_bench.build.log" 2>&1 || { tail -30 "$work/seq_bench.build.log"; exit 1; }
     "$work/seq_bench.obj/seq_bench" +pixel_params="$root/tests/cases/pixel_params_typical.txt" \
-      +pixel_noise=0
+      +pixel_noise=0 "$@"
     ;;
   reset)
     iverilog -g2012 -Wall -o "$work/seq_reset.vvp" "$root/rtl/readout_seq.sv" \
