@@ -47,6 +47,23 @@ build/rtl/readout_seq_cosim: rtl/readout_seq.sv benches/cosim/readout_seq_cosim.
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
+# sequencer benches, built as their command benches build them
+seq: build/seq/seq_bench.obj/seq_bench build/seq/seq_reset.vvp
+
+build/seq/seq_bench.obj/seq_bench: rtl/readout_seq.sv model/pixel_model.sv benches/seq/seq_bench.sv
+	@mkdir -p build/seq
+	verilator --binary --timing --no-sched-zero-delay -j 2 --top-module seq_bench \
+	  -Mdir build/seq/seq_bench.obj -o seq_bench $^ > build/seq/seq_bench.build.log 2>&1 \
+	  || { tail -30 build/seq/seq_bench.build.log; exit 1; }
+
+build/seq/seq_reset.vvp: rtl/readout_seq.sv benches/seq/seq_reset.sv
+	@mkdir -p build/seq
+	iverilog -g2012 -Wall -o $@ $^
+
+# the sequencer through the stock OpenROAD flow, in build/flow
+flow:
+	python3 flow/seq_flow.py
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
