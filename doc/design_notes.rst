@@ -770,3 +770,24 @@ Readout operating point at slow and 70 C
     typical level. The guess now follows VDD like the others (VDD less 1.8 V), and the operating
     point converges at both temperatures, with settling of 1.14 us at 0 C and 1.24 us at 70 C
     (hand runs of the CI decks, extracted pixel).
+
+Sequencer logic
+---------------
+
+Stock flow ran out of hold buffers
+    The first run of ``flow/seq_flow.py`` stopped in clock tree synthesis with RSZ-0060: the
+    hold repair had inserted 103 buffers, its limit, and 31 endpoints still missed hold by up
+    to 0.8 ns. The SDC's clock uncertainty of 1 ns applied to hold as well as setup, and with
+    the 0.1 ns hold margin every register-to-register path needed more than a nanosecond of
+    delay. The uncertainty is now 0.5 ns on setup alone. The flow then finished with no routing
+    violations, a worst setup slack of 149.39 ns (slow) and a worst hold slack of 0.186 ns
+    (fast), both with the 5% derate (``seq_flow``).
+
+Read disturbance of the pixel model
+    The first version of ``seq_bench`` required every kept read to give the pixel's charge
+    within 2,000 e-, and 818 checks failed with the sequencer unchanged. Clean reads were off
+    by up to 4,900 e-, and reads taken 2.5 to 3.5 us after a reset by up to 9,190 e-, always
+    with PD higher than the photocurrent alone would leave it. The model couples the source's
+    pull-up during a read into PD (``source_couple``), and after a reset the source has further
+    to rise. The guard cannot remove this, so the tolerance is 15,000 e-, which still catches
+    the window closed at the digital hold edge (kept reads 75,600 to 115,240 e- off).

@@ -59,6 +59,16 @@ module seq_reset;
     hold_in_reset("power-up, inputs X", 8, 1'b1, 1'b0);
     hold_in_reset("power-up, inputs toggling", 32, 1'b1, 1'b1);
 
+    // Released with the inputs unknown, then asserted again
+    rst_n = 1'b1;
+    for (int half = 0; half < 8; half++) begin
+      clk = half % 2 == 0;
+      #250;
+    end
+    rst_n = 1'b0;
+    #1 sample("asserted from an unknown state");
+    hold_in_reset("from an unknown state, inputs X", 4, 1'b1, 1'b0);
+
     // Reset in the middle of a frame
     // The frame runs with one pixel resetting in every slot, so the guard and the repeat are
     // busy when RST_N falls.
