@@ -177,7 +177,7 @@ Reset test
 ``benches/seq/seq_reset.sv`` runs in Icarus. It holds RST_N low with the clock and the other
 inputs first unknown and then toggling, and then asserts RST_N at points inside running frames
 with the inputs going unknown. Every output bit is sampled after each change and must be 0 or 1.
-It prints ``unknown_outputs`` (0 of 543 samples of 24 bits).
+It prints ``unknown_outputs`` (0 of 560 samples of 24 bits).
 
 Synthesis and timing
 --------------------

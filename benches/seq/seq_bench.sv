@@ -53,8 +53,6 @@ module seq_bench;
     real hold_fall;
     real select_fall;
     bit  valid_seen;
-    real valid_rise;
-    real valid_fall;
     int  count;
     real sample;
     real charge;
@@ -72,7 +70,7 @@ module seq_bench;
   logic            clock = 1'b0;
   logic            reset_n = 1'b0;
   logic            start = 1'b0;
-  logic [ROWS-1:0] pixel_reset;
+  logic [ROWS-1:0] pixel_reset = '0;
   logic [ROWS-1:0] select;
   logic            hold;
   logic [3:0]      row;
@@ -292,10 +290,8 @@ module seq_bench;
 
   function automatic void plan_frame(real first_select);
     int frame;
-    int repeats;
     bit repeat_row[ROWS];
     frame = frames_planned++;
-    repeats = 0;
     for (int i = 0; i < ROWS; i++) begin
       plan_t plan;
       real   lowest;
@@ -312,7 +308,6 @@ module seq_bench;
         plan.role = SPREAD;
       end
       repeat_row[i] = plan.role == SWEEP && expect_repeat(i, plan.phase);
-      repeats += repeat_row[i];
       plans[i].push_back(plan);
     end
     frame_start_planned.push_back(first_select);
@@ -326,7 +321,6 @@ module seq_bench;
   int    frame_repeats[$];
   int    current_frame = -1;
   real   last_select_fall = -1.0e9;
-  real   last_select_rise = -1.0;
   logic [ROWS-1:0] select_before = '0;
 
   // Levels one step after each clock edge
@@ -364,7 +358,6 @@ module seq_bench;
       int    selected;
       selected = $clog2(select);
       check(select_before == '0, $sformatf("row %0d selected before the last was released", selected));
-      last_select_rise = $realtime;
 
       if (!in_frame) begin
         in_frame = 1'b1;
@@ -399,8 +392,6 @@ module seq_bench;
       slot.hold_fall   = -1.0;
       slot.select_fall = -1.0;
       slot.valid_seen  = 1'b0;
-      slot.valid_rise  = -1.0;
-      slot.valid_fall  = -1.0;
       slot.count       = -1;
       slot.sample      = 0.0;
       slot.charge      = 0.0;
@@ -431,22 +422,21 @@ module seq_bench;
     end
   end
 
+  // VALID falls as the next slot starts, so its fall is timed from its rise
+  real valid_rise = -1.0;
+
   always @(posedge valid) begin
+    valid_rise = $realtime;
     if (slots.size() > 0) begin
       slots[$].valid_seen = 1'b1;
-      slots[$].valid_rise = $realtime;
       check($realtime - slots[$].select_rise == VALID_AT,
             $sformatf("VALID rose %0.1f ns into the slot", $realtime - slots[$].select_rise));
     end else fail("VALID before any read");
   end
 
-  always @(negedge valid) begin
-    if (slots.size() > 0) begin
-      slots[$].valid_fall = $realtime;
-      check($realtime - slots[$].select_rise == SLOT,
-            $sformatf("VALID fell %0.1f ns into the slot", $realtime - slots[$].select_rise));
-    end
-  end
+  always @(negedge valid)
+    check($realtime - valid_rise == SLOT - VALID_AT,
+          $sformatf("VALID high for %0.1f ns", $realtime - valid_rise));
 
   // End of a frame
   real frame_done[$];
