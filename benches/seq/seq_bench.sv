@@ -719,7 +719,8 @@ module seq_bench;
     #(SLOT);
 
     judge();
-    if (checks == 0 || reads == 0) $fatal(1, "the bench made no checks");
+    if (checks == 0) $fatal(1, "the bench made no checks");
+    check(reads > 0, "no read was completed");
 
     $display("frames = %0d", frame_done.size());
     $display("reads = %0d", reads);
