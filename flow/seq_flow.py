@@ -42,14 +42,11 @@ def route_violations(logs, reports):
         fail(f"{key} missing from 5_2_route.json")
     count = int(metrics[key])
 
-    # detailed_route writes its marker file only when markers are left
-    markers = reports / "5_route_drc.rpt"
-    if markers.is_file():
-        listed = len(re.findall(r"^\s*violation type", markers.read_text(errors="replace"), re.M))
-        if listed != count:
-            fail(f"5_route_drc.rpt lists {listed} violations, the metrics {count}")
-    elif count:
-        fail(f"{count} violations and no 5_route_drc.rpt")
+    # the marker report must agree with the metrics
+    markers = read_report(reports / "5_route_drc.rpt")
+    listed = len(re.findall(r"^\s*violation type", markers, re.M))
+    if listed != count:
+        fail(f"5_route_drc.rpt lists {listed} violations, the metrics {count}")
     return count
 
 
