@@ -204,7 +204,7 @@ library corner.
      - slow (recovery of RST_N, with its 100 ns input delay, at the falling edge)
    * - worst hold slack
      - 0.186 ns
-     - fast
+     - fast (SEL[7] holding its own value)
    * - synthesised cell area
      - 2,797 um2
      -
