@@ -133,6 +133,7 @@ module pixel_model #(
 
     // noise switches
     bit noisy, use_shot, use_ktc, use_white, use_flicker, use_read;
+    real step_limit;
 
     // state
     real now_s;             // time the state belongs to, s
@@ -282,9 +283,20 @@ module pixel_model #(
             $fatal(1, "pixel_model: %s: follower parameters out of range", file_name);
     endtask
 
+    function automatic bit listed(string list, string name);
+        int start;
+        start = 0;
+        for (int i = 0; i <= list.len(); i++)
+            if (i == list.len() || list[i] == ",") begin
+                if (i > start && list.substr(start, i - 1) == name) return 1;
+                start = i + 1;
+            end
+        return 0;
+    endfunction
+
     task automatic read_switches();
         int flag;
-        string only;
+        string sources;
         noisy = 1;
         if ($value$plusargs("pixel_noise=%d", flag)) noisy = (flag != 0);
         use_shot = noisy;
@@ -293,42 +305,79 @@ module pixel_model #(
         use_flicker = noisy;
         use_read = noisy;
 
-        // one source alone, for the noise budget
-        if (noisy && $value$plusargs("pixel_noise_only=%s", only)) begin
-            use_shot = (only == "shot");
-            use_ktc = (only == "ktc");
-            use_white = (only == "white");
-            use_flicker = (only == "flicker");
-            use_read = (only == "read");
+        // some sources alone, for the noise budget
+        if (noisy && $value$plusargs("pixel_noise_sources=%s", sources)) begin
+            use_shot = listed(sources, "shot");
+            use_ktc = listed(sources, "ktc");
+            use_white = listed(sources, "white");
+            use_flicker = listed(sources, "flicker");
+            use_read = listed(sources, "read");
             if (!(use_shot || use_ktc || use_white || use_flicker || use_read))
-                $fatal(1, "pixel_model: +pixel_noise_only=%s names no noise source", only);
+                $fatal(1, "pixel_model: +pixel_noise_sources=%s names no noise source", sources);
         end
+
+        // Statistics runs may take longer steps, which the trip interpolation and the closed-form
+        // source law allow. Other benches keep the 10 ns of the interface.
+        step_limit = STEP;
+        if ($value$plusargs("pixel_step=%f", step_limit))
+            if (step_limit <= 0.0 || step_limit > 1e-6) $fatal(1, "pixel_model: +pixel_step=%g is outside 0 to 1 us", step_limit);
     endtask
 
     function automatic void new_threshold();
         threshold = trip_static + noise.draw(now_s, use_white, use_flicker);
     endfunction
 
-    // integrate from now_s to time t (s)
+    // source change over one step apart from following PD, in closed form
+    function automatic real source_change(real step);
+        real lag;
+        real target;
+        real start;
+        if (select) begin
+            target = voltage + source_read;
+            return (target - src) * (1.0 - $exp(-step / source_read_time));
+        end
+
+        // The subthreshold law d(lag)/dt = -RELAX_RATE exp((lag - source_rest) / source_slope)
+        // integrates to a logarithm, which stays stable at any step.
+        // PD's own fall widens the lag during the step, so the law is taken at mid-step.
+        lag = src - voltage;
+        if (!resetting) lag += 0.5 * (1.0 - source_follow) * (photocurrent + leakage) * step / node_capacitance(voltage);
+        start = -(lag - source_rest) / source_slope;
+        if (start > 700.0) start = 700.0;
+        return source_rest - source_slope * $ln($exp(start) + RELAX_RATE * step / source_slope) - lag;
+    endfunction
+
+    // longest step from the present state, and never past the next event
+    function automatic real step_allowed();
+        real step;
+        real fall;
+        step = resetting ? STEP : step_limit;
+
+        // short steps near the threshold, so that the trigger delay starts from the crossing
+        fall = photocurrent + leakage;
+        if (!crossed && !resetting && fall > 0.0
+            && (voltage - threshold) * node_capacitance(voltage) < 2.0 * fall * step_limit) begin
+            step = STEP;
+            if (trip_delay < step) step = (trip_delay > 1e-9) ? trip_delay : 1e-9;
+        end
+
+        if (crossed && !resetting && fire_time - now_s < step) step = fire_time - now_s;
+        if (resetting && release_time - now_s < step) step = release_time - now_s;
+        if (step < 0.0) step = 0.0;
+        return step;
+    endfunction
+
+    // integrate from now_s towards time t (s), stopping at a trip or a release
     function automatic void advance(real t);
         real step;
-        real drive;
+        real change;
         real previous;
         real fraction;
         while (t - now_s > 1e-15) begin
-            step = t - now_s;
-            if (step > STEP) step = STEP;
+            step = step_allowed();
+            if (step > t - now_s) step = t - now_s;
 
-            // trigger and reset events fall on step ends
-            if (crossed && !resetting && fire_time - now_s < step) step = fire_time - now_s;
-            if (resetting && release_time - now_s < step) step = release_time - now_s;
-            if (step < 0.0) step = 0.0;
-
-            // follower source, apart from following PD
-            if (select) drive = (voltage + source_read - src) / source_read_time;
-            else drive = -RELAX_RATE * $exp((src - voltage - source_rest) / source_slope);
-            if (drive * step < -(src - voltage)) drive = -(src - voltage) / step;
-
+            change = source_change(step);
             previous = voltage;
             if (resetting) begin
                 voltage = reset_level + (reset_start - reset_level) * $exp(-(now_s + step - fire_time) / (0.125 * reset_time));
@@ -336,10 +385,10 @@ module pixel_model #(
             end else begin
                 charge -= (photocurrent + leakage) * step;
                 if (use_shot && photocurrent > 0.0) charge -= $sqrt(ELECTRON * photocurrent * step) * noise.gaussian();
-                charge += source_couple * drive * step;
+                charge += source_couple * change;
                 voltage = node_voltage(charge, voltage);
             end
-            src += drive * step + source_follow * (voltage - previous);
+            src += change + source_follow * (voltage - previous);
             now_s += step;
 
             // static threshold crossed inside this step
@@ -356,7 +405,9 @@ module pixel_model #(
                 reset_start = voltage;
                 release_time = fire_time + reset_time;
                 rst = 1;
-            end else if (resetting && now_s >= release_time - 1e-15) begin
+                return;
+            end
+            if (resetting && now_s >= release_time - 1e-15) begin
                 previous = voltage;
                 voltage = reset_level;
                 if (use_ktc) voltage += $sqrt(BOLTZMANN * temperature / node_capacitance(reset_level)) * noise.gaussian();
@@ -365,8 +416,13 @@ module pixel_model #(
                 resetting = 0;
                 rst = 0;
                 new_threshold();
+                return;
             end
         end
+    endfunction
+
+    function automatic void catch_up(real t);
+        while (t - now_s > 1e-15) advance(t);
     endfunction
 
     function automatic void publish();
@@ -391,12 +447,9 @@ module pixel_model #(
         publish();
         forever begin
             real wait_s;
-            wait_s = STEP;
-            if (crossed && !resetting && fire_time - now_s < wait_s) wait_s = fire_time - now_s;
-            if (resetting && release_time - now_s < wait_s) wait_s = release_time - now_s;
-            if (wait_s < 1e-12) wait_s = 1e-12;
-            #(wait_s * 1e9);
-            advance($realtime * 1e-9);
+            wait_s = now_s + step_allowed() - $realtime * 1e-9;
+            if (wait_s > 0.5e-12) #(wait_s * 1e9);
+            catch_up($realtime * 1e-9);
             publish();
         end
     end
@@ -404,7 +457,7 @@ module pixel_model #(
     // the state is brought up to the edge so the read starts from the right level
     always @(select) begin
         if (ready) begin
-            advance($realtime * 1e-9);
+            catch_up($realtime * 1e-9);
             if (select) read_offset = use_read ? read_noise_estimate * noise.gaussian() : 0.0;
             publish();
         end
