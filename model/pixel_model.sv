@@ -433,6 +433,9 @@ module pixel_model #(
     initial begin
         rst = 0;
         read_parameters();
+
+        // pd_start may be set by another process at time zero
+        #0;
         read_switches();
         noise.configure(trip_white, trip_flicker, flicker_low, flicker_high, 0.0);
         now_s = 0.0;
@@ -446,10 +449,12 @@ module pixel_model #(
         ready = 1;
         publish();
         forever begin
-            real wait_s;
-            wait_s = now_s + step_allowed() - $realtime * 1e-9;
-            if (wait_s > 0.5e-12) #(wait_s * 1e9);
-            catch_up($realtime * 1e-9);
+            real target;
+            target = now_s + step_allowed();
+            if (target - $realtime * 1e-9 > 0.5e-12) #((target - $realtime * 1e-9) * 1e9);
+
+            // An event closer than the time precision is taken without waiting.
+            catch_up((target > $realtime * 1e-9) ? target : $realtime * 1e-9);
             publish();
         end
     end
