@@ -52,7 +52,7 @@ seq: build/seq/seq_bench.obj/seq_bench build/seq/seq_reset.vvp
 
 build/seq/seq_bench.obj/seq_bench: rtl/readout_seq.sv model/pixel_model.sv benches/seq/seq_bench.sv
 	@mkdir -p build/seq
-	verilator --binary --timing --no-sched-zero-delay -j 2 --top-module seq_bench \
+	verilator --binary --timing -Wno-ZERODLY -j 2 --top-module seq_bench \
 	  -Mdir build/seq/seq_bench.obj -o seq_bench $^ > build/seq/seq_bench.build.log 2>&1 \
 	  || { tail -30 build/seq/seq_bench.build.log; exit 1; }
 

@@ -11,7 +11,7 @@ mode=${1:-}
 
 case "$mode" in
   bench)
-    verilator --binary --timing --no-sched-zero-delay -j 2 \
+    verilator --binary --timing -Wno-ZERODLY -j 2 \
       --top-module seq_bench -Mdir "$work/seq_bench.obj" -o seq_bench \
       "$root/rtl/readout_seq.sv" "$root/model/pixel_model.sv" "$root/benches/seq/seq_bench.sv" \
       > "$work/seq_bench.build.log" 2>&1 || { tail -30 "$work/seq_bench.build.log"; exit 1; }
