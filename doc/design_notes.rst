@@ -790,4 +790,6 @@ Read disturbance of the pixel model
     with PD higher than the photocurrent alone would leave it. The model couples the source's
     pull-up during a read into PD (``source_couple``), and after a reset the source has further
     to rise. The guard cannot remove this, so the tolerance is 15,000 e-, which still catches
-    the window closed at the digital hold edge (kept reads 75,600 to 115,240 e- off).
+    the window closed at the digital hold edge. With the model's second version the worst
+    errors are 5,499 e- on clean reads and 9,524 e- on any kept read, and the planted fault
+    leaves kept reads 69,100 to 114,500 e- off.

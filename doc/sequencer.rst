@@ -124,9 +124,9 @@ reset's release to the moment the switch opens. The sample is turned into charge
 that the bench builds from clean kept reads (no trip from 4.5 us before to 1 us after the hold)
 of all pixels. A kept read must agree with that charge within 15,000 e-. This is about 2% of the
 charge a ramp collects, and well below the pairing errors that the guard is there for. With the
-window closed at the digital hold edge, a trip 3.8 ns before the hold edge gives a kept read
-75,600 e- off. The model's own read disturbance sets the floor. Its source couples into PD while
-it is pulled up during a read, and a read soon after a reset is off by up to 9,100 e-. Note that
+window closed at the digital hold edge, a trip 1.9 ns before the hold edge gives a kept read
+69,100 e- off. The model's own read disturbance sets the floor. Its source couples into PD while
+it is pulled up during a read, and a read soon after a reset is off by up to 9,500 e-. Note that
 the model publishes its source at least every 10 ns, so a sample can be up to 10 ns old.
 
 A run prints ``failures`` and the counts below. A run that makes no check stops with an error.
@@ -144,32 +144,32 @@ A run prints ``failures`` and the counts below. A run that makes no check stops 
      - 174
      - frames read
    * - ``reads``
-     - 3,640
+     - 3,639
      - slots read
    * - ``kept_reads``
      - 2,784
      - reads with VALID
    * - ``repeats``
-     - 856
+     - 855
      - rejected reads, each read again
    * - ``clean_reads``
-     - 1,948
+     - 1,947
      - reads that build the law
    * - ``phases_swept``
-     - 1,377
+     - 1,378
      - swept trips inside the sweep range
    * - ``widest_phase_gap_ns``
-     - 16
+     - 15
      - largest gap between neighbouring swept trips
    * - ``worst_clean_error_e``
-     - 4,928
+     - 5,499
      - worst charge error of a clean read
    * - ``worst_kept_error_e``
-     - 9,126
+     - 9,524
      - worst charge error of any kept read
 
 The planted fault ``tests/faults/guard_closes_at_hold.patch`` closes the window at the digital
-hold edge. The bench then reports 82 failures, guard misses and kept reads up to 115,240 e- off.
+hold edge. The bench then reports 82 failures, guard misses and kept reads up to 114,540 e- off.
 
 Reset test
 ----------
