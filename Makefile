@@ -11,9 +11,9 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists rtl layouts pictures plots venv test column review crossings clean
+.PHONY: all netlists rtl model seq flow layouts pictures plots venv test column review crossings clean
 
-all: venv netlists rtl layouts
+all: venv netlists rtl model layouts
 
 netlists: $(NETLISTS)
 
@@ -51,6 +51,23 @@ build/rtl/readout_seq_cosim: rtl/readout_seq.sv benches/cosim/readout_seq_cosim.
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
+# sequencer benches, built as their command benches build them
+seq: build/seq/seq_bench.obj/seq_bench build/seq/seq_reset.vvp
+
+build/seq/seq_bench.obj/seq_bench: rtl/readout_seq.sv model/pixel_model.sv benches/seq/seq_bench.sv
+	@mkdir -p build/seq
+	verilator --binary --timing -Wno-ZERODLY -j 2 --top-module seq_bench \
+	  -Mdir build/seq/seq_bench.obj -o seq_bench $^ > build/seq/seq_bench.build.log 2>&1 \
+	  || { tail -30 build/seq/seq_bench.build.log; exit 1; }
+
+build/seq/seq_reset.vvp: rtl/readout_seq.sv benches/seq/seq_reset.sv
+	@mkdir -p build/seq
+	iverilog -g2012 -Wall -o $@ $^
+
+# the sequencer through the stock OpenROAD flow, in build/flow
+flow:
+	python3 flow/seq_flow.py
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
@@ -81,6 +98,16 @@ build/crossings/%.log: all
 	@mkdir -p build/crossings
 	signoff sim benches/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) > $@.part 2>&1 || { tail -5 $@.part; exit 1; }
 	mv $@.part $@
+
+# real-number pixel model, its bench top and the noise generator's top, under Verilator
+MODEL_TOPS := pixel_model_tb
+VERILATOR_FLAGS := --binary --timing -Wno-fatal -Wno-lint -Wno-style
+
+model: $(MODEL_TOPS:%=build/model/%)
+
+build/model/%: model/pixel_model.sv model/%.sv
+	@mkdir -p build/model
+	verilator $(VERILATOR_FLAGS) --top-module $* --Mdir build/model/$*.obj -o $(abspath $@) $^ > build/model/$*.log 2>&1 || { tail -20 build/model/$*.log; exit 1; }
 
 venv: build/venv/.done
 
