@@ -79,7 +79,7 @@ build/crossings/%.log: all
 	mv $@.part $@
 
 # real-number pixel model, its bench top and the noise generator's top, under Verilator
-MODEL_TOPS := pixel_model_tb
+MODEL_TOPS := pixel_model_tb pixel_noise_tb
 VERILATOR_FLAGS := --binary --timing -Wno-fatal -Wno-lint -Wno-style
 
 model: $(MODEL_TOPS:%=build/model/%)

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 // Seeded Gaussian source and the trigger's trip-point noise. The 1/f part is a sum of first-order
-// processes, three a decade between flicker_low and flicker_high, each advanced exactly over the
+// processes, three a decade around flicker_low to flicker_high, each advanced exactly over the
 // time since the last draw, so the sequence stays continuous across resets and frames whatever
 // their spacing. The white part is drawn fresh at every trip.
 module pixel_noise #(
@@ -52,22 +52,24 @@ module pixel_noise #(
 
     // white: V rms a trip; flicker: V rms between low and high (Hz), 1/f density
     function automatic void configure(real white_rms, real flicker_rms, real low, real high, real now);
-        real decades;
-        real variance;
+        real spacing;
+        real density;
+        real bottom;
         state = 64'(SEED) * 64'hD1B54A32D192ED03 + 64'h2545F4914F6CDD1D;
         spare_ready = 0;
         white = white_rms;
-        decades = $log10(high / low);
-        poles = $rtoi(3.0 * decades + 0.999) + 1;
-        if (poles > POLES_MAX) $fatal(1, "pixel_noise: flicker band of %0.1f decades is too wide", decades);
-        if (poles < 2) poles = 2;
 
-        // Poles spaced by d in ln(f), each of variance s2, sum to a density of s2 / (d f) between
-        // the end poles, so s2 = K d with K = flicker_rms^2 / ln(high / low).
-        variance = flicker_rms * flicker_rms / real'(poles - 1);
+        // Poles spaced by d in ln(f), each of variance K d, sum to a density of K / f well inside
+        // their span. They run half a decade past each end of the band, so that the density holds
+        // within a few percent up to its edges, and the tails add to the variance outside it.
+        poles = $rtoi(3.0 * $log10(high / low) + 0.999) + 4;
+        if (poles > POLES_MAX) $fatal(1, "pixel_noise: flicker band of %0.1f decades is too wide", $log10(high / low));
+        spacing = $ln(10.0) / 3.0;
+        density = flicker_rms * flicker_rms / $ln(high / low);
+        bottom = low / $sqrt(10.0);
         for (int k = 0; k < poles; k++) begin
-            pole_rate[k] = TWO_PI * low * $pow(high / low, real'(k) / real'(poles - 1));
-            pole_sigma[k] = $sqrt(variance);
+            pole_rate[k] = TWO_PI * bottom * $exp(spacing * k);
+            pole_sigma[k] = $sqrt(density * spacing);
             pole_value[k] = pole_sigma[k] * gaussian();
         end
         last_time = now;
