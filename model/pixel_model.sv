@@ -150,6 +150,8 @@ module pixel_model #(
     real release_time;      // s
     real reset_start;       // PD when the reset switch closed
     bit ready = 0;
+    event select_moved;
+    real wake_time;         // s, when the main loop next runs
 
     pixel_noise #(.SEED(SEED)) noise ();
 
@@ -451,12 +453,11 @@ module pixel_model #(
         ready = 1;
         publish();
         forever begin
-            real target;
-            target = now_s + step_allowed();
-            if (target - $realtime * 1e-9 > 0.5e-12) #((target - $realtime * 1e-9) * 1e9);
+            wake_time = now_s + step_allowed();
+            if (wake_time - $realtime * 1e-9 > 0.5e-12) #((wake_time - $realtime * 1e-9) * 1e9);
 
             // An event closer than the time precision is taken without waiting.
-            catch_up((target > $realtime * 1e-9) ? target : $realtime * 1e-9);
+            catch_up((wake_time > $realtime * 1e-9) ? wake_time : $realtime * 1e-9);
             publish();
         end
     end
@@ -466,6 +467,19 @@ module pixel_model #(
         if (ready) begin
             catch_up($realtime * 1e-9);
             if (select) read_offset = use_read ? read_noise_estimate * noise.gaussian() : 0.0;
+            publish();
+            -> select_moved;
+        end
+    end
+
+    // A select edge can move PD near the threshold while the main loop waits for a later time.
+    // The steps that the new state needs before that time are taken here.
+    always @(select_moved) begin
+        real target;
+        while (now_s + step_allowed() < wake_time - 0.5e-12) begin
+            target = now_s + step_allowed();
+            if (target - $realtime * 1e-9 > 0.5e-12) #((target - $realtime * 1e-9) * 1e9);
+            catch_up((target > $realtime * 1e-9) ? target : $realtime * 1e-9);
             publish();
         end
     end

@@ -14,6 +14,8 @@ module pixel_model_tb #(
     real read_phase;
     real read_spacing;
     real trace_step;
+    real trace_start;
+    int trace_pixel;
     int resets;
     int trip_file;
     int trace_file;
@@ -35,6 +37,8 @@ module pixel_model_tb #(
         read_phase = 20e-6;
         read_spacing = 0.0;
         trace_step = 0.0;
+        trace_start = 0.0;
+        trace_pixel = 0;
         void'($value$plusargs("photocurrent=%f", photocurrent));
         void'($value$plusargs("pd_start=%f", pd_start));
         void'($value$plusargs("stop=%f", stop_s));
@@ -44,6 +48,8 @@ module pixel_model_tb #(
         void'($value$plusargs("read_phase=%f", read_phase));
         void'($value$plusargs("read_spacing=%f", read_spacing));
         void'($value$plusargs("trace_step=%f", trace_step));
+        void'($value$plusargs("trace_start=%f", trace_start));
+        void'($value$plusargs("trace_pixel=%d", trace_pixel));
         trip_file = 0;
         trace_file = 0;
         if ($value$plusargs("trips=%s", file_name)) begin
@@ -112,9 +118,11 @@ module pixel_model_tb #(
 
     initial begin
         #2;
+        if (trace_start > 0.0) #(trace_start * 1e9);
         if (trace_step > 0.0 && trace_file != 0)
             forever begin
-                $fdisplay(trace_file, "%.9e %.6f %.6f %0d %0d", $realtime * 1e-9, pd[0], source[0], rst[0], select[0]);
+                $fdisplay(trace_file, "%.9e %.6f %.6f %0d %0d", $realtime * 1e-9, pd[trace_pixel], source[trace_pixel],
+                          rst[trace_pixel], select[trace_pixel]);
                 #(trace_step * 1e9);
             end
     end
