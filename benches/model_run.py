@@ -301,7 +301,6 @@ def noise_runs(corner, period):
     common = {"photocurrent": LIGHT, "stop": STATISTICS_TIME, "pixel_step": STATISTICS_STEP}
     cases = {
         "all": dict(reads),
-        "without_flicker": dict(reads, pixel_noise_sources="shot,ktc,white,read"),
         "shot": {"pixel_noise_sources": "shot"},
         "ktc": {"pixel_noise_sources": "ktc"},
         "white": {"pixel_noise_sources": "white"},
@@ -365,7 +364,8 @@ def report(corner, logs):
         0.5 * (parameters["reset_level"] + parameters["trip_static"]), parameters["junction_potential"], parameters["junction_grading"]))
     read = parameters["read_noise_estimate"] * node / ELECTRON
     total = math.hypot(spreads["all"], read)
-    white = math.hypot(spreads["without_flicker"], read)
+    # The 1/f part's own run is taken out of the total, which keeps both SNR figures on one set of frames.
+    white = math.sqrt(total ** 2 - spreads["flicker"] ** 2)
 
     print(f"period_error_pct = {abs(100 * (predicted['1n'] / reference['1n'] - 1)):.3f}")
     print(f"period_error_10n_pct = {abs(100 * (predicted['10n'] / reference['10n'] - 1)):.3f}")

@@ -97,11 +97,11 @@ endmodule
 
 
 // Real-number model of one self-resetting pixel and its follower. PD is integrated as charge on a
-// node whose capacitance follows the MIM capacitor plus a junction law, and the trigger fires a
-// fixed delay after PD crosses its static threshold (plus trip noise), then holds PD at the reset
-// level for the reset time. The follower's source is a state of its own: it follows PD through its
-// gate capacitance, relaxes by the follower's subthreshold current when unselected, is pulled up
-// by the column load when selected, and every change that is not PD's own couples back into PD.
+// node of MIM capacitance plus a junction law, and the trigger resets it to the reset level a fixed
+// delay after PD crosses its noisy static threshold. The follower's source is a state of its own,
+// which follows PD through the gate capacitance, relaxes by subthreshold current when unselected
+// and is pulled up by the column load when selected, and whatever moves it apart from PD couples
+// back into PD.
 module pixel_model #(
     parameter int SEED = 1          // seed of this pixel's noise sequence
 ) (
@@ -138,7 +138,7 @@ module pixel_model #(
     real step_limit;
 
     // state
-    real now_s;             // time the state belongs to, s
+    real state_time;             // time the state belongs to, s
     real charge;            // node charge, C, against Q(0) = 0
     real voltage;
     real src;
@@ -328,7 +328,7 @@ module pixel_model #(
     endtask
 
     function automatic void new_threshold();
-        threshold = trip_static + noise.draw(now_s, use_white, use_flicker);
+        threshold = trip_static + noise.draw(state_time, use_white, use_flicker);
     endfunction
 
     // source change over one step apart from following PD, in closed form
@@ -365,26 +365,26 @@ module pixel_model #(
             if (trip_delay < step) step = (trip_delay > 1e-9) ? trip_delay : 1e-9;
         end
 
-        if (crossed && !resetting && fire_time - now_s < step) step = fire_time - now_s;
-        if (resetting && release_time - now_s < step) step = release_time - now_s;
+        if (crossed && !resetting && fire_time - state_time < step) step = fire_time - state_time;
+        if (resetting && release_time - state_time < step) step = release_time - state_time;
         if (step < 0.0) step = 0.0;
         return step;
     endfunction
 
-    // integrate from now_s towards time t (s), stopping at a trip or a release
+    // integrate from state_time towards time t (s), stopping at a trip or a release
     function automatic void advance(real t);
         real step;
         real change;
         real previous;
         real fraction;
-        while (t - now_s > 1e-15) begin
+        while (t - state_time > 1e-15) begin
             step = step_allowed();
-            if (step > t - now_s) step = t - now_s;
+            if (step > t - state_time) step = t - state_time;
 
             change = source_change(step);
             previous = voltage;
             if (resetting) begin
-                voltage = reset_level + (reset_start - reset_level) * $exp(-(now_s + step - fire_time) / (0.125 * reset_time));
+                voltage = reset_level + (reset_start - reset_level) * $exp(-(state_time + step - fire_time) / (0.125 * reset_time));
                 charge = node_charge(voltage);
             end else begin
                 charge -= (photocurrent + leakage) * step;
@@ -393,17 +393,17 @@ module pixel_model #(
                 voltage = node_voltage(charge, voltage);
             end
             src += change + source_follow * (voltage - previous);
-            now_s += step;
+            state_time += step;
 
             // static threshold crossed inside this step
             if (!crossed && !resetting && voltage <= threshold) begin
                 fraction = (previous - threshold) / (previous - voltage);
                 crossed = 1;
-                fire_time = now_s - step * (1.0 - fraction) + trip_delay;
-                if (fire_time < now_s) fire_time = now_s;
+                fire_time = state_time - step * (1.0 - fraction) + trip_delay;
+                if (fire_time < state_time) fire_time = state_time;
             end
 
-            if (crossed && !resetting && now_s >= fire_time - 1e-15) begin
+            if (crossed && !resetting && state_time >= fire_time - 1e-15) begin
                 resetting = 1;
                 crossed = 0;
                 reset_start = voltage;
@@ -411,7 +411,7 @@ module pixel_model #(
                 rst = 1;
                 return;
             end
-            if (resetting && now_s >= release_time - 1e-15) begin
+            if (resetting && state_time >= release_time - 1e-15) begin
                 previous = voltage;
                 voltage = reset_level;
                 if (use_ktc) voltage += $sqrt(BOLTZMANN * temperature / node_capacitance(reset_level)) * noise.gaussian();
@@ -426,7 +426,7 @@ module pixel_model #(
     endfunction
 
     function automatic void catch_up(real t);
-        while (t - now_s > 1e-15) advance(t);
+        while (t - state_time > 1e-15) advance(t);
     endfunction
 
     function automatic void publish();
@@ -442,7 +442,7 @@ module pixel_model #(
         #0;
         read_switches();
         noise.configure(trip_white, trip_flicker, flicker_low, flicker_high, 0.0);
-        now_s = 0.0;
+        state_time = 0.0;
         voltage = pd_start;
         charge = node_charge(voltage);
         src = voltage + source_rest;
@@ -453,7 +453,7 @@ module pixel_model #(
         ready = 1;
         publish();
         forever begin
-            wake_time = now_s + step_allowed();
+            wake_time = state_time + step_allowed();
             if (wake_time - $realtime * 1e-9 > 0.5e-12) #((wake_time - $realtime * 1e-9) * 1e9);
 
             // An event closer than the time precision is taken without waiting.
@@ -476,8 +476,8 @@ module pixel_model #(
     // The steps that the new state needs before that time are taken here.
     always @(select_moved) begin
         real target;
-        while (now_s + step_allowed() < wake_time - 0.5e-12) begin
-            target = now_s + step_allowed();
+        while (state_time + step_allowed() < wake_time - 0.5e-12) begin
+            target = state_time + step_allowed();
             if (target - $realtime * 1e-9 > 0.5e-12) #((target - $realtime * 1e-9) * 1e9);
             catch_up((target > $realtime * 1e-9) ? target : $realtime * 1e-9);
             publish();
