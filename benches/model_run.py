@@ -53,24 +53,32 @@ def environment():
 
 # transistor runs
 
+def substitute(body, old, new):
+    if old not in body:
+        raise MeasurementError(f"the deck has no '{old.strip()}' to replace")
+    return body.replace(old, new)
+
+
 def period_deck(light, stop, step):
     body = spice.deck_body(ROOT / "benches/model_period.sp")
-    body = body.replace(".param light=1n", f".param light={light}")
-    body = body.replace("tran 20n 330u", f"tran {step} {stop}")
-    return body.replace("write model_period.raw", f"write model_period_{light}.raw")
+    body = substitute(body, ".param light=1n", f".param light={light}")
+    body = substitute(body, "tran 20n 330u", f"tran {step} {stop}")
+    return substitute(body, "write model_period.raw", f"write model_period_{light}.raw")
 
 
 def trip_noise_deck():
-    return spice.deck_body(ROOT / "benches/trip_noise.sp").replace(".endc", "rusage everything\n.endc")
+    return substitute(spice.deck_body(ROOT / "benches/trip_noise.sp"), ".endc", "rusage everything\n.endc")
 
 
 def read_noise_deck(level):
-    body = spice.deck_body(ROOT / "benches/model_read_noise.sp").replace(".param level=1.1", f".param level={level:.4f}")
-    return body.replace(".endc", "rusage everything\n.endc")
+    body = spice.deck_body(ROOT / "benches/model_read_noise.sp")
+    body = substitute(body, ".param level=1.1", f".param level={level:.4f}")
+    return substitute(body, ".endc", "rusage everything\n.endc")
 
 
 def simulate(corner):
     """Every transistor run, two at a time. Returns their logs by name."""
+    # mid-swing, the trip point being near 0.55 V
     middle = 0.5 * (corner["vsti"] + 0.55)
     decks = {
         "model_fit": spice.deck_body(ROOT / "benches/model_fit.sp"),
@@ -86,11 +94,8 @@ def simulate(corner):
     for name, log in logs.items():
         if runlog.fell_back(log):
             raise MeasurementError(f"{name}: the operating point did not converge and ngspice fell back to a transient one")
-        if "Accepted timepoints" in log or name in ("model_fit", "model_read", "model_period_1n", "model_period_100p"):
-            cost = runlog.statistics(log)
-            print(f"{name}: accepted time steps {cost['accepted']:.0f}, analysis time {cost['seconds']:.1f} s")
-        else:
-            print(f"{name}: no transient")
+        cost = runlog.statistics(log)
+        print(f"{name}: accepted time steps {cost['accepted']:.0f}, analysis time {cost['seconds']:.1f} s")
     return logs
 
 
@@ -294,7 +299,7 @@ def read_spread(corner):
     return float(np.std(difference)), 100 * float(np.mean(difference)) / total
 
 
-def noise_runs(corner, period):
+def noise_runs(corner):
     """Frame totals of 20 resets with each noise source alone and together. Returns their rms
     spreads in e-, and the mean frame total."""
     reads = {"read_period": READ_PERIOD, "read_width": READ_WIDTH, "read_phase": READ_PHASE, "read_spacing": READ_SPACING}
@@ -359,7 +364,7 @@ def report(corner, logs):
         print(f"period at {light}A: transistors {1e6 * reference[light]:.3f} us, model {1e6 * predicted[light]:.3f} us, {error:+.2f}%")
 
     spread, gain = read_spread(corner)
-    spreads, mean = noise_runs(corner, predicted["1n"])
+    spreads, mean = noise_runs(corner)
     node = parameters["capacitance_fixed"] + parameters["junction_capacitance"] * float(model_fit.junction_capacitance(
         0.5 * (parameters["reset_level"] + parameters["trip_static"]), parameters["junction_potential"], parameters["junction_grading"]))
     read = parameters["read_noise_estimate"] * node / ELECTRON

@@ -770,3 +770,40 @@ Readout operating point at slow and 70 C
     typical level. The guess now follows VDD like the others (VDD less 1.8 V), and the operating
     point converges at both temperatures, with settling of 1.14 us at 0 C and 1.24 us at 70 C
     (hand runs of the CI decks, extracted pixel).
+
+Pixel model
+-----------
+
+Model period 3.2% short
+    The first fit took the reset level from PD's peak after the second reset at 10 nA, 1.650 V at
+    typical, and the model's periods came out 3.2%, 4.1% and 2.9% short at 1 nA, 10 nA and
+    100 pA (``model``, typical, extracted pixel). At 1 nA PD goes on rising for 0.6 us after the
+    release, from 1.650 V to 1.662 V, while RST_N climbs back to VDD and couples into PD through
+    the reset switch, and it barely falls for about 2 us. A 10 nA ramp hides this. The reset level
+    is now carried back to the release from the ramp's charge 4 us later (1.693 V), and the errors
+    are 0.67%, 0.33% and 0.94%.
+
+C(V) from operating points near the threshold
+    C(V) was first taken from ``.ac`` at ten operating points of a forced PD. The point 20 mV above
+    the static threshold, and then even the one 50 mV above it, settled on the trigger's switched
+    branch, where the reset switch conducts and the forced source sank 21 uA. A downward DC sweep
+    now gives the leakage, and C(V) comes from the current of a forced ramp in the 10 nA
+    transient, both of which follow the idle branch down to 10 mV above the threshold.
+
+Model lost trips with long steps
+    The noise runs let the model take steps of 0.5 us. A select edge could move PD to just above
+    the threshold while the main loop still waited for its next step, and the main loop then took
+    the trip and the release at the same instant. The pulse on ``rst`` had no width, so the
+    testbench missed the reset and a frame seemed one reset short. With a 0.9/1.5 um follower this
+    gave an SNR of 40 dB that was not the pixel's. A second process now takes the steps that a
+    select edge makes necessary before the main loop's next one, and no period of a 1 s run is
+    longer than 115 us.
+
+Model read spread below the transistors'
+    The model's ``read_spread_e`` is 216 to 762 e- against 2,292 to 6,820 e- from ``pixel_read``
+    on the extracted pixel. A hand run of ``pixel_read.sp`` at a phase of 60 us (typical,
+    extracted) has a read that covers a trip. The trip comes 0.40 us late and the next ramp is
+    0.57 us short, because SRC, left at PD plus 0.96 V by the reset during the read, stays 0.33 to
+    0.43 V above PD for over 16 us. The source's law is fitted on reads clear of resets and relaxes
+    that lag within a few microseconds. In the model's run of the same phase a read that ends at
+    a trip delays it by 0.35 us, and the next ramp is only 0.06 us short. This is open.
