@@ -71,8 +71,9 @@ and select edge, and ``rst`` rises at the trip itself.
 
 Longer steps are safe for the trip times because the crossing is interpolated, steps shrink to
 10 ns near the threshold and during a reset, and the source's law is integrated in closed form.
-Noise-free 20-reset totals at 0.1 us and 1 us steps lie within 10 and 350 e- of those at 10 ns.
-Other testbenches should keep the 10 ns of the interface.
+With the typical parameters, noise-free 20-reset totals with reads at eight phases lie within
+11 e- of those at 10 ns with 0.1 us steps, and within 16 e- with 1 us steps. Other testbenches
+should keep the 10 ns of the interface.
 
 Equations
 ---------
@@ -206,74 +207,74 @@ bias core and column load, with the sample-and-hold, OTA and level shifters from
      - Slow
      - Fast
    * - period at 1 nA, transistors (us)
-     - TYP_P1
-     - SLOW_P1
-     - FAST_P1
+     - 110.81
+     - 97.03
+     - 125.03
    * - ``period_error_pct`` (limit 5, project row 2 at slow and fast)
-     - TYP_E1
-     - SLOW_E1
-     - FAST_E1
+     - 0.67
+     - 0.92
+     - 0.33
    * - ``period_error_10n_pct``
-     - TYP_E10
-     - SLOW_E10
-     - FAST_E10
+     - 0.33
+     - 0.03
+     - 0.50
    * - ``period_error_100p_pct``
-     - TYP_E100
-     - SLOW_E100
-     - FAST_E100
+     - 0.94
+     - 1.26
+     - 0.54
    * - charge of 20 resets (e-)
-     - TYP_Q
-     - SLOW_Q
-     - FAST_Q
+     - 13,926,890
+     - 12,223,880
+     - 15,660,754
    * - shot noise (e-)
-     - TYP_SHOT
-     - SLOW_SHOT
-     - FAST_SHOT
+     - 3,737
+     - 3,559
+     - 3,952
    * - kTC (e-)
-     - TYP_KTC
-     - SLOW_KTC
-     - FAST_KTC
+     - 561
+     - 551
+     - 579
    * - white trip noise (e-)
-     - TYP_WHITE
-     - SLOW_WHITE
-     - FAST_WHITE
+     - 3,611
+     - 1,869
+     - 4,933
    * - 1/f trip noise (e-)
-     - TYP_FLICKER
-     - SLOW_FLICKER
-     - FAST_FLICKER
+     - 607
+     - 572
+     - 620
    * - read noise, .noise estimate (e-)
-     - TYP_READ
-     - SLOW_READ
-     - FAST_READ
+     - 143
+     - 142
+     - 149
    * - spread left by reads at random phases (e-)
-     - TYP_PHASE
-     - SLOW_PHASE
-     - FAST_PHASE
+     - 971
+     - 919
+     - 1,055
    * - total noise (e-)
-     - TYP_TOTAL
-     - SLOW_TOTAL
-     - FAST_TOTAL
+     - 5,293
+     - 4,121
+     - 6,581
    * - ``snr_db`` (limit 64, stretch 66)
-     - TYP_SNR
-     - SLOW_SNR
-     - FAST_SNR
+     - 68.40
+     - 69.44
+     - 67.53
    * - ``snr_white_db``
-     - TYP_SNRW
-     - SLOW_SNRW
-     - FAST_SNRW
+     - 68.46
+     - 69.53
+     - 67.57
    * - ``read_spread_e``, model
-     - TYP_SPREAD
-     - SLOW_SPREAD
-     - FAST_SPREAD
+     - 538
+     - 762
+     - 216
    * - ``pixel_read.read_spread_e``, transistors, as recorded in the README
      - 2,309
      - 6,820
      - 2,292
 
 The white trip noise is the largest term after shot noise at typical and fast, where
-``trip_noise`` gives 1.27 mV and 1.86 mV against the plan's 0.5 mV. The SNR meets its limit and its
-stretch at every corner. The noise runs carry a statistical uncertainty of about 1.2% on each
-spread, or 0.1 dB, so ``snr_white_db`` can come out a little below ``snr_db``.
+``trip_noise`` gives 1.27 mV and 1.86 mV against the plan's 0.5 mV (0.62 mV at slow). The SNR meets
+its limit and its stretch at every corner, and the 1/f part costs less than 0.1 dB. The noise runs
+carry a statistical uncertainty of about 1.2% on each spread, or 0.1 dB on the SNR.
 
 The model's read spread is three to nine times smaller than the transistors'. A hand run of
 ``pixel_read.sp`` at 60 us and typical shows one cause. There, a read covers a trip, which comes
