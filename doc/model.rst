@@ -282,7 +282,9 @@ The model's read spread is three to nine times smaller than the transistors'. A 
 PD for over 16 us, where the law fitted on reads clear of resets relaxes it within a few
 microseconds. The model takes the delay but not the short ramp that follows. Until the source's
 law is fitted on reads that meet a reset as well, the model's read spread and its read phase line
-in the SNR budget are low, and the transistor figure stands.
+in the SNR budget are low, and the transistor figure stands. Put in place of the model's read phase
+line, the transistors' spread gives 67.8 dB at typical, 63.8 dB at slow and 67.1 dB at fast, so the
+slow corner would miss the SNR limit by its read spread alone.
 
 Tests
 -----
