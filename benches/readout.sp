@@ -1,5 +1,7 @@
 Column readout settling: row select to output within 2 mV, into 2 pF
-.option gmin=1e-15 rshunt=1e14
+* The direct operating point at slow and 70 C needs more than the default 100 Newton iterations
+* whenever the extracted pixel's nets are numbered in another order, so itl1 is raised.
+.option gmin=1e-15 rshunt=1e14 itl1=1000
 .include ../spice/column.spice
 
 * The whole column's operating point fails at slow and 0 C without these: the idle followers'

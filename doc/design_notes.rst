@@ -781,6 +781,15 @@ Readout operating point at slow and 70 C
     point converges at both temperatures, with settling of 1.14 us at 0 C and 1.24 us at 70 C
     (hand runs of the CI decks, extracted pixel).
 
+Readout operating point after the schematics were redrawn
+    When the leaf schematics were redrawn, two of the pixel's internal nets (VT and B_PULLUP)
+    lost their labels and came out as net1 and net2. The extracted pixel takes its net names from
+    the schematic, so its wiring capacitors were listed in another order, and the readout
+    bench's operating point at slow and 70 C failed again in CI, with the same devices on the
+    same nets. The labels are back, and the bench now allows 1,000 Newton iterations for the
+    direct solve. With the reordered netlist that solve converges without gmin or source
+    stepping and gives the same settling, 1.24 us (hand run of the CI deck, extracted pixel).
+
 Sequencer logic
 ---------------
 

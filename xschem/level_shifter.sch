@@ -105,3 +105,6 @@ N 0 200 300 200 {}
 N 300 200 600 200 {}
 N 600 200 900 200 {}
 N 900 200 1300 200 {}
+C {lab_pin.sym} 0 -50 0 1 {name=l20 sig_type=std_logic lab=A_N}
+C {lab_pin.sym} 300 -50 0 1 {name=l21 sig_type=std_logic lab=X}
+C {lab_pin.sym} 600 -50 0 1 {name=l22 sig_type=std_logic lab=X_N}

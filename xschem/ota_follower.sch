@@ -59,3 +59,5 @@ N 320 -20 260 -20 {}
 C {lab_pin.sym} 260 -20 0 0 {name=l4 sig_type=std_logic lab=VSS}
 N 160 120 220 120 {}
 C {lab_pin.sym} 220 120 0 1 {name=l5 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 0 -50 0 1 {name=l6 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 0 10 0 1 {name=l7 sig_type=std_logic lab=tail}

@@ -188,3 +188,5 @@ C {lab_pin.sym} -560 -200 0 1 {name=l28 sig_type=std_logic lab=VRP}
 N -640 -200 -560 -200 {}
 C {lab_pin.sym} -560 -120 0 1 {name=l29 sig_type=std_logic lab=RSEL_N}
 N -640 -120 -560 -120 {}
+C {lab_pin.sym} 100 -450 0 1 {name=l30 sig_type=std_logic lab=VT}
+C {lab_pin.sym} 700 -450 0 1 {name=l31 sig_type=std_logic lab=B_PULLUP}
