@@ -237,8 +237,12 @@ def fit_source(run, vdd, node):
     final, settle, couple = np.median(np.array(reads), axis=0)
     print(f"follower source: {len(reads)} reads clear of resets, {len(rates)} points of relaxation, "
           f"jump at a reset {follow:.3f} of PD's")
+    hold = model_fit.fit_hold(run.time, run["v(pd)"], resets)
+    if hold < node["reset_time"]:
+        raise MeasurementError(f"model_read: PD peaks {1e9 * hold:.0f} ns after a reset starts, before the release")
+    print(f"reset switch holds PD for {1e6 * hold:.3f} us after a reset starts")
     return {"source_follow": follow, "source_couple": float(couple), "source_rest": rest, "source_slope": slope,
-            "source_read": float(final), "source_read_time": float(settle)}
+            "source_read": float(final), "source_read_time": float(settle), "reset_hold": hold}
 
 
 def fit(corner, logs):

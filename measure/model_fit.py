@@ -15,7 +15,7 @@ NAMES = (
     "leakage", "temperature", "reset_level", "trip_static", "trip_delay", "reset_time",
     "trip_white", "trip_flicker", "flicker_low", "flicker_high", "read_noise_estimate",
     "source_follow", "source_couple", "source_rest", "source_slope", "source_read",
-    "source_read_time",
+    "source_read_time", "reset_hold",
 )
 
 
@@ -107,6 +107,29 @@ def fit_relaxation(lag, rate):
     slope = 1.0 / gain
     rest = slope * (math.log(RELAX_RATE) - offset)
     return float(rest), float(slope)
+
+
+def fit_hold(time, pd, starts, window=2e-6):
+    """Time from each reset's start to PD's peak after it, median over the resets, s.
+
+    RST_N climbs back through the weak pull-up, so the reset switch goes on holding PD against
+    VSTI after the release. PD's peak marks the point where the switch no longer outruns the
+    photocurrent."""
+    time = np.asarray(time, dtype=float)
+    pd = np.asarray(pd, dtype=float)
+    if time.shape != pd.shape or len(time) < 3 or not np.all(np.isfinite(pd)) or np.any(np.diff(time) <= 0):
+        raise MeasurementError("PD's waveform for the reset hold is not a rising time axis with finite values")
+    holds = []
+    for start in starts:
+        inside = (time > start) & (time < start + window)
+        if np.count_nonzero(inside) < 3 or start + window > time[-1]:
+            continue
+        peak = int(np.argmax(pd[inside]))
+        if 0 < peak < np.count_nonzero(inside) - 1:
+            holds.append(time[inside][peak] - start)
+    if not holds:
+        raise MeasurementError(f"PD has no peak within {1e6 * window:.1f} us after any reset")
+    return float(np.median(holds))
 
 
 def write_parameters(path, values, heading):

@@ -116,7 +116,7 @@ module pixel_model #(
     localparam real BOLTZMANN = 1.380649e-23;
     localparam real STEP = 10e-9;           // s, longest integration step
     localparam real RELAX_RATE = 1e3;       // V/s of source relaxation at source_rest
-    localparam int NAMES = 21;
+    localparam int NAMES = 22;
 
     // parameter file
     string names[NAMES] = '{
@@ -124,7 +124,7 @@ module pixel_model #(
         "leakage", "temperature", "reset_level", "trip_static", "trip_delay", "reset_time",
         "trip_white", "trip_flicker", "flicker_low", "flicker_high", "read_noise_estimate",
         "source_follow", "source_couple", "source_rest", "source_slope", "source_read",
-        "source_read_time"};
+        "source_read_time", "reset_hold"};
     real values[NAMES];
     bit given[NAMES];
 
@@ -132,6 +132,7 @@ module pixel_model #(
     real leakage, temperature, reset_level, trip_static, trip_delay, reset_time;
     real trip_white, trip_flicker, flicker_low, flicker_high, read_noise_estimate;
     real source_follow, source_couple, source_rest, source_slope, source_read, source_read_time;
+    real reset_hold;
 
     // noise switches
     bit noisy, use_shot, use_ktc, use_white, use_flicker, use_read;
@@ -148,6 +149,7 @@ module pixel_model #(
     bit resetting;
     real fire_time;         // s
     real release_time;      // s
+    real hold_end;          // s, when the reset switch lets go of PD
     real reset_start;       // PD when the reset switch closed
     bit ready = 0;
     event select_moved;
@@ -273,12 +275,14 @@ module pixel_model #(
         source_slope = values[18];
         source_read = values[19];
         source_read_time = values[20];
+        reset_hold = values[21];
 
         // ranges that would make the equations meaningless
         if (capacitance_fixed <= 0.0 || junction_capacitance < 0.0 || junction_potential <= 0.0
             || junction_grading < 0.0 || junction_grading >= 1.0)
             $fatal(1, "pixel_model: %s: node capacitance parameters out of range", file_name);
-        if (reset_level <= trip_static || trip_delay < 0.0 || reset_time <= 0.0 || temperature <= 0.0)
+        if (reset_level <= trip_static || trip_delay < 0.0 || reset_time <= 0.0 || temperature <= 0.0
+            || reset_hold < reset_time)
             $fatal(1, "pixel_model: %s: reset, trip or temperature parameters out of range", file_name);
         if (flicker_low <= 0.0 || flicker_high <= flicker_low || trip_white < 0.0 || trip_flicker < 0.0
             || read_noise_estimate < 0.0)
@@ -367,6 +371,7 @@ module pixel_model #(
 
         if (crossed && !resetting && fire_time - state_time < step) step = fire_time - state_time;
         if (resetting && release_time - state_time < step) step = release_time - state_time;
+        if (!resetting && state_time < hold_end && hold_end - state_time < step) step = hold_end - state_time;
         if (step < 0.0) step = 0.0;
         return step;
     endfunction
@@ -389,7 +394,9 @@ module pixel_model #(
             end else begin
                 charge -= (photocurrent + leakage) * step;
                 if (use_shot && photocurrent > 0.0) charge -= $sqrt(ELECTRON * photocurrent * step) * noise.gaussian();
-                charge += source_couple * change;
+                // RST_N climbs back slowly, so the reset switch still holds PD for a while after
+                // the release and takes up whatever the source couples in meanwhile.
+                if (state_time >= hold_end - 1e-15) charge += source_couple * change;
                 voltage = node_voltage(charge, voltage);
             end
             src += change + source_follow * (voltage - previous);
@@ -408,6 +415,7 @@ module pixel_model #(
                 crossed = 0;
                 reset_start = voltage;
                 release_time = fire_time + reset_time;
+                hold_end = fire_time + reset_hold;
                 rst = 1;
                 return;
             end
@@ -448,6 +456,7 @@ module pixel_model #(
         src = voltage + source_rest;
         crossed = 0;
         resetting = 0;
+        hold_end = 0.0;
         read_offset = 0.0;
         new_threshold();
         ready = 1;

@@ -154,3 +154,34 @@ def test_frame_totals():
     assert totals == pytest.approx([20 * 1e-13 / model_fit.ELECTRON] * 2)
     with pytest.raises(MeasurementError):
         model_fit.frame_totals(trips[:10], 1e-9, 20)
+
+
+def reset_waveform(hold):
+    time = np.arange(0, 60e-6, 10e-9)
+    starts = [10e-6, 30e-6]
+    pd = np.full_like(time, 0.6)
+    for start in starts:
+        after = time >= start
+        rise = 1.65 + 0.012 * np.clip((time[after] - start) / hold, 0, 1)
+        fall = 1e-9 / 120e-15 * np.clip(time[after] - start - hold, 0, None)
+        pd[after] = rise - fall
+    return time, pd, starts
+
+
+def test_hold_fit_finds_the_peak_after_a_reset():
+    time, pd, starts = reset_waveform(0.6e-6)
+    assert model_fit.fit_hold(time, pd, starts) == pytest.approx(0.6e-6, abs=20e-9)
+    time, pd, starts = reset_waveform(1.2e-6)
+    assert model_fit.fit_hold(time, pd, starts) == pytest.approx(1.2e-6, abs=20e-9)
+
+
+def test_hold_fit_refuses_bad_input():
+    time, pd, starts = reset_waveform(0.6e-6)
+    with pytest.raises(MeasurementError):
+        model_fit.fit_hold(time, -pd, starts)
+    garbled = pd.copy()
+    garbled[500] = np.nan
+    with pytest.raises(MeasurementError):
+        model_fit.fit_hold(time, garbled, starts)
+    with pytest.raises(MeasurementError):
+        model_fit.fit_hold(time[::-1], pd, starts)
