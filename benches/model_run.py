@@ -38,6 +38,7 @@ RAMP_SETTLED = 4e-6  # s after the release at 10 nA, where RST_N has settled
 SPAN = 1e-6  # s on either side of a point for the relaxation's slope
 GRID = 50e-9  # s, the run resampled for derivatives
 RELAX_LEAST = 100.0  # V/s, slower relaxation is lost in the solver's tolerance
+COVER_LEAD = 1e-6  # s from the start of the read that covers a trip to the trip without it
 
 
 def environment():
@@ -76,6 +77,15 @@ def read_noise_deck(level):
     return substitute(body, ".endc", "rusage everything\n.endc")
 
 
+def cover_deck(start, stop):
+    """model_read.sp with one read, from `start`, and the run stopped at `stop`."""
+    body = spice.deck_body(ROOT / "benches/model_read.sp")
+    body = substitute(body, "pulse(0 {vddd} 30u 0.2n 0.2n 3u 64u)", f"pulse(0 {{vddd}} {start:.9e} 0.2n 0.2n 3u 1)")
+    body = substitute(body, "pulse(0 {vddd} 30u 0.2n 0.2n 2.5u 64u)", f"pulse(0 {{vddd}} {start:.9e} 0.2n 0.2n 2.5u 1)")
+    body = substitute(body, "tran 0.1u 340u 0 50n", f"tran 0.1u {stop:.9e} 0 50n")
+    return substitute(body, "write model_read.raw", "write model_cover.raw")
+
+
 def simulate(corner):
     """Every transistor run, two at a time. Returns their logs by name."""
     # mid-swing, the trip point being near 0.55 V
@@ -88,8 +98,17 @@ def simulate(corner):
         "model_trip_noise": trip_noise_deck(),
         "model_read_noise": read_noise_deck(middle),
     }
+    run = lambda name, body: spice.ngspice(corner["folder"], name, body)
     with ThreadPoolExecutor(WORKERS) as pool:
-        logs = dict(zip(decks, pool.map(lambda name: spice.ngspice(corner["folder"], name, decks[name]), decks)))
+        # The read that covers a trip is placed from the unread run's own trips, so that run goes first.
+        futures = {name: pool.submit(run, name, decks[name]) for name in
+                   ("model_period_1n", "model_fit", "model_period_100p", "model_read", "model_trip_noise", "model_read_noise")}
+        futures["model_period_1n"].result()
+        trips = reset_starts(waves.load(corner["folder"] / "model_period_1n.raw"), corner["vdd"])
+        if len(trips) < 3:
+            raise MeasurementError(f"model_period_1n: the pixel reset {len(trips)} times, three needed")
+        futures["model_cover"] = pool.submit(run, "model_cover", cover_deck(trips[1] - COVER_LEAD, trips[2] + 10e-6))
+        logs = {name: future.result() for name, future in futures.items()}
 
     for name, log in logs.items():
         if runlog.fell_back(log):
@@ -237,12 +256,31 @@ def fit_source(run, vdd, node):
     final, settle, couple = np.median(np.array(reads), axis=0)
     print(f"follower source: {len(reads)} reads clear of resets, {len(rates)} points of relaxation, "
           f"jump at a reset {follow:.3f} of PD's")
-    hold = model_fit.fit_hold(run.time, run["v(pd)"], resets)
-    if hold < node["reset_time"]:
-        raise MeasurementError(f"model_read: PD peaks {1e9 * hold:.0f} ns after a reset starts, before the release")
-    print(f"reset switch holds PD for {1e6 * hold:.3f} us after a reset starts")
     return {"source_follow": follow, "source_couple": float(couple), "source_rest": rest, "source_slope": slope,
-            "source_read": float(final), "source_read_time": float(settle), "reset_hold": hold}
+            "source_read": float(final), "source_read_time": float(settle)}
+
+
+def fit_hold(folder, vdd, node):
+    """The reset switch's hold on PD, from the reset inside the read of model_cover.sp."""
+    unread = waves.load(folder / "model_period_1n.raw")
+    covered = waves.load(folder / "model_cover.raw")
+    free, trips = reset_starts(unread, vdd), reset_starts(covered, vdd)
+    if len(free) < 2 or len(trips) < 2:
+        raise MeasurementError(f"model_cover: {len(trips)} resets with the read and {len(free)} without, two needed")
+    read_end = free[1] - COVER_LEAD + READ_WIDTH
+    if not free[1] - COVER_LEAD < trips[1] < read_end - 0.5e-6:
+        raise MeasurementError("model_cover: the second reset does not fall inside the read")
+    offset = np.arange(0.0, read_end - 0.1e-6 - trips[1], 10e-9)
+    pd = np.interp(trips[1] + offset, covered.time, covered["v(pd)"])
+    moved = pd - np.interp(free[1] + offset, unread.time, unread["v(pd)"])
+    source = np.interp(trips[1] + offset, covered.time, covered["v(xdut.src)"])
+    capacitance = node["capacitance_fixed"] + node["junction_capacitance"] * float(model_fit.junction_capacitance(
+        node["reset_level"], node["junction_potential"], node["junction_grading"]))
+    hold = model_fit.fit_hold(offset, moved, source, pd, node["source_follow"], node["source_couple"], capacitance,
+                              node["reset_time"])
+    print(f"reset inside the read: PD {1e3 * moved[-1]:+.2f} mV against a reset without one by the end of the read, "
+          f"the switch holds PD for {1e6 * hold:.3f} us")
+    return {"reset_hold": hold}
 
 
 def fit(corner, logs):
@@ -252,6 +290,7 @@ def fit(corner, logs):
     parameters.update(fit_node(folder, parameters["trip_static"]))
     parameters.update(fit_reset(waves.load(folder / "model_fit_10n.raw"), corner["vdd"], parameters))
     parameters.update(fit_source(waves.load(folder / "model_read.raw"), corner["vdd"], parameters))
+    parameters.update(fit_hold(folder, corner["vdd"], parameters))
     parameters["trip_white"] = 1e-3 * model_fit.figure(logs["model_trip_noise"], "trip_white_mv")
     parameters["trip_flicker"] = 1e-3 * model_fit.figure(logs["model_trip_noise"], "trip_flicker_mv")
     gain = model_fit.figure(logs["model_read_noise"], "fit_read_gain")
@@ -289,6 +328,28 @@ def model_period(corner, light, stop):
     if len(found) < 3:
         raise MeasurementError(f"the model reset {len(found)} times at {light:.0e} A, three needed")
     return float(found[2] - found[1])
+
+
+def cover_check(corner):
+    """A read that starts COVER_LEAD before the second trip, on the transistors and on the model:
+    how late that trip comes and how much shorter the ramp after it is, s."""
+    vdd = corner["vdd"]
+    unread = reset_starts(waves.load(corner["folder"] / "model_period_1n.raw"), vdd)
+    covered = reset_starts(waves.load(corner["folder"] / "model_cover.raw"), vdd)
+    if len(covered) < 3:
+        raise MeasurementError(f"model_cover: the pixel reset {len(covered)} times, three needed")
+    transistors = (covered[1] - unread[1], (covered[2] - covered[1]) - (unread[2] - unread[1]))
+
+    common = {"photocurrent": LIGHT, "pixel_noise": 0, "resets": 3, "stop": 1e-3}
+    free = run_model(corner, "cover_unread", **common)[0]
+    if len(free) < 3:
+        raise MeasurementError(f"the model reset {len(free)} times without reads, three needed")
+    read = run_model(corner, "cover_read", read_period=1.0, read_width=READ_WIDTH, read_phase=free[1] - COVER_LEAD,
+                     read_spacing=0.0, **common)[0]
+    if len(read) < 3:
+        raise MeasurementError(f"the model reset {len(read)} times with the covering read, three needed")
+    model = (read[1] - free[1], (read[2] - read[1]) - (free[2] - free[1]))
+    return transistors, model
 
 
 def read_spread(corner):
@@ -367,6 +428,11 @@ def report(corner, logs):
         error = 100 * (predicted[light] / reference[light] - 1)
         print(f"period at {light}A: transistors {1e6 * reference[light]:.3f} us, model {1e6 * predicted[light]:.3f} us, {error:+.2f}%")
 
+    transistors, model = cover_check(corner)
+    print(f"read covering a trip: the trip comes {1e6 * transistors[0]:.3f} us late on the transistors and "
+          f"{1e6 * model[0]:.3f} us on the model, the ramp after changes by {1e6 * transistors[1]:+.3f} us and "
+          f"{1e6 * model[1]:+.3f} us")
+
     spread, gain = read_spread(corner)
     spreads, mean = noise_runs(corner)
     node = parameters["capacitance_fixed"] + parameters["junction_capacitance"] * float(model_fit.junction_capacitance(
@@ -391,6 +457,10 @@ def report(corner, logs):
     print(f"snr_white_db = {20 * math.log10(mean / white):.2f}")
     print(f"read_spread_e = {spread:.1f}")
     print(f"read_gain_pct = {gain:.4f}")
+    print(f"cover_delay_us = {1e6 * model[0]:.3f}")
+    print(f"cover_delay_transistors_us = {1e6 * transistors[0]:.3f}")
+    print(f"cover_ramp_us = {1e6 * model[1]:.3f}")
+    print(f"cover_ramp_transistors_us = {1e6 * transistors[1]:.3f}")
 
 
 if __name__ == "__main__":

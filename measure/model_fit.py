@@ -109,27 +109,35 @@ def fit_relaxation(lag, rate):
     return float(rest), float(slope)
 
 
-def fit_hold(time, pd, starts, window=2e-6):
-    """Time from each reset's start to PD's peak after it, median over the resets, s.
+def fit_hold(offset, pd_moved, source, pd, follow, couple, capacitance, release):
+    """How long the reset switch goes on holding PD after a reset starts, s.
 
-    RST_N climbs back through the weak pull-up, so the reset switch goes on holding PD against
-    VSTI after the release. PD's peak marks the point where the switch no longer outruns the
-    photocurrent."""
-    time = np.asarray(time, dtype=float)
-    pd = np.asarray(pd, dtype=float)
-    if time.shape != pd.shape or len(time) < 3 or not np.all(np.isfinite(pd)) or np.any(np.diff(time) <= 0):
-        raise MeasurementError("PD's waveform for the reset hold is not a rising time axis with finite values")
-    holds = []
-    for start in starts:
-        inside = (time > start) & (time < start + window)
-        if np.count_nonzero(inside) < 3 or start + window > time[-1]:
-            continue
-        peak = int(np.argmax(pd[inside]))
-        if 0 < peak < np.count_nonzero(inside) - 1:
-            holds.append(time[inside][peak] - start)
-    if not holds:
-        raise MeasurementError(f"PD has no peak within {1e6 * window:.1f} us after any reset")
-    return float(np.median(holds))
+    The arguments are sampled at the times `offset` after the start of a reset that falls inside a
+    read, up to the end of that read. pd_moved is PD less that of a reset without a read at the same
+    offset, source and pd are the waveforms of the run with the read. SRC goes on slewing up after
+    the reset, and only the part of its rise that comes after the switch lets go reaches PD through
+    couple. The hold is where the rise still to come matches PD's final move."""
+    offset, pd_moved, source, pd = (np.asarray(values, dtype=float) for values in (offset, pd_moved, source, pd))
+    if not (offset.shape == pd_moved.shape == source.shape == pd.shape) or len(offset) < 10:
+        raise MeasurementError("the waveforms for the reset hold are not of one length of ten points or more")
+    if not np.all(np.isfinite(np.concatenate([pd_moved, source, pd]))) or np.any(np.diff(offset) <= 0):
+        raise MeasurementError("the waveforms for the reset hold are not finite on a rising time axis")
+    if couple <= 0 or capacitance <= 0 or not 0 <= follow < 1:
+        raise MeasurementError(f"coupling {couple:.3e} F, node {capacitance:.3e} F or follow {follow:.3f} out of range")
+    kept = offset >= release
+    if np.count_nonzero(kept) < 10:
+        raise MeasurementError("the read ends before the reset releases PD")
+    offset, pd_moved, source, pd = offset[kept], pd_moved[kept], source[kept], pd[kept]
+    rise = source - follow * pd
+    still = rise[-1] - rise
+    reached = pd_moved[-1] * capacitance / couple
+    if still[0] <= 0:
+        raise MeasurementError(f"SRC does not rise after the reset ({still[0]:.3f} V), so the hold can't be seen")
+    if reached >= still[0]:
+        return float(release)
+    if reached <= 0:
+        raise MeasurementError(f"PD moved by {1e3 * pd_moved[-1]:.2f} mV against a reset without a read, none of SRC's rise reached it")
+    return float(offset[np.argmax(still <= reached)])
 
 
 def write_parameters(path, values, heading):

@@ -156,32 +156,34 @@ def test_frame_totals():
         model_fit.frame_totals(trips[:10], 1e-9, 20)
 
 
-def reset_waveform(hold):
-    time = np.arange(0, 60e-6, 10e-9)
-    starts = [10e-6, 30e-6]
-    pd = np.full_like(time, 0.6)
-    for start in starts:
-        after = time >= start
-        rise = 1.65 + 0.012 * np.clip((time[after] - start) / hold, 0, 1)
-        fall = 1e-9 / 120e-15 * np.clip(time[after] - start - hold, 0, None)
-        pd[after] = rise - fall
-    return time, pd, starts
+def covered_reset(hold, couple=0.7e-15, capacitance=100e-15, follow=0.15):
+    """SRC slewing up after a reset, and PD moved only by the part of the rise after the hold."""
+    offset = np.arange(0, 1.5e-6, 10e-9)
+    pd = np.full_like(offset, 1.65)
+    source = 1.65 + 0.9 * np.clip(offset / 0.6e-6, 0, 1)
+    rise = source - follow * pd
+    after = np.interp(np.maximum(offset, hold), offset, rise)
+    moved = couple / capacitance * (after - np.interp(hold, offset, rise))
+    return offset, moved, source, pd
 
 
-def test_hold_fit_finds_the_peak_after_a_reset():
-    time, pd, starts = reset_waveform(0.6e-6)
-    assert model_fit.fit_hold(time, pd, starts) == pytest.approx(0.6e-6, abs=20e-9)
-    time, pd, starts = reset_waveform(1.2e-6)
-    assert model_fit.fit_hold(time, pd, starts) == pytest.approx(1.2e-6, abs=20e-9)
+def test_hold_fit_recovers_the_hold():
+    for hold in (0.15e-6, 0.3e-6):
+        offset, moved, source, pd = covered_reset(hold)
+        assert model_fit.fit_hold(offset, moved, source, pd, 0.15, 0.7e-15, 100e-15, 25e-9) == pytest.approx(hold, abs=20e-9)
+    offset, moved, source, pd = covered_reset(0.0)
+    assert model_fit.fit_hold(offset, moved, source, pd, 0.15, 0.7e-15, 100e-15, 25e-9) == pytest.approx(25e-9, abs=1e-12)
 
 
 def test_hold_fit_refuses_bad_input():
-    time, pd, starts = reset_waveform(0.6e-6)
+    offset, moved, source, pd = covered_reset(0.2e-6)
     with pytest.raises(MeasurementError):
-        model_fit.fit_hold(time, -pd, starts)
-    garbled = pd.copy()
-    garbled[500] = np.nan
+        model_fit.fit_hold(offset, -moved - 1e-3, source, pd, 0.15, 0.7e-15, 100e-15, 25e-9)
+    garbled = source.copy()
+    garbled[50] = np.nan
     with pytest.raises(MeasurementError):
-        model_fit.fit_hold(time, garbled, starts)
+        model_fit.fit_hold(offset, moved, garbled, pd, 0.15, 0.7e-15, 100e-15, 25e-9)
     with pytest.raises(MeasurementError):
-        model_fit.fit_hold(time[::-1], pd, starts)
+        model_fit.fit_hold(offset[::-1], moved, source, pd, 0.15, 0.7e-15, 100e-15, 25e-9)
+    with pytest.raises(MeasurementError):
+        model_fit.fit_hold(offset, moved, source[::-1], pd, 0.15, 0.7e-15, 100e-15, 25e-9)
