@@ -833,10 +833,36 @@ Model lost trips with long steps
     longer than 115 us.
 
 Model read spread below the transistors'
-    The model's ``read_spread_e`` is 216 to 762 e- against 2,292 to 6,820 e- from ``pixel_read``
-    on the extracted pixel. A hand run of ``pixel_read.sp`` at a phase of 60 us (typical,
-    extracted) has a read that covers a trip. The trip comes 0.40 us late and the next ramp is
-    0.57 us short, because SRC, left at PD plus 0.96 V by the reset during the read, stays 0.33 to
-    0.43 V above PD for over 16 us. The source's law is fitted on reads clear of resets and relaxes
-    that lag within a few microseconds. In the model's run of the same phase a read that ends at
-    a trip delays it by 0.35 us, and the next ramp is only 0.06 us short. This is open.
+    The model's ``read_spread_e`` was 216 to 762 e- against 2,292 to 6,820 e- from ``pixel_read``
+    on the extracted pixel. In ``pixel_read`` at 68 us (typical, extracted) a reset 0.15 us before
+    a read starts makes the next ramp 1.17 us short, and a read that covers a trip delays it and
+    makes the next ramp 0.56 us short. The source's relaxation is not the cause. After every read
+    SRC settles to PD plus 0.334 V within 20 us, in the transistors and the model alike, and stays
+    there while the follower drags it down with PD. The cause is the reset switch. RST_N climbs
+    back slowly, so the switch still holds PD when the column lifts SRC by about 1 V just after a
+    reset. PD misses that kick but pays back the relaxation after the read, and the ramp is short.
+    The model let go of PD at its 25 ns release and took the kick. It now holds PD for
+    ``reset_hold`` after the start of a reset, fitted on a read that covers a trip in the bench's
+    own transistor run, and lifts SRC at once when the row is selected. The covered ramp comes out
+    0.58 us short against 0.56 us (``model``, typical, extracted), and ``read_spread_e`` is 1,692,
+    1,115 and 601 e- at typical, slow and fast.
+
+Reset hold taken from PD's peak
+    The first fit took the hold from PD's peak after each reset at 1 nA, 0.61 us at typical. The
+    model's ``read_spread_e`` came to 2,639 e-, but the covered ramp was 0.92 us short against
+    0.56 us on the transistors (``model``, typical, extracted), so the model took up too much of
+    the kick. PD goes on rising after the switch has stopped holding it against a fast change. The
+    hold is now fitted on the covered reset itself: only the part of SRC's rise after the hold,
+    times C_c, may reach PD, and it must match PD's move against the unread run. This gives
+    0.12 us at typical, 0.14 us at slow and 0.13 us at fast.
+
+Read spread that the model still misses
+    At slow ``pixel_read`` gives a period of 96.46 us, close to one and a half read periods, so its
+    trips walk through the read window by only 0.46 us every two ramps. The read at 52 us meets six
+    trips in a row and its total is 35,274 e- below the unread one, against about 14,500 e- at the
+    other phases. The model's period is 0.9% longer and misses that run of trips. With its current
+    set to give the period of ``pixel_read``, the model's spread is 1,545 e- at slow, 718 e- at
+    typical and 2,220 e- at fast (hand runs on the bench's parameter files). The model also lacks
+    the transistors' loss of about 480 e- a read at slow (``read_gain_pct`` of -0.145% against
+    0.002%), and a read that covers a trip delays it by 0.86 us on the transistors against 0.38 us
+    on the model at slow. Both are open.

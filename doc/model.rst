@@ -92,8 +92,16 @@ where dS is the change of SRC that does not come from PD. SRC itself moves as
 
 When the row is not selected, the follower's subthreshold current pulls the lag L = SRC - PD down
 by dL/dt = -R exp((L - L_rest) / L_slope), with R = 1 mV/us. This is integrated in closed form, so
-it stays stable at any step. When the row is selected, SRC settles towards PD + L_read with the time
-constant tau_read, as the column load drives it.
+it stays stable at any step. When the row is selected, SRC jumps to PD + L_read, because the idle
+column sits near VDD and shares its charge into SRC. It then settles towards PD + L_read with the
+time constant tau_read, as the column load drives it, which is how it climbs after a reset during a
+read.
+
+RST_N climbs back through the weak pull-up, so the reset switch goes on holding PD for a while after
+the release. For t_hold from the start of a reset, any change of SRC is taken up by VSTI and does not
+reach PD. A read that starts during that time, or a reset inside a read, therefore leaves SRC high
+without the kick that would have paid for it, and the following ramp is short by the charge that the
+source takes back as it relaxes.
 
 Each ramp draws its threshold V_th + n_white + n_flicker(t) at the release before it. When PD
 crosses it, the reset starts t_delay later, PD settles to the reset level within the reset time
@@ -169,16 +177,24 @@ Parameters
      - V, s
      - L_read and tau_read
      - lag at the end of each read, and a third of its settling time to 5 mV
+   * - ``reset_hold``
+     - s
+     - t_hold
+     - the reset inside the read of the covered run: the part of SRC's rise after t_hold, times C_c, matches PD's move against the unread run by the end of the read
 
 ``model_read.sp`` is a single pixel at 1 nA with the column load, the sample-and-hold and the level
-shifters, read for 3 us every 64 us over 340 us, as in ``pixel_read.sp``. No figure is fitted on
-itself: the 1 nA and 100 pA periods are predicted, and the 10 nA period, whose run gives the delay
-and the reset level, is printed only as a check of shape.
+shifters, read for 3 us every 64 us over 340 us, as in ``pixel_read.sp``. The covered run is the same
+deck with a single read that starts 1 us before the second trip of the unread 1 nA run, so that the
+read covers that trip and the reset falls inside it. No figure is fitted on itself: the 1 nA and
+100 pA periods are predicted, and the 10 nA period, whose run gives the delay and the reset level, is
+printed only as a check of shape. In the covered run the hold is fitted on the first 1.5 us after the
+reset, and the delay of the covered trip and the length of the ramp after it are compared with the
+model.
 
 Bench
 -----
 
-The ``model`` bench (``benches/model_run.py``) runs six ngspice decks two at a time through the
+The ``model`` bench (``benches/model_run.py``) runs seven ngspice decks two at a time through the
 corner's header and netlist, writes ``pixel_params.txt`` in its run folder, reads it back, and runs
 ``build/model/pixel_model_tb``, which holds eight pixels. It fails if a simulation or a measure
 fails, if an operating point needs ngspice's transient fallback, or if the parameter file or a
@@ -190,7 +206,8 @@ the spread of I times the time its 20 periods take, and the read noise estimate 
 frame. Each budget line is a run with that source alone. The read phase line is a noise-free run
 with the reads, so it is the spread that the reads leave through SRC. ``snr_white_db`` takes the
 1/f run's variance out of the total. ``read_spread_e`` repeats ``pixel_read`` on the model, with
-eight phases 8 us apart from 20 us and a pixel that is never read. Each corner takes about two and
+eight phases 8 us apart from 20 us and a pixel that is never read. The ``cover_`` figures give the
+delay of the covered trip and the change of the ramp after it, on the model and on the transistors. Each corner takes about two and
 a half minutes on two cores.
 
 Figures
@@ -198,6 +215,7 @@ Figures
 
 All figures below are from ``signoff sim signoff/column.toml model`` on the extracted pixel,
 bias core and column load, with the sample-and-hold, OTA and level shifters from their schematics.
+The transistors' ``pixel_read`` figures come from the ``pixel_read`` bench on the extracted pixel.
 
 .. list-table::
    :header-rows: 1
@@ -219,17 +237,17 @@ bias core and column load, with the sample-and-hold, OTA and level shifters from
      - 0.03
      - 0.50
    * - ``period_error_100p_pct``
-     - 0.94
-     - 1.26
+     - 0.93
+     - 1.27
      - 0.54
    * - charge of 20 resets (e-)
-     - 13,926,890
-     - 12,223,880
-     - 15,660,754
+     - 13,925,862
+     - 12,222,867
+     - 15,659,384
    * - shot noise (e-)
-     - 3,737
-     - 3,559
-     - 3,952
+     - 3,743
+     - 3,528
+     - 3,987
    * - kTC (e-)
      - 561
      - 551
@@ -247,44 +265,67 @@ bias core and column load, with the sample-and-hold, OTA and level shifters from
      - 142
      - 149
    * - spread left by reads at random phases (e-)
-     - 971
-     - 919
-     - 1,055
+     - 1,895
+     - 1,528
+     - 1,386
    * - total noise (e-)
-     - 5,293
-     - 4,121
-     - 6,581
+     - 5,628
+     - 4,457
+     - 6,693
    * - ``snr_db`` (limit 64, stretch 66)
-     - 68.40
-     - 69.44
-     - 67.53
+     - 67.87
+     - 68.76
+     - 67.38
    * - ``snr_white_db``
-     - 68.46
-     - 69.53
-     - 67.57
+     - 67.92
+     - 68.84
+     - 67.42
+   * - ``reset_hold`` (us)
+     - 0.12
+     - 0.14
+     - 0.13
+   * - covered trip delayed, model / transistors (us)
+     - 0.42 / 0.35
+     - 0.38 / 0.86
+     - 0.52 / 0.35
+   * - ramp after the covered trip, model / transistors (us)
+     - -0.58 / -0.56
+     - -0.54 / -0.58
+     - -0.76 / -0.72
    * - ``read_spread_e``, model
-     - 538
-     - 762
-     - 216
-   * - ``pixel_read.read_spread_e``, transistors, as recorded in the README
+     - 1,692
+     - 1,115
+     - 601
+   * - ``pixel_read.read_spread_e``, transistors
      - 2,309
      - 6,820
      - 2,292
+   * - ``read_gain_pct``, model / transistors
+     - -0.003 / -0.017
+     - 0.002 / -0.145
+     - -0.006 / -0.016
 
 The white trip noise is the largest term after shot noise at typical and fast, where
 ``trip_noise`` gives 1.27 mV and 1.86 mV against the plan's 0.5 mV (0.62 mV at slow). The SNR meets
 its limit and its stretch at every corner, and the 1/f part costs less than 0.1 dB. The noise runs
 carry a statistical uncertainty of about 1.2% on each spread, or 0.1 dB on the SNR.
 
-The model's read spread is three to nine times smaller than the transistors'. A hand run of
-``pixel_read.sp`` at 60 us and typical shows one cause. There, a read covers a trip, which comes
-0.40 us late, and the next ramp is 0.57 us short. After that reset SRC stays 0.33 to 0.43 V above
-PD for over 16 us, where the law fitted on reads clear of resets relaxes it within a few
-microseconds. The model takes the delay but not the short ramp that follows. Until the source's
-law is fitted on reads that meet a reset as well, the model's read spread and its read phase line
-in the SNR budget are low, and the transistor figure stands. Put in place of the model's read phase
-line, the transistors' spread gives 67.8 dB at typical, 63.8 dB at slow and 67.1 dB at fast, so the
-slow corner would miss the SNR limit by its read spread alone.
+The reads cost the SNR most through the resets that fall inside a read or just before one. There
+the column lifts SRC by about 1 V while the reset switch still holds PD, so PD misses that kick and
+pays back the relaxation that follows, and the next ramp is about 0.6 us short. The model follows
+this through ``reset_hold``, and on the covered trip it agrees with the transistors on the short
+ramp within 8% at every corner. It delays the covered trip by 0.42 us at typical against 0.35 us,
+0.52 us at fast against 0.35 us and 0.38 us at slow against 0.86 us, so the delay
+that a read causes at the trip is not yet right at the process ends.
+
+``read_spread_e`` counts how many of the eight phases meet such resets in one frame, so it depends
+on how the period beats against the 64 us of the reads. At slow the transistors' period in
+``pixel_read`` is 96.46 us, close to one and a half read periods, and the read at 52 us meets six
+trips in a row. The model's period is 0.9% longer and misses that run, and it also lacks a loss of
+about 480 e- a read that the transistors show at slow. The model's read spread is therefore 27%
+low at typical, four times low at fast and six times low at slow. With the transistors' read spread
+in place of the model's read phase line, the SNR would be 67.6 dB at typical, 63.7 dB at slow and
+67.1 dB at fast, so the slow corner would miss its limit by the read spread alone.
 
 Tests
 -----
