@@ -433,22 +433,6 @@ module pixel_model #(
         end
     endfunction
 
-    // The idle column sits near VDD, so selecting the row shares its charge into SRC and lifts SRC
-    // to the read level at once. The switch takes up the kick while it still holds PD.
-    function automatic void select_jump();
-        real jump;
-        real previous;
-        jump = voltage + source_read - src;
-        if (jump <= 0.0) return;
-        src += jump;
-        if (!resetting && state_time >= hold_end - 1e-15) begin
-            previous = voltage;
-            charge += source_couple * jump;
-            voltage = node_voltage(charge, voltage);
-            src += source_follow * (voltage - previous);
-        end
-    endfunction
-
     function automatic void catch_up(real t);
         while (t - state_time > 1e-15) advance(t);
     endfunction
@@ -491,10 +475,7 @@ module pixel_model #(
     always @(select) begin
         if (ready) begin
             catch_up($realtime * 1e-9);
-            if (select) begin
-                read_offset = use_read ? read_noise_estimate * noise.gaussian() : 0.0;
-                select_jump();
-            end
+            if (select) read_offset = use_read ? read_noise_estimate * noise.gaussian() : 0.0;
             publish();
             -> select_moved;
         end
