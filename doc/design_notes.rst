@@ -833,19 +833,18 @@ Model lost trips with long steps
     longer than 115 us.
 
 Model read spread below the transistors'
-    The model's ``read_spread_e`` was 216 to 762 e- against 2,292 to 6,820 e- from ``pixel_read``
-    on the extracted pixel. In ``pixel_read`` at 68 us (typical, extracted) a reset 0.15 us before
-    a read starts makes the next ramp 1.17 us short, and a read that covers a trip delays it and
-    makes the next ramp 0.56 us short. The source's relaxation is not the cause. After every read
-    SRC settles to PD plus 0.334 V within 20 us, in the transistors and the model alike, and stays
-    there while the follower drags it down with PD. The cause is the reset switch. RST_N climbs
-    back slowly, so the switch still holds PD when the column lifts SRC by about 1 V just after a
-    reset. PD misses that kick but pays back the relaxation after the read, and the ramp is short.
-    The model let go of PD at its 25 ns release and took the kick. It now holds PD for
-    ``reset_hold`` after the start of a reset, fitted on a read that covers a trip in the bench's
-    own transistor run, and lifts SRC at once when the row is selected. The covered ramp comes out
-    0.58 us short against 0.56 us (``model``, typical, extracted), and ``read_spread_e`` is 1,692,
-    1,115 and 601 e- at typical, slow and fast.
+    The model's ``read_spread_e`` was 216 to 762 e- against 2,292 to 6,820 e- from ``pixel_read`` on
+    the extracted pixel. In ``pixel_read`` at 68 us (typical, extracted) a reset 0.15 us before a
+    read starts makes the next ramp 1.17 us short, and a read that covers a trip delays it and makes
+    the next ramp 0.56 us short. The source's relaxation is not the cause. After every read SRC
+    settles to PD plus 0.334 V within 20 us, in the transistors and the model alike, and stays there
+    while the follower drags it down with PD. The cause is the reset switch. RST_N climbs back
+    slowly, so the switch still holds PD when the column lifts SRC by about 1 V just after a reset.
+    PD misses that kick but pays back the relaxation after the read, and the ramp is short. The
+    model let go of PD at its 25 ns release and took the kick. It now holds PD for ``reset_hold``
+    after the start of a reset, fitted on a read that covers a trip in the bench's own transistor
+    run. The covered ramp comes out 0.58 us short against 0.56 us (``model``, typical, extracted),
+    and ``read_spread_e`` is 1,381, 1,145 and 613 e- at typical, slow and fast.
 
 Reset hold taken from PD's peak
     The first fit took the hold from PD's peak after each reset at 1 nA, 0.61 us at typical. The
@@ -861,8 +860,18 @@ Read spread that the model still misses
     trips walk through the read window by only 0.46 us every two ramps. The read at 52 us meets six
     trips in a row and its total is 35,274 e- below the unread one, against about 14,500 e- at the
     other phases. The model's period is 0.9% longer and misses that run of trips. With its current
-    set to give the period of ``pixel_read``, the model's spread is 1,545 e- at slow, 718 e- at
+    set to give the period of ``pixel_read``, the model's spread is 1,446 e- at slow, 705 e- at
     typical and 2,220 e- at fast (hand runs on the bench's parameter files). The model also lacks
     the transistors' loss of about 480 e- a read at slow (``read_gain_pct`` of -0.145% against
-    0.002%), and a read that covers a trip delays it by 0.86 us on the transistors against 0.38 us
+    0.002%), and a read that covers a trip delays it by 0.86 us on the transistors against 0.37 us
     on the model at slow. Both are open.
+
+Jump of SRC at the select edge
+    In ``pixel_read`` SRC reaches PD plus 0.95 V within 50 ns of the select edge, because the idle
+    column sits near VDD and shares its charge into SRC. A model that lifted SRC at once raised
+    ``read_spread_e`` from 1,381 to 1,692 e- at typical, but the kick at the select edge then pushed
+    back every crossing that would have come in the first 70 ns or so after it. With the trigger's
+    172 ns delay, ``seq_bench`` found no trip swept from -2,331 to -2,260 ns of the hold edge, 170 to
+    240 ns after the select edge, and failed. The level of the column before a read
+    depends on the row read before it, which a pixel model does not know, so the model keeps the
+    settling with tau_read, and ``seq_bench`` gives failures = 0 again.

@@ -92,10 +92,8 @@ where dS is the change of SRC that does not come from PD. SRC itself moves as
 
 When the row is not selected, the follower's subthreshold current pulls the lag L = SRC - PD down
 by dL/dt = -R exp((L - L_rest) / L_slope), with R = 1 mV/us. This is integrated in closed form, so
-it stays stable at any step. When the row is selected, SRC jumps to PD + L_read, because the idle
-column sits near VDD and shares its charge into SRC. It then settles towards PD + L_read with the
-time constant tau_read, as the column load drives it, which is how it climbs after a reset during a
-read.
+it stays stable at any step. When the row is selected, SRC settles towards PD + L_read with the time
+constant tau_read, as the column load drives it.
 
 RST_N climbs back through the weak pull-up, so the reset switch goes on holding PD for a while after
 the release. For t_hold from the start of a reset, any change of SRC is taken up by VSTI and does not
@@ -241,9 +239,9 @@ The transistors' ``pixel_read`` figures come from the ``pixel_read`` bench on th
      - 1.27
      - 0.54
    * - charge of 20 resets (e-)
-     - 13,925,862
-     - 12,222,867
-     - 15,659,384
+     - 13,925,980
+     - 12,222,888
+     - 15,659,185
    * - shot noise (e-)
      - 3,743
      - 3,528
@@ -265,43 +263,43 @@ The transistors' ``pixel_read`` figures come from the ``pixel_read`` bench on th
      - 142
      - 149
    * - spread left by reads at random phases (e-)
-     - 1,895
-     - 1,528
-     - 1,386
+     - 1,715
+     - 1,482
+     - 1,354
    * - total noise (e-)
-     - 5,628
-     - 4,457
-     - 6,693
+     - 5,445
+     - 4,345
+     - 6,639
    * - ``snr_db`` (limit 64, stretch 66)
-     - 67.87
-     - 68.76
-     - 67.38
+     - 68.16
+     - 68.98
+     - 67.45
    * - ``snr_white_db``
-     - 67.92
-     - 68.84
-     - 67.42
+     - 68.21
+     - 69.06
+     - 67.49
    * - ``reset_hold`` (us)
      - 0.12
      - 0.14
      - 0.13
    * - covered trip delayed, model / transistors (us)
-     - 0.42 / 0.35
-     - 0.38 / 0.86
+     - 0.41 / 0.35
+     - 0.37 / 0.86
      - 0.52 / 0.35
    * - ramp after the covered trip, model / transistors (us)
      - -0.58 / -0.56
-     - -0.54 / -0.58
+     - -0.53 / -0.58
      - -0.76 / -0.72
    * - ``read_spread_e``, model
-     - 1,692
-     - 1,115
-     - 601
+     - 1,381
+     - 1,145
+     - 613
    * - ``pixel_read.read_spread_e``, transistors
      - 2,309
      - 6,820
      - 2,292
    * - ``read_gain_pct``, model / transistors
-     - -0.003 / -0.017
+     - -0.002 / -0.017
      - 0.002 / -0.145
      - -0.006 / -0.016
 
@@ -310,22 +308,24 @@ The white trip noise is the largest term after shot noise at typical and fast, w
 its limit and its stretch at every corner, and the 1/f part costs less than 0.1 dB. The noise runs
 carry a statistical uncertainty of about 1.2% on each spread, or 0.1 dB on the SNR.
 
-The reads cost the SNR most through the resets that fall inside a read or just before one. There
-the column lifts SRC by about 1 V while the reset switch still holds PD, so PD misses that kick and
-pays back the relaxation that follows, and the next ramp is about 0.6 us short. The model follows
-this through ``reset_hold``, and on the covered trip it agrees with the transistors on the short
-ramp within 8% at every corner. It delays the covered trip by 0.42 us at typical against 0.35 us,
-0.52 us at fast against 0.35 us and 0.38 us at slow against 0.86 us, so the delay
-that a read causes at the trip is not yet right at the process ends.
+The reads cost the SNR most through the resets that fall inside a read or just before one. There the
+column lifts SRC by about 1 V while the reset switch still holds PD, so PD misses that kick and pays
+back the relaxation that follows, and the next ramp is about 0.6 us short. The model follows this
+through ``reset_hold``, and on the covered trip it agrees with the transistors on the short ramp
+within 9% at every corner. It delays the covered trip by 0.41 us at typical against 0.35 us, 0.52 us
+at fast against 0.35 us and 0.37 us at slow against 0.86 us, so the delay that a read causes at the
+trip is not yet right at the process ends.
 
 ``read_spread_e`` counts how many of the eight phases meet such resets in one frame, so it depends
 on how the period beats against the 64 us of the reads. At slow the transistors' period in
 ``pixel_read`` is 96.46 us, close to one and a half read periods, and the read at 52 us meets six
 trips in a row. The model's period is 0.9% longer and misses that run, and it also lacks a loss of
-about 480 e- a read that the transistors show at slow. The model's read spread is therefore 27%
-low at typical, four times low at fast and six times low at slow. With the transistors' read spread
-in place of the model's read phase line, the SNR would be 67.6 dB at typical, 63.7 dB at slow and
-67.1 dB at fast, so the slow corner would miss its limit by the read spread alone.
+about 480 e- a read that the transistors show at slow. The model's read spread is therefore 40% low
+at typical, 73% low at fast and 83% low at slow. With its current set to give the period of
+``pixel_read``, the model gives 705, 1,446 and 2,220 e- at typical, slow and fast. With the
+transistors' read spread in place of the model's read phase line, the SNR would be 67.8 dB at
+typical, 63.7 dB at slow and 67.1 dB at fast, so the slow corner would miss its limit by the read
+spread alone.
 
 Tests
 -----
@@ -335,4 +335,6 @@ model's top on the files in ``tests/cases``. White noise gives an effective coun
 20 draws, the 1/f density is within 10% of K / f from 3 to 300 Hz, and the sum of 20 draws of 1/f
 noise 100 us apart grows by more than 200 in variance. The model must stop on a missing parameter
 file, a value written with its unit, an unknown name, a missing name and a repeated name. The fits
-in ``measure/model_fit.py`` are checked on known answers and on input that must be refused.
+in ``measure/model_fit.py`` are checked on known answers and on input that must be refused. The
+hold's fit must find holds of 0.15 and 0.3 us on a synthetic reset within 20 ns, and must refuse a
+PD that moved the wrong way, a waveform with a gap and a reversed time axis.
