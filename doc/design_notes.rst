@@ -844,7 +844,8 @@ Model read spread below the transistors'
     model let go of PD at its 25 ns release and took the kick. It now holds PD for ``reset_hold``
     after the start of a reset, fitted on a read that covers a trip in the bench's own transistor
     run. The covered ramp comes out 0.58 us short against 0.56 us (``model``, typical, extracted),
-    and ``read_spread_e`` is 1,381, 1,145 and 613 e- at typical, slow and fast.
+    and ``read_spread_e`` is 1,381, 1,145 and 613 e- at typical, slow and fast, against 1,973 e- from a
+    rerun of ``pixel_read`` at typical and 6,820 and 2,292 e- at slow and fast.
 
 Reset hold taken from PD's peak
     The first fit took the hold from PD's peak after each reset at 1 nA, 0.61 us at typical. The

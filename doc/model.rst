@@ -213,7 +213,9 @@ Figures
 
 All figures below are from ``signoff sim signoff/column.toml model`` on the extracted pixel,
 bias core and column load, with the sample-and-hold, OTA and level shifters from their schematics.
-The transistors' ``pixel_read`` figures come from the ``pixel_read`` bench on the extracted pixel.
+The transistors' figures come from the ``pixel_read`` bench on the extracted pixel, at typical
+from a run of ``signoff sim`` and at slow and fast from the CI run. The typical figure moves with
+the steps that ngspice takes (1,714 to 2,309 e- in earlier runs).
 
 .. list-table::
    :header-rows: 1
@@ -295,11 +297,11 @@ The transistors' ``pixel_read`` figures come from the ``pixel_read`` bench on th
      - 1,145
      - 613
    * - ``pixel_read.read_spread_e``, transistors
-     - 2,309
+     - 1,973
      - 6,820
      - 2,292
    * - ``read_gain_pct``, model / transistors
-     - -0.002 / -0.017
+     - -0.002 / -0.025
      - 0.002 / -0.145
      - -0.006 / -0.016
 
@@ -320,10 +322,10 @@ trip is not yet right at the process ends.
 on how the period beats against the 64 us of the reads. At slow the transistors' period in
 ``pixel_read`` is 96.46 us, close to one and a half read periods, and the read at 52 us meets six
 trips in a row. The model's period is 0.9% longer and misses that run, and it also lacks a loss of
-about 480 e- a read that the transistors show at slow. The model's read spread is therefore 40% low
+about 480 e- a read that the transistors show at slow. The model's read spread is therefore 30% low
 at typical, 73% low at fast and 83% low at slow. With its current set to give the period of
 ``pixel_read``, the model gives 705, 1,446 and 2,220 e- at typical, slow and fast. With the
-transistors' read spread in place of the model's read phase line, the SNR would be 67.8 dB at
+transistors' read spread in place of the model's read phase line, the SNR would be 68.0 dB at
 typical, 63.7 dB at slow and 67.1 dB at fast, so the slow corner would miss its limit by the read
 spread alone.
 
