@@ -198,15 +198,15 @@ corner's header and netlist, writes ``pixel_params.txt`` in its run folder, read
 fails, if an operating point needs ngspice's transient fallback, or if the parameter file or a
 model run is bad. Every ngspice run prints its accepted steps and analysis time.
 
-The SNR comes from seeded noise runs of 1 s on each of the eight pixels, with reads of 3 us every
-64 us from phases 8 us apart, which gives about 3,500 frames of 20 resets. The noise of a frame is
-the spread of I times the time its 20 periods take, and the read noise estimate is added once a
-frame. Each budget line is a run with that source alone. The read phase line is a noise-free run
-with the reads, so it is the spread that the reads leave through SRC. ``snr_white_db`` takes the
-1/f run's variance out of the total. ``read_spread_e`` repeats ``pixel_read`` on the model, with
-eight phases 8 us apart from 20 us and a pixel that is never read. The ``cover_`` figures give the
-delay of the covered trip and the change of the ramp after it, on the model and on the transistors. Each corner takes about two and
-a half minutes on two cores.
+The SNR comes from seeded noise runs of 1 s on each of the eight pixels, with reads of 3 us every 64
+us from phases 8 us apart, which gives about 3,500 frames of 20 resets. The noise of a frame is the
+spread of I times the time its 20 periods take, and the read noise estimate is added once a frame.
+Each budget line is a run with that source alone. The read phase line is a noise-free run with the
+reads, so it is the spread that the reads leave through SRC. ``snr_white_db`` takes the 1/f run's
+variance out of the total. ``read_spread_e`` repeats ``pixel_read`` on the model, with eight phases
+8 us apart from 20 us and a pixel that is never read. The ``cover_`` figures give the delay of the
+covered trip and the change of the ramp after it, on the model and on the transistors. Each corner
+takes about three and a half minutes on two cores.
 
 Figures
 -------
