@@ -261,7 +261,7 @@ def fit_source(run, vdd, node):
 
 
 def fit_hold(folder, vdd, node):
-    """The reset switch's hold on PD, from the reset inside the read of model_cover.sp."""
+    """The reset switch's hold on PD, from the reset inside the read of the covered run."""
     unread = waves.load(folder / "model_period_1n.raw")
     covered = waves.load(folder / "model_cover.raw")
     free, trips = reset_starts(unread, vdd), reset_starts(covered, vdd)
