@@ -154,3 +154,36 @@ def test_frame_totals():
     assert totals == pytest.approx([20 * 1e-13 / model_fit.ELECTRON] * 2)
     with pytest.raises(MeasurementError):
         model_fit.frame_totals(trips[:10], 1e-9, 20)
+
+
+def covered_reset(hold, couple=0.7e-15, capacitance=100e-15, follow=0.15):
+    """SRC slewing up after a reset, and PD moved only by the part of the rise after the hold."""
+    offset = np.arange(0, 1.5e-6, 10e-9)
+    pd = np.full_like(offset, 1.65)
+    source = 1.65 + 0.9 * np.clip(offset / 0.6e-6, 0, 1)
+    rise = source - follow * pd
+    after = np.interp(np.maximum(offset, hold), offset, rise)
+    moved = couple / capacitance * (after - np.interp(hold, offset, rise))
+    return offset, moved, source, pd
+
+
+def test_hold_fit_recovers_the_hold():
+    for hold in (0.15e-6, 0.3e-6):
+        offset, moved, source, pd = covered_reset(hold)
+        assert model_fit.fit_hold(offset, moved, source, pd, 0.15, 0.7e-15, 100e-15, 25e-9) == pytest.approx(hold, abs=20e-9)
+    offset, moved, source, pd = covered_reset(0.0)
+    assert model_fit.fit_hold(offset, moved, source, pd, 0.15, 0.7e-15, 100e-15, 25e-9) == pytest.approx(25e-9, abs=1e-12)
+
+
+def test_hold_fit_refuses_bad_input():
+    offset, moved, source, pd = covered_reset(0.2e-6)
+    with pytest.raises(MeasurementError):
+        model_fit.fit_hold(offset, -moved - 1e-3, source, pd, 0.15, 0.7e-15, 100e-15, 25e-9)
+    garbled = source.copy()
+    garbled[50] = np.nan
+    with pytest.raises(MeasurementError):
+        model_fit.fit_hold(offset, moved, garbled, pd, 0.15, 0.7e-15, 100e-15, 25e-9)
+    with pytest.raises(MeasurementError):
+        model_fit.fit_hold(offset[::-1], moved, source, pd, 0.15, 0.7e-15, 100e-15, 25e-9)
+    with pytest.raises(MeasurementError):
+        model_fit.fit_hold(offset, moved, source[::-1], pd, 0.15, 0.7e-15, 100e-15, 25e-9)
