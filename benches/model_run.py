@@ -391,7 +391,19 @@ def noise_runs(corner):
         if name == "all":
             mean = float(np.mean(totals))
             print(f"model noise runs: {len(totals)} frames of {RESETS} resets in each, {STATISTICS_TIME:.1f} s on each of {PIXELS} pixels")
-    return spreads, mean
+    return spreads, mean, runs["all"]
+
+
+def write_snr_curve(path, pixels, read):
+    """SNR of frames of 1 to 20 resets from the run with every source, beside the shot-noise
+    limit of the same charge, for the datasheet's plot."""
+    lines = ["resets,snr_db,shot_limit_db"]
+    for resets in range(1, RESETS + 1):
+        totals = np.concatenate([model_fit.frame_totals(trips[2:], LIGHT, resets) for trips in pixels])
+        mean = float(np.mean(totals))
+        noise = math.hypot(float(np.std(totals, ddof=1)), read)
+        lines.append(f"{resets},{20 * math.log10(mean / noise):.3f},{10 * math.log10(mean):.3f}")
+    path.write_text("\n".join(lines) + "\n")
 
 
 def main():
@@ -434,13 +446,14 @@ def report(corner, logs):
           f"{1e6 * model[1]:+.3f} us")
 
     spread, gain = read_spread(corner)
-    spreads, mean = noise_runs(corner)
+    spreads, mean, frames = noise_runs(corner)
     node = parameters["capacitance_fixed"] + parameters["junction_capacitance"] * float(model_fit.junction_capacitance(
         0.5 * (parameters["reset_level"] + parameters["trip_static"]), parameters["junction_potential"], parameters["junction_grading"]))
     read = parameters["read_noise_estimate"] * node / ELECTRON
     total = math.hypot(spreads["all"], read)
     # The 1/f part's own run is taken out of the total, which keeps both SNR figures on one set of frames.
     white = math.sqrt(total ** 2 - spreads["flicker"] ** 2)
+    write_snr_curve(folder / "snr_vs_resets.csv", frames, read)
 
     print(f"period_error_pct = {abs(100 * (predicted['1n'] / reference['1n'] - 1)):.3f}")
     print(f"period_error_10n_pct = {abs(100 * (predicted['10n'] / reference['10n'] - 1)):.3f}")

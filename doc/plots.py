@@ -191,29 +191,31 @@ def settling():
 # effective SNR against resets, from the model
 
 def snr():
-    tables = sorted(RUNS.glob("**/snr_vs_resets.csv"))
+    # planted faults run in copies under faults/, whose curves are not the design's
+    tables = sorted(path for path in RUNS.glob("**/snr_vs_resets.csv") if "faults" not in path.parts)
     if not tables:
         raise MissingRun(f"no snr_vs_resets.csv under {RUNS.relative_to(ROOT)}: the model bench must write it "
                          "(columns resets, snr_db, shot_limit_db)")
-    table = tables[0]
-    with table.open() as handle:
-        rows = list(csv.DictReader(handle))
-    try:
-        resets = np.array([float(row["resets"]) for row in rows])
-        value = np.array([float(row["snr_db"]) for row in rows])
-        shot = np.array([float(row["shot_limit_db"]) for row in rows])
-    except (KeyError, ValueError) as error:
-        raise MissingRun(f"{table.relative_to(ROOT)} does not have the columns resets, snr_db, shot_limit_db ({error})")
-    bench = table.parent.parent.name
-
     figure, axis = plt.subplots(figsize=(5, 3.2))
-    axis.semilogx(resets, shot, color="grey", lw=0.9, ls="--", label="shot-noise limit")
-    axis.semilogx(resets, value, "o-", ms=3, label="model")
+    for table in tables:
+        with table.open() as handle:
+            rows = list(csv.DictReader(handle))
+        try:
+            resets = np.array([float(row["resets"]) for row in rows])
+            value = np.array([float(row["snr_db"]) for row in rows])
+            shot = np.array([float(row["shot_limit_db"]) for row in rows])
+        except (KeyError, ValueError) as error:
+            raise MissingRun(f"{table.relative_to(ROOT)} does not have the columns resets, snr_db, shot_limit_db ({error})")
+        corner = table.parent.name
+        line, = axis.semilogx(resets, value, "o-", ms=3, label=f"model, {corner}")
+        axis.semilogx(resets, shot, color=line.get_color(), lw=0.8, ls="--", label=f"shot-noise limit, {corner}")
+    axis.axhline(64, color="red", lw=0.8, ls=":", label="limit at 20 resets")
     axis.set_xlabel("resets in a frame")
     axis.set_ylabel("effective SNR (dB)")
-    axis.legend(loc="lower right")
+    axis.legend(loc="lower right", fontsize=6)
     axis.xaxis.set_major_formatter(ScalarFormatter())
-    axis.set_title(f"Effective SNR against resets, {bench}, {table.parent.name}, real-number model")
+    axis.set_title(f"Effective SNR against resets at 1 nA, {tables[0].parent.parent.name} bench, real-number model",
+                   fontsize=8)
     figure.tight_layout()
     save(figure, "plot_snr.png")
 
