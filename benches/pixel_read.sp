@@ -2,7 +2,7 @@ pixel charge per reset under reads at eight phases
 
 * The default chgtol of 10 fC is more than the trigger's nodes ever hold, so their truncation error
 * never cut the step and the charge per reset moved by about 100 e- with the largest step.
-.option gmin=1e-12 rshunt=1e14 chgtol=1e-16
+.option gmin=1e-15 rshunt=1e14 chgtol=1e-16
 
 * supplies
 vdd vdd 0 {vdd}

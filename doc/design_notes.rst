@@ -790,6 +790,13 @@ Readout operating point after the schematics were redrawn
     direct solve. With the reordered netlist that solve converges without gmin or source
     stepping and gives the same settling, 1.24 us (hand run of the CI deck, extracted pixel).
 
+Read bench at the default gmin
+    ``pixel_read.sp`` was written with ngspice's default gmin of 1e-12 S, where every other pixel
+    deck sets 1e-15 S. That conductance across each junction at PD adds a few picoamperes at
+    1 nA, so the periods differed from the model bench's by 0.5 to 1% and moved the beat of
+    the trips against the 64 us reads. With 1e-15 S the read spread is 1,174 e- at typical and
+    3,098 e- at slow, against 1,973 e- and 6,809 e- before (``pixel_read``, extracted pixel).
+
 Sequencer logic
 ---------------
 

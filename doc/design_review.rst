@@ -68,7 +68,10 @@ yet, the entry says so, and the item stands in ``signoff/pending``.
      - The budget splits the white part (0.5 mV rms a reset) from the part below the frame rate
        (0.15 mV rms), and the trigger's input device is sized by area for the second.
      - Bench ``trip_noise``, a .noise run at the threshold, prints the white and 1/f parts
-       separately as an estimate. The model's noise generator tests come with the model.
+       separately as an estimate. ``tests/test_model.py`` checks the model's noise generator from
+       fixed seeds: white noise gives an effective count of 20, and a known 1/f spectrum comes
+       back within 10%. Bench ``model`` prints ``snr_db`` beside ``snr_white_db``, the SNR with
+       the white part alone.
    * - 7
      - Slow, 0 C, VSTI 1.5 V, 10 nA: a limiter of 20 nA takes 150 to 280 ns to lift the trigger
        output, and a larger one makes the crowbar current cost 27 to 41 nW a pixel.
@@ -83,7 +86,9 @@ yet, the entry says so, and the item stands in ``signoff/pending``.
      - moderate
      - The model holds PD as charge against voltage, MIM plus the kit's junction law fitted at
        each corner, with the idle leakage.
-     - Comes with the model (``model.period_error_pct``), which is not built yet.
+     - Bench ``model`` at every corner prints ``period_error_pct`` at 1 nA (locked row at 5% and
+       project row ``model_period_tight`` at 2%), with the 10 nA and 100 pA errors beside it as
+       checks of shape.
 
 Second review, after the first column
 -------------------------------------
@@ -142,8 +147,9 @@ specification. Each fix went into the plan, and no limit was eased.
      - serious
      - The count outside the IP is latched on the hold edge, by the strobe that opens the
        switch, and VALID only says whether the held sample and its count are kept.
-     - The sequencer's self-checking bench with resets at every clock phase around the hold
-       edge. Not built yet; it stands in ``signoff/pending``.
+     - Bench ``seq_bench``, the sequencer with sixteen pixel models and a counter that latches on
+       the hold edge, sweeps trips in 10 ns steps from 4 us before to 0.6 us after the hold edge
+       and judges every kept read on its charge. It prints ``failures`` (locked row, 0).
    * - 13
      - 1 nA: the charge that a read adds to one ramp by leaving the follower's source high is
        taken from the next, because a reset restores PD but not the source. Adding 3,100 e- a
@@ -152,8 +158,10 @@ specification. Each fix went into the plan, and no limit was eased.
      - serious
      - The budget is set on the spread of the 20-reset total. The model carries the follower's
        source through each reset as a state.
-     - ``pixel_read`` on transistors. The model's run of the same case is not built yet and
-       stands in ``signoff/pending``.
+     - ``pixel_read`` on transistors. Bench ``model`` runs the same case on the model
+       (``read_spread_e``) and a read that covers a trip on both, and carries the spread that
+       reads at random phases leave into its noise budget. The model's spread is still below the
+       transistors', which ``signoff/pending`` records.
    * - 14
      - Slow, 0 C, VDD 3.6 V, VDDD 1.08 V, VSTI 1.5 V, 10 nA: the RST inverter turns on after the
        reset switch, and the switch opens some 10 ns after the digital hold edge. A reset 4 ns
@@ -161,7 +169,10 @@ specification. Each fix went into the plan, and no limit was eased.
      - serious
      - The capture window closes on the falling clock edge 250 ns after the hold edge, and the
        result is synchronised by 3.5 us into the slot.
-     - ``column_guard`` includes resets up to 0.3 us after the hold edge.
+     - ``column_guard`` includes resets up to 0.3 us after the hold edge. ``seq_bench`` delays
+       each trip by 20 ns to PIXRST and opens the switch 10 ns after the digital edge, and its
+       planted fault (``tests/faults/guard_closes_at_hold.patch``) closes the window at the
+       digital hold edge, which the bench must catch.
    * - 15
      - The long run spent 2,702 s in analysis with steps of at most 20 ns over about 11 ms, after
        a first attempt at 50 ns stopped at a reset with "timestep too small".
