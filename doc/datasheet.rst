@@ -1,5 +1,5 @@
-tekne-column datasheet (draft)
-==============================
+tekne-column datasheet
+======================
 
 tekne-column is a column of sixteen self-resetting pixels on IHP SG13G2, with its own bias
 reference, column load, sample-and-hold, output follower, level shifters and a row sequencer. It
@@ -17,7 +17,9 @@ analog devices are sg13_hv MOS, rppd resistors and cap_cmim capacitors.
 Figures below come from ``signoff sim`` runs of the committed design on the bench named. The
 pixel, the reference and the column load are drawn, and every bench that holds them simulates
 their extracted layouts. The sample-and-hold, the follower and the level shifters are simulated
-from their schematics. Unless a cell says otherwise, figures are from the last CI run.
+from their schematics. Figures marked model come from the real-number pixel model, fitted at each
+corner by the ``model`` bench to its own transistor runs of the extracted pixel. Unless a cell says
+otherwise, figures are from the CI run named in the README.
 
 Pins
 ----
@@ -281,11 +283,18 @@ beyond the specification.
      - ``ota_loop``, typical
      - schematic follower, extracted reference
    * - Read spread of the 20-reset total, eight read phases
-     - 2,292 e- (fast)
-     - 2,309 e-
-     - 6,820 e- (slow)
-     - at most 2,000 e- (missed, project row)
+     - 
+     - 1,174 e-
+     - 3,098 e- (slow), 2,437 e- (fast)
+     - at most 2,000 e- (project row, missed at slow and fast)
      - ``pixel_read``, every corner
+     - extracted pixel
+   * - Idle leakage into PD over its range
+     -
+     - 0.008 pA
+     - 0.146 pA (fast)
+     - at most 0.5 pA (project row)
+     - ``pixel_leak``, every corner
      - extracted pixel
    * - Swing mismatch, 20 samples
      -
@@ -295,29 +304,29 @@ beyond the specification.
      - ``pixel_swing``, typical
      - extracted pixel
    * - Effective SNR, 20 resets at 1 nA
-     - (model run pending)
-     - (model run pending)
-     - (model run pending)
+     - 67.50 dB (fast)
+     - 67.95 dB
+     - 68.94 dB (slow)
      - at least 64 dB (66 dB stretch)
-     - model
+     - ``model``, every corner
      - model
    * - Model period at 1 nA against the transistors
-     - (model run pending)
-     - (model run pending)
-     - (model run pending)
-     - within 5%
-     - model
-     - model
-   * - Sequencer setup and hold slack at 2 MHz
-     - (flow run pending)
      -
+     - 0.67%
+     - 0.92% (slow)
+     - within 5%, 2% at slow and fast (project row)
+     - ``model``, every corner
+     - model against extracted pixel
+   * - Sequencer setup and hold slack at 2 MHz, 5% derate
+     - hold 0.186 ns (fast library)
      -
+     - setup 149.39 ns (slow library)
      - at least 0 ns
-     - stock OpenROAD flow
-     - synthesised logic
+     - ``seq_flow``, stock OpenROAD flow, no routing violations
+     - routed sequencer
 
-The typical charge per reset, periods, load current, follower, settling, hold pedestal and trip
-noise come from runs of this draft's design on the same benches, not from the CI run. At typical
+The typical charge per reset, periods, load current, follower, settling and hold pedestal come
+from ``signoff sim`` runs of the same benches at typical on the committed design. At typical
 the output comes within 2 mV of its level before the hold edge about 1 us after a rising select
 edge. The hold edge then steps it up by 1.3 mV, and it moves another 0.6 mV when the row is
 released, so against the value held at the end of the slot its last crossing of the 2 mV band is
@@ -338,38 +347,81 @@ noise once per reset, by read noise once, and by what asynchronous reads leave o
 white part of the trip noise adds as the square root of N. The part below the frame rate repeats
 across the resets and adds N times.
 
+The ``model`` bench draws every term from seeded sequences over 3,200 to 4,100 frames of 20 resets
+at 1 nA a corner, and each line below is a run with that source alone. The read noise is an estimate
+from .noise on the selected pixel, the column, the sample-and-hold and the follower into 2 pF, and
+the trip noise is an estimate from .noise at the trigger's threshold. The last noise line is what
+reads at random phases leave on the total through the follower's source, on the model.
+
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 40
+   :widths: 40 15 15 15 15
 
-   * - Term, 20 resets at 1 nA
+   * - Term, 20 resets at 1 nA (model)
      - Plan
-     - Figure and source
+     - Typical
+     - Slow
+     - Fast
+   * - Charge of 20 resets
+     - 10.8 Me-
+     - 13.93 Me-
+     - 12.22 Me-
+     - 15.66 Me-
    * - Shot noise of the total
-     - 3,290 e- at 540,000 e- a reset
-     - 3,390 e- at 573,900 e- a reset, the least from ``pixel_1n``
-   * - White trip noise, each reset
-     - 0.5 mV rms
-     - 1.27 mV rms at typical (``trip_noise``, extracted pixel), 0.66 to 1.95 mV over the corners
-   * - Trip noise below the frame rate (1 to 350 Hz)
-     - 0.15 mV rms
-     - 0.045 mV rms at typical (``trip_noise``, extracted pixel)
-   * - Hold capacitor kTC, once
-     - 130 uV
-     - not simulated, 250 fF by design
-   * - Read noise, once
-     - 300 e- rms
-     - not yet measured
-   * - Read spread of the total
-     - 2,000 e- rms
-     - 2,292 to 6,820 e- (``pixel_read``, extracted pixel)
-   * - Effective SNR
-     - at least 64 dB
-     - (model run pending)
+     - 3,290 e-
+     - 3,724 e-
+     - 3,512 e-
+     - 3,962 e-
+   * - kTC at each reset
+     - 660 e-
+     - 561 e-
+     - 551 e-
+     - 579 e-
+   * - White trip noise
+     - 1,680 e-
+     - 3,611 e-
+     - 1,869 e-
+     - 4,933 e-
+   * - Trip noise below the frame rate
+     - 2,250 e-
+     - 607 e-
+     - 572 e-
+     - 620 e-
+   * - Read noise, once (.noise estimate)
+     - 300 e-
+     - 143 e-
+     - 142 e-
+     - 149 e-
+   * - Spread left by reads at random phases
+     - 2,000 e-
+     - 1,722 e-
+     - 1,447 e-
+     - 1,353 e-
+   * - Total
+     -
+     - 5,576 e-
+     - 4,366 e-
+     - 6,601 e-
+   * - Effective SNR (limit 64 dB)
+     - 67.8 dB
+     - 67.95 dB
+     - 68.94 dB
+     - 67.50 dB
+   * - SNR with the white trip part alone
+     -
+     - 68.00 dB
+     - 69.02 dB
+     - 67.54 dB
 
-Trip noise figures are estimates from .noise at a static bias on the trigger's threshold. The
-white trip noise and the read spread are both over budget, so the effective SNR of 64 dB is
-not expected to hold until the model has been run with the measured terms.
+The plan's white trip noise was 0.5 mV rms a reset, and the trigger gives 0.62 to 1.86 mV
+(``trip_noise`` and ``model``, extracted pixel), so it is the largest term after shot noise at
+typical and fast. The part below the frame rate is 0.045 mV against a plan of 0.15 mV. The model's
+read spread is below the transistors' at slow and fast (``model-read-spread`` in the open items).
+With ``pixel_read``'s figure in place of the model's read line the SNR is still above 64 dB at
+every corner: 68.2 dB at typical, 67.5 dB at slow and 67.1 dB at fast. The mean change of the total that reads leave is a gain error
+of -0.021% at typical, -0.14% at slow and -0.025% at fast (``pixel_read``). The swing spread over mismatch, sigma 4.5 mV on a swing of about 1 V
+(``pixel_swing``, typical), is a fixed-pattern gain error of about 0.45% and is not part of the
+temporal noise, since there is no trim.
 
 Read timing
 -----------
@@ -421,14 +473,17 @@ Plots
    Column line and output after two row selects, with the output's error against its held value
    (``readout``, extracted pixel).
 
+.. figure:: plot_snr.png
+
+   Effective SNR against the number of resets in a frame at 1 nA, beside the shot-noise limit of
+   the same charge (``model``, every corner, real-number model).
+
 .. figure:: plot_layouts.png
 
    Drawn layouts of the pixel strip, the column load and the reference.
 
 Each plot's title names the run and corner it was made from. ``make plots`` redraws them from the
-runs in ``build/signoff``, and fails with the command to run when a run's output is missing. The
-plot of the effective SNR against the number of resets, beside the shot-noise limit, is drawn
-into ``plot_snr.png`` once the model bench writes its table (model run pending).
+runs in ``build/signoff``, and fails with the command to run when a run's output is missing.
 
 Known limitations and open items
 --------------------------------
@@ -446,10 +501,10 @@ Known limitations and open items
      - 46.8 nW at fast, 70 C, VSTI 1.8 V against the project row of 40 nW. The trigger's crowbar
        current at 1 nA is 10.2 nA at typical against a plan of 6 nA.
    * - Read spread
-     - 2,292 to 6,820 e- against 2,000 e-. The follower's source must be held at a defined level
-       through every reset.
+     - 1,174 e- at typical, 3,098 e- at slow and 2,437 e- at fast (missed at slow and fast) against 2,000 e-, met at typical. The follower's source must be held at a defined
+       level through every reset.
    * - Trip noise
-     - 0.66 to 1.95 mV rms white against 0.5 mV, so the SNR budget must be recomputed.
+     - 0.62 to 1.86 mV rms white against the plan's 0.5 mV. The effective SNR is still met.
    * - Typical settling
      - the output's last 2 mV crossing is the hold edge at typical (2.50 us), where the row is not
        specified.
@@ -457,16 +512,17 @@ Known limitations and open items
      - RST falls in about 100 ns, slower than a standard-cell input should see, because the output
        inverter is driven from B. It needs a restoring stage.
    * - Read kick
-     - PD rises 14 to 23 mV while its row is selected on the drawn pixel.
+     - PD rises 10 to 23 mV while its row is selected on the drawn pixel (``pixel_read``).
    * - Select kick at slow
      - a select edge pulls the column line to about 0.9 V, and a bright pixel tripping during its
        read can fire up to 0.8 us late.
    * - Guard cost
      - a reset pulse still high at the select edge costs a slot, and with pulses of 0.6 to 1.0 us
        a reset just after a hold edge can cost two.
-   * - Model
-     - the real-number pixel and readout model is not built, so the effective SNR and the model's
-       period agreement have no figure.
-   * - Sequencer
-     - its self-checking bench, its reset test and its run through the stock OpenROAD flow are not
-       built yet. It runs only inside the column benches.
+   * - Model read spread
+     - the model's run of ``pixel_read``'s case gives 1,381 e- at typical, 1,145 e- at slow, 614 e- at fast against the transistors' 1,174 e- at typical, 3,098 e- at slow and 2,437 e- at fast (missed at slow and fast). It
+       matches a read that covers a trip within 9% on the ramp after it, but lacks a loss of about
+       480 e- a read at slow, and its trip delay under a read is off at slow and fast.
+   * - Sequencer bench
+     - it runs the model with the typical parameter file and its noise off, and judges each kept
+       read on its charge within 15,000 e-, because the model couples the read kick into PD.

@@ -843,8 +843,8 @@ Model lost trips with long steps
     The noise runs let the model take steps of 0.5 us. A select edge could move PD to just above
     the threshold while the main loop still waited for its next step, and the main loop then took
     the trip and the release at the same instant. The pulse on ``rst`` had no width, so the
-    testbench missed the reset and a frame seemed one reset short. With a 0.9/1.5 um follower this
-    gave an SNR of 40 dB that was not the pixel's. A second process now takes the steps that a
+    testbench missed the reset and a frame seemed one reset short. At typical this gave an SNR of
+    40 dB that was not the pixel's (``model``, typical). A second process now takes the steps that a
     select edge makes necessary before the main loop's next one, and no period of a 1 s run is
     longer than 115 us.
 

@@ -211,11 +211,9 @@ takes about three and a half minutes on two cores.
 Figures
 -------
 
-All figures below are from ``signoff sim signoff/column.toml model`` on the extracted pixel,
-bias core and column load, with the sample-and-hold, OTA and level shifters from their schematics.
-The transistors' figures come from the ``pixel_read`` bench on the extracted pixel, at typical
-from a run of ``signoff sim`` and at slow and fast from the CI run. The typical figure moves with
-the steps that ngspice takes (1,714 to 2,309 e- in earlier runs).
+All figures below are from the ``model`` and ``pixel_read`` benches of a CI run (``.ci/run`` in a
+fresh clone, 1,478 s), on the extracted pixel, bias core and column load, with the sample-and-hold,
+OTA and level shifters from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -225,7 +223,7 @@ the steps that ngspice takes (1,714 to 2,309 e- in earlier runs).
      - Slow
      - Fast
    * - period at 1 nA, transistors (us)
-     - 110.81
+     - 110.82
      - 97.03
      - 125.03
    * - ``period_error_pct`` (limit 5, project row 2 at slow and fast)
@@ -237,17 +235,17 @@ the steps that ngspice takes (1,714 to 2,309 e- in earlier runs).
      - 0.03
      - 0.50
    * - ``period_error_100p_pct``
-     - 0.93
-     - 1.27
+     - 0.94
+     - 1.26
      - 0.54
    * - charge of 20 resets (e-)
-     - 13,925,980
-     - 12,222,888
-     - 15,659,185
+     - 13,926,061
+     - 12,222,905
+     - 15,659,344
    * - shot noise (e-)
-     - 3,743
-     - 3,528
-     - 3,987
+     - 3,724
+     - 3,512
+     - 3,962
    * - kTC (e-)
      - 561
      - 551
@@ -265,21 +263,21 @@ the steps that ngspice takes (1,714 to 2,309 e- in earlier runs).
      - 142
      - 149
    * - spread left by reads at random phases (e-)
-     - 1,715
-     - 1,482
-     - 1,354
+     - 1,722
+     - 1,447
+     - 1,353
    * - total noise (e-)
-     - 5,445
-     - 4,345
-     - 6,639
+     - 5,576
+     - 4,366
+     - 6,601
    * - ``snr_db`` (limit 64, stretch 66)
-     - 68.16
-     - 68.98
-     - 67.45
+     - 67.95
+     - 68.94
+     - 67.50
    * - ``snr_white_db``
-     - 68.21
-     - 69.06
-     - 67.49
+     - 68.00
+     - 69.02
+     - 67.54
    * - ``reset_hold`` (us)
      - 0.12
      - 0.14
@@ -295,15 +293,15 @@ the steps that ngspice takes (1,714 to 2,309 e- in earlier runs).
    * - ``read_spread_e``, model
      - 1,381
      - 1,145
-     - 613
+     - 614
    * - ``pixel_read.read_spread_e``, transistors
-     - 1,973
-     - 6,820
-     - 2,292
+     - 1,174
+     - 3,098
+     - 2,437
    * - ``read_gain_pct``, model / transistors
-     - -0.002 / -0.025
-     - 0.002 / -0.145
-     - -0.006 / -0.016
+     - -0.002 / -0.021
+     - 0.002 / -0.140
+     - -0.006 / -0.025
 
 The white trip noise is the largest term after shot noise at typical and fast, where
 ``trip_noise`` gives 1.27 mV and 1.86 mV against the plan's 0.5 mV (0.62 mV at slow). The SNR meets
@@ -319,24 +317,11 @@ at fast against 0.35 us and 0.37 us at slow against 0.86 us, so the delay that a
 trip is not yet right at the process ends.
 
 ``read_spread_e`` counts how many of the eight phases meet such resets in one frame, so it depends
-on how the period beats against the 64 us of the reads. At slow the transistors' period in
-``pixel_read`` is 96.46 us, close to one and a half read periods, and the read at 52 us meets six
-trips in a row. The model's period is 0.9% longer and misses that run, and it also lacks a loss of
-about 480 e- a read that the transistors show at slow. The model's read spread is therefore 30% low
-at typical, 73% low at fast and 83% low at slow. With its current set to give the period of
-``pixel_read``, the model gives 705, 1,446 and 2,220 e- at typical, slow and fast. With the
-transistors' read spread in place of the model's read phase line, the SNR would be 68.0 dB at
-typical, 63.7 dB at slow and 67.1 dB at fast, so the slow corner would miss its limit by the read
-spread alone.
-
-Tests
------
-
-``tests/test_model.py`` runs the noise generator's top, ``build/model/pixel_noise_tb``, and the
-model's top on the files in ``tests/cases``. White noise gives an effective count of 18 to 22 over
-20 draws, the 1/f density is within 10% of K / f from 3 to 300 Hz, and the sum of 20 draws of 1/f
-noise 100 us apart grows by more than 200 in variance. The model must stop on a missing parameter
-file, a value written with its unit, an unknown name, a missing name and a repeated name. The fits
-in ``measure/model_fit.py`` are checked on known answers and on input that must be refused. The
-hold's fit must find holds of 0.15 and 0.3 us on a synthetic reset within 20 ns, and must refuse a
-PD that moved the wrong way, a waveform with a gap and a reversed time axis.
+on how the period beats against the 64 us of the reads. The model's read spread is 18% above the
+transistors' at typical, and 63% and 75% below them at slow and fast. At slow it lacks a loss of
+about 480 e- a read that the transistors show (``read_gain_pct``), and at slow and fast its delay of
+a covered trip is off. The transistor figures above come from ``pixel_read`` with gmin at 1e-15 S.
+With the 1e-12 S that the bench had before they were 1,973, 6,809 and 2,292 e-, and the model was
+compared with those while it was fitted (``doc/design_notes.rst``). With the transistors' read
+spread in place of the model's read phase line, the SNR would be 68.2 dB at typical, 67.5 dB at
+slow and 67.1 dB at fast.

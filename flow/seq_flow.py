@@ -67,6 +67,8 @@ def slacks(text):
 
 
 def main():
+    # give way to the column's long run, which shares the machine in CI
+    os.nice(10)
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build")) / "flow"
     work.mkdir(parents=True, exist_ok=True)
     for lib in (SLOW_LIB, FAST_LIB):

@@ -27,8 +27,10 @@ same runs that `signoff run` makes in CI. Each says whether it was simulated fro
 from an extracted layout. The bias reference and the column load are drawn, so every bench that
 holds them simulates their extracted netlists. The pixel is drawn at the column's 15 um by 20 um
 pitch, and the column's benches and `signoff/pixel_strip.toml` both simulate it extracted. The
-sample-and-hold, the OTA follower and the level shifters are simulated from their schematics. The
-real-number model does not exist yet, so no figure comes from it. Limits are the specification's, and project rows are marked.
+sample-and-hold, the OTA follower and the level shifters are simulated from their schematics.
+Figures marked model come from the real-number pixel model (`model/pixel_model.sv`, described in
+`doc/model.rst`), which the `model` bench fits at each corner to its own transistor runs of the
+extracted pixel. Limits are the specification's, and project rows are marked.
 
 | Figure | Value | Limit | Netlist | Bench and corners |
 |---|---|---|---|---|
@@ -43,8 +45,16 @@ real-number model does not exist yet, so no figure comes from it. Limits are the
 | Reset dead time at 10 nA | 153 to 174 ns | at most 200 ns | extracted pixel | `pixel_10n`, fast, 0 and 70 C, VSTI 1.5 and 1.8 V |
 | Reset dead time at 10 nA | 184 to 219 ns (missed at VSTI 1.5 V) | at most 200 ns | extracted pixel | `pixel_10n`, typical, 0 and 70 C, VSTI 1.5 and 1.8 V |
 | Reset dead time at 10 nA | 216 to 290 ns (missed) | at most 200 ns | extracted pixel | `pixel_10n`, slow, 0 and 70 C, VSTI 1.5 and 1.8 V |
-| Read spread of the 20-reset total, eight read phases | 2,292 to 6,820 e- (missed) | at most 2,000 e- (project row) | extracted pixel | `pixel_read`, every corner |
-| Read spread of the 20-reset total, eight read phases | 1,122 e-, 1,749 e- and 2,535 e- (missed at fast) | at most 2,000 e- (project row) | schematic pixel | `pixel_read`, typical, slow and fast (runs made while the follower was sized) |
+| Read spread of the 20-reset total, eight read phases | 1,174 e- at typical, 3,098 e- at slow and 2,437 e- at fast (missed at slow and fast) | at most 2,000 e- (project row) | extracted pixel | `pixel_read`, every corner |
+| Effective SNR, 20 resets at 1 nA | 67.95 dB at typical, 68.94 dB at slow, 67.50 dB at fast | at least 64 dB (66 dB stretch) | model | `model`, every corner |
+| Model's reset period at 1 nA against the transistors | 0.67% at typical, 0.92% at slow, 0.33% at fast | within 5%, and 2% at slow and fast (project row) | model against extracted pixel | `model`, every corner |
+| Model's read spread, the case of `pixel_read` | 1,381 e- at typical, 1,145 e- at slow, 614 e- at fast | none (beside `pixel_read`) | model | `model`, every corner |
+| Sequencer bench failures, trips swept from 4 us before to 0.6 us after the hold edge | 0 (158,631 checks over 174 frames, 2,784 kept reads and 835 repeats) | 0 | RTL and pixel model | `seq_bench`, no analog corner |
+| Unknown sequencer outputs after reset | 0 (560 samples of every output) | 0 | RTL in Icarus | `seq_reset`, no analog corner |
+| Routing violations in the stock flow at 2 MHz | 0 | 0 | routed sequencer | `seq_flow`, slow and fast libraries |
+| Worst setup and hold slack with a 5% derate | setup 149.39 ns (slow library), hold 0.186 ns (fast library) | at least 0 ns | routed sequencer | `seq_flow`, slow and fast libraries |
+| Idle leakage into PD over its range | 0.146 pA at fast, 0.008 pA at typical | at most 0.5 pA (project row) | extracted pixel | `pixel_leak`, every corner |
+| PD's slope at 10 pA against I / C(V) | -0.21% to 0.07% | within 2% (project row) | extracted pixel | `pixel_slope`, every corner |
 | Column load current | 0.81 to 1.24 uA | 0.65 to 1.35 uA | extracted reference and load | `bias`, every corner, 0 and 70 C |
 | Column load current, 20 mismatch samples | 0.95 to 1.01 uA, sigma 0.016 uA | 0.65 to 1.35 uA (project row) | extracted reference and load | `bias`, typical |
 | Reference start-up from zero current | 1.3 to 4.2 us | at most 50 us | extracted reference and load | `bias_startup`, every corner, 0 and 70 C |
@@ -54,9 +64,10 @@ real-number model does not exist yet, so no figure comes from it. Limits are the
 
 Unless a row says otherwise, the figures come from the CI run of the committed design (`.ci/run`
 in a fresh clone), which ended with `signoff/bias_core.toml`, `signoff/mirror_bank.toml` and
-`signoff/pixel_strip.toml` at SIGNOFF PASS and `signoff/column.toml` at SIGNOFF OPEN in 1,086 s on
-8 cores. The read spread at typical was 2,309 e- in that run, where one of its nine phases had to
-run at 20 ns steps, and 1,714 e- in an earlier run with every phase at 20 ns.
+`signoff/pixel_strip.toml` at SIGNOFF PASS and `signoff/column.toml` at SIGNOFF OPEN in 1,478 s on
+8 cores, with every planted fault caught. The model's noise budget, its comparison with the
+transistors and the sequencer's timing are described in `doc/model.rst` and `doc/sequencer.rst`,
+and `doc/datasheet.rst` gathers the figures in the form of a datasheet.
 
 Every pixel bench loads the reset output RST with 50 fF of wire and one standard-cell input. On
 the extracted pixel the RST pulse is 0.57 to 0.96 us wide (`column`, every corner). In the short,
@@ -73,18 +84,19 @@ pixel strips placed side by side at 15 um were clean in the kit's DRC decks too 
 | pixel | 15 um by 20 um | 49.3 fF | `doc/layout_pixel_strip.png` (four pixels) |
 
 The long run (`column_long`, typical) takes steps of up to 2 us, paced with breakpoints around
-every predicted reset and over the frame. In CI it spent 686.5 s in ngspice's analysis for 69,570
+every predicted reset and over the frame. In CI it spent 708.7 s in ngspice's analysis for 69,570
 accepted steps, against an aim of 10 minutes, within its bench limit of 15 minutes. CI runs every
-configuration but the column's at a lower priority, and the column's other long benches lower
-their own, so that the long run keeps a core. Every run prints its accepted time steps beside its analysis time. Corner crossings are
+configuration but the column's at a lower priority, and the column's other long benches, the
+model bench and the flow lower their own, so that the long run keeps a core. Every run prints its accepted time steps beside its analysis time. Corner crossings are
 recorded in `doc/crossings.rst`. What is not met or not built yet is listed, with its reason, in
 `signoff/pending`.
 
 ## Getting started
 
 The project needs the tools of the chip machine image on its PATH: ngspice with d_cosim,
-xschem, Magic, KLayout, Icarus Verilog, Verilator and the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
-project's sign-off tool. Python packages are pinned in `requirements.txt` and installed into
+xschem, Magic, KLayout, Icarus Verilog, Verilator, the OpenROAD flow scripts under `$FLOW_HOME`
+(default `/opt/orfs/flow`) and the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's
+sign-off tool. Python packages are pinned in `requirements.txt` and installed into
 `build/venv` by the Makefile.
 
 Run the main job, the short whole-column run at the typical corner, which prints each pixel's
@@ -96,7 +108,8 @@ Run the tests:
 
     make test
 
-`make review` repeats the design review's own runs, and `make crossings` the corner crossings
+`make plots` redraws the datasheet's plots from the runs left in `build/signoff`, `make review`
+repeats the design review's own runs, and `make crossings` the corner crossings
 outside CI (`make -k crossings` runs every one of them and reports each failure).
 `signoff run signoff/column.toml` judges every row of the specification at every corner. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
@@ -110,8 +123,10 @@ failed stands in `signoff/pending`. CI (`.ci/run`) builds everything, runs the t
 | `xschem/` | leaf cells: pixel, bias_core, mirror_bank, sample_hold, ota_follower, level_shifter |
 | `spice/column.spice` | the column: sixteen pixels, the readout and bias blocks, estimated wire loads |
 | `rtl/readout_seq.sv` | the row and hold sequencer |
-| `benches/` | ngspice decks, one for each figure, and the whole-column bench driver |
+| `model/` | the real-number pixel model and its testbench tops, under Verilator |
+| `flow/` | the sequencer through the stock OpenROAD flow, and its timing script |
+| `benches/` | ngspice decks, one for each figure, the whole-column and model bench drivers, and the sequencer's benches in `benches/seq/` |
 | `measure/` | reset-train and read measurements on ngspice raw files |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `layout/` | Magic scripts of the drawn blocks: bias_core, mirror_bank, the pixel and a four-pixel strip |
-| `doc/` | the design review table, the design notes, the corner crossings and pictures of the layouts |
+| `doc/` | the datasheet, the model and sequencer notes, the design review table, the design notes, the corner crossings, the plots and pictures of the layouts |
