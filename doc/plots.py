@@ -11,7 +11,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.image as mpimg  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
-from matplotlib.ticker import ScalarFormatter  # noqa: E402
+from matplotlib.ticker import FuncFormatter  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -213,7 +213,7 @@ def snr():
     axis.set_xlabel("resets in a frame")
     axis.set_ylabel("effective SNR (dB)")
     axis.legend(loc="lower right", fontsize=6)
-    axis.xaxis.set_major_formatter(ScalarFormatter())
+    axis.xaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
     axis.set_title(f"Effective SNR against resets at 1 nA, {tables[0].parent.parent.name} bench, real-number model",
                    fontsize=8)
     figure.tight_layout()
