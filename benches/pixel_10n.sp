@@ -40,6 +40,11 @@ xcellref seen_ref rst_ref vddd 0 sg13g2_inv_1
 xdref refpd 0 ddnwpsub l=8u w=8u
 vref refpd 0 dc {vsti}
 
+* copy of the pixel's limiter MLIM (2.2/5 um) held in saturation on the same VLIM, which gives
+* the limiter's plateau current at this condition
+vplateau plateau 0 dc {vsti-0.6}
+xplateau plateau vlim vsti vsti sg13_hv_pmos w=2.2u l=5u
+
 .ic v(pd)=0.75 v(xdut.a)=0 v(xdut.b)={vsti} v(xdut.rst_n)={vdd}
 
 .control
@@ -51,6 +56,9 @@ meas dc vth find v(refpd) when v(xref.a)=0.6 rise=1
 set vtrip = "$&vth"
 let trip_mv = vth * 1e3
 echo "trip_mv = $&trip_mv"
+meas dc plateau find i(vplateau) at=1.2
+let plateau_na = abs(plateau) * 1e9
+echo "plateau_na = $&plateau_na"
 alter iph dc = 10n
 
 save v(pd) v(xdut.a) v(rst_dut) v(vddd)
