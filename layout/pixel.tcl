@@ -7,19 +7,19 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # Device sizes, as in xschem/pixel.sch
 set sizes {
-    MLIM {w 2 l 8}
+    MLIM {w 2.2 l 5}
     MBYP {w 0.5 l 0.45}
-    MP1 {w 0.3 l 5}
-    MN1 {w 0.5 l 2}
+    MP1 {w 0.3 l 2.5}
+    MN1 {w 0.5 l 1}
     MP3A {w 0.3 l 8}
     MP3B {w 0.3 l 8}
     MN3 {w 0.3 l 0.45}
     MNR {w 0.3 l 0.45}
     MPR {w 1 l 8}
-    MRS {w 0.5 l 0.45}
+    MRS {w 1 l 0.45}
     MSF {w 0.3 l 0.75}
     MSEL {w 4 l 0.45}
-    MOP {w 0.5 l 0.45}
+    MOP {w 1 l 0.45}
     MON {w 0.3 l 0.45}
     C1 {w 6.7 l 6.7}
     C2 {w 3 l 3}
@@ -33,9 +33,16 @@ set width 15.0
 set height 20.0
 set window {0.5 0.5 8.5 8.5}
 
-# Metal4 lines through the strip, right of the photodiode window. The gap between VRP and VDD
-# holds C2's top-plate via stack.
-set line_x [dict create VSS 9.0 VSTI 9.6 VLIM 10.2 VRP 10.8 VDD 13.2 COL 13.8 VDDD 14.4]
+# Metal4 lines through the strip, right of the photodiode window. VSS keeps 0.23 um from
+# the metal4 landing of the pixel's own RST at the window's edge.
+set line_x [dict create VSS 9.1 VSTI 9.7 VLIM 10.3 VRP 10.9 VDD 13.2 COL 13.8 VDDD 14.4]
+
+# RST tracks on metal5 beside the window, position 0 nearest to it
+set track_x0 8.62
+set track_pitch 0.41
+set tracks 16
+set jog_y0 13.55
+set jog_pitch 0.42
 
 # Wells are painted over what they hold, grown by 0.62 um
 set well_content [dict create]
@@ -48,13 +55,12 @@ proc hold {well x1 y1 x2 y2} {
 # MLIM and the two halves of MP3 stand upright on one VLIM gate band.
 set band_y 1.52
 set mlim [mos p v 9.2 $band_y [size MLIM w] [size MLIM l]]
-set mp3a [mos p v 11.6 $band_y [size MP3A w] [size MP3A l]]
+set mp3a [mos p v 11.7 $band_y [size MP3A w] [size MP3A l]]
 set mp3b [mos p v 12.3 $band_y [size MP3B w] [size MP3B l]]
-set band_top [expr {$band_y + 0.68 + [size MLIM l]}]
+set band_top [expr {$band_y + 0.68 + [size MP3A l]}]
 set gate_y1 [expr {$band_y + 0.34}]
-set gate_y2 [expr {$gate_y1 + [size MLIM l]}]
-rect poly 11.2 $gate_y1 11.6 $gate_y2
-rect poly 11.9 $gate_y1 12.3 $gate_y2
+rect poly [expr {9.2 + [size MLIM w]}] $gate_y1 11.7 [expr {$gate_y1 + [size MLIM l]}]
+rect poly 12.0 $gate_y1 12.3 [expr {$gate_y1 + [size MP3A l]}]
 polycon 8.98 5.0
 rect poly 8.98 4.85 9.2 5.15
 hold VSTI 9.2 $band_y 12.6 $band_top
@@ -72,14 +78,15 @@ set mrs [mos p h 10.6 $row_y [size MRS w] [size MRS l]]
 set row_top [expr {$row_y + max([size MBYP w], [size MRS w])}]
 hold VSTI 9.2 $row_y [expr {10.6 + 0.68 + [size MRS l]}] $row_top
 set gate_pad_y [expr {$row_top + 0.22}]
-foreach device [list $mbyp $mrs] {
+foreach device [list $mbyp $mrs] name {MBYP MRS} {
     lassign [lindex $device 2] gx gy
     polycon $gx $gate_pad_y
-    rect poly [expr {$gx - 0.15}] $row_top [expr {$gx + 0.15}] $gate_pad_y
+    rect poly [expr {$gx - 0.15}] [expr {$row_y + [size $name w]}] [expr {$gx + 0.15}] $gate_pad_y
 }
 
-# MP1 upright at the right, VT at the bottom and A at the top
-set mp1_y 7.39
+# MP1 upright at the right, VT at the bottom and A at the top, its top kept where the
+# A strap is nearest
+set mp1_y [expr {13.07 - 0.68 - [size MP1 l]}]
 set mp1 [mos p v 13.18 $mp1_y [size MP1 w] [size MP1 l]]
 set mp1_top [expr {$mp1_y + 0.68 + [size MP1 l]}]
 set mp1_gate_y [lindex $mp1 2 1]
@@ -97,8 +104,8 @@ foreach {name} {MN3 MNR} {
         error "MN3 and MNR share one diffusion and must have the same size"
     }
 }
-set mn1 [mos n h 9.6 [expr {$nrow_y - [size MN1 w] / 2.0}] [size MN1 w] [size MN1 l]]
-set mn3r [mos n h 12.5 [expr {$nrow_y - [size MN3 w] / 2.0}] [size MN3 w] [size MN3 l] 2]
+set mn1 [mos n h 11.0 [expr {$nrow_y - [size MN1 w] / 2.0}] [size MN1 w] [size MN1 l]]
+set mn3r [mos n h 12.95 [expr {$nrow_y - [size MN3 w] / 2.0}] [size MN3 w] [size MN3 l] 2]
 set mon [mos n h 6.9 [expr {$nrow_y - [size MON w] / 2.0}] [size MON w] [size MON l]]
 tap p 6.40 $nrow_y 0.25
 
@@ -114,7 +121,7 @@ polycon {*}$a_pad
 
 # gate pads below MN1 and MON
 set mn1_pad_y [expr {$nrow_y - [size MN1 w] / 2.0 - 0.3}]
-set mn1_pad_x 11.58
+set mn1_pad_x 11.95
 polycon $mn1_pad_x $mn1_pad_y
 rect poly [expr {$mn1_pad_x - 0.15}] $mn1_pad_y [expr {$mn1_pad_x + 0.15}] [expr {$nrow_y - [size MN1 w] / 2.0}]
 set mon_gate_x [lindex $mon 2 0]
@@ -167,14 +174,24 @@ polycon {*}$msf_gate
 rect poly $msf_right [expr {[lindex $msf_gate 1] - 0.15}] [lindex $msf_gate 0] [expr {[lindex $msf_gate 1] + 0.15}]
 wire metal1 0.16 1.70 9.40 [lindex $msf 0 0] [lindex $msf 0 1]
 
-# VDDD well: MOP upright over its tap, the gate pad on the left
+# VDDD well: MOP upright over its tap as two fingers on one drain, so that the well keeps
+# 1.8 um from the VSTI well. The gate strap and pad are on the left.
 tap n 5.74 9.40
-set mop [mos p v 5.56 9.79 [size MOP w] [size MOP l]]
-set mop_top [expr {9.79 + 0.68 + [size MOP l]}]
-hold VDDD 5.56 9.22 [expr {5.56 + [size MOP w]}] $mop_top
-set mop_gate [list 5.28 [lindex $mop 2 1]]
+set mop_finger [expr {[size MOP w] / 2.0}]
+set mop [mos p v 5.56 9.79 $mop_finger [size MOP l] 2]
+set mop_top [expr {9.79 + 0.68 + 2 * [size MOP l] + 0.38}]
+hold VDDD 5.56 9.22 [expr {5.56 + $mop_finger}] $mop_top
+set mop_gate [list 5.2 [lindex $mop 1 1]]
+rect poly 5.05 [expr {9.79 + 0.34}] 5.38 [expr {9.79 + 0.34 + 2 * [size MOP l] + 0.38}]
 polycon {*}$mop_gate
 wire metal1 0.16 5.74 9.40 [lindex $mop 0 0] [lindex $mop 0 1]
+wire metal1 0.16 {*}[lindex $mop 0] 6.45 [lindex $mop 0 1] 6.45 [lindex $mop 2 1] {*}[lindex $mop 2]
+
+# Thick oxide over the gap between MRS and MN1, which its generated shape leaves as a notch
+box values 10.5 11.0 12.9 14.2
+units internal
+property MASKHINTS_THKOX [box values]
+units microns
 
 dict for {net boxes} $well_content {
     set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
@@ -205,7 +222,7 @@ proc to_line {net x y} {
 }
 
 # VSTI
-stack 9.6 $vsti_bottom
+stack [dict get $line_x VSTI] $vsti_bottom
 lassign [lindex $mrs 0] vsti_x vsti_row
 lassign [lindex $mp3a 1] mp3a_x mp3a_top
 wire metal1 0.16 [lindex $mbyp 1 0] $vsti_row $vsti_x $vsti_row
@@ -216,15 +233,16 @@ stack 13.3 6.5 1 3
 to_line VSTI 13.3 6.5
 
 # VLIM
-wire metal1 0.2 8.98 5.0 10.2 5.0
-stack 10.2 5.0
+set vlim_x [dict get $line_x VLIM]
+wire metal1 0.2 8.98 5.0 $vlim_x 5.0
+stack $vlim_x 5.0
 
 # VT
 wire metal1 0.16 [lindex $mbyp 0 0] $vt_y [lindex $mbyp 0 0] [lindex $mbyp 0 1]
 lassign [lindex $mp1 0] mp1_x mp1_vt
-via1 9.8 $vt_y
+via1 11.0 $vt_y
 via1 $mp1_x $mp1_vt
-wire metal2 0.2 9.8 $vt_y 9.8 $mp1_vt $mp1_x $mp1_vt
+wire metal2 0.2 11.0 $vt_y $mp1_x $vt_y $mp1_x $mp1_vt
 
 # A
 lassign [lindex $mp1 1] mp1_x mp1_a
@@ -237,8 +255,9 @@ lassign [lindex $mrs 1] pd_x pd_row
 via1 $pd_x $pd_row
 wire metal2 0.3 $pd_x $pd_row $pd_x $pd_y
 via2 $pd_x $pd_y
-wire metal2 0.2 $pd_x $pd_y $pd_x $mn1_pad_y
-via1 $pd_x $mn1_pad_y
+wire metal2 0.3 $pd_x $pd_y $mn1_pad_x $pd_y
+wire metal2 0.2 $mn1_pad_x $pd_y $mn1_pad_x $mn1_pad_y
+via1 $mn1_pad_x $mn1_pad_y
 via1 13.7 $mp1_gate_y
 wire metal2 0.2 13.7 $mp1_gate_y 13.7 $pd_y
 via2 13.7 $pd_y
@@ -247,18 +266,19 @@ wire metal2 0.2 {*}$msf_gate [lindex $msf_gate 0] $pd_y
 via2 [lindex $msf_gate 0] $pd_y
 wire metal3 0.2 [lindex $msf_gate 0] $pd_y 13.7 $pd_y
 
-# B, from MP3B to the output inverter
-set b_y 12.4
-set b_drops [list [lindex $mp3b 1] [list [lindex $mbyp 2 0] $gate_pad_y] [lindex $mn3r 0] \
-    [list $mon_gate_x $mon_pad_y] $mop_gate]
-set b_end [lindex $mn3r 0 0]
-foreach point $b_drops {
-    lassign $point bx by
-    via1 $bx $by
-    wire metal2 0.2 $bx $by $bx $b_y
-    via2 $bx $b_y
-}
-wire metal3 0.2 [lindex $mop_gate 0] $b_y $b_end $b_y
+# B, from MP3B and MN3 to the bypass gate
+set b_y 12.35
+lassign [lindex $mp3b 1] mp3b_x mp3b_top
+lassign [lindex $mn3r 2] mn3_x
+via1 $mp3b_x $mp3b_top
+via1 $mn3_x $nrow_y
+wire metal2 0.2 $mp3b_x $mp3b_top $mp3b_x $b_y $mn3_x $b_y $mn3_x $nrow_y
+via2 $mn3_x $b_y
+set mbyp_gate [list [lindex $mbyp 2 0] $gate_pad_y]
+via1 {*}$mbyp_gate
+wire metal2 0.2 {*}$mbyp_gate [lindex $mbyp_gate 0] $b_y
+via2 [lindex $mbyp_gate 0] $b_y
+wire metal3 0.2 [lindex $mbyp_gate 0] $b_y $mn3_x $b_y
 
 # VSS
 set vss_y 13.6
@@ -274,7 +294,8 @@ foreach point $vss_drops {
 wire metal3 0.2 [lindex $msf 1 0] $vss_y [lindex $mn3r 1 0] $vss_y
 via3 [dict get $line_x VSS] $vss_y
 
-# RST_N, from MPR's drain down to MRS's gate
+# RST_N, from MPR's drain down to MRS's gate, with a lane over to MNR, MON and MOP
+set rst_n_y 15.0
 set rst_n_x [lindex $mpr 1 0]
 lassign [lindex $mrs 2] mrs_gate_x
 set rst_n_low [expr {$gate_pad_y + 0.23}]
@@ -282,19 +303,54 @@ wire metal1 0.2 $mrs_gate_x $gate_pad_y $mrs_gate_x $rst_n_low $rst_n_x $rst_n_l
 via1 $rst_n_x $rst_n_low
 via1 $rst_n_x [lindex $mpr 1 1]
 wire metal2 0.2 $rst_n_x $rst_n_low $rst_n_x [lindex $mpr 1 1]
+via2 $rst_n_x $rst_n_y
+lassign [lindex $mn3r 0] mnr_x
+via1 $mnr_x $nrow_y
+wire metal2 0.3 $mnr_x $nrow_y $mnr_x $rst_n_y
+via2 $mnr_x $rst_n_y
+set mon_gate [list $mon_gate_x $mon_pad_y]
+via1 {*}$mon_gate
+wire metal2 0.2 {*}$mon_gate $mon_gate_x $rst_n_y
+via2 $mon_gate_x $rst_n_y
+lassign $mop_gate mop_gate_x mop_gate_y
+via1 {*}$mop_gate
+wire metal2 0.2 {*}$mop_gate $mop_gate_x $rst_n_y
+via2 $mop_gate_x $rst_n_y
+wire metal3 0.2 $mop_gate_x $rst_n_y $mnr_x $rst_n_y
 
-# RST out to the left edge
-set rst_y 14.25
-lassign [lindex $mon 1] mon_rst_x
-wire metal1 0.2 $mon_rst_x $nrow_y 8.4 $nrow_y
-via1 8.4 $nrow_y
-wire metal2 0.3 8.4 $nrow_y 8.4 $rst_y
-via2 8.4 $rst_y
+# RST from the inverter to track 0. The metal4 landing is only 0.2 um wide, so it keeps
+# clear of the VSS line.
+set rst_y 12.85
+set track0_top [expr {$rst_y + 0.3}]
 lassign [lindex $mop 1] mop_rst_x mop_rst_y
 via1 $mop_rst_x $mop_rst_y
 wire metal2 0.2 $mop_rst_x $mop_rst_y $mop_rst_x $rst_y
 via2 $mop_rst_x $rst_y
-wire metal3 0.2 0.1 $rst_y 8.4 $rst_y
+lassign [lindex $mon 1] mon_rst_x
+wire metal1 0.2 $mon_rst_x $nrow_y 8.3 $nrow_y
+via1 8.3 $nrow_y
+wire metal2 0.2 8.3 $nrow_y 8.3 $rst_y
+via2 8.3 $rst_y
+wire metal3 0.2 $mop_rst_x $rst_y $track_x0 $rst_y
+square metal3 $track_x0 $rst_y 0.2
+rect metal4 [expr {$track_x0 - 0.1}] [expr {$rst_y - 0.45}] [expr {$track_x0 + 0.1}] $track0_top
+square via3 $track_x0 $rst_y 0.1
+square via4 $track_x0 $rst_y 0.1
+
+# RST bundle. Track i enters at the top on position i and leaves at the bottom on
+# position i + 1; the jogs climb so that each one clears the next track.
+rect metal5 [expr {$track_x0 - 0.1}] 0 [expr {$track_x0 + 0.1}] $track0_top
+for {set i 0} {$i < $tracks - 1} {incr i} {
+    set x1 [expr {$track_x0 + $i * $track_pitch}]
+    set x2 [expr {$x1 + $track_pitch}]
+    set yj [expr {$jog_y0 + $i * $jog_pitch}]
+    rect metal5 [expr {$x1 - 0.1}] [expr {$yj - 0.1}] [expr {$x1 + 0.1}] $height
+    rect metal5 [expr {$x1 - 0.1}] [expr {$yj - 0.1}] [expr {$x2 + 0.1}] [expr {$yj + 0.1}]
+    rect metal5 [expr {$x2 - 0.1}] 0 [expr {$x2 + 0.1}] [expr {$yj + 0.1}]
+}
+if {$jog_y0 - 0.1 < $track0_top + 0.21 || $jog_y0 + ($tracks - 2) * $jog_pitch + 0.1 > $height - 0.21} {
+    error "RST jogs do not fit between the landing and the top edge"
+}
 
 # VDDD
 via1 5.74 9.40
@@ -314,12 +370,12 @@ wire metal2 0.2 $src_x 16.5 $src_x $src_y
 via2 $src_x $src_y
 wire metal3 0.2 1.2 $src_y $src_x $src_y
 
-# RSEL_N out to the left edge
+# RSEL_N across the whole pixel, so that rows join when columns abut
 set rsel_lane 16.9
 via1 $col_x $rsel_y
 wire metal2 0.2 $col_x $rsel_y $col_x $rsel_lane
 via2 $col_x $rsel_lane
-wire metal3 0.2 0.1 $rsel_lane $col_x $rsel_lane
+rect metal3 0 [expr {$rsel_lane - 0.1}] $width [expr {$rsel_lane + 0.1}]
 
 # COL
 stack $col_x 17.65 1 3
@@ -338,7 +394,7 @@ wire metal2 0.2 $vdd_x $vdd_y $vdd_x 18.7
 via2 $vdd_x 18.7
 to_line VDD $vdd_x 18.7
 
-# MIM capacitors over the devices, plates on VSS
+# MIM capacitors above the window, plates on VSS
 proc place {gen name x y params} {
     box values 0 0 0 0
     magic::gencell sg13g2::$gen $name {*}[dict merge [sg13g2::${gen}_defaults] $params]
@@ -352,31 +408,30 @@ proc place {gen name x y params} {
     select clear
     return [list $x $y [expr {$x + $box_w}] [expr {$y + $box_h}]]
 }
-set c1_box [place cap_cmim C1 0.3 11.8 [dict merge {doports 0} [dict get $sizes C1]]]
-set c2_box [place cap_cmim C2 10.2 15.55 [dict merge {doports 0} [dict get $sizes C2]]]
-rect metal5 [lindex $c1_box 2] 16.0 [lindex $c2_box 0] 19.5
-via4 [dict get $line_x VSS] 17.5
 
-# Top plates on TopMetal1 down past the plate to a Metal5 island, then to metal3
-proc top_plate {box} {
-    set cx [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}]
-    set cy [expr {([lindex $box 1] + [lindex $box 3]) / 2.0}]
-    set iy [expr {[lindex $box 1] - 0.65}]
-    rect metal6 [expr {$cx - 0.82}] [expr {$iy - 0.8}] [expr {$cx + 0.82}] $cy
-    square metal5 $cx $iy 0.36
-    square via5 $cx $iy 0.31
-    via4 $cx $iy
-    via3 $cx $iy
-    return [list $cx $iy]
+# The wide cap_surround values shrink the TopMetal1 plates, so that both top-plate
+# landings fit right of C2 with 1.64 um between the TopMetal1 shapes.
+set c2_box [place cap_cmim C2 0.1 8.5 [dict merge {doports 0 cap_surround 0.68} [dict get $sizes C2]]]
+set c1_box [place cap_cmim C1 0.36 12.1 [dict merge {doports 0 cap_surround 0.36} [dict get $sizes C1]]]
+via4 7.9 19.3
+rect metal4 7.7 19.0 [expr {[dict get $line_x VSS] + 0.15}] 19.6
+
+# Top plates on TopMetal1 out to a Metal5 island beside the plates, then down to metal3
+proc landing {x y} {
+    square metal5 $x $y 0.31
+    square via5 $x $y 0.31
+    via4 $x $y
+    via3 $x $y
 }
-lassign [top_plate $c1_box] c1_x c1_y
-wire metal3 0.2 $c1_x $c1_y $c1_x $pd_y
-lassign [top_plate $c2_box] c2_x c2_y
-lassign [lindex $mn3r 2] mnr_x
-wire metal1 0.2 $mnr_x $nrow_y $mnr_x $c2_y
-stack $mnr_x $c2_y 1 3
-wire metal3 0.2 $mnr_x $c2_y $rst_n_x $c2_y
-via2 $rst_n_x $c2_y
+set c2_land [list 4.82 10.6]
+rect metal6 2.2 9.78 [expr {[lindex $c2_land 0] + 0.63}] 11.42
+landing {*}$c2_land
+via2 $mop_gate_x [lindex $c2_land 1]
+wire metal3 0.2 {*}$c2_land $mop_gate_x [lindex $c2_land 1]
+set c1_land [list 7.98 11.5]
+rect metal6 7.16 [expr {[lindex $c1_land 1] - 0.63}] 8.80 14.0
+rect metal6 5.6 13.06 8.80 14.7
+landing {*}$c1_land
 
 # Metal4 lines and ports
 dict for {net lx} $line_x {
@@ -385,25 +440,25 @@ dict for {net lx} $line_x {
     label $net c metal4
     port make
 }
-foreach {net ly} [list RSEL_N $rsel_lane RST $rst_y] {
-    box values 0 [expr {$ly - 0.1}] 0.6 [expr {$ly + 0.1}]
-    label $net c metal3
+set rsel_place [list metal3 0 [expr {$rsel_lane - 0.1}] 0.6 [expr {$rsel_lane + 0.1}]]
+set rst_place [list metal5 [expr {$track_x0 - 0.1}] 0 [expr {$track_x0 + 0.1}] 0.6]
+set pd_place [list metal3 [lindex $msf_gate 0] [expr {$pd_y - 0.1}] [expr {[lindex $msf_gate 0] + 0.6}] [expr {$pd_y + 0.1}]]
+foreach {net place} [list RSEL_N $rsel_place RST $rst_place PD $pd_place] {
+    box values {*}[lrange $place 1 end]
+    label $net c [lindex $place 0]
     port make
 }
-set pd_place [list metal3 [lindex $msf_gate 0] [expr {$pd_y - 0.1}] [expr {[lindex $msf_gate 0] + 0.6}] [expr {$pd_y + 0.1}]]
-box values {*}[lrange $pd_place 1 end]
-label PD c metal3
-port make
 
 # Port places for the strip
 set out [open pixel_ports.tcl w]
 puts $out "set pixel_height $height"
+puts $out "set track_x0 $track_x0"
+puts $out "set track_pitch $track_pitch"
 dict for {net lx} $line_x {
     puts $out "dict set pixel_ports $net {metal4 [expr {$lx - 0.15}] 0 [expr {$lx + 0.15}] 0.6}"
 }
-foreach {net ly} [list RSEL_N $rsel_lane RST $rst_y] {
-    puts $out "dict set pixel_ports $net {metal3 0 [expr {$ly - 0.1}] 0.6 [expr {$ly + 0.1}]}"
-}
+puts $out "dict set pixel_ports RSEL_N {$rsel_place}"
+puts $out "dict set pixel_ports RST {$rst_place}"
 puts $out "dict set pixel_ports PD {$pd_place}"
 close $out
 

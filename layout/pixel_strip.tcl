@@ -1,5 +1,6 @@
 # Four pixels stacked along the column
 drc off
+gds maskhints yes
 gds read pixel.gds
 source pixel_ports.tcl
 load pixel_strip
@@ -17,7 +18,9 @@ for {set k 0} {$k < 4} {incr k} {
     select clear
 }
 
-# Ports: the shared lines at the bottom, and each pixel's own nets with its row number
+# Ports: the shared lines at the bottom, and each pixel's own nets with its row number.
+# Each pixel moves the RST bundle over by one track, so pixel k's RST reaches the strip's
+# bottom edge on track k.
 proc pin {name layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
     paint $layer
@@ -27,7 +30,12 @@ proc pin {name layer x1 y1 x2 y2} {
 
 dict for {net place} $pixel_ports {
     lassign $place layer x1 y1 x2 y2
-    if {$net in {RSEL_N RST PD}} {
+    if {$net eq "RST"} {
+        for {set k 0} {$k < 4} {incr k} {
+            set dx [expr {$k * $track_pitch}]
+            pin $net$k $layer [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2
+        }
+    } elseif {$net in {RSEL_N PD}} {
         for {set k 0} {$k < 4} {incr k} {
             set dy [expr {$k * $pixel_height}]
             pin $net$k $layer $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}]
