@@ -310,23 +310,53 @@ left corner, free of devices and metal.
 The VSTI well stands beside the window. MLIM and the two halves of MP3 are upright on one VLIM
 gate band, MP1 stands at the right with its drain at the top, and MBYP and MRS lie above the
 band. The VDD well runs across the top with MPR lying down and MSEL as two 2 um fingers. Left
-of the VSTI well, above the window, sit the SRC well with MSF and the VDDD well with MOP. The
-nMOS devices and the substrate tap lie in the 1.8 um gap between the VSTI and VDD wells, where
-MN3 and MNR share one diffusion. The SRC well has room up to x = 3.2 um and y = 13.7 um for a
-follower of up to 1/2 um.
+of the VSTI well, above the window, sit the SRC well with MSF and the VDDD well with MOP. MOP
+is drawn as two upright 0.5 um fingers on one drain, because a single 1 um device would bring
+the VDDD well within 1.8 um of the VSTI well. The nMOS devices and the substrate tap lie in the
+1.8 um gap between the VSTI and VDD wells, where MN3 and MNR share one diffusion. The SRC well
+has room up to x = 3.2 um and y = 13.7 um for a follower of up to 1/2 um.
 
 Metal1 joins the devices, metal2 runs up and down and metal3 across. The seven shared lines
 (VSS, VSTI, VLIM, VRP, VDD, COL, VDDD) run the full height on metal4 right of the window, so that
-pixels stack by abutment. C1 and C2 sit over the devices with their Metal5 plates joined to VSS.
-Their top plates leave on TopMetal1 and come down to PD and RST_N through a Metal5 island.
-Every well keeps 0.9 um from each edge of the pixel (the script stops otherwise), so two pixels
-side by side or stacked keep the 1.8 um between unlike wells.
+pixels stack by abutment. Both MIM capacitors sit above the window, C2 at the left and C1 above
+it, with their Metal5 plates joined to VSS through a metal4 stub to the VSS line. Their top
+plates leave on TopMetal1 to a Metal5 island right of C2 and come down there to RST_N and PD.
+C2 is generated with a cap_surround of 0.68 um and C1 with 0.36 um, which shrinks their
+TopMetal1 so that the two strips keep 1.64 um apart. Every well keeps 0.9 um from each edge of
+the pixel (the script stops otherwise), so two pixels side by side or stacked keep the 1.8 um
+between unlike wells.
+
+The sixteen RST lines of a column run down the column on metal5, in a bundle of sixteen
+tracks right of the window. The tracks are 0.2 um wide at a pitch of 0.41 um, with position 0
+at x = 8.62 um next to the window and position 15 at x = 14.77 um. Every pixel is drawn the
+same way. Its own RST comes up from MON and MOP on metal3 and joins the bundle at position 0
+through a 0.2 um wide metal4 landing, which keeps 0.23 um from the VSS line. A track that enters
+at the top edge on position i leaves at the bottom edge on position i + 1, through a jog that
+climbs by 0.42 um from one track to the next. So the RST of the pixel k rows up from the
+bottom of a column reaches the column's bottom edge on position k. The jogs take the upper
+6 um of the bundle.
+Position 15 at the top edge is left open. The pass-through tracks carry no label in the pixel.
+
+RSEL_N crosses the whole pixel on metal3 at y = 16.9 um, from the left edge to the right edge,
+so that the row line passes from column to column when columns abut at 15 um.
+
+=============  =========  ==============================================
+Port           Layer      Place
+=============  =========  ==============================================
+RST            metal5     bottom edge, position 0 (x = 8.52 to 8.72 um)
+RSEL_N         metal3     left edge, y = 16.8 to 17.0 um
+PD             metal3     right of MSF, y = 11.6 to 11.8 um
+shared lines   metal4     bottom edge, one line each
+=============  =========  ==============================================
 
 ``layout/pixel_strip.tcl`` stacks four pixels at a pitch of 20 um and labels the shared lines at
-the bottom, and each pixel's PD, RSEL_N and RST with its row number (``PD0``, ``RSEL_N0``,
-``RST0`` and so on). RSEL_N and RST reach the left edge of the strip on metal3. Both cells are
-clean in DRC and match in LVS (``signoff run signoff/pixel_strip.toml --only drawn``). Three
-strips placed side by side at 15 um were clean in the kit's DRC decks too (hand run).
+the bottom, each pixel's PD and RSEL_N with its row number (``PD0``, ``RSEL_N0`` and so on), and
+``RST0`` to ``RST3`` at the strip's bottom edge on positions 0 to 3. Pixel 0 is at the bottom,
+so position k carries the RST of pixel k. Positions 4 to 15 at the bottom come from the strip's
+top edge and stay unlabelled. Both cells are clean in DRC and match in LVS
+(``signoff run signoff/pixel_strip.toml --only drawn``). Two strips placed side by side at
+15 um were clean in the kit's DRC decks too (hand run), and their RSEL_N lines join into one
+metal3 shape across the seam.
 
 .. image:: layout_pixel_strip.png
 
@@ -357,8 +387,15 @@ resets. In ``pixel_read`` the sample-and-hold and the level shifter are still sc
 the follower was still 0.4/1 um. The pixel's rows are now judged in ``signoff/column.toml``,
 whose CI run is quoted in the README. The
 read spread at typical is larger than the 1,391 e- of the pixel at 15 um by 45 um, while the kick
-is about half of the 43 to 56 mV seen there. The extracted pixel carries 49 fF of wiring capacitance, against 131 fF at 15 um by
-45 um. A has 0.84 fF, B 3.8 fF, RST_N 3.4 fF and PD 6.6 fF.
+is about half of the 43 to 56 mV seen there. The figures in this table were run on the
+pixel as drawn before the present sizes.
+
+With the present sizes the extracted pixel carries 125 fF of wiring capacitance
+(``signoff extract signoff/pixel_strip.toml pixel``). Of that, 77 fF is the coupling of the 15
+pass-through RST tracks, which float in the pixel's own netlist, and 48 fF is on the pixel's
+own nets, against 49 fF before the RST bundle. A has 0.78 fF, B 2.4 fF, RST_N 5.9 fF and PD
+6.3 fF. RST_N gained from the lane that now also reaches MON and MOP and from C2's TopMetal1
+strip over its own plate (2.4 fF of the total is to VSS).
 
 Pixel does not fit 15 um by 20 um
     The pixel holds five well potentials (VSTI, VDD, SRC, VDDD and the substrate). Thick-oxide
@@ -469,6 +506,34 @@ TopMetal1 short of the top-plate via
 Notches between lanes and via pads
     Lanes 0.3 um wide left 0.13 um notches between the 0.4 um via pads at their ends (M3.b).
     The lanes are now as wide as the pads.
+
+Thick-oxide notch between MRS and MN1
+    With MRS at 1 um the thick-oxide shape that Magic grows around the devices left a notch
+    between MRS and MN1 (TGO.e needs 0.86 um). A mask hint from y = 12.0 um closed it but left a
+    0.84 um hole right of MRS. The pixel now sets a THKOX mask hint over x = 10.5 to 12.9 um
+    and y = 11.0 to 14.2 um, which fills both. The strip reads the pixel's GDS with ``gds maskhints yes``, otherwise
+    Magic grows the shape again without the hint and the notch comes back in each pixel.
+
+Metal2 notches on short drops
+    The RST_N drop from MNR to its lane and the PD jog from MRS over to MN1's gate were
+    0.2 um wires between 0.3 um via pads, which left notches of 0.05 um (M2.b). Both are now
+    0.3 um wide.
+
+Metal4 stub past the VSS line
+    The stub that joins the MIM plates to the VSS line was first drawn with the wire procedure,
+    which extends a wire by half its width at each end. The 0.6 um wide stub therefore ended
+    0.15 um from the VSTI line (M4.b). It is now a rectangle that ends at the VSS line's edge.
+
+TopMetal1 overlap read as a narrow shape
+    C1's top-plate strip overlapped the plate's TopMetal1 by only 0.14 um, and the deck
+    reported that overlap as a 0.14 um wide shape (TM1.a). A second piece of TopMetal1 now
+    overlaps the plate by 1.7 um along its lower edge.
+
+Metal5 beside the next column's plate
+    In the hand run of two strips side by side, the last RST track (position 15, right edge at
+    14.87 um) was 0.23 um from C2's Metal5 plate in the next column. A wide Metal5 shape needs
+    0.24 um (M5.e). C2 moved 0.03 um to the right, together with its top-plate island, which
+    gives 0.26 um.
 
 Sample-and-hold and follower
 ----------------------------

@@ -338,7 +338,7 @@ square via3 $track_x0 $rst_y 0.1
 square via4 $track_x0 $rst_y 0.1
 
 # RST bundle. Track i enters at the top on position i and leaves at the bottom on
-# position i + 1; the jogs climb so that each one clears the next track.
+# position i + 1. The jogs climb, so that each one clears the next track.
 rect metal5 [expr {$track_x0 - 0.1}] 0 [expr {$track_x0 + 0.1}] $track0_top
 for {set i 0} {$i < $tracks - 1} {incr i} {
     set x1 [expr {$track_x0 + $i * $track_pitch}]
@@ -411,7 +411,7 @@ proc place {gen name x y params} {
 
 # The wide cap_surround values shrink the TopMetal1 plates, so that both top-plate
 # landings fit right of C2 with 1.64 um between the TopMetal1 shapes.
-set c2_box [place cap_cmim C2 0.1 8.5 [dict merge {doports 0 cap_surround 0.68} [dict get $sizes C2]]]
+set c2_box [place cap_cmim C2 0.13 8.5 [dict merge {doports 0 cap_surround 0.68} [dict get $sizes C2]]]
 set c1_box [place cap_cmim C1 0.36 12.1 [dict merge {doports 0 cap_surround 0.36} [dict get $sizes C1]]]
 via4 7.9 19.3
 rect metal4 7.7 19.0 [expr {[dict get $line_x VSS] + 0.15}] 19.6
@@ -423,13 +423,14 @@ proc landing {x y} {
     via4 $x $y
     via3 $x $y
 }
-set c2_land [list 4.82 10.6]
+set c2_land [list 4.85 10.6]
 rect metal6 2.2 9.78 [expr {[lindex $c2_land 0] + 0.63}] 11.42
 landing {*}$c2_land
 via2 $mop_gate_x [lindex $c2_land 1]
 wire metal3 0.2 {*}$c2_land $mop_gate_x [lindex $c2_land 1]
 set c1_land [list 7.98 11.5]
 rect metal6 7.16 [expr {[lindex $c1_land 1] - 0.63}] 8.80 14.0
+# The deck reads a narrow overlap with the plate's TopMetal1 as a narrow shape
 rect metal6 5.6 13.06 8.80 14.7
 landing {*}$c1_land
 

@@ -1,5 +1,6 @@
 # Four pixels stacked along the column
 drc off
+# keep the pixel's thick-oxide hint, which Magic would otherwise grow again without
 gds maskhints yes
 gds read pixel.gds
 source pixel_ports.tcl

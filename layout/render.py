@@ -5,7 +5,7 @@ import os
 import pya
 
 LAYER_PROPERTIES = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-CELLS = {"bias_core": (1200, 700), "mirror_bank": (300, 900), "pixel_strip": (400, 2000)}
+CELLS = {"bias_core": (1200, 700), "mirror_bank": (300, 900), "pixel_strip": (360, 1800)}
 
 for cell, (width, height) in CELLS.items():
     view = pya.LayoutView()
