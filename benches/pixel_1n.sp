@@ -54,9 +54,11 @@ meas tran rise2 when v(rst_dut)=halfvddd rise=2
 meas tran fall2 when v(rst_dut)=halfvddd fall=2
 let rst_pulse_ns = (fall2 - rise2) * 1e9
 echo "rst_pulse_ns = $&rst_pulse_ns"
-let lowvddd = 0.1 * v(vdddp)
-let highvddd = 0.9 * v(vdddp)
-meas tran rstfall trig v(rst_dut) val=$&highvddd fall=2 targ v(rst_dut) val=$&lowvddd fall=2
+let lowvddd = 0.1 * v(vdddp)[0]
+let highvddd = 0.9 * v(vdddp)[0]
+set lowv = "$&lowvddd"
+set highv = "$&highvddd"
+meas tran rstfall trig v(rst_dut) val=$highv fall=2 targ v(rst_dut) val=$lowv fall=2
 let rst_fall_ns = rstfall * 1e9
 echo "rst_fall_ns = $&rst_fall_ns"
 .endc

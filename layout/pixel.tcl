@@ -294,7 +294,7 @@ foreach point $vss_drops {
 wire metal3 0.2 [lindex $msf 1 0] $vss_y [lindex $mn3r 1 0] $vss_y
 via3 [dict get $line_x VSS] $vss_y
 
-# RST_N, from MPR's drain down to MRS's gate, with a lane over to MNR, MON and MOP
+# RST_N, from MPR's drain down to MRS's gate, with a lane over to MNR and C2
 set rst_n_y 15.0
 set rst_n_x [lindex $mpr 1 0]
 lassign [lindex $mrs 2] mrs_gate_x
@@ -308,15 +308,20 @@ lassign [lindex $mn3r 0] mnr_x
 via1 $mnr_x $nrow_y
 wire metal2 0.3 $mnr_x $nrow_y $mnr_x $rst_n_y
 via2 $mnr_x $rst_n_y
+set c2_land [list 4.85 10.6]
+wire metal3 0.2 [lindex $c2_land 0] $rst_n_y $mnr_x $rst_n_y
+
+# B on to the output inverter's gates, below the PD lane's neighbours
+set b_low 12.3
 set mon_gate [list $mon_gate_x $mon_pad_y]
-via1 {*}$mon_gate
-wire metal2 0.2 {*}$mon_gate $mon_gate_x $rst_n_y
-via2 $mon_gate_x $rst_n_y
 lassign $mop_gate mop_gate_x mop_gate_y
-via1 {*}$mop_gate
-wire metal2 0.2 {*}$mop_gate $mop_gate_x $rst_n_y
-via2 $mop_gate_x $rst_n_y
-wire metal3 0.2 $mop_gate_x $rst_n_y $mnr_x $rst_n_y
+foreach point [list $mon_gate $mop_gate] {
+    lassign $point gx gy
+    via1 $gx $gy
+    wire metal2 0.2 $gx $gy $gx $b_low
+    via2 $gx $b_low
+}
+wire metal3 0.2 $mop_gate_x $b_low [lindex $mbyp_gate 0] $b_low
 
 # RST from the inverter to track 0. The metal4 landing is only 0.2 um wide, so it keeps
 # clear of the VSS line.
@@ -423,11 +428,10 @@ proc landing {x y} {
     via4 $x $y
     via3 $x $y
 }
-set c2_land [list 4.85 10.6]
 rect metal6 2.2 9.78 [expr {[lindex $c2_land 0] + 0.63}] 11.42
 landing {*}$c2_land
-via2 $mop_gate_x [lindex $c2_land 1]
-wire metal3 0.2 {*}$c2_land $mop_gate_x [lindex $c2_land 1]
+wire metal4 0.3 {*}$c2_land [lindex $c2_land 0] $rst_n_y
+via3 [lindex $c2_land 0] $rst_n_y
 set c1_land [list 7.98 11.5]
 rect metal6 7.16 [expr {[lindex $c1_land 1] - 0.63}] 8.80 14.0
 # The deck reads a narrow overlap with the plate's TopMetal1 as a narrow shape

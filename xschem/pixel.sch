@@ -25,7 +25,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1180 -480 0 0 {name=MPR l=8u w=1u ng=1 m=1 model=
 C {sg13g2_pr/sg13_hv_pmos.sym} -240 -480 0 1 {name=MRS l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2380 0 0 0 {name=MSF l=0.75u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2380 -140 2 1 {name=MSEL l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1980 -480 0 0 {name=MOP l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1980 -480 0 0 {name=MOP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1980 -170 0 0 {name=MON l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -260 -20 0 0 {name=C1 model=cap_cmim w=6.7u l=6.7u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1400 -280 0 0 {name=C2 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
