@@ -229,6 +229,61 @@ Read spread with a 0.3/0.75 um follower
     0.28 at the bottom of the range), or a source that is held at a defined level through every
     reset.
 
+Dead time met with a stronger first stage and a 1 um reset switch
+    The dead time at slow, 0 C and VSTI 1.5 V is set by A, which rises on the difference of
+    MP1's and MN1's currents as PD falls. The time to reach MN3's threshold goes as
+    sqrt(2 C_A dV n Ut / (I dPD/dt)), so it needs more current at the trip or less capacitance
+    on A. At that condition VT sits only 33 mV below VSTI, so MLIM is not saturated and MP1
+    itself sets the current. The first stage was made twice as strong (MP1 0.3/2.5 um, MN1
+    0.5/1 um) and the reset switch MRS went to 1 um, which lets PD reach VSTI in about 10 ns.
+
+    The attempts were first run on the extracted netlist of the earlier pixel with edited device
+    lines (``pixel_10n`` and ``pixel_1n`` decks, hand runs), worst dead time over the twelve
+    conditions and power at 1 nA.
+
+    ==============================================  =========  ========  ==================
+    change                                          dead time  typical   fast, 70 C, 1.8 V
+    ==============================================  =========  ========  ==================
+    first stage and MRS as above, MLIM 3.5/8 um     193.1 ns   33.4 nW   74.8 nW
+    the same, MLIM 4/8 um                           190.8 ns   35.7 nW
+    the same, MLIM 4.5/8 um                         189.0 ns   37.7 nW
+    MP1 0.6/2.5 um and MN1 1/1 um, MLIM 3.5/8 um    198.0 ns   38.1 nW
+    MP1 0.45/2.5 um and MN1 0.75/1 um               190.9 ns   36.1 nW
+    C2 2.4 um square                                191.7 ns   32.9 nW   74.2 nW
+    MLIM 2.2/5 um, which fits beside the window     192.6 ns   34.0 nW   76.4 nW
+    ==============================================  =========  ========  ==================
+
+    A wider first stage carries more current at the trip but adds more junction capacitance on
+    A, and a wider limiter hardly helps at slow and 0 C, where it is not saturated. MLIM 3.5/8 um
+    did not fit beside the window with MP3, so it is 2.2/5 um with about the same W/L.
+
+    On the redrawn pixel the dead time is 184.0 ns at slow, 0 C, VSTI 1.5 V, 155.4 ns at slow,
+    70 C, VSTI 1.5 V, and 99.4 to 138.5 ns elsewhere (``pixel_10n``, every corner, hand run of
+    ``signoff sim``, extracted). The 180 ns aim at slow and 0 C is missed by 4 ns. The limiter's
+    plateau, printed by the bench from a copy of MLIM on the same VLIM, is 52.2, 52.3, 74.3 and
+    74.4 nA at slow (0 C and 70 C, VSTI 1.5 and 1.8 V), 57.6 to 82.0 nA at typical and 64.4 to
+    91.6 nA at fast. Pixel power at 1 nA is 34.1 nW at typical and 55.8 and 84.0 nW at fast, 0 and
+    70 C, VSTI 1.8 V, so the hot power row stays open until the limiter's bias falls with process
+    and temperature.
+
+Reset output gated from RST_N
+    The reset output inverter was moved onto RST_N, to take its gates off B and shorten the
+    pulse. On the schematic at slow, 0 C, VSTI 1.5 V it failed. MNR lets go as soon as PD rises
+    through the threshold, which the 1 um reset switch now does within a few nanoseconds, so
+    RST_N bottoms at 0.26 V at 10 nA and 0.35 V at 1 nA. MOP needs RST_N below about 0.23 V at
+    VDDD 1.08 V, and RST peaked at 0.46 V with a 2 um MOP and 0.15 V at 1 nA (``pixel_10n`` and
+    ``pixel_1n``, hand runs). A weaker RST_N pull-up (0.5/8 um) brought the 10 nA pulse back but
+    not the 1 nA one, and a smaller C2 made it worse. On the extracted netlist it worked only
+    because of A's wiring. Driving the inverter from B costs 1.3 ns of dead time on the
+    schematic (168.6 against 167.3 ns), so the output stays on B, with MOP 1 um drawn as two
+    fingers.
+
+Faster release of RST_N
+    A 2 um RST_N pull-up was tried to shorten the time the reset switch holds PD after the
+    release (the model's ``reset_hold`` went from 0.12 us to 0.33 us with the 1 um switch). The
+    dead time rose to 354 ns at fast, 70 C and 234 ns at slow, 70 C, VSTI 1.5 V, because RST_N's
+    faster climb couples through MRS and keeps PD above VSTI for some 250 ns. It was dropped.
+
 Bias reference
 --------------
 

@@ -188,6 +188,53 @@ specification. Each fix went into the plan, and no limit was eased.
      - The pixel benches take VLIM and VRP from bias_core.
      - Every pixel row is run with the reference in the deck.
 
+   * - 17
+     - Slow, 70 C, VSTI 1.5 V, 10 nA: a limiter bias made as a difference of two rising currents
+       falls with temperature and starves slow and typical at 70 C, and VLIM also biases B's
+       pull-up.
+     - serious
+     - The limiter's plateau has a floor at every slow and typical condition, taken from the
+       dead-time runs, with B's pull-up on the same line. The hot power row is judged at fast,
+       0 C as well as 70 C.
+     - ``pixel_10n`` prints ``plateau_na`` beside ``dead_time_ns`` at all twelve conditions, and
+       ``pixel_1n`` gives the power at fast, 0 and 70 C, VSTI 1.8 V. The falling bias itself is
+       the next piece of work.
+   * - 18
+     - Fast, 20 resets at 1 nA: a limiter current made as a small difference of large currents
+       multiplies VLIM's noise, which is most of the white trip noise, and would take the SNR to
+       about 57 dB.
+     - serious
+     - Prefer a bias that is not a small difference, and keep the white trip noise within 1.5
+       times the first drawn pixel's. A filter on VLIM is judged by the model fed the filtered
+       spectrum.
+     - ``trip_noise`` and ``model`` at every corner, to be rerun with the new bias before
+       bias_core is redrawn. Not run yet.
+   * - 19
+     - Power-up with a self-biased threshold leg at zero current, or with VLIM held at VSTI:
+       the limiter and B's pull-up are off and nothing times them.
+     - serious
+     - ``bias_startup`` also times the limiter and pull-up copies and judges on the latest of
+       the three, with VSTI ramped before and after VDD.
+     - ``bias_startup`` at every corner with the new bias. Not built yet.
+   * - 20
+     - Column power at typical: a Vgs/R leg at 5 uA adds 16.5 uW, and a 1 uA one needs 3,000 to
+       4,000 squares of rppd.
+     - moderate
+     - The leg takes at most 1.5 uA in all, from VSTI where it fits, and its resistor's area is
+       counted.
+     - ``column`` at typical and the bias_core configuration's area figure, with the new bias.
+       Not run yet.
+   * - 21
+     - Two columns abutted at 15 um: RSEL_N stopped at the select device and the sixteen RST
+       pins faced the neighbour, so a row line did not pass and RST could not reach the bottom.
+     - serious
+     - RSEL_N runs on metal3 from edge to edge, and sixteen RST tracks on metal5 run down the
+       column right of the window, each pixel shifting the bundle by one track.
+     - LVS of the four-pixel strip with RST0 to RST3 at its bottom edge
+       (``signoff/pixel_strip.toml``), and DRC of two strips side by side (hand run, clean).
+       LVS of two abutted stacks belongs to the column stack, which is not drawn yet.
+
+
 What the runs showed
 --------------------
 
@@ -235,3 +282,8 @@ All from schematic netlists, in the CI run's ``signoff run`` and ``make review``
 - Fault 16: the pixel benches and the follower benches take their bias from bias_core. The
   dead time on the extracted pixel at the column's pitch is 216 to 290 ns at slow and 184 to
   219 ns at typical (CI run), and the attempts are recorded in ``doc/design_notes.rst``.
+- Faults 17 to 21, on the redrawn pixel (hand runs of ``signoff sim``, extracted): the dead time
+  is 99.4 to 184.0 ns at all twelve conditions with a limiter plateau of 52.2 nA at slow, 0 C to
+  91.6 nA at fast, 70 C. Pixel power at fast, VSTI 1.8 V is 55.8 nW at 0 C and 84.0 nW at 70 C,
+  which stays open for the falling bias. The strip matches in LVS with RST0 to RST3 at its
+  bottom edge, and two strips side by side are DRC-clean with each RSEL_N joined across.

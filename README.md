@@ -39,14 +39,15 @@ extracted pixel. Limits are the specification's, and project rows are marked.
 | Column power | 29.0 uW | at most 40 uW | extracted pixel | `column`, typical |
 | Kept reads off the settled column, resets swept from 1 us before to 0.4 us after the hold edge | 0 (7 or 8 repeats) | 0 (project row) | extracted pixel | `column_guard`, typical, slow and fast |
 | Clean trains, resets at 10 pA and rows read, long run | 16, 2 and 16 | 16, 2 and 16 | extracted pixel | `column_long`, typical |
-| Charge per reset at 1 nA, VSTI 1.5 V | 573,900 to 640,000 e- | at least 250,000 e- | extracted pixel | `pixel_1n`, every corner, 0 and 70 C |
-| Pixel power at 1 nA | 21.0 nW | at most 40 nW | extracted pixel | `pixel_1n`, typical |
-| Pixel power at 1 nA, 70 C, VSTI 1.8 V | 46.8 nW (missed) | at most 40 nW (project row) | extracted pixel | `pixel_1n`, fast |
-| Reset dead time at 10 nA | 153 to 174 ns | at most 200 ns | extracted pixel | `pixel_10n`, fast, 0 and 70 C, VSTI 1.5 and 1.8 V |
-| Reset dead time at 10 nA | 184 to 219 ns (missed at VSTI 1.5 V) | at most 200 ns | extracted pixel | `pixel_10n`, typical, 0 and 70 C, VSTI 1.5 and 1.8 V |
-| Reset dead time at 10 nA | 216 to 290 ns (missed) | at most 200 ns | extracted pixel | `pixel_10n`, slow, 0 and 70 C, VSTI 1.5 and 1.8 V |
+| Charge per reset at 1 nA, VSTI 1.5 V | 546,400 to 606,700 e- (redrawn pixel, hand run) | at least 250,000 e- | extracted pixel | `pixel_1n`, every corner, 0 and 70 C |
+| Pixel power at 1 nA | 34.1 nW (redrawn pixel, hand run) | at most 40 nW | extracted pixel | `pixel_1n`, typical |
+| Pixel power at 1 nA, VSTI 1.8 V | 55.8 nW at 0 C and 84.0 nW at 70 C (missed; redrawn pixel, hand run) | at most 40 nW (project row) | extracted pixel | `pixel_1n`, fast, 0 and 70 C |
+| Reset dead time at 10 nA | 99.4 to 109.2 ns (redrawn pixel, hand run) | at most 200 ns | extracted pixel | `pixel_10n`, fast, 0 and 70 C, VSTI 1.5 and 1.8 V |
+| Reset dead time at 10 nA | 116.0 to 130.8 ns (redrawn pixel, hand run) | at most 200 ns | extracted pixel | `pixel_10n`, typical, 0 and 70 C, VSTI 1.5 and 1.8 V |
+| Reset dead time at 10 nA | 130.2 to 184.0 ns (redrawn pixel, hand run) | at most 200 ns | extracted pixel | `pixel_10n`, slow, 0 and 70 C, VSTI 1.5 and 1.8 V |
+| Limiter plateau beside the dead time | 52.2 nA at slow, 0 C to 91.6 nA at fast, 70 C | none | extracted pixel | `pixel_10n`, every condition |
 | Read spread of the 20-reset total, eight read phases | 1,174 e- at typical, 3,098 e- at slow and 2,437 e- at fast (missed at slow and fast) | at most 2,000 e- (project row) | extracted pixel | `pixel_read`, every corner |
-| Effective SNR, 20 resets at 1 nA | 67.95 dB at typical, 68.94 dB at slow, 67.50 dB at fast | at least 64 dB (66 dB stretch) | model | `model`, every corner |
+| Effective SNR, 20 resets at 1 nA | 64.01 dB at typical, 68.33 dB at slow, 66.74 dB at fast (redrawn pixel, hand run; stretch missed at typical) | at least 64 dB (66 dB stretch) | model | `model`, every corner |
 | Model's reset period at 1 nA against the transistors | 0.67% at typical, 0.92% at slow, 0.33% at fast | within 5%, and 2% at slow and fast (project row) | model against extracted pixel | `model`, every corner |
 | Model's read spread, the case of `pixel_read` | 1,381 e- at typical, 1,145 e- at slow, 614 e- at fast | none (beside `pixel_read`) | model | `model`, every corner |
 | Sequencer bench failures, trips swept from 4 us before to 0.6 us after the hold edge | 0 (158,631 checks over 174 frames, 2,784 kept reads and 835 repeats) | 0 | RTL and pixel model | `seq_bench`, no analog corner |
@@ -62,7 +63,7 @@ extracted pixel. Limits are the specification's, and project rows are marked.
 | Follower phase margin into 2 pF | 88.4 degrees or more | at least 60 degrees | schematic follower, extracted reference | `ota_loop`, every corner, 0 and 70 C |
 | Swing mismatch, 20 samples | sigma 4.5 mV | at most 15 mV (stretch) | extracted pixel | `pixel_swing`, typical |
 
-Unless a row says otherwise, the figures come from the CI run of the committed design (`.ci/run`
+The pixel was redrawn with a stronger trigger input stage, a 1 um reset switch, RSEL_N running from edge to edge and a sixteen-track RST bundle on metal5, so that it tiles. Rows marked hand run come from `signoff sim` runs of the redrawn, extracted pixel, one bench at a time. The other rows come from the CI run of the design before the redraw and have not been rerun on the redrawn pixel. Unless a row says otherwise, the figures come from the CI run of the committed design (`.ci/run`
 in a fresh clone), which ended with `signoff/bias_core.toml`, `signoff/mirror_bank.toml` and
 `signoff/pixel_strip.toml` at SIGNOFF PASS and `signoff/column.toml` at SIGNOFF OPEN in 1,478 s on
 8 cores, with every planted fault caught. The model's noise budget, its comparison with the
@@ -81,7 +82,7 @@ pixel strips placed side by side at 15 um were clean in the kit's DRC decks too 
 |---|---|---|---|
 | bias_core | 239 um by 79 um | 1,096 fF | `doc/layout_bias_core.png` |
 | mirror_bank | 11 um by 51 um | 69 fF | `doc/layout_mirror_bank.png` |
-| pixel | 15 um by 20 um | 49.3 fF | `doc/layout_pixel_strip.png` (four pixels) |
+| pixel | 15 um by 20 um | 48.3 fF of its own nets, and 77 fF on the RST bundle's pass-through tracks | `doc/layout_pixel_strip.png` (four pixels) |
 
 The long run (`column_long`, typical) takes steps of up to 2 us, paced with breakpoints around
 every predicted reset and over the frame. In CI it spent 708.7 s in ngspice's analysis for 69,570
