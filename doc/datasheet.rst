@@ -191,25 +191,25 @@ beyond the specification.
      -
      - ``column_long``, typical
      - extracted pixel
-   * - Reset dead time at 10 nA
-     - 153 ns (fast)
-     - 184 to 219 ns
-     - 290 ns (slow)
-     - at most 200 ns (missed at slow and at typical with VSTI 1.5 V)
+   * - Reset dead time at 10 nA (redrawn pixel, hand run)
+     - 99.4 ns (fast)
+     - 116.0 to 130.8 ns
+     - 184.0 ns (slow)
+     - at most 200 ns
      - ``pixel_10n``, 0 and 70 C, VSTI 1.5 and 1.8 V
      - extracted pixel
-   * - RST pulse width
-     - 0.57 us
+   * - RST pulse width (redrawn pixel, hand run)
+     - 0.78 us
      -
-     - 0.96 us
+     - 1.23 us
      -
-     - ``column``, every corner
+     - ``pixel_1n`` and ``pixel_10n``, every corner
      - extracted pixel
    * - Pixel power at 1 nA
      -
-     - 21.0 nW
-     - 46.8 nW (fast, 70 C, VSTI 1.8 V)
-     - at most 40 nW (missed at fast, project row)
+     - 34.1 nW
+     - 84.0 nW (fast, 70 C, VSTI 1.8 V), 55.8 nW at 0 C
+     - at most 40 nW (missed at fast, project row; redrawn pixel, hand run)
      - ``pixel_1n``
      - extracted pixel
    * - Column power
@@ -303,11 +303,11 @@ beyond the specification.
      - at most 15 mV (stretch)
      - ``pixel_swing``, typical
      - extracted pixel
-   * - Effective SNR, 20 resets at 1 nA
-     - 67.50 dB (fast)
-     - 67.95 dB
-     - 68.94 dB (slow)
-     - at least 64 dB (66 dB stretch)
+   * - Effective SNR, 20 resets at 1 nA (redrawn pixel, hand run)
+     - 66.74 dB (fast)
+     - 64.01 dB
+     - 68.33 dB (slow)
+     - at least 64 dB (66 dB stretch, missed at typical)
      - ``model``, every corner
      - model
    * - Model period at 1 nA against the transistors
@@ -494,12 +494,13 @@ Known limitations and open items
 
    * - Item
      - State
-   * - Dead time at slow
-     - 216 to 290 ns at slow and up to 219 ns at typical with VSTI 1.5 V, against 200 ns. The
-       trigger's first stage must change.
    * - Pixel power, hot
-     - 46.8 nW at fast, 70 C, VSTI 1.8 V against the project row of 40 nW. The trigger's crowbar
-       current at 1 nA is 10.2 nA at typical against a plan of 6 nA.
+     - 55.8 nW at fast, 0 C and 84.0 nW at fast, 70 C, VSTI 1.8 V against the project row of
+       40 nW, on the redrawn pixel. The limiter's bias rises from slow and cold to fast and hot
+       and must be made to fall.
+   * - SNR margin
+     - 64.01 dB at typical on the redrawn pixel. Reads that meet the longer reset hold of the
+       1 um reset switch (0.33 us) cost up to 13,500 e-.
    * - Read spread
      - 1,174 e- at typical, 3,098 e- at slow and 2,437 e- at fast (missed at slow and fast) against 2,000 e-, met at typical. The follower's source must be held at a defined
        level through every reset.
