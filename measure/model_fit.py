@@ -135,9 +135,12 @@ def fit_hold(offset, pd_moved, source, pd, follow, couple, capacitance, release)
         raise MeasurementError(f"SRC does not rise after the reset ({still[0]:.3f} V), so the hold can't be seen")
     if reached >= still[0]:
         return float(release)
-    if reached <= 0:
-        raise MeasurementError(f"PD moved by {1e3 * pd_moved[-1]:.2f} mV against a reset without a read, none of SRC's rise reached it")
-    return float(offset[np.argmax(still <= reached)])
+    # A small move below the unread run means that none of the rise reached PD: the switch held
+    # it to the end of the rise. A larger one is not the switch's doing.
+    if reached < -0.25 * still[0]:
+        raise MeasurementError(f"PD moved by {1e3 * pd_moved[-1]:.2f} mV against a reset without a read, more than "
+                               f"a quarter of what SRC's whole rise would couple in the other way")
+    return float(offset[np.argmax(still <= max(reached, 0.0))])
 
 
 def write_parameters(path, values, heading):

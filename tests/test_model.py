@@ -175,6 +175,14 @@ def test_hold_fit_recovers_the_hold():
     assert model_fit.fit_hold(offset, moved, source, pd, 0.15, 0.7e-15, 100e-15, 25e-9) == pytest.approx(25e-9, abs=1e-12)
 
 
+def test_hold_fit_takes_a_small_move_below_as_a_hold_past_the_rise():
+    offset, moved, source, pd = covered_reset(2.0e-6)
+    end_of_rise = 0.6e-6
+    for below in (0.0, -0.3e-3):
+        hold = model_fit.fit_hold(offset, moved + below, source, pd, 0.15, 0.7e-15, 100e-15, 25e-9)
+        assert hold == pytest.approx(end_of_rise, abs=20e-9)
+
+
 def test_hold_fit_refuses_bad_input():
     offset, moved, source, pd = covered_reset(0.2e-6)
     with pytest.raises(MeasurementError):
