@@ -103,7 +103,10 @@ module seq_bench;
         .rst(trip[i]), .pd(pd[i]), .source(source[i])
     );
 
-    always @(trip[i]) pixel_reset[i] <= #(RST_DELAY) trip[i];
+    // Each edge is delayed on its own, so that a pulse shorter than RST_DELAY still arrives
+    // (an intra-assignment delay would let the falling edge cancel it).
+    always @(posedge trip[i]) fork #(RST_DELAY) pixel_reset[i] = 1'b1; join_none
+    always @(negedge trip[i]) fork #(RST_DELAY) pixel_reset[i] = 1'b0; join_none
   end
 
   always #(CLOCK / 2) clock = ~clock;
