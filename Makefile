@@ -23,7 +23,8 @@ build/xschem/%.spice: xschem/%.sch
 	HOME=$(abspath build/home) xschem -n -s -q -x --tcl 'set undo_type memory' \
 	  --rcfile $(XSCHEMRC) -o $(abspath build/xschem) $< > build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
-	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
+	sed -i -e 's/^\*\*\.subckt/.subckt/' -e '/^\.subckt/{:more' -e 'n;s/^\*+/+/;t more' -e '}' \
+	  -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 
 layouts: $(LAYOUTS:%=build/layout/%.gds)
 

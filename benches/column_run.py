@@ -285,7 +285,7 @@ cout out 0 2p
 """
 AIM_SPACING = 5e-6  # s between the aim pixels' select edges
 
-AIM_PIXEL = """xaim{k} vdd vsti vddd 0 pd{k} col rsel{k} vlim vrp rst{k} pixel
+AIM_PIXEL = """xaim{k} vdd vsti vddd 0 pd{k} col rsel{k} vlim vrp rst{k} 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pixel
 xwrst{k} rst{k} 0 cparasitic c=50f
 xcell{k} seen{k} rst{k} vddd 0 sg13g2_inv_1
 cseen{k} seen{k} 0 2f

@@ -15,7 +15,8 @@ xload vdd vbp col mirror_bank
 xwcol col 0 cparasitic c=100f
 
 * pixel whose PD is swept, for the static threshold
-xsweep vdd vsti vddd 0 pds col rsel vlim vrp rst_sweep pixel
+* the RST tracks that pass through the pixel carry other pixels' idle RST lines, tied low
+xsweep vdd vsti vddd 0 pds col rsel vlim vrp rst_sweep 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pixel
 * reset output: its wire to the column's edge and one standard-cell input
 xwsweep rst_sweep 0 cparasitic c=50f
 xcellsweep seen_sweep rst_sweep vddd 0 sg13g2_inv_1
@@ -29,7 +30,7 @@ vpds pds_in 0 {vsti}
 
 * pixel on its bench photodiode, for the discharge curve
 .param light_cal=2n
-xcal vdd vsti vddd 0 pdc col rsel vlim vrp rst_cal pixel
+xcal vdd vsti vddd 0 pdc col rsel vlim vrp rst_cal 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pixel
 * reset output: its wire to the column's edge and one standard-cell input
 xwcal rst_cal 0 cparasitic c=50f
 xcellcal seen_cal rst_cal vddd 0 sg13g2_inv_1
@@ -40,7 +41,7 @@ ical pdc 0 pwl(0 0 10n {light_cal})
 * pixel at 10 pA started 3 mV above the swept threshold and read once, as a column row is,
 * for the level at which a dim pixel really fires
 .param slow_start=1.0
-xslow vdd vsti vddd 0 pdl col rslow vlim vrp rst_slow pixel
+xslow vdd vsti vddd 0 pdl col rslow vlim vrp rst_slow 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pixel
 * reset output: its wire to the column's edge and one standard-cell input
 xwslow rst_slow 0 cparasitic c=50f
 xcellslow seen_slow rst_slow vddd 0 sg13g2_inv_1

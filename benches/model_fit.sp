@@ -27,14 +27,15 @@ cvrp vrp vdd 940f
 rsel rseln vdd 10k
 
 * pixel under test at 10 nA
-xdut vdd vsti vddd 0 pd col rseln vlim vrp rst_dut pixel
+* the RST tracks that pass through the pixel carry other pixels' idle RST lines, tied low
+xdut vdd vsti vddd 0 pd col rseln vlim vrp rst_dut 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pixel
 xwdut rst_dut 0 cparasitic c=50f
 xcelldut seen_dut rst_dut vddd 0 sg13g2_inv_1
 xdpd pd 0 ddnwpsub l=8u w=8u
 iph pd 0 dc 0
 
 * pixel with its node forced, for the static threshold
-xref vdd vsti vddd 0 refpd col rseln vlim vrp rst_ref pixel
+xref vdd vsti vddd 0 refpd col rseln vlim vrp rst_ref 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pixel
 xwref rst_ref 0 cparasitic c=50f
 xcellref seen_ref rst_ref vddd 0 sg13g2_inv_1
 xdref refpd 0 ddnwpsub l=8u w=8u
@@ -42,7 +43,7 @@ vref refpd 0 dc {vsti}
 
 * pixel with its node forced, for the leakage of node and photodiode (DC) and for C(V) from the
 * current of a forced ramp (transient)
-xcap vdd vsti vddd 0 cpd col rseln vlim vrp rst_cap pixel
+xcap vdd vsti vddd 0 cpd col rseln vlim vrp rst_cap 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pixel
 xwcap rst_cap 0 cparasitic c=50f
 xcellcap seen_cap rst_cap vddd 0 sg13g2_inv_1
 xdcap cpd 0 ddnwpsub l=8u w=8u

@@ -23,7 +23,8 @@ rsel rseln vdd 10k
 
 * pixel under test
 .param light=1n
-xdut vdd vsti vddd 0 pd col rseln vlim vrp rst_dut pixel
+* the RST tracks that pass through the pixel carry other pixels' idle RST lines, tied low
+xdut vdd vsti vddd 0 pd col rseln vlim vrp rst_dut 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pixel
 xwdut rst_dut 0 cparasitic c=50f
 xcelldut seen_dut rst_dut vddd 0 sg13g2_inv_1
 xdpd pd 0 ddnwpsub l=8u w=8u

@@ -37,7 +37,8 @@ cload out 0 2p
 
 * pixel with PD forced at mid-swing, the source is also the noise input
 .param level=1.1
-xdut vdd vsti vddd 0 pd col rseln vlim vrp rst pixel
+* the RST tracks that pass through the pixel carry other pixels' idle RST lines, tied low
+xdut vdd vsti vddd 0 pd col rseln vlim vrp rst 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pixel
 xwrst rst 0 cparasitic c=50f
 xcell seen rst vddd 0 sg13g2_inv_1
 xdpd pd 0 ddnwpsub l=8u w=8u

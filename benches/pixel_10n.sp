@@ -25,7 +25,8 @@ cvrp vrp vdd 940f
 rsel rseln vdd 10k
 
 * pixel under test
-xdut vdd vsti vddd 0 pd col rseln vlim vrp rst_dut pixel
+* the RST tracks that pass through the pixel carry other pixels' idle RST lines, tied low
+xdut vdd vsti vddd 0 pd col rseln vlim vrp rst_dut 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pixel
 * reset output: its wire to the column's edge and one standard-cell input
 xwdut rst_dut 0 cparasitic c=50f
 xcelldut seen_dut rst_dut vddd 0 sg13g2_inv_1
@@ -33,7 +34,7 @@ xdpd pd 0 ddnwpsub l=8u w=8u
 iph pd 0 dc 0
 
 * second pixel for the static lower threshold, its node forced from a source
-xref vdd vsti vddd 0 refpd col rseln vlim vrp rst_ref pixel
+xref vdd vsti vddd 0 refpd col rseln vlim vrp rst_ref 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pixel
 * reset output: its wire to the column's edge and one standard-cell input
 xwref rst_ref 0 cparasitic c=50f
 xcellref seen_ref rst_ref vddd 0 sg13g2_inv_1

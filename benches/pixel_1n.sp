@@ -21,7 +21,8 @@ cvlim vlim vsti 940f
 cvrp vrp vdd 940f
 rsel rseln vdd 10k
 
-xdut vddp vstip vdddp 0 pd col rseln vlim vrp rst_dut pixel
+* the RST tracks that pass through the pixel carry other pixels' idle RST lines, tied low
+xdut vddp vstip vdddp 0 pd col rseln vlim vrp rst_dut 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pixel
 * reset output: its wire to the column's edge and one standard-cell input
 xwdut rst_dut 0 cparasitic c=50f
 xcelldut seen_dut rst_dut vddd 0 sg13g2_inv_1

@@ -82,12 +82,30 @@ def name(phase):
     return f"pixel_read_{phase or 'none'}"
 
 
-def simulate(folder, phases):
-    """Run every phase, a few runs at a time. A phase that ngspice stops runs again alone with
-    smaller steps, because running every phase again does not fit in the bench's time. The spread
-    then moves by up to about 600 e-, so the bench prints which phases took smaller steps."""
+def run_phase(folder, phase, vsti):
+    """One phase, with each largest step in turn until ngspice carries the run to its end and every
+    reset takes PD up to VSTI. A step too large for the reset pulse leaves a reset that the pixel
+    never makes, so that phase too runs again with smaller steps."""
+    steps = STEPS
+    while True:
+        log, taken = spice.ngspice_steps(folder, name(phase), deck(phase), steps)
+        try:
+            reset_times(waves.load(folder / f"{name(phase)}.raw"), vsti)
+            return log, taken
+        except MeasurementError as error:
+            if taken == STEPS[-1]:
+                raise
+            print(f"{name(phase)}: {error} with steps of up to {taken}s; running again with smaller steps")
+            steps = STEPS[STEPS.index(taken) + 1:]
+
+
+def simulate(folder, phases, vsti):
+    """Run every phase, a few runs at a time. A phase that ngspice stops, or whose resets the steps
+    cut short, runs again alone with smaller steps, because running every phase again does not fit
+    in the bench's time. The spread then moves by up to about 600 e-, so the bench prints which
+    phases took smaller steps."""
     with ThreadPoolExecutor(WORKERS) as pool:
-        done = dict(zip(phases, pool.map(lambda phase: spice.ngspice_steps(folder, name(phase), deck(phase), STEPS), phases)))
+        done = dict(zip(phases, pool.map(lambda phase: run_phase(folder, phase, vsti), phases)))
     logs = {phase: log for phase, (log, _) in done.items()}
     for phase, log in logs.items():
         if runlog.fell_back(log):
@@ -104,7 +122,7 @@ def main():
     os.nice(15)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vsti = float(os.environ["SIGNOFF_VSTI"])
-    step, points, seconds = simulate(folder, PHASES + (None,))
+    step, points, seconds = simulate(folder, PHASES + (None,), vsti)
     print(f"accepted time steps {points:.0f}, analysis time {seconds:.1f} s, over {len(PHASES) + 1} runs with steps of up to {step}s")
 
     totals = []

@@ -32,7 +32,8 @@ xshift vdd vddd 0 sh shp shn level_shifter
 xhold vdd 0 col hold shp shn sample_hold
 
 * pixel under test
-xdut vdd vsti vddd 0 pd col rseln vlim vrp rst pixel
+* the RST tracks that pass through the pixel carry other pixels' idle RST lines, tied low
+xdut vdd vsti vddd 0 pd col rseln vlim vrp rst 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pixel
 * reset output: its wire to the column's edge and one standard-cell input
 xwrst rst 0 cparasitic c=50f
 xcell seen rst vddd 0 sg13g2_inv_1

@@ -19,7 +19,8 @@ cvrp vrp vdd 940f
 rsel rseln vdd 10k
 
 * pixel under test
-xdut vdd vsti vddd 0 pd col rseln vlim vrp rst_dut pixel
+* the RST tracks that pass through the pixel carry other pixels' idle RST lines, tied low
+xdut vdd vsti vddd 0 pd col rseln vlim vrp rst_dut 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pixel
 * reset output: its wire to the column's edge and one standard-cell input
 xwdut rst_dut 0 cparasitic c=50f
 xcelldut seen_dut rst_dut vddd 0 sg13g2_inv_1
@@ -27,7 +28,7 @@ xdpd pd 0 ddnwpsub l=8u w=8u
 iph pd 0 10p
 
 * second pixel, its node forced from a source, for C(V) and the photodiode's dark current
-xcap vdd vsti vddd 0 cpd col rseln vlim vrp rst_cap pixel
+xcap vdd vsti vddd 0 cpd col rseln vlim vrp rst_cap 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pixel
 * reset output: its wire to the column's edge and one standard-cell input
 xwcap rst_cap 0 cparasitic c=50f
 xcellcap seen_cap rst_cap vddd 0 sg13g2_inv_1

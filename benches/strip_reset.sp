@@ -27,7 +27,8 @@ rsel2 rseln2 vdd 10k
 rsel3 rseln3 vdd 10k
 
 xdut vdds vstis vddds 0 col vlim vrp pd0 pd1 pd2 pd3 rseln0 rseln1 rseln2 rseln3
-+ rst0 rst1 rst2 rst3 pixel_strip
+* the RST tracks that pass through the pixel carry other pixels' idle RST lines, tied low
++ rst0 rst1 rst2 rst3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pixel_strip
 
 * reset outputs: wire to the column's edge and one standard-cell input each
 xwrst0 rst0 0 cparasitic c=50f

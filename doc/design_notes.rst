@@ -390,7 +390,10 @@ at the top edge on position i leaves at the bottom edge on position i + 1, throu
 climbs by 0.42 um from one track to the next. So the RST of the pixel k rows up from the
 bottom of a column reaches the column's bottom edge on position k. The jogs take the upper
 6 um of the bundle.
-Position 15 at the top edge is left open. The pass-through tracks carry no label in the pixel.
+Position 15 at the top edge is left open. The fifteen tracks that pass through are ports of
+the pixel, ``TRK0`` to ``TRK14``, labelled at the top edge on positions 0 to 14, so that a
+netlist of the column joins each to the RST line that it carries: the pixel's ``TRKi`` is the
+RST of the pixel i + 1 rows up.
 
 RSEL_N crosses the whole pixel on metal3 at y = 16.9 um, from the left edge to the right edge,
 so that the row line passes from column to column when columns abut at 15 um.
@@ -401,6 +404,7 @@ Port           Layer      Place
 RST            metal5     bottom edge, position 0 (x = 8.52 to 8.72 um)
 RSEL_N         metal3     left edge, y = 16.8 to 17.0 um
 PD             metal3     right of MSF, y = 11.6 to 11.8 um
+TRK0 to TRK14  metal5     top edge, positions 0 to 14
 shared lines   metal4     bottom edge, one line each
 =============  =========  ==============================================
 
@@ -408,7 +412,8 @@ shared lines   metal4     bottom edge, one line each
 the bottom, each pixel's PD and RSEL_N with its row number (``PD0``, ``RSEL_N0`` and so on), and
 ``RST0`` to ``RST3`` at the strip's bottom edge on positions 0 to 3. Pixel 0 is at the bottom,
 so position k carries the RST of pixel k. Positions 4 to 15 at the bottom come from the strip's
-top edge and stay unlabelled. Both cells are clean in DRC and match in LVS
+top edge, where the strip labels the tracks ``TRK0`` to ``TRK14`` as the pixel does, and
+``spice/pixel_strip.spice`` joins the pixels' tracks the same way. Both cells are clean in DRC and match in LVS
 (``signoff run signoff/pixel_strip.toml --only drawn``). Two strips placed side by side at
 15 um were clean in the kit's DRC decks too (hand run), and their RSEL_N lines join into one
 metal3 shape across the seam.
@@ -916,6 +921,18 @@ Read bench at the default gmin
     1 nA, so the periods differed from the model bench's by 0.5 to 1% and moved the beat of
     the trips against the 64 us reads. With 1e-15 S the read spread is 1,174 e- at typical and
     3,098 e- at slow, against 1,973 e- and 6,809 e- before (``pixel_read``, extracted pixel).
+
+Open RST tracks made the whole column six times slower
+    With the redrawn pixel in the column, the short, guard and long runs of the column all ran
+    past their bench limits in CI and in a hand run of ``signoff run``. The first 5 us of the
+    short run at typical took 61.6 s of transient analysis for 793 accepted steps, 45.3 s of
+    them in factoring the matrix. The fifteen RST tracks that pass through each drawn pixel came
+    out of the extraction as nets of their own with nothing but coupling capacitors on them, so
+    the column deck held 240 such open nodes. With the same tracks tied to VSS the same 5 us
+    took 10.7 s, and with each joined to the RST line that it carries 12.3 s, both with the same
+    793 accepted steps (hand runs of the CI deck at typical). The tracks are now ports of the
+    pixel and of the strip (``TRK0`` to ``TRK14``), ``spice/column.spice`` joins each to its RST
+    line, and the single-pixel decks tie them to VSS, where the other pixels' RST lines idle.
 
 Sequencer logic
 ---------------

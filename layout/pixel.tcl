@@ -453,6 +453,14 @@ foreach {net place} [list RSEL_N $rsel_place RST $rst_place PD $pd_place] {
     label $net c [lindex $place 0]
     port make
 }
+# The tracks that pass through carry the RST lines of the pixels above, TRKi entering at the
+# top on position i; they are ports so that a column netlist joins them to those lines.
+for {set i 0} {$i < $tracks - 1} {incr i} {
+    set x [expr {$track_x0 + $i * $track_pitch}]
+    box values [expr {$x - 0.1}] [expr {$height - 0.6}] [expr {$x + 0.1}] $height
+    label TRK$i c metal5
+    port make
+}
 
 # Port places for the strip
 set out [open pixel_ports.tcl w]

@@ -46,6 +46,13 @@ dict for {net place} $pixel_ports {
     }
 }
 
+# The tracks that enter the strip at its top edge, on position i as TRKi, from the strips above
+for {set i 0} {$i < 15} {incr i} {
+    set x [expr {$track_x0 + $i * $track_pitch}]
+    set top [expr {4 * $pixel_height}]
+    pin TRK$i metal5 [expr {$x - 0.1}] [expr {$top - 0.6}] [expr {$x + 0.1}] $top
+}
+
 select top cell
 gds write pixel_strip.gds
 quit -noprompt

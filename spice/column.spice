@@ -7,23 +7,41 @@
 xbias VDD VSTI VSS vbp vbn vlim vrp bias_core
 xload VDD vbp col mirror_bank
 
-* pixels, row 0 at the top of the line
-xpix0 VDD VSTI VDDD VSS PD0 col rseln0 vlim vrp RST0 pixel
-xpix1 VDD VSTI VDDD VSS PD1 col rseln1 vlim vrp RST1 pixel
-xpix2 VDD VSTI VDDD VSS PD2 col rseln2 vlim vrp RST2 pixel
-xpix3 VDD VSTI VDDD VSS PD3 col rseln3 vlim vrp RST3 pixel
-xpix4 VDD VSTI VDDD VSS PD4 col rseln4 vlim vrp RST4 pixel
-xpix5 VDD VSTI VDDD VSS PD5 col rseln5 vlim vrp RST5 pixel
-xpix6 VDD VSTI VDDD VSS PD6 col rseln6 vlim vrp RST6 pixel
-xpix7 VDD VSTI VDDD VSS PD7 col rseln7 vlim vrp RST7 pixel
-xpix8 VDD VSTI VDDD VSS PD8 col rseln8 vlim vrp RST8 pixel
-xpix9 VDD VSTI VDDD VSS PD9 col rseln9 vlim vrp RST9 pixel
-xpix10 VDD VSTI VDDD VSS PD10 col rseln10 vlim vrp RST10 pixel
-xpix11 VDD VSTI VDDD VSS PD11 col rseln11 vlim vrp RST11 pixel
-xpix12 VDD VSTI VDDD VSS PD12 col rseln12 vlim vrp RST12 pixel
-xpix13 VDD VSTI VDDD VSS PD13 col rseln13 vlim vrp RST13 pixel
-xpix14 VDD VSTI VDDD VSS PD14 col rseln14 vlim vrp RST14 pixel
-xpix15 VDD VSTI VDDD VSS PD15 col rseln15 vlim vrp RST15 pixel
+* pixels, row 0 at the top of the line. Each pixel carries the RST lines of the rows after it on
+* its tracks, TRKi being row k+1+i's; a track that would come from beyond row 15 is tied to VSS here
+* (on silicon it ends open).
+xpix0 VDD VSTI VDDD VSS PD0 col rseln0 vlim vrp RST0
++ RST1 RST2 RST3 RST4 RST5 RST6 RST7 RST8 RST9 RST10 RST11 RST12 RST13 RST14 RST15 pixel
+xpix1 VDD VSTI VDDD VSS PD1 col rseln1 vlim vrp RST1
++ RST2 RST3 RST4 RST5 RST6 RST7 RST8 RST9 RST10 RST11 RST12 RST13 RST14 RST15 VSS pixel
+xpix2 VDD VSTI VDDD VSS PD2 col rseln2 vlim vrp RST2
++ RST3 RST4 RST5 RST6 RST7 RST8 RST9 RST10 RST11 RST12 RST13 RST14 RST15 VSS VSS pixel
+xpix3 VDD VSTI VDDD VSS PD3 col rseln3 vlim vrp RST3
++ RST4 RST5 RST6 RST7 RST8 RST9 RST10 RST11 RST12 RST13 RST14 RST15 VSS VSS VSS pixel
+xpix4 VDD VSTI VDDD VSS PD4 col rseln4 vlim vrp RST4
++ RST5 RST6 RST7 RST8 RST9 RST10 RST11 RST12 RST13 RST14 RST15 VSS VSS VSS VSS pixel
+xpix5 VDD VSTI VDDD VSS PD5 col rseln5 vlim vrp RST5
++ RST6 RST7 RST8 RST9 RST10 RST11 RST12 RST13 RST14 RST15 VSS VSS VSS VSS VSS pixel
+xpix6 VDD VSTI VDDD VSS PD6 col rseln6 vlim vrp RST6
++ RST7 RST8 RST9 RST10 RST11 RST12 RST13 RST14 RST15 VSS VSS VSS VSS VSS VSS pixel
+xpix7 VDD VSTI VDDD VSS PD7 col rseln7 vlim vrp RST7
++ RST8 RST9 RST10 RST11 RST12 RST13 RST14 RST15 VSS VSS VSS VSS VSS VSS VSS pixel
+xpix8 VDD VSTI VDDD VSS PD8 col rseln8 vlim vrp RST8
++ RST9 RST10 RST11 RST12 RST13 RST14 RST15 VSS VSS VSS VSS VSS VSS VSS VSS pixel
+xpix9 VDD VSTI VDDD VSS PD9 col rseln9 vlim vrp RST9
++ RST10 RST11 RST12 RST13 RST14 RST15 VSS VSS VSS VSS VSS VSS VSS VSS VSS pixel
+xpix10 VDD VSTI VDDD VSS PD10 col rseln10 vlim vrp RST10
++ RST11 RST12 RST13 RST14 RST15 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS pixel
+xpix11 VDD VSTI VDDD VSS PD11 col rseln11 vlim vrp RST11
++ RST12 RST13 RST14 RST15 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS pixel
+xpix12 VDD VSTI VDDD VSS PD12 col rseln12 vlim vrp RST12
++ RST13 RST14 RST15 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS pixel
+xpix13 VDD VSTI VDDD VSS PD13 col rseln13 vlim vrp RST13
++ RST14 RST15 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS pixel
+xpix14 VDD VSTI VDDD VSS PD14 col rseln14 vlim vrp RST14
++ RST15 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS pixel
+xpix15 VDD VSTI VDDD VSS PD15 col rseln15 vlim vrp RST15
++ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS pixel
 
 * row select drivers
 xsel0 VDD VDDD VSS SEL0 selp0 rseln0 level_shifter
@@ -90,7 +108,7 @@ xwin13 SEL13 VSS cparasitic c=20f
 xwin14 SEL14 VSS cparasitic c=20f
 xwin15 SEL15 VSS cparasitic c=20f
 xwinsh SH VSS cparasitic c=20f
-* reset outputs, each on its own wire to the column's edge
+* reset outputs beyond the column's edge; their tracks inside the column come with the pixels
 xwrst0 RST0 VSS cparasitic c=50f
 xwrst1 RST1 VSS cparasitic c=50f
 xwrst2 RST2 VSS cparasitic c=50f

@@ -190,3 +190,18 @@ C {lab_pin.sym} -560 -120 0 1 {name=l29 sig_type=std_logic lab=RSEL_N}
 N -640 -120 -560 -120 {}
 C {lab_pin.sym} 100 -450 0 1 {name=l30 sig_type=std_logic lab=VT}
 C {lab_pin.sym} 700 -450 0 1 {name=l31 sig_type=std_logic lab=B_PULLUP}
+C {iopin.sym} 2700 -130 0 0 {name=p11 lab=TRK0}
+C {iopin.sym} 2700 -90 0 0 {name=p12 lab=TRK1}
+C {iopin.sym} 2700 -50 0 0 {name=p13 lab=TRK2}
+C {iopin.sym} 2700 -10 0 0 {name=p14 lab=TRK3}
+C {iopin.sym} 2700 30 0 0 {name=p15 lab=TRK4}
+C {iopin.sym} 2700 70 0 0 {name=p16 lab=TRK5}
+C {iopin.sym} 2700 110 0 0 {name=p17 lab=TRK6}
+C {iopin.sym} 2700 150 0 0 {name=p18 lab=TRK7}
+C {iopin.sym} 2700 190 0 0 {name=p19 lab=TRK8}
+C {iopin.sym} 2700 230 0 0 {name=p20 lab=TRK9}
+C {iopin.sym} 2700 270 0 0 {name=p21 lab=TRK10}
+C {iopin.sym} 2700 310 0 0 {name=p22 lab=TRK11}
+C {iopin.sym} 2700 350 0 0 {name=p23 lab=TRK12}
+C {iopin.sym} 2700 390 0 0 {name=p24 lab=TRK13}
+C {iopin.sym} 2700 430 0 0 {name=p25 lab=TRK14}
