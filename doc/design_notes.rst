@@ -957,6 +957,17 @@ Read disturbance of the pixel model
     errors are 5,499 e- on clean reads and 9,524 e- on any kept read, and the planted fault
     leaves kept reads 69,100 to 114,500 e- off.
 
+Reset pulses shorter than the bench's delay were lost
+    With the redrawn pixel's typical fit, ``seq_bench`` counted no reset at all (0 clean reads,
+    0 repeats, 251 late trips) with ``reset_time`` at 11 ns, and passed with 24 ns. The bench
+    delayed the model's reset onto PIXRST with an intra-assignment delay of 20 ns, and in
+    Verilator the falling edge of a pulse shorter than that delay cancelled its rising edge.
+    Each edge is now delayed on its own, and the bench passes on the new fit with 0 late trips
+    (``seq_bench``, hand run). A PIXRST as wide as the pixel's RST line (925 ns at typical) was
+    tried too: a trip that lands a few ns from its aim near the point where its pulse meets the
+    select edge then repeats a row that the plan did not expect, the following rows' trips land a
+    slot off, and 19 to 44 trips came late, so that bench was not kept (guard-select-edge).
+
 Pixel model
 -----------
 
@@ -1008,6 +1019,14 @@ Reset hold taken from PD's peak
     hold is now fitted on the covered reset itself: only the part of SRC's rise after the hold,
     times C_c, may reach PD, and it must match PD's move against the unread run. This gives
     0.12 us at typical, 0.14 us at slow and 0.13 us at fast.
+
+Reset hold past the source's whole rise
+    With the planted fault short_trigger_input, the model bench stopped at slow: PD ended 0.27 mV
+    below the unread run, where the fit expected a rise, and the fit raised an error instead of a
+    hold. A move below the unread run means that none of SRC's rise reached PD, so the switch held
+    it to the end of the rise; the fit now returns that time, and refuses a move below by more
+    than a quarter of what the whole rise would couple. The fault then gives 57.54 dB at typical
+    and 63.8 dB at slow and fails ``effective_snr`` (``model``, hand run on a copy with the patch).
 
 Read spread that the model still misses
     At slow ``pixel_read`` gives a period of 96.46 us, close to one and a half read periods, so its
