@@ -966,7 +966,7 @@ Reset pulses shorter than the bench's delay were lost
     (``seq_bench``, hand run). A PIXRST as wide as the pixel's RST line (925 ns at typical) was
     tried too: a trip that lands a few ns from its aim near the point where its pulse meets the
     select edge then repeats a row that the plan did not expect, the following rows' trips land a
-    slot off, and 19 to 44 trips came late, so that bench was not kept (guard-select-edge).
+    slot off, and 25 to 44 trips came late, so that bench was not kept (guard-select-edge).
 
 Pixel model
 -----------
