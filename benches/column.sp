@@ -2,6 +2,9 @@ Whole column: sixteen self-resetting pixels read into 2 pF
 * 1e-14 S from every node to ground lets the operating point converge at slow and 0 C,
 * where the idle followers' sources are held by femtoamperes; at PD it is 15 fA, 0.15% of 10 pA
 .option gmin=1e-15 rshunt=1e14
+* KLU factors the column's matrix, whose RST lines couple into every pixel below them through the
+* tracks, in three quarters of the time that the default solver takes (same accepted steps)
+.option klu
 
 * photocurrents, schedule, initial PD levels and the long run's step pacing from the calibration run
 .include presets.spice

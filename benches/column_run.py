@@ -34,6 +34,7 @@ EARLY = 0.5e-3  # s, first reset of a dim pixel in the long run
 DIM_PERIOD = 2e-3  # s, longer periods are dim pixels in the long run
 BRIGHT_PERIODS = 3  # periods that a bright pixel shows in the long run
 SWEEP_CURRENT = 1e-7  # A through the swept PD once the reset switch is on
+FULL_RESET = 0.1  # V below VSTI that the calibration pixel's reset must reach
 SLOW_SELECT = (10e-6, 13e-6)  # s, the 10 pA calibration pixel's select pulse in benches/column_trip.sp
 
 # Guard run: rows 0 to 8 at 10 nA, each aimed to reset at its own offset from its hold edge. The
@@ -61,7 +62,9 @@ DIM_LIGHT = 200e-12  # A
 PACE_LEAD = 2e-6  # s before a predicted reset, plus PACE_SPREAD of the time to it
 PACE_SPREAD = 0.02
 PACE_TRAIL = 1e-6  # s after it, plus PACE_LATE of the time to it
-PACE_LATE = 0.005
+# The redrawn pixel's dim rows reset up to 0.6% of the time to them later than the calibration
+# predicts (row 12, typical), which a late share of 0.5% let fall outside their windows.
+PACE_LATE = 0.015
 
 # ngspice's default of 1e-14 C is more than the trigger's nodes carry, so without this the
 # truncation error does not shorten the steps across a trip.
@@ -499,6 +502,8 @@ def main():
     link.symlink_to(sequencer)
 
     calibration = Calibration(folder)
+    if calibration.reset_level < vsti - FULL_RESET:
+        raise MeasurementError(f"the calibration pixel's reset took PD only to {calibration.reset_level:.3f} V")
     print(f"calibration: threshold {calibration.swept:.4f} V swept, {calibration.threshold:.4f} V in effect at 10 pA, reset level {calibration.reset_level:.4f} V, "
           f"swing charge {calibration.swing_charge / 1.602e-19:.0f} e-, dead time {calibration.dead_time * 1e9:.0f} ns at 2 nA, "
           f"idle current from PD {np.interp(calibration.swept + 0.05, calibration.leak_level, calibration.leak) * 1e12:.2f} pA near the threshold, "

@@ -64,6 +64,7 @@ destroy all
 alter vpds dc = $&sweep_idle
 save v(pdc) v(pdl) v(vbp) v(vbn) v(vlim) v(vrp) v(xbias.pa) v(xbias.pc) v(xbias.pn)
 + v(xbias.nc) v(xbias.ng) v(xbias.nb) v(xbias.rs) v(xbias.su)
-tran 50n 320u 0 0.2u
+* steps of up to 20 ns, as longer ones can cut the 10 ns pull of PD to VSTI short
+tran 20n 320u 0 20n
 write trip_tran.raw
 .endc

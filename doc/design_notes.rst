@@ -933,6 +933,26 @@ Open RST tracks made the whole column six times slower
     793 accepted steps (hand runs of the CI deck at typical). The tracks are now ports of the
     pixel and of the strip (``TRK0`` to ``TRK14``), ``spice/column.spice`` joins each to its RST
     line, and the single-pixel decks tie them to VSS, where the other pixels' RST lines idle.
+    The joined tracks couple each RST line into every pixel below it, and the whole-column deck
+    now uses ngspice's KLU solver, which took the same 5 us in 9.2 s against 12.3 s (792 against
+    793 accepted steps, hand runs at typical).
+
+Calibration reset cut short at fast
+    With the redrawn pixel the short run at fast stopped before simulating the column: "row 0
+    would reset before its hold edge". The calibration deck ran with steps of up to 0.2 us, and
+    at fast its pixel's 10 ns pull of PD to VSTI was cut short, so the calibration took a reset
+    level of 0.950 V and a swing of 248,890 e- (CI run). The guard run at fast went on with that
+    calibration. The calibration deck now takes steps of up to 20 ns, and the bench refuses a
+    calibration whose reset stays more than 0.1 V below VSTI.
+
+Dim rows reset outside their paced windows
+    In CI the long run on the redrawn pixel stopped with "timestep too small" at 8.41 ms, and in
+    hand runs at 5.78 ms and 11.04 ms, each time as row 12 (40 pA) reset with steps that had
+    grown to 0.6 to 1.3 us. Its resets came at 3.135, 5.772, 8.409 and 11.042 ms, a period of
+    2.6365 ms, against 2.6209 ms from the calibration, so each one fell just after its window
+    closed (5.7715 and 8.4055 ms), whose late side was 1 us plus 0.5% of the time to the reset.
+    That side is now 1.5%. Halving the dim rows' pacing (200 ns) only moved the stop to 11.04 ms.
+    Tying the pixels' tracks to VSS did not mend it either (stop at 5.78 ms).
 
 Sequencer logic
 ---------------
