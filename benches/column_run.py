@@ -59,12 +59,16 @@ LONG_STEP = 2e-6  # s
 BRIGHT_PACE = 160e-9  # s between pacing corners around a bright pixel's reset; steps stay below 0.4 of it
 DIM_PACE = 400e-9  # s, the same for pixels at or below DIM_LIGHT
 DIM_LIGHT = 200e-12  # A
-PACE_LEAD = 2e-6  # s before a predicted reset, plus PACE_SPREAD of the time to it
+# Shares of the time to a predicted reset by which its window opens early and closes late. On the
+# redrawn pixel at typical the first resets came up to 1.85% early (row 0) and the later ones up to
+# 0.57% early (row 11) or 0.56% late (row 12, whose reset at 5.77 ms fell outside a late side of
+# 0.5%), so the early side takes PACE_SPREAD of the time to the first reset and PACE_REPEAT of
+# the periods after it, and the late side PACE_LATE of the whole time.
+PACE_LEAD = 2e-6  # s before a predicted reset, plus the early shares
 PACE_SPREAD = 0.02
+PACE_REPEAT = 0.01
 PACE_TRAIL = 1e-6  # s after it, plus PACE_LATE of the time to it
-# The redrawn pixel's dim rows reset up to 0.6% of the time to them later than the calibration
-# predicts (row 12, typical), which a late share of 0.5% let fall outside their windows.
-PACE_LATE = 0.015
+PACE_LATE = 0.008
 
 # ngspice's default of 1e-14 C is more than the trigger's nodes carry, so without this the
 # truncation error does not shorten the steps across a trip.
@@ -247,9 +251,12 @@ def long_schedule(calibration):
     for row in range(ROWS):
         spacing = DIM_PACE if LIGHT[row] <= DIM_LIGHT else BRIGHT_PACE
         kick = calibration.time_to_fire(unread, LIGHT[row])
-        reset = calibration.time_to_fire(plan.start[row], LIGHT[row])
-        while reset - kick - PACE_SPREAD * reset < plan.off[row]:
-            plan.pace(reset - PACE_LEAD - kick - PACE_SPREAD * reset, reset + PACE_TRAIL + PACE_LATE * reset, spacing)
+        first = reset = calibration.time_to_fire(plan.start[row], LIGHT[row])
+        while True:
+            early = PACE_LEAD + kick + PACE_SPREAD * first + PACE_REPEAT * (reset - first)
+            if reset - early >= plan.off[row]:
+                break
+            plan.pace(reset - early, reset + PACE_TRAIL + PACE_LATE * reset, spacing)
             reset += period[row]
     plan.pace(frame - 5e-6, plan.end, BRIGHT_PACE)
     return plan

@@ -951,8 +951,13 @@ Dim rows reset outside their paced windows
     grown to 0.6 to 1.3 us. Its resets came at 3.135, 5.772, 8.409 and 11.042 ms, a period of
     2.6365 ms, against 2.6209 ms from the calibration, so each one fell just after its window
     closed (5.7715 and 8.4055 ms), whose late side was 1 us plus 0.5% of the time to the reset.
-    That side is now 1.5%. Halving the dim rows' pacing (200 ns) only moved the stop to 11.04 ms.
-    Tying the pixels' tracks to VSS did not mend it either (stop at 5.78 ms).
+    Halving the dim rows' pacing (200 ns) only moved the stop to 11.04 ms, and tying the pixels'
+    tracks to VSS did not mend it either (stop at 5.78 ms). With a late side of 1.5% the run
+    passed, but took 75,942 accepted steps and 819 s of analysis on a quiet machine, too close to
+    the bench's limit of 15 minutes for CI. Every reset of that run against its prediction: the
+    first resets came up to 1.85% early, the later ones up to 0.57% early (bright rows) or 0.56%
+    late (dim rows). So a window now opens 2% of the time to the first reset plus 1% of the
+    periods after it early, and closes 0.8% of the time to it late.
 
 Sequencer logic
 ---------------
