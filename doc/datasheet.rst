@@ -171,15 +171,15 @@ beyond the specification.
      - Bench and condition
      - Netlist
    * - Charge per reset at 1 nA, VSTI 1.5 V
-     - 573,900 e-
-     - 587,800 e- (0 C), 622,600 e- (70 C)
-     - 640,000 e-
+     - 547,000 e-
+     - 559,900 e- (0 C), 591,300 e- (70 C)
+     - 607,200 e-
      - at least 250,000 e-
      - ``pixel_1n``, every corner, 0 and 70 C
      - extracted pixel
    * - Reset period at 1 nA
      -
-     - 111 us
+     - 105.7 us
      -
      -
      - ``pixel_1n`` and ``column_long``, typical
@@ -191,30 +191,30 @@ beyond the specification.
      -
      - ``column_long``, typical
      - extracted pixel
-   * - Reset dead time at 10 nA (redrawn pixel, hand run)
-     - 99.4 ns (fast)
-     - 116.0 to 130.8 ns
-     - 184.0 ns (slow)
+   * - Reset dead time at 10 nA
+     - 99.3 ns (fast)
+     - 115.9 to 130.9 ns
+     - 184.2 ns (slow, 0 C, VSTI 1.5 V)
      - at most 200 ns
      - ``pixel_10n``, 0 and 70 C, VSTI 1.5 and 1.8 V
      - extracted pixel
-   * - RST pulse width (redrawn pixel, hand run)
-     - 0.78 us
-     -
-     - 1.23 us
+   * - RST pulse width
+     - 0.77 us
+     - 0.92 us
+     - 1.21 us
      -
      - ``pixel_1n`` and ``pixel_10n``, every corner
      - extracted pixel
    * - Pixel power at 1 nA
      -
-     - 34.1 nW
-     - 84.0 nW (fast, 70 C, VSTI 1.8 V), 55.8 nW at 0 C
-     - at most 40 nW (missed at fast, project row; redrawn pixel, hand run)
+     - 34.2 nW
+     - 83.8 nW (fast, 70 C, VSTI 1.8 V), 55.8 nW at 0 C
+     - at most 40 nW (missed at fast, project row)
      - ``pixel_1n``
      - extracted pixel
    * - Column power
      -
-     - 29.0 uW
+     - 29.7 uW
      -
      - at most 40 uW
      - ``column``, typical
@@ -284,29 +284,29 @@ beyond the specification.
      - schematic follower, extracted reference
    * - Read spread of the 20-reset total, eight read phases
      - 
-     - 1,174 e-
-     - 3,098 e- (slow), 2,437 e- (fast)
-     - at most 2,000 e- (project row, missed at slow and fast)
+     - 2,546 e-
+     - 1,262 e- (slow), 5,045 e- (fast)
+     - at most 2,000 e- (project row, missed at typical and fast)
      - ``pixel_read``, every corner
      - extracted pixel
    * - Idle leakage into PD over its range
      -
      - 0.008 pA
-     - 0.146 pA (fast)
+     - 0.294 pA (fast)
      - at most 0.5 pA (project row)
      - ``pixel_leak``, every corner
      - extracted pixel
    * - Swing mismatch, 20 samples
      -
-     - sigma 4.5 mV
+     - sigma 8.76 mV
      -
      - at most 15 mV (stretch)
      - ``pixel_swing``, typical
      - extracted pixel
-   * - Effective SNR, 20 resets at 1 nA (redrawn pixel, hand run)
-     - 66.74 dB (fast)
-     - 64.01 dB
-     - 68.33 dB (slow)
+   * - Effective SNR, 20 resets at 1 nA
+     - 66.33 dB (fast)
+     - 63.79 dB (missed)
+     - 68.35 dB (slow)
      - at least 64 dB (66 dB stretch, missed at typical)
      - ``model``, every corner
      - model
@@ -337,7 +337,7 @@ In the short whole-column run all sixteen pixels self-reset cleanly and all sixt
 correctly into 2 pF at every corner (``column``). The long run shows sixteen clean trains from
 10 pA to 10 nA, two resets of the 10 pA pixel and sixteen correct rows (``column_long``,
 typical). No read was kept off the settled column while resets were swept from 1 us before to
-0.4 us after the hold edge (``column_guard``, every corner, 7 or 8 repeats a run).
+0.4 us after the hold edge (``column_guard``, every corner, 7 to 9 repeats a run).
 
 Noise
 -----
@@ -364,63 +364,63 @@ reads at random phases leave on the total through the follower's source, on the 
      - Fast
    * - Charge of 20 resets
      - 10.8 Me-
-     - 13.93 Me-
-     - 12.22 Me-
-     - 15.66 Me-
+     - 13.34 Me-
+     - 11.69 Me-
+     - 14.99 Me-
    * - Shot noise of the total
      - 3,290 e-
-     - 3,724 e-
-     - 3,512 e-
-     - 3,962 e-
+     - 3,645 e-
+     - 3,433 e-
+     - 3,880 e-
    * - kTC at each reset
      - 660 e-
-     - 561 e-
      - 551 e-
-     - 579 e-
+     - 543 e-
+     - 569 e-
    * - White trip noise
      - 1,680 e-
-     - 3,611 e-
-     - 1,869 e-
-     - 4,933 e-
+     - 3,504 e-
+     - 1,566 e-
+     - 4,915 e-
    * - Trip noise below the frame rate
      - 2,250 e-
-     - 607 e-
-     - 572 e-
-     - 620 e-
+     - 792 e-
+     - 744 e-
+     - 810 e-
    * - Read noise, once (.noise estimate)
      - 300 e-
+     - 138 e-
+     - 138 e-
      - 143 e-
-     - 142 e-
-     - 149 e-
    * - Spread left by reads at random phases
      - 2,000 e-
-     - 1,722 e-
-     - 1,447 e-
-     - 1,353 e-
+     - 2,834 e-
+     - 1,958 e-
+     - 3,489 e-
    * - Total
      -
-     - 5,576 e-
-     - 4,366 e-
-     - 6,601 e-
+     - 8,620 e-
+     - 4,470 e-
+     - 7,231 e-
    * - Effective SNR (limit 64 dB)
      - 67.8 dB
-     - 67.95 dB
-     - 68.94 dB
-     - 67.50 dB
+     - 63.79 dB
+     - 68.35 dB
+     - 66.33 dB
    * - SNR with the white trip part alone
      -
-     - 68.00 dB
-     - 69.02 dB
-     - 67.54 dB
+     - 63.83 dB
+     - 68.47 dB
+     - 66.39 dB
 
 The plan's white trip noise was 0.5 mV rms a reset, and the trigger gives 0.62 to 1.86 mV
 (``trip_noise`` and ``model``, extracted pixel), so it is the largest term after shot noise at
 typical and fast. The part below the frame rate is 0.045 mV against a plan of 0.15 mV. The model's
-read spread is below the transistors' at slow and fast (``model-read-spread`` in the open items).
+read spread is above the transistors' at typical and slow and below them at fast on the redrawn pixel (``model-read-spread`` in the open items), and the total exceeds its parts in quadrature because reads that meet a reset cost up to 22,900 e- in the model.
 With ``pixel_read``'s figure in place of the model's read line the SNR is still above 64 dB at
-every corner: 68.2 dB at typical, 67.5 dB at slow and 67.1 dB at fast. The mean change of the total that reads leave is a gain error
-of -0.021% at typical, -0.14% at slow and -0.025% at fast (``pixel_read``). The swing spread over mismatch, sigma 4.5 mV on a swing of about 1 V
-(``pixel_swing``, typical), is a fixed-pattern gain error of about 0.45% and is not part of the
+every corner: 68.2 dB at typical, 67.5 dB at slow and 67.1 dB at fast (earlier drawn pixel; not rerun on the redrawn one). The mean change of the total that reads leave is a gain error
+of -0.021% at typical, -0.14% at slow and -0.025% at fast (``pixel_read``). The swing spread over mismatch, sigma 8.76 mV on a swing of about 1.1 V
+(``pixel_swing``, typical), is a fixed-pattern gain error of about 0.8% and is not part of the
 temporal noise, since there is no trim.
 
 Read timing
@@ -495,14 +495,15 @@ Known limitations and open items
    * - Item
      - State
    * - Pixel power, hot
-     - 55.8 nW at fast, 0 C and 84.0 nW at fast, 70 C, VSTI 1.8 V against the project row of
+     - 55.8 nW at fast, 0 C and 83.8 nW at fast, 70 C, VSTI 1.8 V against the project row of
        40 nW, on the redrawn pixel. The limiter's bias rises from slow and cold to fast and hot
        and must be made to fall.
    * - SNR margin
-     - 64.01 dB at typical on the redrawn pixel. Reads that meet the longer reset hold of the
-       1 um reset switch (0.33 us) cost up to 13,500 e-.
+     - 63.79 dB at typical on the redrawn pixel, missed. Reads that meet the longer reset hold of
+       the 1 um reset switch (0.35 us) cost up to 22,900 e- in the model, and its noise total is
+       8,620 e- against 5,880 e- from its parts.
    * - Read spread
-     - 1,174 e- at typical, 3,098 e- at slow and 2,437 e- at fast (missed at slow and fast) against 2,000 e-, met at typical. The follower's source must be held at a defined
+     - 2,546 e- at typical, 1,262 e- at slow and 5,045 e- at fast (missed at typical and fast) against 2,000 e-, met at slow. The follower's source must be held at a defined
        level through every reset.
    * - Trip noise
      - 0.62 to 1.86 mV rms white against the plan's 0.5 mV. The effective SNR is still met.
@@ -518,10 +519,10 @@ Known limitations and open items
      - a select edge pulls the column line to about 0.9 V, and a bright pixel tripping during its
        read can fire up to 0.8 us late.
    * - Guard cost
-     - a reset pulse still high at the select edge costs a slot, and with pulses of 0.6 to 1.0 us
+     - a reset pulse still high at the select edge costs a slot, and with pulses of 0.74 to 1.24 us
        a reset just after a hold edge can cost two.
    * - Model read spread
-     - the model's run of ``pixel_read``'s case gives 1,381 e- at typical, 1,145 e- at slow, 614 e- at fast against the transistors' 1,174 e- at typical, 3,098 e- at slow and 2,437 e- at fast (missed at slow and fast). It
+     - the model's run of ``pixel_read``'s case gives 7,755 e- at typical, 2,135 e- at slow, 2,358 e- at fast against the transistors' 2,546 e- at typical, 1,262 e- at slow and 5,045 e- at fast. It
        matches a read that covers a trip within 9% on the ramp after it, but lacks a loss of about
        480 e- a read at slow, and its trip delay under a read is off at slow and fast.
    * - Sequencer bench

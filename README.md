@@ -36,42 +36,40 @@ extracted pixel. Limits are the specification's, and project rows are marked.
 |---|---|---|---|---|
 | Pixels that self-reset cleanly, short run | 16 of 16 | 16 | extracted pixel | `column`, typical, slow and fast |
 | Rows read correctly into 2 pF, short run | 16 of 16 | 16 | extracted pixel | `column`, typical, slow and fast |
-| Column power | 29.0 uW | at most 40 uW | extracted pixel | `column`, typical |
-| Kept reads off the settled column, resets swept from 1 us before to 0.4 us after the hold edge | 0 (7 or 8 repeats) | 0 (project row) | extracted pixel | `column_guard`, typical, slow and fast |
-| Clean trains, resets at 10 pA and rows read, long run | 16, 2 and 16 | 16, 2 and 16 | extracted pixel | `column_long`, typical |
-| Charge per reset at 1 nA, VSTI 1.5 V | 546,400 to 606,700 e- (redrawn pixel, hand run) | at least 250,000 e- | extracted pixel | `pixel_1n`, every corner, 0 and 70 C |
-| Pixel power at 1 nA | 34.1 nW (redrawn pixel, hand run) | at most 40 nW | extracted pixel | `pixel_1n`, typical |
-| Pixel power at 1 nA, VSTI 1.8 V | 55.8 nW at 0 C and 84.0 nW at 70 C (missed; redrawn pixel, hand run) | at most 40 nW (project row) | extracted pixel | `pixel_1n`, fast, 0 and 70 C |
-| Reset dead time at 10 nA | 99.4 to 109.2 ns (redrawn pixel, hand run) | at most 200 ns | extracted pixel | `pixel_10n`, fast, 0 and 70 C, VSTI 1.5 and 1.8 V |
-| Reset dead time at 10 nA | 116.0 to 130.8 ns (redrawn pixel, hand run) | at most 200 ns | extracted pixel | `pixel_10n`, typical, 0 and 70 C, VSTI 1.5 and 1.8 V |
-| Reset dead time at 10 nA | 130.2 to 184.0 ns (redrawn pixel, hand run) | at most 200 ns | extracted pixel | `pixel_10n`, slow, 0 and 70 C, VSTI 1.5 and 1.8 V |
+| Column power | 29.7 uW | at most 40 uW | extracted pixel | `column`, typical |
+| Kept reads off the settled column, resets swept from 1 us before to 0.4 us after the hold edge | 0 (7 to 9 repeats) | 0 (project row) | extracted pixel | `column_guard`, typical, slow and fast |
+| Clean trains, resets at 10 pA and rows read, long run | 16, 2 and 16 (hand run; past its 15-minute limit in CI, open) | 16, 2 and 16 | extracted pixel | `column_long`, typical |
+| Charge per reset at 1 nA, VSTI 1.5 V | 547,000 to 607,200 e- | at least 250,000 e- | extracted pixel | `pixel_1n`, every corner, 0 and 70 C |
+| Pixel power at 1 nA | 34.2 nW | at most 40 nW | extracted pixel | `pixel_1n`, typical |
+| Pixel power at 1 nA, VSTI 1.8 V | 55.8 nW at 0 C and 83.8 nW at 70 C (missed) | at most 40 nW (project row) | extracted pixel | `pixel_1n`, fast, 0 and 70 C |
+| Reset dead time at 10 nA | 99.3 to 110.0 ns | at most 200 ns | extracted pixel | `pixel_10n`, fast, 0 and 70 C, VSTI 1.5 and 1.8 V |
+| Reset dead time at 10 nA | 115.9 to 130.9 ns | at most 200 ns | extracted pixel | `pixel_10n`, typical, 0 and 70 C, VSTI 1.5 and 1.8 V |
+| Reset dead time at 10 nA | 130.5 to 184.2 ns | at most 200 ns | extracted pixel | `pixel_10n`, slow, 0 and 70 C, VSTI 1.5 and 1.8 V |
 | Limiter plateau beside the dead time | 52.2 nA at slow, 0 C to 91.6 nA at fast, 70 C | none | extracted pixel | `pixel_10n`, every condition |
-| Read spread of the 20-reset total, eight read phases | 1,174 e- at typical, 3,098 e- at slow and 2,437 e- at fast (missed at slow and fast) | at most 2,000 e- (project row) | extracted pixel | `pixel_read`, every corner |
-| Effective SNR, 20 resets at 1 nA | 64.01 dB at typical, 68.33 dB at slow, 66.74 dB at fast (redrawn pixel, hand run; stretch missed at typical) | at least 64 dB (66 dB stretch) | model | `model`, every corner |
-| Model's reset period at 1 nA against the transistors | 0.67% at typical, 0.92% at slow, 0.33% at fast | within 5%, and 2% at slow and fast (project row) | model against extracted pixel | `model`, every corner |
-| Model's read spread, the case of `pixel_read` | 1,381 e- at typical, 1,145 e- at slow, 614 e- at fast | none (beside `pixel_read`) | model | `model`, every corner |
-| Sequencer bench failures, trips swept from 4 us before to 0.6 us after the hold edge | 0 (158,631 checks over 174 frames, 2,784 kept reads and 835 repeats) | 0 | RTL and pixel model | `seq_bench`, no analog corner |
+| Read spread of the 20-reset total, eight read phases | 2,546 e- at typical, 1,262 e- at slow and 5,045 e- at fast (missed at typical and fast) | at most 2,000 e- (project row) | extracted pixel | `pixel_read`, every corner |
+| Effective SNR, 20 resets at 1 nA | 63.79 dB at typical (missed, open), 68.35 dB at slow, 66.33 dB at fast | at least 64 dB (66 dB stretch) | model | `model`, every corner |
+| Model's reset period at 1 nA against the transistors | 1.15% at typical, 1.30% at slow, 0.73% at fast | within 5%, and 2% at slow and fast (project row) | model against extracted pixel | `model`, every corner |
+| Model's read spread, the case of `pixel_read` | 7,755 e- at typical, 2,135 e- at slow, 2,358 e- at fast | none (beside `pixel_read`) | model | `model`, every corner |
+| Sequencer bench failures, trips swept from 4 us before to 0.6 us after the hold edge | 0 (158,436 checks over 174 frames, 2,784 kept reads and 830 repeats) | 0 | RTL and pixel model | `seq_bench`, no analog corner |
 | Unknown sequencer outputs after reset | 0 (560 samples of every output) | 0 | RTL in Icarus | `seq_reset`, no analog corner |
 | Routing violations in the stock flow at 2 MHz | 0 | 0 | routed sequencer | `seq_flow`, slow and fast libraries |
 | Worst setup and hold slack with a 5% derate | setup 149.39 ns (slow library), hold 0.186 ns (fast library) | at least 0 ns | routed sequencer | `seq_flow`, slow and fast libraries |
-| Idle leakage into PD over its range | 0.146 pA at fast, 0.008 pA at typical | at most 0.5 pA (project row) | extracted pixel | `pixel_leak`, every corner |
-| PD's slope at 10 pA against I / C(V) | -0.21% to 0.07% | within 2% (project row) | extracted pixel | `pixel_slope`, every corner |
+| Idle leakage into PD over its range | 0.294 pA at fast, 0.008 pA at typical | at most 0.5 pA (project row) | extracted pixel | `pixel_leak`, every corner |
+| PD's slope at 10 pA against I / C(V) | -0.59% to 0.02% | within 2% (project row) | extracted pixel | `pixel_slope`, every corner |
 | Column load current | 0.81 to 1.24 uA | 0.65 to 1.35 uA | extracted reference and load | `bias`, every corner, 0 and 70 C |
 | Column load current, 20 mismatch samples | 0.95 to 1.01 uA, sigma 0.016 uA | 0.65 to 1.35 uA (project row) | extracted reference and load | `bias`, typical |
 | Reference start-up from zero current | 1.3 to 4.2 us | at most 50 us | extracted reference and load | `bias_startup`, every corner, 0 and 70 C |
 | Column settling to 2 mV from row select | 1.14 us at 0 C, 1.24 us at 70 C | at most 2 us | extracted pixel | `readout`, slow |
 | Follower phase margin into 2 pF | 88.4 degrees or more | at least 60 degrees | schematic follower, extracted reference | `ota_loop`, every corner, 0 and 70 C |
-| Swing mismatch, 20 samples | sigma 4.5 mV | at most 15 mV (stretch) | extracted pixel | `pixel_swing`, typical |
+| Swing mismatch, 20 samples | sigma 8.76 mV | at most 15 mV (stretch) | extracted pixel | `pixel_swing`, typical |
 
-The pixel was redrawn with a stronger trigger input stage, a 1 um reset switch, RSEL_N running from edge to edge and a sixteen-track RST bundle on metal5, so that it tiles. Rows marked hand run come from `signoff sim` runs of the redrawn, extracted pixel, one bench at a time. The other rows come from the CI run of the design before the redraw and have not been rerun on the redrawn pixel. Unless a row says otherwise, the figures come from the CI run of the committed design (`.ci/run`
-in a fresh clone), which ended with `signoff/bias_core.toml`, `signoff/mirror_bank.toml` and
-`signoff/pixel_strip.toml` at SIGNOFF PASS and `signoff/column.toml` at SIGNOFF OPEN in 1,478 s on
-8 cores, with every planted fault caught. The model's noise budget, its comparison with the
+The pixel was redrawn with a stronger trigger input stage, a 1 um reset switch, RSEL_N running from edge to edge and a sixteen-track RST bundle on metal5, so that it tiles; the tracks that pass through are ports of the pixel (`TRK0` to `TRK14`), joined to the RST lines that they carry. Unless a row says otherwise, the figures come from a CI run of the redrawn design (`.ci/run` in a fresh clone with an empty HOME, 1,878 s on 8 cores), which ended with `signoff/bias_core.toml`, `signoff/mirror_bank.toml` and
+`signoff/pixel_strip.toml` at SIGNOFF PASS and `signoff/column.toml` at SIGNOFF FAIL: the long run ran past its 15-minute limit there, and its three rows have since been listed open. The effective SNR at typical (63.79 dB) is missed and listed open, and the planted fault short_trigger_input, which fails it by hand, can be judged only once it passes; the other four planted faults were caught. The model's noise budget, its comparison with the
 transistors and the sequencer's timing are described in `doc/model.rst` and `doc/sequencer.rst`,
 and `doc/datasheet.rst` gathers the figures in the form of a datasheet.
 
 Every pixel bench loads the reset output RST with 50 fF of wire and one standard-cell input. On
-the extracted pixel the RST pulse is 0.57 to 0.96 us wide (`column`, every corner). In the short,
+the extracted pixel the RST pulse is 0.74 to 1.24 us wide (`column` and `column_guard`, every corner). In the short,
 guard and long runs every reset on PD matched exactly one pulse on RST.
 
 The drawn blocks pass DRC with zero errors and match in LVS (`signoff run` on
@@ -85,8 +83,9 @@ pixel strips placed side by side at 15 um were clean in the kit's DRC decks too 
 | pixel | 15 um by 20 um | 48.3 fF of its own nets, and 77 fF on the RST bundle's pass-through tracks | `doc/layout_pixel_strip.png` (four pixels) |
 
 The long run (`column_long`, typical) takes steps of up to 2 us, paced with breakpoints around
-every predicted reset and over the frame. In CI it spent 708.7 s in ngspice's analysis for 69,570
-accepted steps, against an aim of 10 minutes, within its bench limit of 15 minutes. CI runs every
+every predicted reset and over the frame. On the redrawn pixel it took 63,433 accepted steps and
+786 s of analysis on a quiet machine (hand run), against an aim of 10 minutes, and in CI it ran past
+its bench limit of 15 minutes (open item). CI runs every
 configuration but the column's at a lower priority, and the column's other long benches, the
 model bench and the flow lower their own, so that the long run keeps a core. Every run prints its accepted time steps beside its analysis time. Corner crossings are
 recorded in `doc/crossings.rst`. What is not met or not built yet is listed, with its reason, in
