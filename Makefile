@@ -78,14 +78,12 @@ column: all
 	@cat build/signoff/column.sim.column/spec/column/typical/command.log
 
 # runs for the design review's own targets, which no row of the specification gates
-review: all
-	signoff sim signoff/column.toml pixel_leak --corner fast
-	signoff sim signoff/column.toml pixel_slope --corner typical
-	signoff sim signoff/column.toml trip_noise --corner typical
-	signoff sim signoff/column.toml hold_track --corner typical
-	signoff sim signoff/column.toml bias --corner typical
-	signoff sim signoff/column.toml bias --corner slow
-	signoff sim signoff/column.toml bias --corner fast
+# (each bench has its own run folder, so make -j runs them side by side)
+REVIEW := pixel_leak/fast pixel_slope/typical trip_noise/typical hold_track/typical bias/typical,slow,fast
+review: $(addprefix review/,$(REVIEW))
+
+review/%: all
+	signoff sim signoff/column.toml $(firstword $(subst /, ,$*)) --corner $(lastword $(subst /, ,$*))
 
 # crossings of the corners, run outside CI; each run is a target, so make -k runs them all
 # and make stops on the first run that crashes or misses a row
