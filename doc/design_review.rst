@@ -282,8 +282,11 @@ All from schematic netlists, in the CI run's ``signoff run`` and ``make review``
 - Fault 16: the pixel benches and the follower benches take their bias from bias_core. The
   dead time on the extracted pixel at the column's pitch is 216 to 290 ns at slow and 184 to
   219 ns at typical (CI run), and the attempts are recorded in ``doc/design_notes.rst``.
-- Faults 17 to 21, on the redrawn pixel (hand runs of ``signoff sim``, extracted): the dead time
-  is 99.4 to 184.0 ns at all twelve conditions with a limiter plateau of 52.2 nA at slow, 0 C to
-  91.6 nA at fast, 70 C. Pixel power at fast, VSTI 1.8 V is 55.8 nW at 0 C and 84.0 nW at 70 C,
+- Faults 17 to 21, on the redrawn pixel (CI run in a fresh clone, extracted): the dead time
+  is 99.3 to 184.2 ns at all twelve conditions with a limiter plateau of 52.2 nA at slow, 0 C to
+  91.6 nA at fast, 70 C. Pixel power at fast, VSTI 1.8 V is 55.8 nW at 0 C and 83.8 nW at 70 C,
   which stays open for the falling bias. The strip matches in LVS with RST0 to RST3 at its
-  bottom edge, and two strips side by side are DRC-clean with each RSEL_N joined across.
+  bottom edge and its pass-through tracks as ports TRK0 to TRK14 at its top edge, and two strips
+  side by side were DRC-clean with each RSEL_N joined across (hand run, before the tracks got
+  their labels). The effective SNR at
+  typical fell to 63.79 dB on the redrawn pixel and is open.
