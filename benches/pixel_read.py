@@ -86,13 +86,14 @@ def run_phase(folder, phase, vsti):
     """One phase, with each largest step in turn until ngspice carries the run to its end and every
     reset takes PD up to VSTI. A step too large for the reset pulse leaves a reset that the pixel
     never makes, so that phase too runs again with smaller steps."""
-    steps = STEPS
+    steps, dropped = STEPS, []
     while True:
         log, taken = spice.ngspice_steps(folder, name(phase), deck(phase), steps)
         try:
             reset_times(waves.load(folder / f"{name(phase)}.raw"), vsti)
-            return log, taken
+            return log, taken, dropped
         except MeasurementError as error:
+            dropped.append(log)
             if taken == STEPS[-1]:
                 raise
             print(f"{name(phase)}: {error} with steps of up to {taken}s; running again with smaller steps")
@@ -106,14 +107,16 @@ def simulate(folder, phases, vsti):
     phases took smaller steps."""
     with ThreadPoolExecutor(WORKERS) as pool:
         done = dict(zip(phases, pool.map(lambda phase: run_phase(folder, phase, vsti), phases)))
-    logs = {phase: log for phase, (log, _) in done.items()}
+    logs = {phase: log for phase, (log, _, _) in done.items()}
     for phase, log in logs.items():
         if runlog.fell_back(log):
             raise MeasurementError(f"{name(phase)}: the operating point did not converge and ngspice fell back to a transient one")
+    # the cost counts the runs whose resets were cut short too
     cost = [runlog.statistics(log) for log in logs.values()]
-    steps = sorted({step for _, step in done.values()}, key=STEPS.index)
+    cost += [runlog.statistics(log) for _, _, dropped in done.values() for log in dropped]
+    steps = sorted({step for _, step, _ in done.values()}, key=STEPS.index)
     for step in steps[1:]:
-        print(f"steps of up to {step}s in {', '.join(name(phase) for phase, (_, taken) in done.items() if taken == step)}")
+        print(f"steps of up to {step}s in {', '.join(name(phase) for phase, (_, taken, _) in done.items() if taken == step)}")
     return "/".join(steps), sum(item["accepted"] for item in cost), sum(item["seconds"] for item in cost)
 
 
@@ -123,7 +126,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vsti = float(os.environ["SIGNOFF_VSTI"])
     step, points, seconds = simulate(folder, PHASES + (None,), vsti)
-    print(f"accepted time steps {points:.0f}, analysis time {seconds:.1f} s, over {len(PHASES) + 1} runs with steps of up to {step}s")
+    print(f"accepted time steps {points:.0f}, analysis time {seconds:.1f} s, over {len(PHASES) + 1} phases with every run done again counted, with steps of up to {step}s")
 
     totals = []
     spreads = []
