@@ -959,6 +959,14 @@ Dim rows reset outside their paced windows
     late (dim rows). So a window now opens 2% of the time to the first reset plus 1% of the
     periods after it early, and closes 0.8% of the time to it late.
 
+CI's length set by the read bench at fast
+    In a CI run of the redrawn pixel the spec stage took 1,330 s and the whole run 1,827 s, over
+    the 30 minutes that CI has. ``pixel_read`` at fast ended last: nine phases three at a time,
+    and three of them ran again at 20 ns after 0.1 us steps cut a reset short (2,498 s of
+    analysis). It now runs five phases at a time, so the nine take two rounds. Every logical core
+    was already busy while the long run went on, so the long run's share of the machine is not
+    expected to change; that was not measured.
+
 Sequencer logic
 ---------------
 
