@@ -963,9 +963,10 @@ CI's length set by the read bench at fast
     In a CI run of the redrawn pixel the spec stage took 1,330 s and the whole run 1,827 s, over
     the 30 minutes that CI has. ``pixel_read`` at fast ended last: nine phases three at a time,
     and three of them ran again at 20 ns after 0.1 us steps cut a reset short (2,498 s of
-    analysis). It now runs five phases at a time, so the nine take two rounds. Every logical core
-    was already busy while the long run went on, so the long run's share of the machine is not
-    expected to change; that was not measured.
+    analysis). Five phases at a time, so that the nine take two rounds, was tried in the next CI
+    run: the long run then gave no result within its limit of 15 minutes (it had passed in 728.8 s
+    of analysis with three). The read bench is back at three phases at a time; the long run's
+    margin and CI's length stay open (long-run-time).
 
 Sequencer logic
 ---------------
