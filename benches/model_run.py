@@ -34,7 +34,7 @@ STATISTICS_TIME = 1.0  # s of simulated time a pixel in each noise run
 # the follower's source in the transistor run with reads
 QUIET = 5e-6  # s around a read in which no reset may fall
 SETTLED = 5e-3  # V from the final lag that counts as settled in a read
-RAMP_SETTLED = 4e-6  # s after the release at 10 nA, where RST_N has settled
+RAMP_SETTLED = 4e-6  # s after the trip, where RST_N has settled
 SPAN = 1e-6  # s on either side of a point for the relaxation's slope
 GRID = 50e-9  # s, the run resampled for derivatives
 RELAX_LEAST = 100.0  # V/s, slower relaxation is lost in the solver's tolerance
@@ -157,35 +157,46 @@ def fit_node(folder, trip):
             "junction_grading": grading, "leakage": float(np.mean(leakage))}
 
 
-def fit_reset(run, vdd, node):
-    """Trigger delay, reset time and reset level from the second reset at 10 nA.
-
-    RST_N keeps rising for about a microsecond after the switch has let PD go, and its gate
-    coupling lifts PD by some 10 mV that a 10 nA ramp hides. The reset level is therefore taken
-    from the charge that the ramp holds later, not from PD's peak."""
-    trip = node["trip_static"]
+def trip_point(run, vdd, node, name):
+    """Crossing of the static threshold before the second reset, and PD's lowest point after it
+    (the trip), highest point (the release) and samples, from a run of one pixel."""
     starts = reset_starts(run, vdd)
     if len(starts) < 3:
-        raise MeasurementError(f"model_fit: the pixel reset {len(starts)} times at 10 nA, three needed")
-    _, falls = pulses.crossings(run.time, run["v(pd)"], trip)
+        raise MeasurementError(f"{name}: the pixel reset {len(starts)} times, three needed")
+    _, falls = pulses.crossings(run.time, run["v(pd)"], node["trip_static"])
     before = [when for when in falls if starts[0] < when < starts[1]]
     if not before:
-        raise MeasurementError("model_fit: PD did not cross the static threshold before the second reset at 10 nA")
+        raise MeasurementError(f"{name}: PD did not cross the static threshold before the second reset")
     cross = before[-1]
     window = (run.time >= cross) & (run.time <= cross + 2e-6)
     times, pd = run.time[window], run["v(pd)"][window]
     lowest, highest = int(np.argmin(pd)), int(np.argmax(pd))
     if not 0 < lowest < highest:
-        raise MeasurementError("model_fit: PD's lowest and highest points after the crossing are out of order at 10 nA")
-    release = times[highest]
-    later = release + RAMP_SETTLED
-    if later > starts[2] - 2e-6:
-        raise MeasurementError("model_fit: the 10 nA ramp is too short to take the reset level from")
+        raise MeasurementError(f"{name}: PD's lowest and highest points after the crossing are out of order")
+    if times[lowest] + RAMP_SETTLED > starts[2] - 2e-6:
+        raise MeasurementError(f"{name}: the ramp is too short to take the reset level from")
+    return cross, times[lowest], times[highest], pd[highest]
+
+
+def fit_reset(bright, dim, vdd, node):
+    """Trigger delay and reset time from the second reset at 10 nA, and the reset level and the
+    time for which the switch supplies the light, from the ramps at 10 nA and 100 pA.
+
+    RST_N keeps rising for about a microsecond after the switch has pulled PD up, so the switch
+    goes on supplying the light for a while and its gate coupling lifts PD by some 10 mV that a
+    ramp hides. The level and the hold are therefore taken from the charge that each ramp holds
+    RAMP_SETTLED after the trip, at two lights; the 1 nA period is left to be predicted."""
+    cross, trip, release, peak = trip_point(bright, vdd, node, "model_fit at 10 nA")
+    _, dim_trip, _, _ = trip_point(dim, vdd, node, "model_period_100p")
     law = (node["capacitance_fixed"], node["junction_capacitance"], node["junction_potential"], node["junction_grading"])
-    held = model_fit.node_charge(run.at("v(pd)", later), *law) + (10e-9 + node["leakage"]) * RAMP_SETTLED
-    level = model_fit.node_voltage(held, *law)
-    print(f"reset at 10 nA: PD's peak {pd[highest]:.4f} V, level from the ramp {RAMP_SETTLED * 1e6:.0f} us later {level:.4f} V")
-    return {"trip_delay": float(times[lowest] - cross), "reset_time": float(release - times[lowest]), "reset_level": level}
+    held = [model_fit.node_charge(run.at("v(pd)", when + RAMP_SETTLED), *law) for run, when in ((bright, trip), (dim, dim_trip))]
+    hold, charge = model_fit.fit_reset_hold(held, (10e-9, 100e-12), RAMP_SETTLED, node["leakage"])
+    level = model_fit.node_voltage(charge, *law)
+    if hold < release - trip:
+        raise MeasurementError(f"the switch's hold of {1e6 * hold:.3f} us ends before it has pulled PD up ({1e6 * (release - trip):.3f} us)")
+    print(f"reset at 10 nA: PD's peak {peak:.4f} V; from the ramps at 10 nA and 100 pA {RAMP_SETTLED * 1e6:.0f} us after the trip, "
+          f"level {level:.4f} V and the switch supplying the light for {1e6 * hold:.3f} us")
+    return {"trip_delay": float(trip - cross), "reset_time": float(release - trip), "reset_level": level, "light_hold": hold}
 
 
 def uniform(run, names):
@@ -261,7 +272,8 @@ def fit_source(run, vdd, node):
 
 
 def fit_hold(folder, vdd, node):
-    """The reset switch's hold on PD, from the reset inside the read of the covered run."""
+    """The reset switch's hold on PD against SRC's coupling, from the reset inside the read of the
+    covered run."""
     unread = waves.load(folder / "model_period_1n.raw")
     covered = waves.load(folder / "model_cover.raw")
     free, trips = reset_starts(unread, vdd), reset_starts(covered, vdd)
@@ -279,7 +291,7 @@ def fit_hold(folder, vdd, node):
     hold = model_fit.fit_hold(offset, moved, source, pd, node["source_follow"], node["source_couple"], capacitance,
                               node["reset_time"])
     print(f"reset inside the read: PD {1e3 * moved[-1]:+.2f} mV against a reset without one by the end of the read, "
-          f"the switch holds PD for {1e6 * hold:.3f} us")
+          f"the switch takes up SRC's coupling for {1e6 * hold:.3f} us")
     return {"reset_hold": hold}
 
 
@@ -288,7 +300,8 @@ def fit(corner, logs):
     parameters = {"temperature": corner["temp"] + 273.15, "flicker_low": FLICKER_BAND[0], "flicker_high": FLICKER_BAND[1]}
     parameters["trip_static"] = model_fit.figure(logs["model_fit"], "fit_trip_static")
     parameters.update(fit_node(folder, parameters["trip_static"]))
-    parameters.update(fit_reset(waves.load(folder / "model_fit_10n.raw"), corner["vdd"], parameters))
+    parameters.update(fit_reset(waves.load(folder / "model_fit_10n.raw"), waves.load(folder / "model_period_100p.raw"),
+                                corner["vdd"], parameters))
     parameters.update(fit_source(waves.load(folder / "model_read.raw"), corner["vdd"], parameters))
     parameters.update(fit_hold(folder, corner["vdd"], parameters))
     parameters["trip_white"] = 1e-3 * model_fit.figure(logs["model_trip_noise"], "trip_white_mv")

@@ -37,7 +37,7 @@ Interface
    * - ``rst``
      - output
      - logic
-     - high from the trip until the reset switch releases
+     - high from the trip until the reset switch stops supplying the light (``light_hold``)
    * - ``pd``
      - output
      - real
@@ -96,8 +96,9 @@ it stays stable at any step. When the row is selected, SRC settles towards PD + 
 constant tau_read, as the column load drives it.
 
 RST_N climbs back through the weak pull-up, so the reset switch goes on holding PD for a while after
-the release. For t_hold from the start of a reset, any change of SRC is taken up by VSTI and does not
-reach PD. A read that starts during that time, or a reset inside a read, therefore leaves SRC high
+the release. For t_light from the start of a reset it supplies the photocurrent, so PD stays at the
+level that the reset left, and for t_hold any change of SRC is taken up by VSTI and does not reach
+PD. A read that starts during that time, or a reset inside a read, therefore leaves SRC high
 without the kick that would have paid for it, and the following ramp is short by the charge that the
 source takes back as it relaxes.
 
@@ -143,10 +144,10 @@ Parameters
      - s
      - crossing to the start of the reset, and start of the reset to the release
      - the second reset at 10 nA, from PD's crossing, its lowest point and its peak
-   * - ``reset_level``
-     - V
-     - PD from which the next ramp starts
-     - the charge of the 10 nA ramp 4 us after the release, carried back to the release
+   * - ``reset_level``, ``light_hold``
+     - V, s
+     - PD from which the next ramp starts, and t_light
+     - the charge of the 10 nA and the 100 pA ramps 4 us after their trips: both ramps must start from one level once the switch stops supplying the light
    * - ``trip_white``, ``trip_flicker``
      - V
      - trip noise above and below 350 Hz
@@ -183,9 +184,9 @@ Parameters
 ``model_read.sp`` is a single pixel at 1 nA with the column load, the sample-and-hold and the level
 shifters, read for 3 us every 64 us over 340 us, as in ``pixel_read.sp``. The covered run is the same
 deck with a single read that starts 1 us before the second trip of the unread 1 nA run, so that the
-read covers that trip and the reset falls inside it. No figure is fitted on itself: the 1 nA and
-100 pA periods are predicted, and the 10 nA period, whose run gives the delay and the reset level, is
-printed only as a check of shape. In the covered run the hold is fitted on the first 1.5 us after the
+read covers that trip and the reset falls inside it. No figure is fitted on itself: the 1 nA period
+is predicted, and the 10 nA and 100 pA periods, whose runs give the delay, the reset level and
+t_light, are printed only as checks of the fit. In the covered run the hold is fitted on the first 1.5 us after the
 reset, and the delay of the covered trip and the length of the ramp after it are compared with the
 model.
 
@@ -211,9 +212,10 @@ takes about three and a half minutes on two cores.
 Figures
 -------
 
-All figures below are from the ``model`` and ``pixel_read`` benches of a CI run (``.ci/run`` in a
-fresh clone, 1,478 s), on the extracted pixel, bias core and column load, with the sample-and-hold,
-OTA and level shifters from their schematics.
+The figures below are from hand runs of ``signoff sim signoff/column.toml model`` at each corner on
+the redrawn extracted pixel, bias core and column load, with the sample-and-hold, OTA and level
+shifters from their schematics. The transistors' ``pixel_read`` figures are from the CI run of
+that pixel. The model's seeds are fixed, so a run on the same netlists gives the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -222,106 +224,98 @@ OTA and level shifters from their schematics.
      - Typical
      - Slow
      - Fast
-   * - period at 1 nA, transistors (us)
-     - 110.82
-     - 97.03
-     - 125.03
-   * - ``period_error_pct`` (limit 5, project row 2 at slow and fast)
-     - 0.67
-     - 0.92
-     - 0.33
-   * - ``period_error_10n_pct``
-     - 0.33
-     - 0.03
-     - 0.50
-   * - ``period_error_100p_pct``
-     - 0.94
-     - 1.26
-     - 0.54
+   * - ``period_error_pct`` at 1 nA, predicted (limit 5, project row 2 at slow and fast)
+     - 0.55
+     - 0.23
+     - 0.71
+   * - ``period_error_10n_pct`` and ``period_error_100p_pct``, fitted runs
+     - 0.34, 0.46
+     - 0.00, 0.13
+     - 0.46, 0.65
    * - charge of 20 resets (e-)
-     - 13,926,061
-     - 12,222,905
-     - 15,659,344
+     - 13,116,305
+     - 11,515,000
+     - 14,780,000
    * - shot noise (e-)
-     - 3,724
-     - 3,512
-     - 3,962
+     - 3,652
+     - 3,402
+     - 3,931
    * - kTC (e-)
-     - 561
-     - 551
-     - 579
+     - 550
+     - 543
+     - 568
    * - white trip noise (e-)
-     - 3,611
-     - 1,869
-     - 4,933
+     - 3,507
+     - 1,565
+     - 4,929
    * - 1/f trip noise (e-)
-     - 607
-     - 572
-     - 620
+     - 790
+     - 743
+     - 808
    * - read noise, .noise estimate (e-)
+     - 138
+     - 138
      - 143
-     - 142
-     - 149
    * - spread left by reads at random phases (e-)
-     - 1,722
-     - 1,447
-     - 1,353
+     - 2,054
+     - 2,243
+     - 50
    * - total noise (e-)
-     - 5,576
-     - 4,366
-     - 6,601
+     - 5,574
+     - 4,386
+     - 6,669
    * - ``snr_db`` (limit 64, stretch 66)
-     - 67.95
-     - 68.94
-     - 67.50
+     - 67.43
+     - 68.38
+     - 66.91
    * - ``snr_white_db``
-     - 68.00
-     - 69.02
-     - 67.54
-   * - ``reset_hold`` (us)
-     - 0.12
-     - 0.14
-     - 0.13
+     - 67.52
+     - 68.51
+     - 66.98
+   * - ``light_hold`` and ``reset_hold`` (us)
+     - 0.21, 0.35
+     - 0.18, 0.50
+     - 0.20, 0.31
    * - covered trip delayed, model / transistors (us)
-     - 0.41 / 0.35
-     - 0.37 / 0.86
-     - 0.52 / 0.35
+     - 0.35 / 0.28
+     - 0.31 / 0.78
+     - 0.44 / 0.27
    * - ramp after the covered trip, model / transistors (us)
-     - -0.58 / -0.56
-     - -0.53 / -0.58
-     - -0.76 / -0.72
+     - -0.69 / -0.82
+     - -0.64 / -0.83
+     - -0.86 / -1.04
    * - ``read_spread_e``, model
-     - 1,381
-     - 1,145
-     - 614
+     - 1,093
+     - 1,235
+     - 295
    * - ``pixel_read.read_spread_e``, transistors
-     - 1,174
-     - 3,098
-     - 2,437
-   * - ``read_gain_pct``, model / transistors
-     - -0.002 / -0.021
-     - 0.002 / -0.140
-     - -0.006 / -0.025
+     - 2,546
+     - 1,262
+     - 5,045
+   * - ``read_gain_pct``, model
+     - -0.007
+     - -0.011
+     - -0.016
 
 The white trip noise is the largest term after shot noise at typical and fast, where
-``trip_noise`` gives 1.27 mV and 1.86 mV against the plan's 0.5 mV (0.62 mV at slow). The SNR meets
-its limit and its stretch at every corner, and the 1/f part costs less than 0.1 dB. The noise runs
-carry a statistical uncertainty of about 1.2% on each spread, or 0.1 dB on the SNR.
+``trip_noise`` gives 1.27 mV and 1.86 mV against the plan's 0.5 mV. The SNR meets its limit and its
+stretch at every corner, and the 1/f part costs about 0.1 dB. The noise runs carry a statistical
+uncertainty of about 1.2% on each spread, or 0.1 dB on the SNR.
 
-The reads cost the SNR most through the resets that fall inside a read or just before one. There the
-column lifts SRC by about 1 V while the reset switch still holds PD, so PD misses that kick and pays
-back the relaxation that follows, and the next ramp is about 0.6 us short. The model follows this
-through ``reset_hold``, and on the covered trip it agrees with the transistors on the short ramp
-within 9% at every corner. It delays the covered trip by 0.41 us at typical against 0.35 us, 0.52 us
-at fast against 0.35 us and 0.37 us at slow against 0.86 us, so the delay that a read causes at the
-trip is not yet right at the process ends.
+The reads cost the SNR most through the resets that fall at the start of a read. There the column
+lifts SRC by about 1 V while the reset switch still holds PD, so PD misses that kick and pays back
+the relaxation that follows, and a later ramp is short. The model follows this through
+``reset_hold``, and on the covered trip its ramp after the trip is 16 to 23% less short than the
+transistors'. At 1 nA such a reset costs about 1,600 e- net on the model and about 4,200 e- on the
+transistors (``pixel_read``'s case at typical), so the model's read spread is below the
+transistors' at typical and fast (model-read-spread in ``signoff/pending``). With the transistors'
+read spread in place of the model's read phase line, the SNR would be 67.1 dB at typical, 69.2 dB at
+slow and 65.0 dB at fast.
 
-``read_spread_e`` counts how many of the eight phases meet such resets in one frame, so it depends
-on how the period beats against the 64 us of the reads. The model's read spread is 18% above the
-transistors' at typical, and 63% and 75% below them at slow and fast. At slow it lacks a loss of
-about 480 e- a read that the transistors show (``read_gain_pct``), and at slow and fast its delay of
-a covered trip is off. The transistor figures above come from ``pixel_read`` with gmin at 1e-15 S.
-With the 1e-12 S that the bench had before they were 1,973, 6,809 and 2,292 e-, and the model was
-compared with those while it was fitted (``doc/design_notes.rst``). With the transistors' read
-spread in place of the model's read phase line, the SNR would be 68.2 dB at typical, 67.5 dB at
-slow and 67.1 dB at fast.
+How often a reset meets the start of a read depends on how the period beats against the 64 us of
+the reads. Where the period is 5/3 of it the resets keep landing there: ``pixel_read``'s deck at
+0.9905 nA, the transistors' 5/3 light, gives a read spread of 5,305 e- (typical, hand run), and the
+model near its own 5/3 light gives 3,116 to 5,149 e-. A sweep of the model's SNR over 0.950 to
+1.050 nA in 0.5% steps, with finer steps near 5/3, gives at typical 64.07 dB at 0.984 nA, 64.43 dB at
+0.983 nA and 65.74 to 69.42 dB at the other lights, and its lowest points are 66.01 dB at fast and 66.24 dB at slow
+(hand runs on the parameter files above). The row at 1 nA is met; the dip is open (read-resonance).

@@ -119,14 +119,15 @@ Every slot is checked for the following:
 * every kept read is consistent on charge.
 
 For the last check, the count latched on the hold edge names the reset after which the sample was
-taken. The bench integrates each pixel's photocurrent, so it knows the charge collected from that
-reset's release to the moment the switch opens. The sample is turned into charge through a law
+taken. The bench integrates each pixel's photocurrent, so it knows the charge collected from the
+end of that reset's pulse, when the model's reset switch lets PD fall, to the moment the switch
+opens. The sample is turned into charge through a law
 that the bench builds from clean kept reads (no trip from 4.5 us before to 1 us after the hold)
 of all pixels. A kept read must agree with that charge within 15,000 e-. This is about 2% of the
 charge a ramp collects, and well below the pairing errors that the guard is there for. With the
 window closed at the digital hold edge, a trip 1.9 ns before the hold edge gives a kept read
 69,100 e- off. The model's own read disturbance sets the floor. Its source couples into PD while
-it is pulled up during a read, and a read soon after a reset is off by up to 9,500 e-. Note that
+it is pulled up during a read, and a read soon after a reset is off by up to 10,900 e-. Note that
 the model publishes its source at least every 10 ns, so a sample can be up to 10 ns old.
 
 A run prints ``failures`` and the counts below. A run that makes no check stops with an error.
@@ -144,32 +145,33 @@ A run prints ``failures`` and the counts below. A run that makes no check stops 
      - 174
      - frames read
    * - ``reads``
-     - 3,639
+     - 3,673
      - slots read
    * - ``kept_reads``
      - 2,784
      - reads with VALID
    * - ``repeats``
-     - 855
+     - 889
      - rejected reads, each read again
    * - ``clean_reads``
-     - 1,947
+     - 1,990
      - reads that build the law
    * - ``phases_swept``
      - 1,378
      - swept trips inside the sweep range
    * - ``widest_phase_gap_ns``
-     - 15
+     - 16
      - largest gap between neighbouring swept trips
    * - ``worst_clean_error_e``
-     - 5,499
+     - 6,487
      - worst charge error of a clean read
    * - ``worst_kept_error_e``
-     - 9,524
+     - 10,847
      - worst charge error of any kept read
 
 The planted fault ``tests/faults/guard_closes_at_hold.patch`` closes the window at the digital
-hold edge. The bench then reports 82 failures, guard misses and kept reads up to 114,540 e- off.
+hold edge. The bench then reports 81 failures, guard misses and kept reads up to 90,008 e- off
+(hand run of ``signoff sim`` on a copy with the patch, typical fit of the redrawn pixel).
 
 Reset test
 ----------

@@ -15,7 +15,7 @@ NAMES = (
     "leakage", "temperature", "reset_level", "trip_static", "trip_delay", "reset_time",
     "trip_white", "trip_flicker", "flicker_low", "flicker_high", "read_noise_estimate",
     "source_follow", "source_couple", "source_rest", "source_slope", "source_read",
-    "source_read_time", "reset_hold",
+    "source_read_time", "reset_hold", "light_hold",
 )
 
 
@@ -107,6 +107,23 @@ def fit_relaxation(lag, rate):
     slope = 1.0 / gain
     rest = slope * (math.log(RELAX_RATE) - offset)
     return float(rest), float(slope)
+
+
+def fit_reset_hold(held, lights, settle, leakage):
+    """The reset switch's hold and the reset level's node charge, from ramps at two lights.
+
+    held[k] is the node charge `settle` after the trip at lights[k]. The switch supplies the light
+    for `hold` after the trip, and PD then falls from the reset level, so that
+    held[k] + (lights[k] + leakage) * (settle - hold) is the same charge at both lights."""
+    (charge_a, charge_b), (light_a, light_b) = held, lights
+    if not (light_a > 0 and light_b > 0 and abs(light_a - light_b) > 0.1 * max(light_a, light_b)):
+        raise MeasurementError(f"lights of {light_a:.3e} and {light_b:.3e} A are not two distinct photocurrents")
+    falling = (charge_a - charge_b) / (light_b - light_a)
+    hold = settle - falling
+    if not 0 < hold < settle:
+        raise MeasurementError(f"the ramps at two lights put the reset switch's hold at {1e6 * hold:.3f} us, "
+                               f"outside 0 to {1e6 * settle:.1f} us")
+    return float(hold), float(charge_a + (light_a + leakage) * falling)
 
 
 def fit_hold(offset, pd_moved, source, pd, follow, couple, capacitance, release):

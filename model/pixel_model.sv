@@ -98,7 +98,8 @@ endmodule
 
 // Real-number model of one self-resetting pixel and its follower. PD is integrated as charge on a
 // node of MIM capacitance plus a junction law, and the trigger resets it to the reset level a fixed
-// delay after PD crosses its noisy static threshold. The follower's source is a state of its own,
+// delay after PD crosses its noisy static threshold, where the reset switch holds it for fixed
+// times from the trip against the light and against the follower's source. The follower's source is a state of its own,
 // which follows PD through the gate capacitance, relaxes by subthreshold current when unselected
 // and is pulled up by the column load when selected, and whatever moves it apart from PD couples
 // back into PD.
@@ -108,7 +109,7 @@ module pixel_model #(
     input  real  photocurrent,      // photocurrent out of PD, A (may change during a run)
     input  real  pd_start,          // PD at time zero, V (read once, at time zero)
     input  logic select,            // row selected (RSEL_N low)
-    output logic rst,               // reset pulse as seen on RST: high from the trip until the reset switch releases
+    output logic rst,               // reset pulse as seen on RST: high from the trip until the reset switch lets PD fall
     output real  pd,                // PD, V
     output real  source             // follower source, V (drives the column line while select is high)
 );
@@ -116,7 +117,7 @@ module pixel_model #(
     localparam real BOLTZMANN = 1.380649e-23;
     localparam real STEP = 10e-9;           // s, longest integration step
     localparam real RELAX_RATE = 1e3;       // V/s of source relaxation at source_rest
-    localparam int NAMES = 22;
+    localparam int NAMES = 23;
 
     // parameter file
     string names[NAMES] = '{
@@ -124,7 +125,7 @@ module pixel_model #(
         "leakage", "temperature", "reset_level", "trip_static", "trip_delay", "reset_time",
         "trip_white", "trip_flicker", "flicker_low", "flicker_high", "read_noise_estimate",
         "source_follow", "source_couple", "source_rest", "source_slope", "source_read",
-        "source_read_time", "reset_hold"};
+        "source_read_time", "reset_hold", "light_hold"};
     real values[NAMES];
     bit given[NAMES];
 
@@ -132,7 +133,7 @@ module pixel_model #(
     real leakage, temperature, reset_level, trip_static, trip_delay, reset_time;
     real trip_white, trip_flicker, flicker_low, flicker_high, read_noise_estimate;
     real source_follow, source_couple, source_rest, source_slope, source_read, source_read_time;
-    real reset_hold;
+    real reset_hold, light_hold;
 
     // noise switches
     bit noisy, use_shot, use_ktc, use_white, use_flicker, use_read;
@@ -149,7 +150,8 @@ module pixel_model #(
     bit resetting;
     real fire_time;         // s
     real release_time;      // s
-    real hold_end;          // s, when the reset switch lets go of PD
+    real hold_end;          // s, when the reset switch stops taking up the source's moves
+    real light_end;         // s, when the reset switch stops supplying the photocurrent
     real reset_start;       // PD when the reset switch closed
     bit ready = 0;
     event select_moved;
@@ -276,13 +278,14 @@ module pixel_model #(
         source_read = values[19];
         source_read_time = values[20];
         reset_hold = values[21];
+        light_hold = values[22];
 
         // ranges that would make the equations meaningless
         if (capacitance_fixed <= 0.0 || junction_capacitance < 0.0 || junction_potential <= 0.0
             || junction_grading < 0.0 || junction_grading >= 1.0)
             $fatal(1, "pixel_model: %s: node capacitance parameters out of range", file_name);
         if (reset_level <= trip_static || trip_delay < 0.0 || reset_time <= 0.0 || temperature <= 0.0
-            || reset_hold < reset_time)
+            || reset_hold < reset_time || light_hold < reset_time)
             $fatal(1, "pixel_model: %s: reset, trip or temperature parameters out of range", file_name);
         if (flicker_low <= 0.0 || flicker_high <= flicker_low || trip_white < 0.0 || trip_flicker < 0.0
             || read_noise_estimate < 0.0)
@@ -349,7 +352,7 @@ module pixel_model #(
         // integrates to a logarithm, which stays stable at any step.
         // PD's own fall widens the lag during the step, so the law is taken at mid-step.
         lag = src - voltage;
-        if (!resetting) lag += 0.5 * (1.0 - source_follow) * (photocurrent + leakage) * step / node_capacitance(voltage);
+        if (!resetting && state_time >= light_end - 1e-15) lag += 0.5 * (1.0 - source_follow) * (photocurrent + leakage) * step / node_capacitance(voltage);
         start = -(lag - source_rest) / source_slope;
         if (start > 700.0) start = 700.0;
         return source_rest - source_slope * $ln($exp(start) + RELAX_RATE * step / source_slope) - lag;
@@ -372,6 +375,7 @@ module pixel_model #(
         if (crossed && !resetting && fire_time - state_time < step) step = fire_time - state_time;
         if (resetting && release_time - state_time < step) step = release_time - state_time;
         if (!resetting && state_time < hold_end && hold_end - state_time < step) step = hold_end - state_time;
+        if (!resetting && state_time < light_end && light_end - state_time < step) step = light_end - state_time;
         if (step < 0.0) step = 0.0;
         return step;
     endfunction
@@ -392,10 +396,13 @@ module pixel_model #(
                 voltage = reset_level + (reset_start - reset_level) * $exp(-(state_time + step - fire_time) / (0.125 * reset_time));
                 charge = node_charge(voltage);
             end else begin
-                charge -= (photocurrent + leakage) * step;
-                if (use_shot && photocurrent > 0.0) charge -= $sqrt(ELECTRON * photocurrent * step) * noise.gaussian();
                 // RST_N climbs back slowly, so the reset switch still holds PD for a while after
-                // the release and takes up whatever the source couples in meanwhile.
+                // the release: it supplies the photocurrent until light_end and takes up whatever
+                // the source couples in until hold_end. The steps end at both.
+                if (state_time >= light_end - 1e-15) begin
+                    charge -= (photocurrent + leakage) * step;
+                    if (use_shot && photocurrent > 0.0) charge -= $sqrt(ELECTRON * photocurrent * step) * noise.gaussian();
+                end
                 if (state_time >= hold_end - 1e-15) charge += source_couple * change;
                 voltage = node_voltage(charge, voltage);
             end
@@ -416,6 +423,7 @@ module pixel_model #(
                 reset_start = voltage;
                 release_time = fire_time + reset_time;
                 hold_end = fire_time + reset_hold;
+                light_end = fire_time + light_hold;
                 rst = 1;
                 return;
             end
@@ -426,8 +434,12 @@ module pixel_model #(
                 src += source_follow * (voltage - previous);
                 charge = node_charge(voltage);
                 resetting = 0;
-                rst = 0;
+                if (light_end <= release_time) rst = 0;
                 new_threshold();
+                return;
+            end
+            if (rst && !resetting && state_time >= light_end - 1e-15) begin
+                rst = 0;
                 return;
             end
         end
@@ -457,6 +469,7 @@ module pixel_model #(
         crossed = 0;
         resetting = 0;
         hold_end = 0.0;
+        light_end = 0.0;
         read_offset = 0.0;
         new_threshold();
         ready = 1;

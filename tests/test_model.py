@@ -195,3 +195,25 @@ def test_hold_fit_refuses_bad_input():
         model_fit.fit_hold(offset[::-1], moved, source, pd, 0.15, 0.7e-15, 100e-15, 25e-9)
     with pytest.raises(MeasurementError):
         model_fit.fit_hold(offset, moved, source[::-1], pd, 0.15, 0.7e-15, 100e-15, 25e-9)
+
+
+def ramp_charges(hold, level_charge, lights, settle, leakage=50e-15):
+    """Node charge `settle` after the trip at each light, with the switch supplying the light for `hold`."""
+    return [level_charge - (light + leakage) * (settle - hold) for light in lights]
+
+
+def test_light_hold_fit_recovers_hold_and_level():
+    for hold in (0.1e-6, 0.25e-6):
+        held = ramp_charges(hold, 170e-15, (10e-9, 100e-12), 4e-6)
+        found, charge = model_fit.fit_reset_hold(held, (10e-9, 100e-12), 4e-6, 50e-15)
+        assert found == pytest.approx(hold, abs=1e-12)
+        assert charge == pytest.approx(170e-15, rel=1e-9)
+
+
+def test_light_hold_fit_refuses_what_no_switch_gives():
+    with pytest.raises(MeasurementError):
+        model_fit.fit_reset_hold(ramp_charges(-0.1e-6, 170e-15, (10e-9, 100e-12), 4e-6), (10e-9, 100e-12), 4e-6, 50e-15)
+    with pytest.raises(MeasurementError):
+        model_fit.fit_reset_hold(ramp_charges(5e-6, 170e-15, (10e-9, 100e-12), 4e-6), (10e-9, 100e-12), 4e-6, 50e-15)
+    with pytest.raises(MeasurementError):
+        model_fit.fit_reset_hold([160e-15, 161e-15], (1e-9, 1.05e-9), 4e-6, 50e-15)
