@@ -75,7 +75,7 @@ def deck(phase):
     if phase is None:
         body = body.replace(".param high={vddd}", ".param high=0")
     body = body.replace("write pixel_read.raw", f"write {name(phase)}.raw")
-    return lambda step: body.replace("tran 0.1u 3.2m", f"tran 0.1u 3.2m 0 {step}")
+    return lambda step: body.replace("tran 0.1u 2.7m", f"tran 0.1u 2.7m 0 {step}")
 
 
 def name(phase):

@@ -43,9 +43,10 @@ iph pd 0 1n
 * start just above the trip point so the first reset comes early
 .ic v(pd)=0.75 v(xdut.a)=0 v(xdut.b)={vsti} v(xdut.rst_n)={vdd}
 
+* 21 resets at 1 nA end at 2.41 ms at fast, the longest period, which leaves 12% spare
 .control
 save v(vdd) v(vddd) v(pd) v(rst) v(rseln) v(xdut.src) v(col)
-tran 0.1u 3.2m
+tran 0.1u 2.7m
 write pixel_read.raw v(vdd) v(vddd) v(pd) v(rst) v(rseln) v(xdut.src) v(col)
 rusage everything
 .endc
