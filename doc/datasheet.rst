@@ -304,16 +304,16 @@ beyond the specification.
      - ``pixel_swing``, typical
      - extracted pixel
    * - Effective SNR, 20 resets at 1 nA
-     - 66.33 dB (fast)
-     - 63.79 dB (missed)
-     - 68.35 dB (slow)
-     - at least 64 dB (66 dB stretch, missed at typical)
+     - 66.91 dB (fast)
+     - 67.43 dB
+     - 68.38 dB (slow)
+     - at least 64 dB (66 dB stretch)
      - ``model``, every corner
      - model
    * - Model period at 1 nA against the transistors
      -
-     - 0.67%
-     - 0.92% (slow)
+     - 0.55%
+     - 0.71% (fast)
      - within 5%, 2% at slow and fast (project row)
      - ``model``, every corner
      - model against extracted pixel
@@ -347,7 +347,7 @@ noise once per reset, by read noise once, and by what asynchronous reads leave o
 white part of the trip noise adds as the square root of N. The part below the frame rate repeats
 across the resets and adds N times.
 
-The ``model`` bench draws every term from seeded sequences over 3,200 to 4,100 frames of 20 resets
+The ``model`` bench draws every term from seeded sequences over about 3,800 frames of 20 resets (typical)
 at 1 nA a corner, and each line below is a run with that source alone. The read noise is an estimate
 from .noise on the selected pixel, the column, the sample-and-hold and the follower into 2 pF, and
 the trip noise is an estimate from .noise at the trigger's threshold. The last noise line is what
@@ -364,29 +364,29 @@ reads at random phases leave on the total through the follower's source, on the 
      - Fast
    * - Charge of 20 resets
      - 10.8 Me-
-     - 13.34 Me-
-     - 11.69 Me-
-     - 14.99 Me-
+     - 13.12 Me-
+     - 11.52 Me-
+     - 14.78 Me-
    * - Shot noise of the total
      - 3,290 e-
-     - 3,645 e-
-     - 3,433 e-
-     - 3,880 e-
+     - 3,652 e-
+     - 3,402 e-
+     - 3,931 e-
    * - kTC at each reset
      - 660 e-
-     - 551 e-
+     - 550 e-
      - 543 e-
-     - 569 e-
+     - 568 e-
    * - White trip noise
      - 1,680 e-
-     - 3,504 e-
-     - 1,566 e-
-     - 4,915 e-
+     - 3,507 e-
+     - 1,565 e-
+     - 4,929 e-
    * - Trip noise below the frame rate
      - 2,250 e-
-     - 792 e-
-     - 744 e-
-     - 810 e-
+     - 790 e-
+     - 743 e-
+     - 808 e-
    * - Read noise, once (.noise estimate)
      - 300 e-
      - 138 e-
@@ -394,31 +394,38 @@ reads at random phases leave on the total through the follower's source, on the 
      - 143 e-
    * - Spread left by reads at random phases
      - 2,000 e-
-     - 2,834 e-
-     - 1,958 e-
-     - 3,489 e-
+     - 2,054 e-
+     - 2,243 e-
+     - 50 e-
    * - Total
      -
-     - 8,620 e-
-     - 4,470 e-
-     - 7,231 e-
+     - 5,574 e-
+     - 4,386 e-
+     - 6,669 e-
    * - Effective SNR (limit 64 dB)
      - 67.8 dB
-     - 63.79 dB
-     - 68.35 dB
-     - 66.33 dB
+     - 67.43 dB
+     - 68.38 dB
+     - 66.91 dB
    * - SNR with the white trip part alone
      -
-     - 63.83 dB
-     - 68.47 dB
-     - 66.39 dB
+     - 67.52 dB
+     - 68.51 dB
+     - 66.98 dB
 
 The plan's white trip noise was 0.5 mV rms a reset, and the trigger gives 0.62 to 1.86 mV
 (``trip_noise`` and ``model``, extracted pixel), so it is the largest term after shot noise at
 typical and fast. The part below the frame rate is 0.045 mV against a plan of 0.15 mV. The model's
-read spread is above the transistors' at typical and slow and below them at fast on the redrawn pixel (``model-read-spread`` in the open items), and the total exceeds its parts in quadrature because reads that meet a reset cost up to 22,900 e- in the model.
-With ``pixel_read``'s figure in place of the model's read line the SNR is still above 64 dB at
-every corner: 68.2 dB at typical, 67.5 dB at slow and 67.1 dB at fast (earlier drawn pixel; not rerun on the redrawn one). The mean change of the total that reads leave is a gain error
+read spread is below the transistors' at every corner (1,093, 1,235 and 295 e- against 2,546,
+1,262 and 5,045 e-; ``model-read-spread`` in the open items). With ``pixel_read``'s figure in place
+of the model's read line the SNR is still above 64 dB at every corner: 67.1 dB at typical, 69.2 dB
+at slow and 65.0 dB at fast.
+
+The reads cost most where a reset falls at the start of a read, and how often that happens depends
+on how the period beats against the 64 us of the reads. Near a light whose period is 5/3 of it the
+resets keep landing there: over 0.950 to 1.050 nA the model's SNR at typical falls to 64.07 dB at
+0.984 nA, and its lowest points are 66.01 dB at fast and 66.24 dB at slow (hand runs on the fitted
+parameters; ``read-resonance`` in the open items). The mean change of the total that reads leave is a gain error
 of -0.021% at typical, -0.14% at slow and -0.025% at fast (``pixel_read``). The swing spread over mismatch, sigma 8.76 mV on a swing of about 1.1 V
 (``pixel_swing``, typical), is a fixed-pattern gain error of about 0.8% and is not part of the
 temporal noise, since there is no trim.
@@ -498,10 +505,10 @@ Known limitations and open items
      - 55.8 nW at fast, 0 C and 83.8 nW at fast, 70 C, VSTI 1.8 V against the project row of
        40 nW, on the redrawn pixel. The limiter's bias rises from slow and cold to fast and hot
        and must be made to fall.
-   * - SNR margin
-     - 63.79 dB at typical on the redrawn pixel, missed. Reads that meet the longer reset hold of
-       the 1 um reset switch (0.35 us) cost up to 22,900 e- in the model, and its noise total is
-       8,620 e- against 5,880 e- from its parts.
+   * - SNR near a beat with the reads
+     - 67.43 dB at 1 nA at typical, but 64.07 dB at 0.984 nA, where the period is near 5/3 of the
+       read period and a reset keeps meeting the start of a read (model). A reset at the start of
+       a read must cost less, which needs the follower's source held through a reset.
    * - Read spread
      - 2,546 e- at typical, 1,262 e- at slow and 5,045 e- at fast (missed at typical and fast) against 2,000 e-, met at slow. The follower's source must be held at a defined
        level through every reset.

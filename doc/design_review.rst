@@ -161,7 +161,9 @@ specification. Each fix went into the plan, and no limit was eased.
      - ``pixel_read`` on transistors. Bench ``model`` runs the same case on the model
        (``read_spread_e``) and a read that covers a trip on both, and carries the spread that
        reads at random phases leave into its noise budget. The model's spread is still below the
-       transistors', which ``signoff/pending`` records.
+       transistors', which ``signoff/pending`` records. ``pixel_read``'s deck at 0.9905 nA, where
+       the period is 5/3 of the read period, gives 5,305 e- (hand run), and a sweep of the model's
+       SNR across 0.950 to 1.050 nA shows that beat (read-resonance).
    * - 14
      - Slow, 0 C, VDD 3.6 V, VDDD 1.08 V, VSTI 1.5 V, 10 nA: the RST inverter turns on after the
        reset switch, and the switch opens some 10 ns after the digital hold edge. A reset 4 ns
@@ -289,4 +291,8 @@ All from schematic netlists, in the CI run's ``signoff run`` and ``make review``
   bottom edge and its pass-through tracks as ports TRK0 to TRK14 at its top edge, and two strips
   side by side were DRC-clean with each RSEL_N joined across (hand run, before the tracks got
   their labels). The effective SNR at
-  typical fell to 63.79 dB on the redrawn pixel and is open.
+  typical fell to 63.79 dB on the redrawn pixel while the model's reset level carried the light
+  that the switch supplies after a trip, which put its period on 5/3 of the read period; with
+  that hold in the model it is 67.43, 68.38 and 66.91 dB at typical, slow and fast (hand runs of
+  ``signoff sim``), and the dip near 5/3 (64.07 dB at 0.984 nA, typical) is open as
+  read-resonance.
