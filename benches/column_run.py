@@ -27,6 +27,7 @@ SLOT = 8 * CLOCK
 HOLD = 5 * CLOCK
 FRAME = ROWS * SLOT
 CALIBRATION_LIGHT = 2e-9  # A, light_cal in benches/column_trip.sp
+BRIGHT_LIGHT = 10e-9  # A, light_bright in benches/column_trip.sp
 SLOW_LIGHT = 10e-12  # A, islow in benches/column_trip.sp
 FIRE_AFTER_HOLD = 2e-6  # s, aim of a preset pixel's reset after its own hold edge
 PREDICTION = 0.15  # share of a period by which a predicted reset may miss
@@ -68,7 +69,7 @@ PACE_LEAD = 2e-6  # s before a predicted reset, plus the early shares
 PACE_SPREAD = 0.02
 PACE_REPEAT = 0.01
 PACE_TRAIL = 1e-6  # s after it, plus PACE_LATE of the time to it
-PACE_LATE = 0.008
+PACE_LATE = 0.002
 
 # ngspice's default of 1e-14 C is more than the trigger's nodes carry, so without this the
 # truncation error does not shorten the steps across a trip.
@@ -135,6 +136,22 @@ class Calibration:
         if slow[0].start < release:
             raise MeasurementError(f"the 10 pA calibration pixel fired at {slow[0].start * 1e6:.2f} us, while it was read")
 
+        # The switch goes on supplying the light for a while after each trip and RST_N's slow rise
+        # lifts PD, so a period is a fixed time plus a charge a little larger than the curve's. The
+        # periods at 2 nA and 10 nA give both, for the long run's prediction of every row's resets.
+        periods = []
+        for node, light in (("v(pdc)", CALIBRATION_LIGHT), ("v(pdb)", BRIGHT_LIGHT)):
+            found = trains.find_resets(ramp.time, ramp[node])
+            if len(found) < 3:
+                raise MeasurementError(f"the calibration pixel at {light * 1e9:g} nA reset {len(found)} times, three needed")
+            periods.append(float(np.median(np.diff([item.start for item in found[1:]]))))
+        curve = [self.time_to_fire(self.level[0], light) for light in (CALIBRATION_LIGHT, BRIGHT_LIGHT)]
+        self.period_scale = (periods[0] - periods[1]) / (curve[0] - curve[1])
+        self.period_time = periods[0] - self.period_scale * curve[0]
+        if not (0.9 < self.period_scale < 1.1 and -1e-6 < self.period_time < 2e-6):
+            raise MeasurementError(f"the periods at 2 and 10 nA give {self.period_scale:.4f} of the curve's charge and "
+                                   f"{self.period_time * 1e6:.3f} us, not a period law")
+
     def charge_above(self, level):
         """Photocharge that takes PD from this level down to the threshold."""
         fall = np.interp([level, self.threshold], self.level[::-1], self.time[::-1])
@@ -161,6 +178,10 @@ class Calibration:
 
     def first_reset(self, light):
         return self.time_to_fire(self.level[0], light)
+
+    def period(self, light):
+        """A self-reset period at this light, from the periods at 2 and 10 nA."""
+        return self.period_time + self.period_scale * self.time_to_fire(self.level[0], light)
 
     def kick_delay(self, light):
         """How much later a pixel fires when it is selected during its ramp."""
@@ -232,7 +253,7 @@ def long_schedule(calibration):
     # Dim pixels fire early and again one period later. Each bright pixel shows three periods
     # and then goes dark, since a reset costs about 1.4 s of CPU and the 10 nA pixel alone
     # would reset a thousand times while the 10 pA pixel ramps once.
-    period = {row: calibration.first_reset(LIGHT[row]) + calibration.dead_time for row in range(ROWS)}
+    period = {row: calibration.period(LIGHT[row]) for row in range(ROWS)}
     light_off = EARLY + (1 + PREDICTION) * period[ROWS - 1]
     frame = CLOCK * np.ceil((light_off + 20e-6) / CLOCK)
     plan = Schedule(calibration, frame, frame + FRAME + 10e-6, LONG_STEP)
@@ -514,7 +535,8 @@ def main():
     print(f"calibration: threshold {calibration.swept:.4f} V swept, {calibration.threshold:.4f} V in effect at 10 pA, reset level {calibration.reset_level:.4f} V, "
           f"swing charge {calibration.swing_charge / 1.602e-19:.0f} e-, dead time {calibration.dead_time * 1e9:.0f} ns at 2 nA, "
           f"idle current from PD {np.interp(calibration.swept + 0.05, calibration.leak_level, calibration.leak) * 1e12:.2f} pA near the threshold, "
-          f"PD {calibration.kick * 1e3:.1f} mV higher while selected")
+          f"PD {calibration.kick * 1e3:.1f} mV higher while selected, a period {calibration.period_time * 1e9:.0f} ns plus "
+          f"{calibration.period_scale:.4f} of the curve's charge")
     plan = guard_schedule(calibration, folder, vddd) if args.run == "guard" else {"short": short_schedule, "long": long_schedule}[args.run](calibration)
     body = deck_body(ROOT / "benches/column.sp").replace(".include presets.spice", f".include presets.spice\n.include \"{ROOT}/spice/column.spice\"")
     log = run_column(folder, calibration, plan, body)

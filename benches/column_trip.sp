@@ -38,6 +38,17 @@ xdcal pdc 0 ddnwpsub l=8u w=8u
 ical pdc 0 pwl(0 0 10n {light_cal})
 .ic v(pdc)={vsti}
 
+* pixel at 10 nA, whose period beside the 2 nA pixel's separates the charge of a period from its
+* fixed time, for the long run's prediction of each row's resets
+.param light_bright=10n
+xbright vdd vsti vddd 0 pdb col rsel vlim vrp rst_bright 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pixel
+* reset output: its wire to the column's edge and one standard-cell input
+xwbright rst_bright 0 cparasitic c=50f
+xcellbright seen_bright rst_bright vddd 0 sg13g2_inv_1
+xdbright pdb 0 ddnwpsub l=8u w=8u
+ibright pdb 0 pwl(0 0 10n {light_bright})
+.ic v(pdb)={vsti}
+
 * pixel at 10 pA started 3 mV above the swept threshold and read once, as a column row is,
 * for the level at which a dim pixel really fires
 .param slow_start=1.0
@@ -62,7 +73,7 @@ alterparam slow_start = $&start
 reset
 destroy all
 alter vpds dc = $&sweep_idle
-save v(pdc) v(pdl) v(vbp) v(vbn) v(vlim) v(vrp) v(xbias.pa) v(xbias.pc) v(xbias.pn)
+save v(pdc) v(pdb) v(pdl) v(vbp) v(vbn) v(vlim) v(vrp) v(xbias.pa) v(xbias.pc) v(xbias.pn)
 + v(xbias.nc) v(xbias.ng) v(xbias.nb) v(xbias.rs) v(xbias.su)
 * steps of up to 20 ns, as longer ones can cut the 10 ns pull of PD to VSTI short
 tran 20n 320u 0 20n

@@ -1082,3 +1082,44 @@ Jump of SRC at the select edge
     240 ns after the select edge, and failed. The level of the column before a read
     depends on the row read before it, which a pixel model does not know, so the model keeps the
     settling with tau_read, and ``seq_bench`` gives failures = 0 again.
+
+Model's period on a beat with the reads
+    On the redrawn pixel the model's SNR at typical was 63.79 dB, below its limit, with a total of
+    8,620 e- against 5,880 e- from its parts. Its period at 1 nA was 106.87 us, 1.15% longer than
+    the transistors' 105.66 us and almost exactly 5/3 of the 64 us read period, so in the model a
+    reset kept landing at the start of a read: in one phase of ``read_spread_e`` six of twenty
+    resets did, and that phase lost 22,912 e-. The transistors, 0.95% off that ratio, met it once
+    a run. The cause was the reset level, taken from the 10 nA ramp 4 us after the release: the
+    reset switch goes on supplying the light for about 0.2 us after the trip, and at 10 nA that
+    charge lifted the fitted level by 26 mV above what a 1 nA ramp shows. The model now keeps PD
+    where the reset left it for ``light_hold`` after the trip, and takes ``light_hold`` and the
+    level together from the charge of the 10 nA and 100 pA ramps 4 us after their trips, so the
+    1 nA period stays a prediction: -0.55% at typical, -0.23% at slow and -0.71% at fast. Its RST
+    output now stays high until then, which is what ``seq_bench`` takes as the start of a ramp;
+    with RST falling at the 10 ns release the bench counted 0.2 us of light that PD never saw and
+    failed 9 kept reads of the 10 nA row (worst 16,661 e- against 15,000 e-), and with it falling
+    at ``light_hold`` it has no failures (worst 10,847 e-). The SNR is 67.43 dB at typical,
+    68.38 dB at slow and 66.91 dB at fast (``model``, hand runs of ``signoff sim``, extracted
+    pixel). The beat itself is real: ``pixel_read``'s deck at 0.9905 nA, where the transistors'
+    period is 5/3 of the read period, gives a read spread of 5,305 e- (typical, hand run), and the
+    model near its own 5/3 light gives 3,116 to 5,149 e-. A sweep of the model's SNR over 0.950 to
+    1.050 nA falls to 64.07 dB at 0.984 nA at typical; this stays open (read-resonance).
+
+Read bench ran on past its last reset
+    ``pixel_read`` ran 3.2 ms, while 21 resets at 1 nA on the redrawn pixel end at 2.41 ms at fast,
+    the longest period, and at 1.85 ms at slow. The run now ends at 2.7 ms, which cuts its cost by
+    about a sixth at every corner and leaves 12% spare at fast.
+
+Long run's windows from one light's curve
+    The long run's windows were set from the 2 nA calibration pixel's curve plus its dead time. In
+    the long run at typical the later periods of every row came from 2.5% shorter (10 nA) to 0.7%
+    longer (250 pA) than that predicts: a period is a fixed time plus a charge a little larger than
+    the curve's, and the curve at one light can't tell the two apart. The calibration deck now has
+    a 10 nA pixel too, and the periods at 2 and 10 nA give both: 282 ns plus 1.0108 of the curve's
+    charge at typical. Carried over the resets of that run, every reset then came early or on
+    time, so a window's late side is now 1 us plus 0.2% of the time to the reset, against 0.8%,
+    and its early side is unchanged. The next long run paced 1,382 us of the run against 1,856 us
+    and took 57,669 accepted steps against 63,433, in 553.2 s of analysis (typical, hand run of
+    ``signoff sim`` beside one other run). Every reset fell inside its window; the nearest to a
+    window's end came 3.5 us before it closed, and the nearest to its start 8.7 us after it
+    opened.
