@@ -19,7 +19,7 @@ from measure.waves import MeasurementError  # noqa: E402
 
 MODEL = ROOT / "build/model/pixel_model_tb"
 PIXELS = 8  # pixels in the model's bench top
-WORKERS = 2  # simulations at once, one thread each
+WORKERS = 3  # simulations at once, one thread each
 LIGHT = 1e-9  # A
 RESETS = 20  # a frame
 CV_LEVELS = 10

@@ -193,7 +193,7 @@ model.
 Bench
 -----
 
-The ``model`` bench (``benches/model_run.py``) runs seven ngspice decks two at a time through the
+The ``model`` bench (``benches/model_run.py``) runs seven ngspice decks three at a time through the
 corner's header and netlist, writes ``pixel_params.txt`` in its run folder, reads it back, and runs
 ``build/model/pixel_model_tb``, which holds eight pixels. It fails if a simulation or a measure
 fails, if an operating point needs ngspice's transient fallback, or if the parameter file or a
@@ -207,7 +207,7 @@ reads, so it is the spread that the reads leave through SRC. ``snr_white_db`` ta
 variance out of the total. ``read_spread_e`` repeats ``pixel_read`` on the model, with eight phases
 8 us apart from 20 us and a pixel that is never read. The ``cover_`` figures give the delay of the
 covered trip and the change of the ramp after it, on the model and on the transistors. Each corner
-takes about three and a half minutes on two cores.
+takes about a minute and a half on three cores on a quiet machine.
 
 Figures
 -------
