@@ -200,7 +200,7 @@ fails, if an operating point needs ngspice's transient fallback, or if the param
 model run is bad. Every ngspice run prints its accepted steps and analysis time.
 
 The SNR comes from seeded noise runs of 1 s on each of the eight pixels, with reads of 3 us every 64
-us from phases 8 us apart, which gives about 3,500 frames of 20 resets. The noise of a frame is the
+us from phases 8 us apart, which gives about 3,800 frames of 20 resets at typical. The noise of a frame is the
 spread of I times the time its 20 periods take, and the read noise estimate is added once a frame.
 Each budget line is a run with that source alone. The read phase line is a noise-free run with the
 reads, so it is the spread that the reads leave through SRC. ``snr_white_db`` takes the 1/f run's
