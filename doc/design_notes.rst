@@ -1120,6 +1120,7 @@ Long run's windows from one light's curve
     time, so a window's late side is now 1 us plus 0.2% of the time to the reset, against 0.8%,
     and its early side is unchanged. The next long run paced 1,382 us of the run against 1,856 us
     and took 57,669 accepted steps against 63,433, in 553.2 s of analysis (typical, hand run of
-    ``signoff sim`` beside one other run). Every reset fell inside its window; the nearest to a
+    ``signoff sim`` beside one other run), and 623.1 s in the CI run of commit 6073932 in a fresh
+    clone, whose whole run took 1,382 s. Every reset fell inside its window; the nearest to a
     window's end came 3.5 us before it closed, and the nearest to its start 8.7 us after it
     opened.

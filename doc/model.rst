@@ -215,7 +215,8 @@ Figures
 The figures below are from hand runs of ``signoff sim signoff/column.toml model`` at each corner on
 the redrawn extracted pixel, bias core and column load, with the sample-and-hold, OTA and level
 shifters from their schematics. The transistors' ``pixel_read`` figures are from the CI run of
-that pixel. The model's seeds are fixed, so a run on the same netlists gives the same figures.
+that pixel. The model's seeds are fixed, and the CI run of commit 6073932 in a fresh clone gave the
+same figures at every corner.
 
 .. list-table::
    :header-rows: 1
