@@ -85,19 +85,18 @@ def name(phase):
 def run_phase(folder, phase, vsti):
     """One phase, with each largest step in turn until ngspice carries the run to its end and every
     reset takes PD up to VSTI. A step too large for the reset pulse leaves a reset that the pixel
-    never makes, so that phase too runs again with smaller steps."""
-    steps, dropped = STEPS, []
-    while True:
-        log, taken = spice.ngspice_steps(folder, name(phase), deck(phase), steps)
-        try:
-            reset_times(waves.load(folder / f"{name(phase)}.raw"), vsti)
-            return log, taken, dropped
-        except MeasurementError as error:
-            dropped.append(log)
-            if taken == STEPS[-1]:
-                raise
-            print(f"{name(phase)}: {error} with steps of up to {taken}s; running again with smaller steps")
-            steps = STEPS[STEPS.index(taken) + 1:]
+    never makes, so that phase too runs again with smaller steps. Returns the log, the step that
+    carried the run, the logs of the runs dropped for a short reset, and the run with its reset
+    times."""
+    dropped, found = [], {}
+
+    def accept(step):
+        run = waves.load(folder / f"{name(phase)}.raw")
+        found["resets"] = reset_times(run, vsti)
+        found["run"] = run
+
+    log, taken = spice.ngspice_steps(folder, name(phase), deck(phase), STEPS, accept=accept, dropped=dropped)
+    return log, taken, dropped, found
 
 
 def simulate(folder, phases, vsti):
@@ -107,17 +106,18 @@ def simulate(folder, phases, vsti):
     phases took smaller steps."""
     with ThreadPoolExecutor(WORKERS) as pool:
         done = dict(zip(phases, pool.map(lambda phase: run_phase(folder, phase, vsti), phases)))
-    logs = {phase: log for phase, (log, _, _) in done.items()}
+    logs = {phase: log for phase, (log, _, _, _) in done.items()}
     for phase, log in logs.items():
         if runlog.fell_back(log):
             raise MeasurementError(f"{name(phase)}: the operating point did not converge and ngspice fell back to a transient one")
     # the cost counts the runs whose resets were cut short too
     cost = [runlog.statistics(log) for log in logs.values()]
-    cost += [runlog.statistics(log) for _, _, dropped in done.values() for log in dropped]
-    steps = sorted({step for _, step, _ in done.values()}, key=STEPS.index)
+    cost += [runlog.statistics(log) for _, _, dropped, _ in done.values() for log in dropped]
+    steps = sorted({step for _, step, _, _ in done.values()}, key=STEPS.index)
     for step in steps[1:]:
-        print(f"steps of up to {step}s in {', '.join(name(phase) for phase, (_, taken, _) in done.items() if taken == step)}")
-    return "/".join(steps), sum(item["accepted"] for item in cost), sum(item["seconds"] for item in cost)
+        print(f"steps of up to {step}s in {', '.join(name(phase) for phase, (_, taken, _, _) in done.items() if taken == step)}")
+    runs = {phase: found for phase, (_, _, _, found) in done.items()}
+    return "/".join(steps), sum(item["accepted"] for item in cost), sum(item["seconds"] for item in cost), runs
 
 
 def main():
@@ -125,15 +125,14 @@ def main():
     os.nice(15)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vsti = float(os.environ["SIGNOFF_VSTI"])
-    step, points, seconds = simulate(folder, PHASES + (None,), vsti)
+    step, points, seconds, runs = simulate(folder, PHASES + (None,), vsti)
     print(f"accepted time steps {points:.0f}, analysis time {seconds:.1f} s, over {len(PHASES) + 1} phases with every run done again counted, with steps of up to {step}s")
 
     totals = []
     spreads = []
     lifted = []
     for phase in PHASES + (None,):
-        run = waves.load(folder / f"{name(phase)}.raw")
-        resets = reset_times(run, vsti)
+        run, resets = runs[phase]["run"], runs[phase]["resets"]
         charge = LIGHT * np.diff(resets[:RESETS]) / ELECTRON
         totals.append(float(np.sum(charge)))
         spreads.append(float(np.std(charge)))

@@ -45,15 +45,29 @@ def stopped(error):
     return STOPPED in str(error).lower()
 
 
-def ngspice_steps(folder, name, body, steps, program="ngspice"):
+def ngspice_steps(folder, name, body, steps, program="ngspice", accept=None, dropped=None):
     """Run a deck with each largest time step in turn until one carries the run to its end.
 
     body: the deck's body for a step. Only 'timestep too small' moves on to the next step, and the
-    last step's failure is raised. Returns the log and the step that carried the run."""
+    last step's failure is raised. accept(step), if given, judges a run that ngspice finished; a
+    MeasurementError from it moves on to the next step too, and that run's log goes into the list
+    `dropped`, so that its cost can be counted. Returns the log and the step that carried the run."""
     for step in steps:
         try:
-            return ngspice(folder, name, body(step), program), step
+            log = ngspice(folder, name, body(step), program)
         except MeasurementError as error:
             if not stopped(error) or step == steps[-1]:
                 raise
             print(f"{name}: ngspice stopped with steps of up to {step}s; running again with smaller steps")
+            continue
+        if accept is not None:
+            try:
+                accept(step)
+            except MeasurementError as error:
+                if dropped is not None:
+                    dropped.append(log)
+                if step == steps[-1]:
+                    raise
+                print(f"{name}: {error} with steps of up to {step}s; running again with smaller steps")
+                continue
+        return log, step

@@ -60,6 +60,28 @@ def test_other_failures_are_not_retried(corner):
     assert calls == ["0.1u"]
 
 
+def test_a_run_refused_by_its_judge_moves_to_the_next_step(corner):
+    judged, dropped = [], []
+
+    def accept(step):
+        judged.append(step)
+        if step == "0.1u":
+            raise MeasurementError("a reset cut short")
+
+    log, step = spice.ngspice_steps(corner, "rc", lambda step: RC.format(step=step), ("0.1u", "20n"),
+                                    accept=accept, dropped=dropped)
+    assert step == "20n" and judged == ["0.1u", "20n"]
+    assert len(dropped) == 1 and "Accepted timepoints" in dropped[0]
+
+
+def test_a_refused_last_step_fails(corner):
+    def accept(step):
+        raise MeasurementError("a reset cut short")
+
+    with pytest.raises(MeasurementError, match="cut short"):
+        spice.ngspice_steps(corner, "rc", lambda step: RC.format(step=step), ("0.1u", "20n"), accept=accept)
+
+
 def test_deck_body_drops_title_and_end(tmp_path):
     path = tmp_path / "deck.sp"
     path.write_text("title line\nr1 a 0 1k\n.end\n")
