@@ -99,10 +99,10 @@ endmodule
 // Real-number model of one self-resetting pixel and its follower. PD is integrated as charge on a
 // node of MIM capacitance plus a junction law, and the trigger resets it to the reset level a fixed
 // delay after PD crosses its noisy static threshold, where the reset switch holds it for fixed
-// times from the trip against the light and against the follower's source. The follower's source is a state of its own,
-// which follows PD through the gate capacitance, relaxes by subthreshold current when unselected
-// and is pulled up by the column load when selected, and whatever moves it apart from PD couples
-// back into PD.
+// times from the trip against the light and against the follower's source. The follower's source
+// is a state of its own, which follows PD through the gate capacitance, relaxes by subthreshold
+// current when unselected and is pulled up by the column load when selected, and whatever moves
+// it apart from PD couples back into PD.
 module pixel_model #(
     parameter int SEED = 1          // seed of this pixel's noise sequence
 ) (
