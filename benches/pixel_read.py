@@ -20,7 +20,7 @@ from measure.waves import MeasurementError  # noqa: E402
 
 RESETS = 21
 PHASES = ("20u", "28u", "36u", "44u", "52u", "60u", "68u", "76u")  # select delays, 8 us apart
-STEPS = ("0.1u", "20n", "10n")  # largest time steps, tried in turn
+STEPS = ("0.1u", "50n", "20n", "10n")  # largest time steps, tried in turn
 WORKERS = 3  # ngspice runs at once, one thread each
 LIGHT = 1e-9  # A, iph in benches/pixel_read.sp
 ELECTRON = 1.602177e-19

@@ -285,7 +285,7 @@ beyond the specification.
    * - Read spread of the 20-reset total, eight read phases
      - 
      - 2,546 e-
-     - 1,262 e- (slow), 5,045 e- (fast)
+     - 1,262 e- (slow), 4,961 e- (fast)
      - at most 2,000 e- (project row, missed at typical and fast)
      - ``pixel_read``, every corner
      - extracted pixel
@@ -417,7 +417,7 @@ The plan's white trip noise was 0.5 mV rms a reset, and the trigger gives 0.62 t
 (``trip_noise`` and ``model``, extracted pixel), so it is the largest term after shot noise at
 typical and fast. The part below the frame rate is 0.045 mV against a plan of 0.15 mV. The model's
 read spread is below the transistors' at every corner (1,093, 1,235 and 295 e- against 2,546,
-1,262 and 5,045 e-; ``model-read-spread`` in the open items). With ``pixel_read``'s figure in place
+1,262 and 4,961 e-; ``model-read-spread`` in the open items). With ``pixel_read``'s figure in place
 of the model's read line the SNR is still above 64 dB at every corner: 67.1 dB at typical, 69.2 dB
 at slow and 65.0 dB at fast.
 
@@ -510,7 +510,7 @@ Known limitations and open items
        read period and a reset keeps meeting the start of a read (model). A reset at the start of
        a read must cost less, which needs the follower's source held through a reset.
    * - Read spread
-     - 2,546 e- at typical, 1,262 e- at slow and 5,045 e- at fast (missed at typical and fast) against 2,000 e-, met at slow. The follower's source must be held at a defined
+     - 2,546 e- at typical, 1,262 e- at slow and 4,961 e- at fast (missed at typical and fast) against 2,000 e-, met at slow. The follower's source must be held at a defined
        level through every reset.
    * - Trip noise
      - 0.62 to 1.86 mV rms white against the plan's 0.5 mV. The effective SNR is still met.
@@ -529,9 +529,10 @@ Known limitations and open items
      - a reset pulse still high at the select edge costs a slot, and with pulses of 0.74 to 1.24 us
        a reset just after a hold edge can cost two.
    * - Model read spread
-     - the model's run of ``pixel_read``'s case gives 7,755 e- at typical, 2,135 e- at slow, 2,358 e- at fast against the transistors' 2,546 e- at typical, 1,262 e- at slow and 5,045 e- at fast. It
-       matches a read that covers a trip within 9% on the ramp after it, but lacks a loss of about
-       480 e- a read at slow, and its trip delay under a read is off at slow and fast.
+     - the model's run of ``pixel_read``'s case gives 1,093 e- at typical, 1,235 e- at slow and
+       295 e- at fast against the transistors' 2,546 e-, 1,262 e- and 4,961 e-. A reset at the
+       start of a read costs about 1,600 e- on the model against about 4,200 e- on the
+       transistors, and the model's ramp after a covered trip is 16 to 23% less short.
    * - Sequencer bench
      - it runs the model with the typical parameter file and its noise off, and judges each kept
        read on its charge within 15,000 e-, because the model couples the read kick into PD.

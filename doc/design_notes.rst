@@ -1108,7 +1108,11 @@ Model's period on a beat with the reads
 Read bench ran on past its last reset
     ``pixel_read`` ran 3.2 ms, while 21 resets at 1 nA on the redrawn pixel end at 2.41 ms at fast,
     the longest period, and at 1.85 ms at slow. The run now ends at 2.7 ms, which cuts its cost by
-    about a sixth at every corner and leaves 12% spare at fast.
+    about a sixth at every corner and leaves 12% spare at fast. At fast three of the nine runs cut
+    a reset short with steps of up to 0.1 us and ran again at 20 ns, which took 162,000 steps a run
+    against 56,000. They now run again at 50 ns first, which resets fully in all three with 82,000
+    steps a run: the bench took 707,560 steps against 946,879, and its spread at fast moved from
+    5,045 to 4,961 e- (hand runs of ``signoff sim``).
 
 Long run's windows from one light's curve
     The long run's windows were set from the 2 nA calibration pixel's curve plus its dead time. In

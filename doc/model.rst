@@ -214,9 +214,10 @@ Figures
 
 The figures below are from hand runs of ``signoff sim signoff/column.toml model`` at each corner on
 the redrawn extracted pixel, bias core and column load, with the sample-and-hold, OTA and level
-shifters from their schematics. The transistors' ``pixel_read`` figures are from the CI run of
-that pixel. The model's seeds are fixed, and the CI run of commit 6073932 in a fresh clone gave the
-same figures at every corner.
+shifters from their schematics. The model's seeds are fixed, and the CI run of commit 6073932 in a
+fresh clone gave the same figures at every corner. The transistors' ``pixel_read`` figures are from
+that CI run at typical and slow, and from a hand run at fast with reruns at 50 ns steps
+(``doc/design_notes.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -292,7 +293,7 @@ same figures at every corner.
    * - ``pixel_read.read_spread_e``, transistors
      - 2,546
      - 1,262
-     - 5,045
+     - 4,961
    * - ``read_gain_pct``, model
      - -0.007
      - -0.011
