@@ -46,7 +46,7 @@ extracted pixel. Limits are the specification's, and project rows are marked.
 | Reset dead time at 10 nA | 115.9 to 130.9 ns | at most 200 ns | extracted pixel | `pixel_10n`, typical, 0 and 70 C, VSTI 1.5 and 1.8 V |
 | Reset dead time at 10 nA | 130.5 to 184.2 ns | at most 200 ns | extracted pixel | `pixel_10n`, slow, 0 and 70 C, VSTI 1.5 and 1.8 V |
 | Limiter plateau beside the dead time | 52.2 nA at slow, 0 C to 91.6 nA at fast, 70 C | none | extracted pixel | `pixel_10n`, every condition |
-| Read spread of the 20-reset total, eight read phases | 2,546 e- at typical, 1,262 e- at slow and 4,961 e- at fast (missed at typical and fast) | at most 2,000 e- (project row) | extracted pixel | `pixel_read`, every corner |
+| Read spread of the 20-reset total, eight read phases | 2,546 e- at typical, 1,262 e- at slow and 4,961 e- at fast (hand run; missed at typical and fast) | at most 2,000 e- (project row) | extracted pixel | `pixel_read`, every corner |
 | Effective SNR, 20 resets at 1 nA | 67.43 dB at typical, 68.38 dB at slow, 66.91 dB at fast | at least 64 dB (66 dB stretch) | model | `model`, every corner |
 | Effective SNR from 0.950 to 1.050 nA, where the period beats against the reads | lowest 64.07 dB at typical (0.984 nA), 66.24 dB at slow, 66.01 dB at fast (open: read-resonance) | none (the row is at 1 nA) | model | hand runs of the model on the fitted parameters |
 | Model's reset period at 1 nA against the transistors | 0.55% at typical, 0.23% at slow, 0.71% at fast | within 5%, and 2% at slow and fast (project row) | model against extracted pixel | `model`, every corner |
