@@ -158,8 +158,8 @@ def fit_node(folder, trip):
 
 
 def trip_point(run, vdd, node, name):
-    """Crossing of the static threshold before the second reset, and PD's lowest point after it
-    (the trip), highest point (the release) and samples, from a run of one pixel."""
+    """Crossing of the static threshold before the second reset, the times of PD's lowest point
+    after it (the trip) and of its highest (the release), and PD there, from a run of one pixel."""
     starts = reset_starts(run, vdd)
     if len(starts) < 3:
         raise MeasurementError(f"{name}: the pixel reset {len(starts)} times, three needed")

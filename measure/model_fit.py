@@ -110,7 +110,8 @@ def fit_relaxation(lag, rate):
 
 
 def fit_reset_hold(held, lights, settle, leakage):
-    """The reset switch's hold and the reset level's node charge, from ramps at two lights.
+    """How long the reset switch supplies the light after a trip, and the reset level's node
+    charge, from ramps at two lights.
 
     held[k] is the node charge `settle` after the trip at lights[k]. The switch supplies the light
     for `hold` after the trip, and PD then falls from the reset level, so that
