@@ -261,7 +261,7 @@ def long_schedule(calibration):
     for row in range(ROWS):
         if period[row] > DIM_PERIOD:
             plan.start[row] = calibration.level_for(LIGHT[row], EARLY)
-            plan.off[row] = light_off
+            plan.off[row] = min(light_off, EARLY + (1 + PREDICTION) * period[row])
         else:
             plan.off[row] = min(light_off, (BRIGHT_PERIODS + PREDICTION) * period[row])
 

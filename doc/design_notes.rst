@@ -1128,3 +1128,13 @@ Long run's windows from one light's curve
     clone, whose whole run took 1,382 s. Every reset fell inside its window; the nearest to a
     window's end came 3.5 us before it closed, and the nearest to its start 8.7 us after it
     opened.
+
+Dim rows reset more often than the long run needs
+    Each dim row's light stayed on until the 10 pA row's second reset, so the 40 pA and 25 pA rows
+    reset five and three times, against the two that the long run means a dim row to show, and
+    their later windows, each some 50 to 120 us of short steps, cost about 5,000 steps. Each dim
+    row's light now goes off 1.15 periods after its first reset. The long run then paced 1,013 us
+    and took 52,370 accepted steps and 610.7 s of analysis (typical, hand run of ``signoff sim``),
+    with every row's train clean and both resets of the 10 pA row. In the CI runs before this,
+    with the machine slower, the same 57,669 steps had taken 798.4 s and 827.7 s of analysis, the
+    latter ending 900 s after the run started, at its bench limit.
