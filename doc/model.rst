@@ -216,8 +216,7 @@ The figures below are from hand runs of ``signoff sim signoff/column.toml model`
 the redrawn extracted pixel, bias core and column load, with the sample-and-hold, OTA and level
 shifters from their schematics. The model's seeds are fixed, and the CI run of commit 6073932 in a
 fresh clone gave the same figures at every corner. The transistors' ``pixel_read`` figures are from
-that CI run at typical and slow, and from a hand run at fast with reruns at 50 ns steps
-(``doc/design_notes.rst``).
+the CI run of commit 6bd9437, with reruns at 50 ns steps at fast (``doc/design_notes.rst``).
 
 .. list-table::
    :header-rows: 1
