@@ -2,7 +2,8 @@
 """Charge per reset of one pixel read at eight phases, against the same pixel never read.
 
 Each phase is its own run of benches/pixel_read.sp. A phase that ngspice stops runs again with
-smaller steps.
+smaller steps. The bench runs at 1 nA; a light given as the first argument, in A, replaces it, for
+the beat of the period with the reads (doc/model.rst).
 """
 
 import os
@@ -72,6 +73,9 @@ def deck(phase):
     """The bench deck's body for a read phase (None: never read), as a function of the largest step."""
     body = spice.deck_body(ROOT / "benches/pixel_read.sp")
     body = body.replace(".param phase=20u", f".param phase={phase or '20u'}")
+    if "iph pd 0 1n" not in body:
+        raise MeasurementError("benches/pixel_read.sp has no 'iph pd 0 1n' to set the light on")
+    body = body.replace("iph pd 0 1n", f"iph pd 0 {LIGHT:.6g}")
     if phase is None:
         body = body.replace(".param high={vddd}", ".param high=0")
     body = body.replace("write pixel_read.raw", f"write {name(phase)}.raw")
@@ -121,6 +125,16 @@ def simulate(folder, phases, vsti):
 
 
 def main():
+    global LIGHT
+    if len(sys.argv) > 2:
+        raise MeasurementError("usage: pixel_read.py [LIGHT]")
+    if len(sys.argv) == 2:
+        try:
+            LIGHT = float(sys.argv[1])
+        except ValueError:
+            raise MeasurementError(f"the light {sys.argv[1]!r} is not a number of amperes") from None
+        if not 1e-12 <= LIGHT <= 1e-7:
+            raise MeasurementError(f"the light {LIGHT:g} A is outside 1 pA to 100 nA")
     # gives way to the whole-column long run, which has the tightest time limit
     os.nice(15)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))

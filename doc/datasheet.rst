@@ -424,7 +424,7 @@ at slow and 65.0 dB at fast.
 The reads cost most where a reset falls at the start of a read, and how often that happens depends
 on how the period beats against the 64 us of the reads. Near a light whose period is 5/3 of it the
 resets keep landing there: over 0.950 to 1.050 nA the model's SNR at typical falls to 64.07 dB at
-0.984 nA, and its lowest points are 66.01 dB at fast and 66.24 dB at slow (hand runs on the fitted
+0.984 nA, and its lowest points are 66.01 dB at fast and 66.24 dB at slow (hand runs of ``benches/model_sweep.py`` on the fitted
 parameters; ``read-resonance`` in the open items). The mean change of the total that reads leave is a gain error
 of -0.021% at typical, -0.14% at slow and -0.025% at fast (``pixel_read``). The swing spread over mismatch, sigma 8.76 mV on a swing of about 1.1 V
 (``pixel_swing``, typical), is a fixed-pattern gain error of about 0.8% and is not part of the

@@ -1100,10 +1100,11 @@ Model's period on a beat with the reads
     failed 9 kept reads of the 10 nA row (worst 16,661 e- against 15,000 e-), and with it falling
     at ``light_hold`` it has no failures (worst 10,847 e-). The SNR is 67.43 dB at typical,
     68.38 dB at slow and 66.91 dB at fast (``model``, hand runs of ``signoff sim``, extracted
-    pixel). The beat itself is real: ``pixel_read``'s deck at 0.9905 nA, where the transistors'
-    period is 5/3 of the read period, gives a read spread of 5,305 e- (typical, hand run), and the
-    model near its own 5/3 light gives 3,116 to 5,149 e-. A sweep of the model's SNR over 0.950 to
-    1.050 nA falls to 64.07 dB at 0.984 nA at typical; this stays open (read-resonance).
+    pixel). The beat itself is real: ``benches/pixel_read.py 0.9905e-9``, at the light where the
+    transistors' period is 5/3 of the read period, gives a read spread of 5,305 e- (typical, hand
+    run), and the model near its own 5/3 light gives 3,116 to 5,149 e-. ``benches/model_sweep.py``
+    takes the model's SNR over 0.950 to 1.050 nA, and it falls to 64.07 dB at 0.984 nA at typical;
+    this stays open (read-resonance).
 
 Read bench ran on past its last reset
     ``pixel_read`` ran 3.2 ms, while 21 resets at 1 nA on the redrawn pixel end at 2.41 ms at fast,

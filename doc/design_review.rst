@@ -161,9 +161,10 @@ specification. Each fix went into the plan, and no limit was eased.
      - ``pixel_read`` on transistors. Bench ``model`` runs the same case on the model
        (``read_spread_e``) and a read that covers a trip on both, and carries the spread that
        reads at random phases leave into its noise budget. The model's spread is still below the
-       transistors', which ``signoff/pending`` records. ``pixel_read``'s deck at 0.9905 nA, where
-       the period is 5/3 of the read period, gives 5,305 e- (hand run), and a sweep of the model's
-       SNR across 0.950 to 1.050 nA shows that beat (read-resonance).
+       transistors', which ``signoff/pending`` records. ``benches/pixel_read.py 0.9905e-9``,
+       where the period is 5/3 of the read period, gives 5,305 e- (hand run), and
+       ``benches/model_sweep.py`` shows that beat in the model's SNR across 0.950 to 1.050 nA
+       (read-resonance).
    * - 14
      - Slow, 0 C, VDD 3.6 V, VDDD 1.08 V, VSTI 1.5 V, 10 nA: the RST inverter turns on after the
        reset switch, and the switch opens some 10 ns after the digital hold edge. A reset 4 ns

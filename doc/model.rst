@@ -315,8 +315,10 @@ slow and 65.0 dB at fast.
 
 How often a reset meets the start of a read depends on how the period beats against the 64 us of
 the reads. Where the period is 5/3 of it the resets keep landing there: ``pixel_read``'s deck at
-0.9905 nA, the transistors' 5/3 light, gives a read spread of 5,305 e- (typical, hand run), and the
+0.9905 nA, the transistors' 5/3 light, gives a read spread of 5,305 e- (typical, hand run of
+``benches/pixel_read.py 0.9905e-9``), and the
 model near its own 5/3 light gives 3,116 to 5,149 e-. A sweep of the model's SNR over 0.950 to
 1.050 nA in 0.5% steps, with finer steps near 5/3, gives at typical 64.07 dB at 0.984 nA, 64.43 dB at
 0.983 nA and 65.74 to 69.42 dB at the other lights, and its lowest points are 66.01 dB at fast and 66.24 dB at slow
-(hand runs on the parameter files above). The row at 1 nA is met; the dip is open (read-resonance).
+(hand runs of ``benches/model_sweep.py`` on the parameter files above). The row at 1 nA is met; the
+dip is open (read-resonance).
