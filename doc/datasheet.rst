@@ -233,10 +233,11 @@ beyond the specification.
      - 0.65 to 1.35 uA (project row)
      - ``bias``, typical
      - extracted reference and load
-   * - Reference start-up from zero current
-     - 1.3 us
+   * - Reference start-up from zero current: the latest of the load current, VLIM and VRP,
+       with VDD and VSTI ramped together, VDD first and VSTI first
+     - 8.5 us
      -
-     - 4.2 us
+     - 18.0 us
      - at most 50 us
      - ``bias_startup``, every corner, 0 and 70 C
      - extracted reference and load

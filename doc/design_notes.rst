@@ -308,6 +308,81 @@ VLIM leg 12% low
     instead of 20 nA, because devices of very different length do not scale as W/L. Shortening
     it to 41 um gives 20.0 nA at typical.
 
+VLIM took up to 70 us to start
+    ``bias_startup`` timed only the column load current. Timed as well through copies of the
+    pixel's limiter on VLIM and of the reset pull-up on VRP, with VDD and VSTI ramped together, VDD
+    first and VSTI first, VLIM settled 37 to 70 us after the later ramp (extracted reference, hand
+    run of ``signoff sim``; limit 50 us at slow, 0 C): the 20 nA leg slews VLIM down by about
+    0.7 V onto the 1 pF of sixteen pixels' gates. The VLIM diode and its sink are now four
+    fingers each of the former 1/8 um and 0.5/41 um devices, carrying 80 nA at the same density,
+    so the pixels see the same VLIM; the latest of the three currents now settles in 8.5 to
+    18.0 us. Single devices 4/8 um and 2/41 um were tried first and raised the limiter's plateau
+    by 25 to 44% (52.2 to 74.4 nA at slow, 0 C), because the narrow sink carries less than its
+    W/L says; the fingers keep it. The leg costs 60 nA more from VSTI, and the four separate
+    sinks, whose 0.5 um fingers the generator cannot join, widen the reference from 239 um to
+    328 um.
+
+Limiter bias that falls from slow and cold to fast and hot
+    The limiter's current sets the dead time at slow, the crowbar current at fast and, as these
+    runs show, the white trip noise at fast. Today's VLIM is a ratio of the reference's current,
+    and the limiter's plateau rises from 52.2 nA at slow, 0 C to 91.6 nA at fast, 70 C. Three
+    attempts to make it fall were run on the extracted pixel and reference in copies of the CI
+    decks (hand runs, not committed). None gives a design that keeps the locked rows, so the
+    bias stays a ratio of the reference and the hot power row stays open.
+
+    First, an ideal leg: VLIM from the 1/8 um diode fed by an ideal current, swept at every
+    condition (``pixel_10n`` and ``pixel_1n``). The plateau is 3.3 times the leg. The dead time
+    needs at least about 12 nA at slow, 0 C, VSTI 1.5 V (198.0 ns at 11 nA, 187.0 ns at 14 nA),
+    11 nA at slow, 70 C (193.1 ns), 8 nA at typical (191.8 and 199.5 ns at 0 and 70 C) and
+    7 nA at fast (193.7 to 204.9 ns at 6 nA, 165.1 to 177.0 ns at 8 nA). Pixel power at fast,
+    VSTI 1.8 V:
+
+    ======  ==========  ===========  ==========  ===========
+    leg     0 C total   0 C, VDDD    70 C total  70 C, VDDD
+    ======  ==========  ===========  ==========  ===========
+    5 nA    35.7 nW     17.1 nW      60.3 nW     38.6 nW
+    9 nA    39.1 nW     10.5 nW      56.3 nW     22.8 nW
+    14 nA   47.0 nW     7.4 nW       62.2 nW     15.4 nW
+    20 nA   56.9 nW     5.4 nW       72.4 nW     11.3 nW
+    ======  ==========  ===========  ==========  ===========
+
+    At fast, 70 C no leg current reaches 40 nW: less current cuts the first stage's crowbar
+    from VSTI but slows B's pull-up, which is on the same VLIM, and the output inverter then
+    conducts from VDDD for longer while B climbs (the reset pulse grows from 1.1 to 4.1 us).
+    The least is about 56 nW near 7 to 9 nA. At fast, 0 C the row is met only between about
+    7.5 nA (dead time) and 9 nA (power), while slow, 0 C needs 12 nA or more.
+
+    Second, threshold-referenced legs, characterised at slow, typical and fast, 0 and 70 C
+    (operating point): a Vgs/R leg on rppd and stacks of two diodes driving a third device, in
+    weak and in strong inversion. Each falls with temperature about as much as it falls from
+    slow to fast, because the threshold's drift over 0 to 70 C (78 mV for the hv nMOS) is close
+    to its spread between slow and fast (91 mV at 0 C), and rppd's corners take back much of the
+    rest. The Vgs/R leg gave 0.95 between slow and fast at 0 C and 0.87 from 0 to 70 C at slow;
+    a weak-inversion stack gave 1.37 from slow to fast at 0 C but 0.50 from 0 to 70 C at slow,
+    which starves slow, 70 C. Adding the reference's current to flatten the temperature also
+    takes the process ratio back to about 1.0.
+
+    Third, a flat bias from a stack fed by the reference (two 0.5/20 um pMOS diodes from VDD on a
+    VBN copy, a 0.3/100 um pMOS at twice their Vsg into a 2/4 um diode, and a 0.5/9 um copy as
+    the VLIM sink). At the four conditions run (slow, VSTI 1.5 V and fast, VSTI 1.8 V, each at 0
+    and 70 C) the limiter's plateau was 43.7 to 45.7 nA and the worst dead time 186.0 ns (slow,
+    0 C), and pixel power 45.5 nW at fast, 0 C,
+    61.1 nW at fast, 70 C and 28.0 nW at typical. But the white trip noise rose from 1.27 to
+    1.82 mV at typical, 0.53 to 0.59 mV at slow and 1.91 to 3.41 mV at fast (``trip_noise``),
+    1.78 times at fast, and the model's SNR at fast fell from 66.91 dB to 63.37 dB, below the
+    locked 64 dB (``model`` at fast, hand run on a copy with the stack in the schematic of
+    bias_core; white trip noise 8,729 e- against 4,933 e-).
+
+    The trip noise follows the limiter's current and not the bias's own noise: with the ideal
+    leg at fast the white trip noise is 4.37, 3.25, 2.41, 2.08 and 1.86 mV at 10, 14, 20, 24 and
+    27.7 nA (against 1.91 mV with the reference at about 27.7 nA), about the current to the power
+    -0.84. Keeping the SNR stretch of 66 dB at fast allows the white trip noise to rise about
+    1.19 times, which needs a plateau of about 74 nA at fast, 70 C and gives about 75 nW there.
+    The hot power is therefore out of reach through the limiter's bias while the dead time and
+    the SNR are kept. It needs a change in the pixel: B's pull-up off VLIM, or an output stage
+    that does not conduct while B recovers, and a first stage whose noise does not rest on the
+    limiter current.
+
 Bias reference and column load layout
 -------------------------------------
 
@@ -320,10 +395,11 @@ metal4 spine at the right, where the ports are labelled. The column load is four
 devices, the unit of the core's array, stacked so that it fits the 15 um column pitch (11 um by
 51 um). With both blocks extracted, the column load current is 0.813 to 1.007 uA at slow,
 0.896 to 1.111 uA at typical and 0.999 to 1.238 uA at fast (``bias``, 0 and 70 C), within 0.5% of
-the schematic, and the reference starts in 1.3 to 4.2 us (``bias_startup``, every corner).
+the schematic, and the load current settles in 1.3 to 4.2 us (``bias_startup``, every corner,
+before it timed VLIM and VRP too).
 
-Note that the reference does not fit the column pitch: it is 239 um by 79 um, mostly the
-0.5/200 um start-up pull-up and R1.
+Note that the reference does not fit the column pitch: it is 328 um by 79 um, mostly the
+0.5/200 um start-up pull-up, the four 0.5/41 um VLIM sinks and R1.
 
 Gate vias too close to the stripes
     With the generator's own gate vias (``viagate 100``), the metal2 pads over the gate contacts

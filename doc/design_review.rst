@@ -200,8 +200,11 @@ specification. Each fix went into the plan, and no limit was eased.
        dead-time runs, with B's pull-up on the same line. The hot power row is judged at fast,
        0 C as well as 70 C.
      - ``pixel_10n`` prints ``plateau_na`` beside ``dead_time_ns`` at all twelve conditions, and
-       ``pixel_1n`` gives the power at fast, 0 and 70 C, VSTI 1.8 V. The falling bias itself is
-       the next piece of work.
+       ``pixel_1n`` gives the power at fast, 0 and 70 C, VSTI 1.8 V. The floors were taken from
+       an ideal leg swept at every condition, and three falling or flat biases were tried (hand
+       runs, doc/design_notes.rst). None was kept, because the one that met the dead time took
+       the SNR at fast below 64 dB; the bias stays a ratio of the reference, and the hot power
+       row stays open.
    * - 18
      - Fast, 20 resets at 1 nA: a limiter current made as a small difference of large currents
        multiplies VLIM's noise, which is most of the white trip noise, and would take the SNR to
@@ -210,23 +213,32 @@ specification. Each fix went into the plan, and no limit was eased.
      - Prefer a bias that is not a small difference, and keep the white trip noise within 1.5
        times the first drawn pixel's. A filter on VLIM is judged by the model fed the filtered
        spectrum.
-     - ``trip_noise`` and ``model`` at every corner, to be rerun with the new bias before
-       bias_core is redrawn. Not run yet.
+     - ``trip_noise`` at every corner and ``model`` at fast with the flat bias that was tried
+       (hand runs): the white trip noise rose 1.78 times at fast and the SNR fell to 63.37 dB, so
+       it was not kept. With an ideal leg the white trip noise at fast is 1.86 mV against
+       1.91 mV with the reference, so on the redrawn pixel it follows the limiter's current more
+       than VLIM's noise. ``trip_noise`` and ``model`` at every corner in CI, with the bias kept.
    * - 19
      - Power-up with a self-biased threshold leg at zero current, or with VLIM held at VSTI:
        the limiter and B's pull-up are off and nothing times them.
      - serious
      - ``bias_startup`` also times the limiter and pull-up copies and judges on the latest of
        the three, with VSTI ramped before and after VDD.
-     - ``bias_startup`` at every corner with the new bias. Not built yet.
+     - ``bias_startup`` now times the load current, a copy of the pixel's limiter on VLIM and a
+       copy of the reset pull-up on VRP, with VDD and VSTI ramped together, VDD first and VSTI
+       first, and judges the row on the latest. It found VLIM settling 37 to 70 us after the
+       ramp; the VLIM leg now carries four times the current at the same density (8.5 to
+       18.0 us, extracted). The planted fault ``slow_limiter_leg`` puts the former leg back and
+       must fail ``reference_startup``. No self-biased leg was kept, so none has a start-up.
    * - 20
      - Column power at typical: a Vgs/R leg at 5 uA adds 16.5 uW, and a 1 uA one needs 3,000 to
        4,000 squares of rppd.
      - moderate
      - The leg takes at most 1.5 uA in all, from VSTI where it fits, and its resistor's area is
        counted.
-     - ``column`` at typical and the bias_core configuration's area figure, with the new bias.
-       Not run yet.
+     - No new leg was kept. The VLIM leg takes 80 nA from VSTI instead of 20 nA, and the
+       reference grew from 239 um to 328 um wide (``bias_core.area_um2``, 26,050 um2, in the
+       bias_core configuration). ``column`` at typical gives the column power.
    * - 21
      - Two columns abutted at 15 um: RSEL_N stopped at the select device and the sixteen RST
        pins faced the neighbour, so a row line did not pass and RST could not reach the bottom.

@@ -114,7 +114,7 @@ set x [mos pmos sg13_hv_pmos MPCB $x {w 10 l 2 nf 1} {VBP PC} PC VDD]
 set x [mos pmos sg13_hv_pmos MPCN $x {w 10 l 2 nf 1} {PN VBN} PC VDD]
 set x [mos pmos sg13_hv_pmos MRP $x {w 1 l 8 nf 1} {VDD VRP} VRP VDD]
 set x [expr {$x + 1.0}]
-set x [mos pmos sg13_hv_pmos MLIM $x {w 1 l 8 nf 1} {VSTI VLIM} VLIM VSTI]
+set x [mos pmos sg13_hv_pmos MLIM $x {w 1 l 8 nf 4} {VSTI VLIM VSTI VLIM VSTI} VLIM VSTI]
 set right $x
 
 # nMOS row. The pair is common-centroid: M1 between two halves of M2, each half four units of
@@ -131,7 +131,10 @@ set x [mos nmos sg13_hv_nmos MS3 $x {w 10 l 1 nf 2} {SU VSS SU} NG VSS]
 set x [mos nmos sg13_hv_nmos MS1 $x {w 1 l 1 nf 1} {VBP VSS} SU VSS]
 set x [mos nmos sg13_hv_nmos MNB $x {w 2 l 4 nf 1} {VBN VSS} VBN VSS]
 set x [mos nmos sg13_hv_nmos MNR $x {w 1 l 19 nf 1} {VRP VSS} VBN VSS]
-set x [mos nmos sg13_hv_nmos MNL $x {w 0.5 l 41 nf 1} {VLIM VSS} VBN VSS]
+# MNL as four separate 0.5/41 um devices: the generator cannot join the gates of 0.5 um fingers
+foreach k {1 2 3 4} {
+    set x [mos nmos sg13_hv_nmos MNL$k $x {w 0.5 l 41 nf 1} {VLIM VSS} VBN VSS]
+}
 if {$x > $right} {set right $x}
 
 # Start-up pull-up, 0.5/200 um
@@ -139,6 +142,8 @@ set x [mos start sg13_hv_pmos MS2 0.0 {w 0.5 l 200 nf 1} {VDD SU} VSTI VDD]
 
 # R1: four 55 um segments of rppd in series, top of the first to RS and top of the last to VSS.
 # Their ends are joined in metal2 outside the segment bodies.
+# R1 stands right of the longer of the start-up and nMOS rows, because it spans both
+if {$right > $x} {set x $right}
 set r_cx [expr {$x + 4.0}]
 set r_cy [expr {[dict get $row_base start] + 28.6}]
 set r_box [device rppd R1 $r_cx $r_cy {w 1 l 55 nx 4 snake 0 bar 0 guard 1 doports 0}]

@@ -25,8 +25,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 2080 -420 0 0 {name=MPCN l=2u w=10u ng=1 m=1 mode
 C {sg13g2_pr/sg13_hv_nmos.sym} 2120 -60 0 1 {name=MNB l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2480 -560 0 0 {name=MRP l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2480 -60 0 0 {name=MNR l=19u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3480 -560 0 0 {name=MLIM l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3480 -60 0 0 {name=MNL l=41u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3480 -560 0 0 {name=MLIM l=8u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3480 -60 0 0 {name=MNL l=41u w=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2880 -560 0 0 {name=MS2 l=200u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2880 -240 0 0 {name=MS3 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3080 -60 0 0 {name=MS1 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -302,10 +302,13 @@ N 2900 -240 2960 -240 {}
 C {lab_pin.sym} 2960 -240 0 1 {name=l56 sig_type=std_logic lab=VSS}
 N 3100 -60 3160 -60 {}
 C {lab_pin.sym} 3160 -60 0 1 {name=l57 sig_type=std_logic lab=VSS}
-T {VLIM diode on VSTI: 20 nA,
-copied by the pixel limiter} 3630 -620 0 0 0.2 0.2 {}
-T {VLIM sink: long L, sized
-from simulation for 20 nA} 3530 0 0 0 0.2 0.2 {}
+T {VLIM diode on VSTI: 80 nA, copied
+by the pixel limiter; four 1/8 um
+fingers, so that VLIM slews onto 1 pF
+of pixel gates in under 20 us at
+power-up at the former current density} 3630 -620 0 0 0.2 0.2 {}
+T {VLIM sink: four 0.5/41 um fingers,
+sized from simulation for 80 nA} 3530 0 0 0 0.2 0.2 {}
 N 3500 -590 3500 -720 {}
 N 3500 -530 3500 -300 {}
 N 3500 -300 3500 -90 {}

@@ -59,7 +59,7 @@ extracted pixel. Limits are the specification's, and project rows are marked.
 | PD's slope at 10 pA against I / C(V) | -0.59% to 0.02% | within 2% (project row) | extracted pixel | `pixel_slope`, every corner |
 | Column load current | 0.81 to 1.24 uA | 0.65 to 1.35 uA | extracted reference and load | `bias`, every corner, 0 and 70 C |
 | Column load current, 20 mismatch samples | 0.95 to 1.01 uA, sigma 0.016 uA | 0.65 to 1.35 uA (project row) | extracted reference and load | `bias`, typical |
-| Reference start-up from zero current | 1.3 to 4.2 us | at most 50 us | extracted reference and load | `bias_startup`, every corner, 0 and 70 C |
+| Reference start-up from zero current: the latest of the load current, VLIM and VRP, with VDD and VSTI ramped together, VDD first and VSTI first | 8.5 to 18.0 us | at most 50 us | extracted reference and load | `bias_startup`, every corner, 0 and 70 C |
 | Column settling to 2 mV from row select | 1.14 us at 0 C, 1.24 us at 70 C | at most 2 us | extracted pixel | `readout`, slow |
 | Follower phase margin into 2 pF | 88.4 degrees or more | at least 60 degrees | schematic follower, extracted reference | `ota_loop`, every corner, 0 and 70 C |
 | Swing mismatch, 20 samples | sigma 8.76 mV | at most 15 mV (stretch) | extracted pixel | `pixel_swing`, typical |
@@ -78,7 +78,7 @@ pixel strips placed side by side at 15 um were clean in the kit's DRC decks too 
 
 | Block | Size | Wiring | Picture |
 |---|---|---|---|
-| bias_core | 239 um by 79 um | 1,096 fF | `doc/layout_bias_core.png` |
+| bias_core | 328 um by 79 um | 1,417 fF | `doc/layout_bias_core.png` |
 | mirror_bank | 11 um by 51 um | 69 fF | `doc/layout_mirror_bank.png` |
 | pixel | 15 um by 20 um | 48.3 fF of its own nets, and 77 fF on the RST bundle's pass-through tracks | `doc/layout_pixel_strip.png` (four pixels) |
 
