@@ -100,10 +100,10 @@ class Calibration:
         self.leak_level, self.leak = level[:index][::-1], -sweep["i(vpds)"][:index][::-1]
 
         ramp = waves.load(folder / "trip_tran.raw")
-        found = trains.find_resets(ramp.time, ramp["v(pdc)"])
-        if len(found) < 2:
-            raise MeasurementError(f"the calibration pixel reset {len(found)} times, two needed")
-        first, second = found[0], found[1]
+        calibration = trains.find_resets(ramp.time, ramp["v(pdc)"])
+        if len(calibration) < 2:
+            raise MeasurementError(f"the calibration pixel reset {len(calibration)} times, two needed")
+        first, second = calibration[0], calibration[1]
         window = (ramp.time >= first.peak_time) & (ramp.time <= second.start)
         time, level = ramp.time[window] - first.peak_time, ramp["v(pdc)"][window]
         # a dim pixel fires below where this ramp turned, so carry the curve on at its last slope
@@ -140,11 +140,10 @@ class Calibration:
         # lifts PD, so a period is a fixed time plus a charge a little larger than the curve's. The
         # periods at 2 nA and 10 nA give both, for the long run's prediction of every row's resets.
         periods = []
-        for node, light in (("v(pdc)", CALIBRATION_LIGHT), ("v(pdb)", BRIGHT_LIGHT)):
-            found = trains.find_resets(ramp.time, ramp[node])
-            if len(found) < 3:
-                raise MeasurementError(f"the calibration pixel at {light * 1e9:g} nA reset {len(found)} times, three needed")
-            periods.append(float(np.median(np.diff([item.start for item in found[1:]]))))
+        for resets, light in ((calibration, CALIBRATION_LIGHT), (trains.find_resets(ramp.time, ramp["v(pdb)"]), BRIGHT_LIGHT)):
+            if len(resets) < 3:
+                raise MeasurementError(f"the calibration pixel at {light * 1e9:g} nA reset {len(resets)} times, three needed")
+            periods.append(float(np.median(np.diff([item.start for item in resets[1:]]))))
         curve = [self.time_to_fire(self.level[0], light) for light in (CALIBRATION_LIGHT, BRIGHT_LIGHT)]
         self.period_scale = (periods[0] - periods[1]) / (curve[0] - curve[1])
         self.period_time = periods[0] - self.period_scale * curve[0]

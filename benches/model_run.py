@@ -407,6 +407,13 @@ def noise_runs(corner):
     return spreads, mean, runs["all"]
 
 
+def read_noise_electrons(parameters):
+    """The read's .noise estimate in electrons, on the node's capacitance at mid-swing."""
+    node = parameters["capacitance_fixed"] + parameters["junction_capacitance"] * float(model_fit.junction_capacitance(
+        0.5 * (parameters["reset_level"] + parameters["trip_static"]), parameters["junction_potential"], parameters["junction_grading"]))
+    return parameters["read_noise_estimate"] * node / ELECTRON
+
+
 def write_snr_curve(path, pixels, read):
     """SNR of frames of 1 to 20 resets from the run with every source, beside the shot-noise
     limit of the same charge, for the datasheet's plot."""
@@ -460,9 +467,7 @@ def report(corner, logs):
 
     spread, gain = read_spread(corner)
     spreads, mean, frames = noise_runs(corner)
-    node = parameters["capacitance_fixed"] + parameters["junction_capacitance"] * float(model_fit.junction_capacitance(
-        0.5 * (parameters["reset_level"] + parameters["trip_static"]), parameters["junction_potential"], parameters["junction_grading"]))
-    read = parameters["read_noise_estimate"] * node / ELECTRON
+    read = read_noise_electrons(parameters)
     total = math.hypot(spreads["all"], read)
     # The 1/f part's own run is taken out of the total, which keeps both SNR figures on one set of frames.
     white = math.sqrt(total ** 2 - spreads["flicker"] ** 2)

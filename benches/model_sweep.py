@@ -39,9 +39,7 @@ def snr_at(params, light, work):
                                  pixel_step=model_run.STATISTICS_STEP, **reads)
     totals = np.concatenate([model_fit.frame_totals(trips[2:], light, model_run.RESETS) for trips in pixels])
     values = model_fit.read_parameters(folder / "pixel_params.txt")
-    node = values["capacitance_fixed"] + values["junction_capacitance"] * float(model_fit.junction_capacitance(
-        0.5 * (values["reset_level"] + values["trip_static"]), values["junction_potential"], values["junction_grading"]))
-    noise = math.hypot(float(np.std(totals, ddof=1)), values["read_noise_estimate"] * node / model_fit.ELECTRON)
+    noise = math.hypot(float(np.std(totals, ddof=1)), model_run.read_noise_electrons(values))
     period = float(np.median(np.diff(pixels[0])))
     return period, 20 * math.log10(float(np.mean(totals)) / noise)
 

@@ -327,23 +327,25 @@ Limiter bias that falls from slow and cold to fast and hot
     runs show, the white trip noise at fast. Today's VLIM is a ratio of the reference's current,
     and the limiter's plateau rises from 52.2 nA at slow, 0 C to 91.6 nA at fast, 70 C. Three
     attempts to make it fall were run on the extracted pixel and reference in copies of the CI
-    decks (hand runs, not committed). None gives a design that keeps the locked rows, so the
+    decks (hand runs; the first with ``benches/limiter_sweep.py``, the other two with decks that
+    were not kept). None gives a design that keeps the locked rows, so the
     bias stays a ratio of the reference and the hot power row stays open.
 
-    First, an ideal leg: VLIM from the 1/8 um diode fed by an ideal current, swept at every
-    condition (``pixel_10n`` and ``pixel_1n``). The plateau is 3.3 times the leg. The dead time
-    needs at least about 12 nA at slow, 0 C, VSTI 1.5 V (198.0 ns at 11 nA, 187.0 ns at 14 nA),
-    11 nA at slow, 70 C (193.1 ns), 8 nA at typical (191.8 and 199.5 ns at 0 and 70 C) and
-    7 nA at fast (193.7 to 204.9 ns at 6 nA, 165.1 to 177.0 ns at 8 nA). Pixel power at fast,
+    First, an ideal leg: VLIM from a 1/8 um diode fed by an ideal current, swept at every
+    condition (``benches/limiter_sweep.py`` on the decks of ``pixel_10n``, ``pixel_1n`` and
+    ``trip_noise``). The plateau is 3.3 times the leg. The dead time
+    needs at least about 12 nA at slow, 0 C, VSTI 1.5 V (198.5 ns at 11 nA, 187.0 ns at 14 nA),
+    11 nA at slow, 70 C (192.8 ns), 8 nA at typical (191.8 and 199.4 ns at 0 and 70 C) and
+    7 nA at fast (193.7 to 204.9 ns at 6 nA, 165.2 to 176.9 ns at 8 nA). Pixel power at fast,
     VSTI 1.8 V:
 
     ======  ==========  ===========  ==========  ===========
     leg     0 C total   0 C, VDDD    70 C total  70 C, VDDD
     ======  ==========  ===========  ==========  ===========
-    5 nA    35.7 nW     17.1 nW      60.3 nW     38.6 nW
-    9 nA    39.1 nW     10.5 nW      56.3 nW     22.8 nW
-    14 nA   47.0 nW     7.4 nW       62.2 nW     15.4 nW
-    20 nA   56.9 nW     5.4 nW       72.4 nW     11.3 nW
+    5 nA    35.9 nW     17.1 nW      60.3 nW     38.6 nW
+    9 nA    39.0 nW     10.4 nW      56.3 nW     22.8 nW
+    14 nA   46.9 nW     7.3 nW       62.2 nW     15.4 nW
+    20 nA   56.9 nW     5.4 nW       72.3 nW     11.3 nW
     ======  ==========  ===========  ==========  ===========
 
     At fast, 70 C no leg current reaches 40 nW: less current cuts the first stage's crowbar

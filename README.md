@@ -126,7 +126,7 @@ failed stands in `signoff/pending`. CI (`.ci/run`) builds everything, runs the t
 | `rtl/readout_seq.sv` | the row and hold sequencer |
 | `model/` | the real-number pixel model and its testbench tops, under Verilator |
 | `flow/` | the sequencer through the stock OpenROAD flow, and its timing script |
-| `benches/` | ngspice decks, one for each figure, the whole-column and model bench drivers, and the sequencer's benches in `benches/seq/` |
+| `benches/` | ngspice decks, one for each figure, the whole-column and model bench drivers, the sequencer's benches in `benches/seq/`, and two sweeps run by hand: the model's SNR against light (`model_sweep.py`) and the pixel against an ideal limiter bias (`limiter_sweep.py`) |
 | `measure/` | reset-train and read measurements on ngspice raw files |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `layout/` | Magic scripts of the drawn blocks: bias_core, mirror_bank, the pixel and a four-pixel strip |
