@@ -22,6 +22,9 @@ from measure.waves import MeasurementError  # noqa: E402
 RESETS = 21
 PHASES = ("20u", "28u", "36u", "44u", "52u", "60u", "68u", "76u")  # select delays, 8 us apart
 STEPS = ("0.1u", "50n", "20n", "10n")  # largest time steps, tried in turn
+# At fast the reset is short enough that 0.1 us steps cut it short in most phases (five of nine in
+# CI), so there every phase starts at 50 ns: the phases share one step, and no run is wasted.
+FIRST_STEP = {"fast": "50n"}
 WORKERS = 3  # ngspice runs at once, one thread each
 LIGHT = 1e-9  # A, iph in benches/pixel_read.sp
 ELECTRON = 1.602177e-19
@@ -86,7 +89,7 @@ def name(phase):
     return f"pixel_read_{phase or 'none'}"
 
 
-def run_phase(folder, phase, vsti):
+def run_phase(folder, phase, vsti, steps):
     """One phase, with each largest step in turn until ngspice carries the run to its end and every
     reset takes PD up to VSTI. A step too large for the reset pulse leaves a reset that the pixel
     never makes, so that phase too runs again with smaller steps. Returns the log, the step that
@@ -99,17 +102,17 @@ def run_phase(folder, phase, vsti):
         found["resets"] = reset_times(run, vsti)
         found["run"] = run
 
-    log, taken = spice.ngspice_steps(folder, name(phase), deck(phase), STEPS, accept=accept, dropped=dropped)
+    log, taken = spice.ngspice_steps(folder, name(phase), deck(phase), steps, accept=accept, dropped=dropped)
     return log, taken, dropped, found
 
 
-def simulate(folder, phases, vsti):
+def simulate(folder, phases, vsti, steps):
     """Run every phase, a few runs at a time. A phase that ngspice stops, or whose resets the steps
     cut short, runs again alone with smaller steps, because running every phase again does not fit
     in the bench's time. The spread then moves by up to about 600 e-, so the bench prints which
     phases took smaller steps."""
     with ThreadPoolExecutor(WORKERS) as pool:
-        done = dict(zip(phases, pool.map(lambda phase: run_phase(folder, phase, vsti), phases)))
+        done = dict(zip(phases, pool.map(lambda phase: run_phase(folder, phase, vsti, steps), phases)))
     logs = {phase: log for phase, (log, _, _, _) in done.items()}
     for phase, log in logs.items():
         if runlog.fell_back(log):
@@ -117,11 +120,11 @@ def simulate(folder, phases, vsti):
     # the cost counts the runs whose resets were cut short too
     cost = [runlog.statistics(log) for log in logs.values()]
     cost += [runlog.statistics(log) for _, _, dropped, _ in done.values() for log in dropped]
-    steps = sorted({step for _, step, _, _ in done.values()}, key=STEPS.index)
-    for step in steps[1:]:
+    taken_steps = sorted({step for _, step, _, _ in done.values()}, key=STEPS.index)
+    for step in taken_steps[1:]:
         print(f"steps of up to {step}s in {', '.join(name(phase) for phase, (_, taken, _, _) in done.items() if taken == step)}")
     runs = {phase: found for phase, (_, _, _, found) in done.items()}
-    return "/".join(steps), sum(item["accepted"] for item in cost), sum(item["seconds"] for item in cost), runs
+    return "/".join(taken_steps), sum(item["accepted"] for item in cost), sum(item["seconds"] for item in cost), runs
 
 
 def main():
@@ -139,7 +142,8 @@ def main():
     os.nice(15)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vsti = float(os.environ["SIGNOFF_VSTI"])
-    step, points, seconds, runs = simulate(folder, PHASES + (None,), vsti)
+    steps = STEPS[STEPS.index(FIRST_STEP.get(os.environ.get("SIGNOFF_CORNER", ""), STEPS[0])):]
+    step, points, seconds, runs = simulate(folder, PHASES + (None,), vsti, steps)
     print(f"accepted time steps {points:.0f}, analysis time {seconds:.1f} s, over {len(PHASES) + 1} phases with every run done again counted, with steps of up to {step}s")
 
     totals = []

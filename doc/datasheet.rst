@@ -192,9 +192,9 @@ beyond the specification.
      - ``column_long``, typical
      - extracted pixel
    * - Reset dead time at 10 nA
-     - 99.3 ns (fast)
-     - 115.9 to 130.9 ns
-     - 184.2 ns (slow, 0 C, VSTI 1.5 V)
+     - 101.0 ns (fast)
+     - 117.4 to 131.2 ns
+     - 184.7 ns (slow, 0 C, VSTI 1.5 V)
      - at most 200 ns
      - ``pixel_10n``, 0 and 70 C, VSTI 1.5 and 1.8 V
      - extracted pixel
@@ -207,7 +207,7 @@ beyond the specification.
      - extracted pixel
    * - Pixel power at 1 nA
      -
-     - 34.2 nW
+     - 34.1 nW
      - 83.8 nW (fast, 70 C, VSTI 1.8 V), 55.8 nW at 0 C
      - at most 40 nW (missed at fast, project row)
      - ``pixel_1n``
@@ -228,8 +228,8 @@ beyond the specification.
      - extracted reference and load
    * - Column load current, 20 mismatch samples
      - 0.95 uA
-     - sigma 0.016 uA
-     - 1.01 uA
+     - sigma 0.014 uA
+     - 1.00 uA
      - 0.65 to 1.35 uA (project row)
      - ``bias``, typical
      - extracted reference and load
@@ -242,7 +242,7 @@ beyond the specification.
      - ``bias_startup``, every corner, 0 and 70 C
      - extracted reference and load
    * - Column settling to 2 mV from row select, slow
-     - 1.14 us (0 C)
+     - 1.13 us (0 C)
      -
      - 1.24 us (70 C)
      - at most 2 us
@@ -278,16 +278,16 @@ beyond the specification.
      - schematic follower, extracted reference
    * - Follower offset at 1.25 V and 2.75 V, 20 mismatch samples
      -
-     - sigma 1.73 mV and 1.89 mV
+     - sigma 2.13 mV and 2.28 mV
      -
      - at most 3 mV (stretch)
      - ``ota_loop``, typical
      - schematic follower, extracted reference
    * - Read spread of the 20-reset total, eight read phases
      - 
-     - 2,546 e-
-     - 1,262 e- (slow), 4,961 e- (fast)
-     - at most 2,000 e- (project row, missed at typical and fast)
+     - 1,575 e-
+     - 1,313 e- (slow), 4,977 e- (fast)
+     - at most 2,000 e- (project row, missed at fast)
      - ``pixel_read``, every corner
      - extracted pixel
    * - Idle leakage into PD over its range
@@ -299,15 +299,15 @@ beyond the specification.
      - extracted pixel
    * - Swing mismatch, 20 samples
      -
-     - sigma 8.76 mV
+     - sigma 12.47 mV
      -
      - at most 15 mV (stretch)
      - ``pixel_swing``, typical
      - extracted pixel
    * - Effective SNR, 20 resets at 1 nA
-     - 66.91 dB (fast)
-     - 67.43 dB
-     - 68.38 dB (slow)
+     - 67.07 dB (fast)
+     - 67.54 dB
+     - 68.29 dB (slow)
      - at least 64 dB (66 dB stretch)
      - ``model``, every corner
      - model
@@ -370,9 +370,9 @@ reads at random phases leave on the total through the follower's source, on the 
      - 14.78 Me-
    * - Shot noise of the total
      - 3,290 e-
-     - 3,652 e-
-     - 3,402 e-
-     - 3,931 e-
+     - 3,682 e-
+     - 3,432 e-
+     - 3,871 e-
    * - kTC at each reset
      - 660 e-
      - 550 e-
@@ -391,44 +391,44 @@ reads at random phases leave on the total through the follower's source, on the 
    * - Read noise, once (.noise estimate)
      - 300 e-
      - 138 e-
-     - 138 e-
-     - 143 e-
+     - 137 e-
+     - 142 e-
    * - Spread left by reads at random phases
      - 2,000 e-
-     - 2,054 e-
-     - 2,243 e-
-     - 50 e-
+     - 2,340 e-
+     - 2,271 e-
+     - 162 e-
    * - Total
      -
-     - 5,574 e-
-     - 4,386 e-
-     - 6,669 e-
+     - 5,504 e-
+     - 4,434 e-
+     - 6,548 e-
    * - Effective SNR (limit 64 dB)
      - 67.8 dB
-     - 67.43 dB
-     - 68.38 dB
-     - 66.91 dB
+     - 67.54 dB
+     - 68.29 dB
+     - 67.07 dB
    * - SNR with the white trip part alone
      -
-     - 67.52 dB
-     - 68.51 dB
-     - 66.98 dB
+     - 67.63 dB
+     - 68.41 dB
+     - 67.14 dB
 
 The plan's white trip noise was 0.5 mV rms a reset, and the trigger gives 0.62 to 1.86 mV
 (``trip_noise`` and ``model``, extracted pixel), so it is the largest term after shot noise at
 typical and fast. The part below the frame rate is 0.045 mV against a plan of 0.15 mV. The model's
-read spread is below the transistors' at every corner (1,093, 1,235 and 295 e- against 2,546,
-1,262 and 4,961 e-; ``model-read-spread`` in the open items). With ``pixel_read``'s figure in place
-of the model's read line the SNR is still above 64 dB at every corner: 67.1 dB at typical, 69.2 dB
-at slow and 65.0 dB at fast.
+read spread is below the transistors' at every corner (1,100, 1,291 and 268 e- against 1,575,
+1,313 and 4,977 e-; ``model-read-spread`` in the open items). With ``pixel_read``'s figure in place
+of the model's read line the SNR is still above 64 dB at every corner: 68.0 dB at typical, 69.1 dB
+at slow and 65.1 dB at fast.
 
 The reads cost most where a reset falls at the start of a read, and how often that happens depends
 on how the period beats against the 64 us of the reads. Near a light whose period is 5/3 of it the
-resets keep landing there: over 0.950 to 1.050 nA the model's SNR at typical falls to 64.07 dB at
-0.984 nA, and its lowest points are 66.01 dB at fast and 66.24 dB at slow (hand runs of ``benches/model_sweep.py`` on the fitted
+resets keep landing there: over 0.950 to 1.050 nA the model's SNR at typical falls to 63.89 dB at
+0.984 nA, below the 64 dB of the row at 1 nA, and its lowest points are 66.10 dB at fast and 66.38 dB at slow (hand runs of ``benches/model_sweep.py`` on the fitted
 parameters; ``read-resonance`` in the open items). The mean change of the total that reads leave is a gain error
-of -0.021% at typical, -0.14% at slow and -0.025% at fast (``pixel_read``). The swing spread over mismatch, sigma 8.76 mV on a swing of about 1.1 V
-(``pixel_swing``, typical), is a fixed-pattern gain error of about 0.8% and is not part of the
+of -0.043% at typical, -0.25% at slow and +0.043% at fast (``pixel_read``). The swing spread over mismatch, sigma 12.47 mV on a swing of about 1.1 V
+(``pixel_swing``, typical), is a fixed-pattern gain error of about 1.1% and is not part of the
 temporal noise, since there is no trim.
 
 Read timing
@@ -504,14 +504,16 @@ Known limitations and open items
      - State
    * - Pixel power, hot
      - 55.8 nW at fast, 0 C and 83.8 nW at fast, 70 C, VSTI 1.8 V against the project row of
-       40 nW, on the redrawn pixel. The limiter's bias rises from slow and cold to fast and hot
-       and must be made to fall.
+       40 nW, on the redrawn pixel. It is out of reach through the limiter's bias: below about
+       56 nW at fast, 70 C with any limiter current, and a lower current at fast raises the white
+       trip noise and takes the SNR there below its stretch. It needs a change in the pixel
+       (``doc/design_notes.rst``).
    * - SNR near a beat with the reads
-     - 67.43 dB at 1 nA at typical, but 64.07 dB at 0.984 nA, where the period is near 5/3 of the
+     - 67.54 dB at 1 nA at typical, but 63.89 dB at 0.984 nA, where the period is near 5/3 of the
        read period and a reset keeps meeting the start of a read (model). A reset at the start of
        a read must cost less, which needs the follower's source held through a reset.
    * - Read spread
-     - 2,546 e- at typical, 1,262 e- at slow and 4,961 e- at fast (missed at typical and fast) against 2,000 e-, met at slow. The follower's source must be held at a defined
+     - 1,575 e- at typical, 1,313 e- at slow and 4,977 e- at fast (missed at fast) against 2,000 e-. The follower's source must be held at a defined
        level through every reset.
    * - Trip noise
      - 0.62 to 1.86 mV rms white against the plan's 0.5 mV. The effective SNR is still met.
@@ -527,11 +529,11 @@ Known limitations and open items
      - a select edge pulls the column line to about 0.9 V, and a bright pixel tripping during its
        read can fire up to 0.8 us late.
    * - Guard cost
-     - a reset pulse still high at the select edge costs a slot, and with pulses of 0.74 to 1.24 us
+     - a reset pulse still high at the select edge costs a slot, and with pulses of 0.73 to 1.25 us
        a reset just after a hold edge can cost two.
    * - Model read spread
-     - the model's run of ``pixel_read``'s case gives 1,093 e- at typical, 1,235 e- at slow and
-       295 e- at fast against the transistors' 2,546 e-, 1,262 e- and 4,961 e-. A reset at the
+     - the model's run of ``pixel_read``'s case gives 1,100 e- at typical, 1,291 e- at slow and
+       268 e- at fast against the transistors' 1,575 e-, 1,313 e- and 4,977 e-. A reset at the
        start of a read costs about 1,600 e- on the model against about 4,200 e- on the
        transistors, and the model's ramp after a covered trip is 16 to 23% less short.
    * - Sequencer bench

@@ -1182,7 +1182,8 @@ Model's period on a beat with the reads
     transistors' period is 5/3 of the read period, gives a read spread of 5,305 e- (typical, hand
     run), and the model near its own 5/3 light gives 3,116 to 5,149 e-. ``benches/model_sweep.py``
     takes the model's SNR over 0.950 to 1.050 nA, and it falls to 64.07 dB at 0.984 nA at typical;
-    this stays open (read-resonance).
+    this stays open (read-resonance). On the parameters fitted after the VLIM leg was redrawn
+    (CI run of commit d52451e) the same sweep gives 63.89 dB there.
 
 Read bench ran on past its last reset
     ``pixel_read`` ran 3.2 ms, while 21 resets at 1 nA on the redrawn pixel end at 2.41 ms at fast,
@@ -1192,6 +1193,15 @@ Read bench ran on past its last reset
     against 56,000. They now run again at 50 ns first, which resets fully in all three with 82,000
     steps a run: the bench took 707,560 steps against 946,879, and its spread at fast moved from
     5,045 to 4,961 e- (hand runs of ``signoff sim``).
+
+Read bench at fast ran most phases twice
+    In the CI runs of commits 4bed67a and d52451e five of the nine phases of ``pixel_read`` at fast
+    had a reset cut short by 0.1 us steps and ran again at 50 ns. The fast corner then ended about
+    five minutes after every other bench, and the whole CI run took 2,095 s on a slow host (limit
+    30 minutes). At fast every phase now starts at 50 ns: 719,604 steps and 1,032 s of analysis
+    instead of 895,030 steps and 2,133 to 2,660 s, 6.1 minutes on a quiet machine, and the phases
+    share one step. The read spread at fast is 4,977 e- against 4,947 e- with mixed steps (hand run
+    of ``signoff sim``).
 
 Long run's windows from one light's curve
     The long run's windows were set from the 2 nA calibration pixel's curve plus its dead time. In

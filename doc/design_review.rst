@@ -298,14 +298,17 @@ All from schematic netlists, in the CI run's ``signoff run`` and ``make review``
   dead time on the extracted pixel at the column's pitch is 216 to 290 ns at slow and 184 to
   219 ns at typical (CI run), and the attempts are recorded in ``doc/design_notes.rst``.
 - Faults 17 to 21, on the redrawn pixel (CI run in a fresh clone, extracted): the dead time
-  is 99.3 to 184.2 ns at all twelve conditions with a limiter plateau of 52.2 nA at slow, 0 C to
-  91.6 nA at fast, 70 C. Pixel power at fast, VSTI 1.8 V is 55.8 nW at 0 C and 83.8 nW at 70 C,
-  which stays open for the falling bias. The strip matches in LVS with RST0 to RST3 at its
+  is 101.0 to 184.7 ns at all twelve conditions with a limiter plateau of 52.2 nA at slow, 0 C to
+  91.6 nA at fast, 70 C. Pixel power at fast, VSTI 1.8 V is 55.8 nW at 0 C and 83.8 nW at 70 C.
+  A falling or flat limiter bias was tried three ways, and none kept the dead time and the SNR
+  at fast together; with any limiter current the hot power stays above about 56 nW, so the row
+  stays open for a change in the pixel. Timed as well through VLIM and VRP, with either supply
+  first, the reference's start-up was 37 to 70 us; with the VLIM leg four times stronger it is
+  8.5 to 18.0 us. The strip matches in LVS with RST0 to RST3 at its
   bottom edge and its pass-through tracks as ports TRK0 to TRK14 at its top edge, and two strips
   side by side were DRC-clean with each RSEL_N joined across (hand run, before the tracks got
   their labels). The effective SNR at
   typical fell to 63.79 dB on the redrawn pixel while the model's reset level carried the light
   that the switch supplies after a trip, which put its period on 5/3 of the read period; with
-  that hold in the model it is 67.43, 68.38 and 66.91 dB at typical, slow and fast (hand runs of
-  ``signoff sim``), and the dip near 5/3 (64.07 dB at 0.984 nA, typical) is open as
-  read-resonance.
+  that hold in the model it is 67.54, 68.29 and 67.07 dB at typical, slow and fast (CI run of
+  the redrawn VLIM leg), and the dip near 5/3 is open as read-resonance.

@@ -212,11 +212,15 @@ takes about a minute and a half on three cores on a quiet machine.
 Figures
 -------
 
-The figures below are from hand runs of ``signoff sim signoff/column.toml model`` at each corner on
-the redrawn extracted pixel, bias core and column load, with the sample-and-hold, OTA and level
-shifters from their schematics. The model's seeds are fixed, and the CI run of commit 6073932 in a
-fresh clone gave the same figures at every corner. The transistors' ``pixel_read`` figures are from
-the CI run of commit 6bd9437, with reruns at 50 ns steps at fast (``doc/design_notes.rst``).
+The figures below are from the CI run of commit d52451e in a fresh clone, on the redrawn extracted
+pixel, bias core and column load, with the sample-and-hold, OTA and level shifters from their
+schematics. The model's seeds are fixed, and runs of the same design give the same figures. The
+transistors' ``pixel_read`` figures are from the same run, except at fast, where every phase now
+runs at 50 ns steps (4,977 e-, hand run of ``signoff sim``; the CI run gave 4,947 e- with five of
+the nine phases rerun at 50 ns after 0.1 us steps cut a reset short). Against the CI run of commit 6bd9437, the
+redrawn VLIM leg moved the fitted parameters a little, and with them every noise run's draws: the
+SNR moved by -0.09 to +0.16 dB, and the transistors' read spread at typical fell from 2,546 e- to
+1,575 e-.
 
 .. list-table::
    :header-rows: 1
@@ -227,20 +231,20 @@ the CI run of commit 6bd9437, with reruns at 50 ns steps at fast (``doc/design_n
      - Fast
    * - ``period_error_pct`` at 1 nA, predicted (limit 5, project row 2 at slow and fast)
      - 0.55
-     - 0.23
+     - 0.24
      - 0.71
    * - ``period_error_10n_pct`` and ``period_error_100p_pct``, fitted runs
-     - 0.34, 0.46
+     - 0.35, 0.46
      - 0.00, 0.13
      - 0.46, 0.65
    * - charge of 20 resets (e-)
-     - 13,116,305
+     - 13,117,000
      - 11,515,000
-     - 14,780,000
+     - 14,781,000
    * - shot noise (e-)
-     - 3,652
-     - 3,402
-     - 3,931
+     - 3,682
+     - 3,432
+     - 3,871
    * - kTC (e-)
      - 550
      - 543
@@ -255,44 +259,44 @@ the CI run of commit 6bd9437, with reruns at 50 ns steps at fast (``doc/design_n
      - 808
    * - read noise, .noise estimate (e-)
      - 138
-     - 138
-     - 143
+     - 137
+     - 142
    * - spread left by reads at random phases (e-)
-     - 2,054
-     - 2,243
-     - 50
+     - 2,340
+     - 2,271
+     - 162
    * - total noise (e-)
-     - 5,574
-     - 4,386
-     - 6,669
+     - 5,504
+     - 4,434
+     - 6,548
    * - ``snr_db`` (limit 64, stretch 66)
-     - 67.43
-     - 68.38
-     - 66.91
+     - 67.54
+     - 68.29
+     - 67.07
    * - ``snr_white_db``
-     - 67.52
-     - 68.51
-     - 66.98
+     - 67.63
+     - 68.41
+     - 67.14
    * - ``light_hold`` and ``reset_hold`` (us)
      - 0.21, 0.35
-     - 0.18, 0.50
+     - 0.18, 0.52
      - 0.20, 0.31
    * - covered trip delayed, model / transistors (us)
-     - 0.35 / 0.28
-     - 0.31 / 0.78
-     - 0.44 / 0.27
+     - 0.35 / 0.20
+     - 0.31 / 0.77
+     - 0.44 / 0.19
    * - ramp after the covered trip, model / transistors (us)
      - -0.69 / -0.82
      - -0.64 / -0.83
-     - -0.86 / -1.04
+     - -0.85 / -1.04
    * - ``read_spread_e``, model
-     - 1,093
-     - 1,235
-     - 295
+     - 1,100
+     - 1,291
+     - 268
    * - ``pixel_read.read_spread_e``, transistors
-     - 2,546
-     - 1,262
-     - 4,961
+     - 1,575
+     - 1,313
+     - 4,977
    * - ``read_gain_pct``, model
      - -0.007
      - -0.011
@@ -310,15 +314,16 @@ the relaxation that follows, and a later ramp is short. The model follows this t
 transistors'. At 1 nA such a reset costs about 1,600 e- net on the model and about 4,200 e- on the
 transistors (``pixel_read``'s case at typical), so the model's read spread is below the
 transistors' at typical and fast (model-read-spread in ``signoff/pending``). With the transistors'
-read spread in place of the model's read phase line, the SNR would be 67.1 dB at typical, 69.2 dB at
-slow and 65.0 dB at fast.
+read spread in place of the model's read phase line, the SNR would be 68.0 dB at typical, 69.1 dB at
+slow and 65.1 dB at fast.
 
 How often a reset meets the start of a read depends on how the period beats against the 64 us of
 the reads. Where the period is 5/3 of it the resets keep landing there: ``pixel_read``'s deck at
 0.9905 nA, the transistors' 5/3 light, gives a read spread of 5,305 e- (typical, hand run of
 ``benches/pixel_read.py 0.9905e-9``), and the
 model near its own 5/3 light gives 3,116 to 5,149 e-. A sweep of the model's SNR over 0.950 to
-1.050 nA in 0.5% steps, with finer steps near 5/3, gives at typical 64.07 dB at 0.984 nA, 64.43 dB at
-0.983 nA and 65.74 to 69.42 dB at the other lights, and its lowest points are 66.01 dB at fast and 66.24 dB at slow
+1.050 nA in 0.5% steps, with 0.1% steps at 0.981 to 0.988 nA (near 5/3) and at 1.021 to 1.029 nA
+(near 8/5), gives at typical 63.89 dB at 0.984 nA, 64.38 dB at 0.983 nA and 65.88 to 69.50 dB at the
+other lights, and its lowest points are 66.10 dB at fast (0.995 nA) and 66.38 dB at slow (0.955 nA)
 (hand runs of ``benches/model_sweep.py`` on the parameter files above). The row at 1 nA is met; the
 dip is open (read-resonance).

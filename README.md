@@ -37,20 +37,20 @@ extracted pixel. Limits are the specification's, and project rows are marked.
 | Pixels that self-reset cleanly, short run | 16 of 16 | 16 | extracted pixel | `column`, typical, slow and fast |
 | Rows read correctly into 2 pF, short run | 16 of 16 | 16 | extracted pixel | `column`, typical, slow and fast |
 | Column power | 29.7 uW | at most 40 uW | extracted pixel | `column`, typical |
-| Kept reads off the settled column, resets swept from 1 us before to 0.4 us after the hold edge | 0 (7 to 9 repeats) | 0 (project row) | extracted pixel | `column_guard`, typical, slow and fast |
+| Kept reads off the settled column, resets swept from 1 us before to 0.4 us after the hold edge | 0 (7 repeats a run) | 0 (project row) | extracted pixel | `column_guard`, typical, slow and fast |
 | Clean trains, resets at 10 pA and rows read, long run | 16, 2 and 16 | 16, 2 and 16 | extracted pixel | `column_long`, typical |
 | Charge per reset at 1 nA, VSTI 1.5 V | 547,000 to 607,200 e- | at least 250,000 e- | extracted pixel | `pixel_1n`, every corner, 0 and 70 C |
-| Pixel power at 1 nA | 34.2 nW | at most 40 nW | extracted pixel | `pixel_1n`, typical |
+| Pixel power at 1 nA | 34.1 nW | at most 40 nW | extracted pixel | `pixel_1n`, typical |
 | Pixel power at 1 nA, VSTI 1.8 V | 55.8 nW at 0 C and 83.8 nW at 70 C (missed) | at most 40 nW (project row) | extracted pixel | `pixel_1n`, fast, 0 and 70 C |
-| Reset dead time at 10 nA | 99.3 to 110.0 ns | at most 200 ns | extracted pixel | `pixel_10n`, fast, 0 and 70 C, VSTI 1.5 and 1.8 V |
-| Reset dead time at 10 nA | 115.9 to 130.9 ns | at most 200 ns | extracted pixel | `pixel_10n`, typical, 0 and 70 C, VSTI 1.5 and 1.8 V |
-| Reset dead time at 10 nA | 130.5 to 184.2 ns | at most 200 ns | extracted pixel | `pixel_10n`, slow, 0 and 70 C, VSTI 1.5 and 1.8 V |
+| Reset dead time at 10 nA | 101.0 to 111.3 ns | at most 200 ns | extracted pixel | `pixel_10n`, fast, 0 and 70 C, VSTI 1.5 and 1.8 V |
+| Reset dead time at 10 nA | 117.4 to 131.2 ns | at most 200 ns | extracted pixel | `pixel_10n`, typical, 0 and 70 C, VSTI 1.5 and 1.8 V |
+| Reset dead time at 10 nA | 132.4 to 184.7 ns | at most 200 ns | extracted pixel | `pixel_10n`, slow, 0 and 70 C, VSTI 1.5 and 1.8 V |
 | Limiter plateau beside the dead time | 52.2 nA at slow, 0 C to 91.6 nA at fast, 70 C | none | extracted pixel | `pixel_10n`, every condition |
-| Read spread of the 20-reset total, eight read phases | 2,546 e- at typical, 1,262 e- at slow and 4,961 e- at fast (missed at typical and fast) | at most 2,000 e- (project row) | extracted pixel | `pixel_read`, every corner |
-| Effective SNR, 20 resets at 1 nA | 67.43 dB at typical, 68.38 dB at slow, 66.91 dB at fast | at least 64 dB (66 dB stretch) | model | `model`, every corner |
-| Effective SNR from 0.950 to 1.050 nA, where the period beats against the reads | lowest 64.07 dB at typical (0.984 nA), 66.24 dB at slow, 66.01 dB at fast (open: read-resonance) | none (the row is at 1 nA) | model | hand runs of the model on the fitted parameters |
-| Model's reset period at 1 nA against the transistors | 0.55% at typical, 0.23% at slow, 0.71% at fast | within 5%, and 2% at slow and fast (project row) | model against extracted pixel | `model`, every corner |
-| Model's read spread, the case of `pixel_read` | 1,093 e- at typical, 1,235 e- at slow, 295 e- at fast | none (beside `pixel_read`) | model | `model`, every corner |
+| Read spread of the 20-reset total, eight read phases | 1,575 e- at typical, 1,313 e- at slow and 4,977 e- at fast (missed at fast) | at most 2,000 e- (project row) | extracted pixel | `pixel_read`, every corner |
+| Effective SNR, 20 resets at 1 nA | 67.54 dB at typical, 68.29 dB at slow, 67.07 dB at fast | at least 64 dB (66 dB stretch) | model | `model`, every corner |
+| Effective SNR from 0.950 to 1.050 nA, where the period beats against the reads | lowest 63.89 dB at typical (0.984 nA), 66.38 dB at slow, 66.10 dB at fast (open: read-resonance) | none (the row is at 1 nA) | model | hand runs of the model on the fitted parameters |
+| Model's reset period at 1 nA against the transistors | 0.55% at typical, 0.24% at slow, 0.71% at fast | within 5%, and 2% at slow and fast (project row) | model against extracted pixel | `model`, every corner |
+| Model's read spread, the case of `pixel_read` | 1,100 e- at typical, 1,291 e- at slow, 268 e- at fast | none (beside `pixel_read`) | model | `model`, every corner |
 | Sequencer bench failures, trips swept from 4 us before to 0.6 us after the hold edge | 0 (160,785 checks over 174 frames, 2,784 kept reads and 889 repeats) | 0 | RTL and pixel model | `seq_bench`, no analog corner |
 | Unknown sequencer outputs after reset | 0 (560 samples of every output) | 0 | RTL in Icarus | `seq_reset`, no analog corner |
 | Routing violations in the stock flow at 2 MHz | 0 | 0 | routed sequencer | `seq_flow`, slow and fast libraries |
@@ -58,18 +58,18 @@ extracted pixel. Limits are the specification's, and project rows are marked.
 | Idle leakage into PD over its range | 0.294 pA at fast, 0.008 pA at typical | at most 0.5 pA (project row) | extracted pixel | `pixel_leak`, every corner |
 | PD's slope at 10 pA against I / C(V) | -0.59% to 0.02% | within 2% (project row) | extracted pixel | `pixel_slope`, every corner |
 | Column load current | 0.81 to 1.24 uA | 0.65 to 1.35 uA | extracted reference and load | `bias`, every corner, 0 and 70 C |
-| Column load current, 20 mismatch samples | 0.95 to 1.01 uA, sigma 0.016 uA | 0.65 to 1.35 uA (project row) | extracted reference and load | `bias`, typical |
+| Column load current, 20 mismatch samples | 0.95 to 1.00 uA, sigma 0.014 uA | 0.65 to 1.35 uA (project row) | extracted reference and load | `bias`, typical |
 | Reference start-up from zero current: the latest of the load current, VLIM and VRP, with VDD and VSTI ramped together, VDD first and VSTI first | 8.5 to 18.0 us | at most 50 us | extracted reference and load | `bias_startup`, every corner, 0 and 70 C |
-| Column settling to 2 mV from row select | 1.14 us at 0 C, 1.24 us at 70 C | at most 2 us | extracted pixel | `readout`, slow |
+| Column settling to 2 mV from row select | 1.13 us at 0 C, 1.24 us at 70 C | at most 2 us | extracted pixel | `readout`, slow |
 | Follower phase margin into 2 pF | 88.4 degrees or more | at least 60 degrees | schematic follower, extracted reference | `ota_loop`, every corner, 0 and 70 C |
-| Swing mismatch, 20 samples | sigma 8.76 mV | at most 15 mV (stretch) | extracted pixel | `pixel_swing`, typical |
+| Swing mismatch, 20 samples | sigma 12.47 mV | at most 15 mV (stretch) | extracted pixel | `pixel_swing`, typical |
 
-The pixel was redrawn with a stronger trigger input stage, a 1 um reset switch, RSEL_N running from edge to edge and a sixteen-track RST bundle on metal5, so that it tiles; the tracks that pass through are ports of the pixel (`TRK0` to `TRK14`), joined to the RST lines that they carry. Unless a row says otherwise, the figures come from a CI run of commit 6bd9437 (`.ci/run` in a fresh clone with an empty HOME, 1,420 s on 8 cores), which ended with `signoff/bias_core.toml`, `signoff/mirror_bank.toml` and `signoff/pixel_strip.toml` at SIGNOFF PASS and `signoff/column.toml` at SIGNOFF OPEN: the two rows that failed, `read_spread` and `pixel_power_hot`, are listed in `signoff/pending`, and the four planted faults of the column were caught. The model's reset switch now supplies the light for a fitted time after each trip; before, its period at 1 nA sat on 5/3 of the read period and its SNR at typical was 63.79 dB (`doc/design_notes.rst`). The model's noise budget, its comparison with the
+The pixel was redrawn with a stronger trigger input stage, a 1 um reset switch, RSEL_N running from edge to edge and a sixteen-track RST bundle on metal5, so that it tiles; the tracks that pass through are ports of the pixel (`TRK0` to `TRK14`), joined to the RST lines that they carry. Unless a row says otherwise, the figures come from a CI run of commit d52451e (`.ci/run` in a fresh clone with an empty HOME, 2,095 s on 8 cores on a slow host; the same design took 1,709 s in the run of commit 4bed67a), which ended with `signoff/bias_core.toml`, `signoff/mirror_bank.toml` and `signoff/pixel_strip.toml` at SIGNOFF PASS and `signoff/column.toml` at SIGNOFF OPEN: the two rows that failed, `read_spread` and `pixel_power_hot`, are listed in `signoff/pending`, and the five planted faults of the column were caught. `pixel_read` at fast now runs every phase at 50 ns steps, and its figure there is from a hand run of `signoff sim`. The reference's VLIM leg was redrawn as four fingers of its former devices so that VLIM starts in time; the limiter's current is unchanged, and a bias that falls from slow and cold to fast and hot was tried three ways and not kept (`doc/design_notes.rst`). The redrawn reference has six more devices in its extracted netlist, and the mismatch rows moved with it, the pixel being unchanged (taken to be a change of the samples' draws, which was not traced device by device): swing mismatch sigma 12.47 mV against 8.76 mV and follower offset sigma 2.13 and 2.28 mV against 1.73 and 1.89 mV in the run of commit 6bd9437, still within their stretch rows. The model's reset switch now supplies the light for a fitted time after each trip; before, its period at 1 nA sat on 5/3 of the read period and its SNR at typical was 63.79 dB (`doc/design_notes.rst`). The model's noise budget, its comparison with the
 transistors and the sequencer's timing are described in `doc/model.rst` and `doc/sequencer.rst`,
 and `doc/datasheet.rst` gathers the figures in the form of a datasheet.
 
 Every pixel bench loads the reset output RST with 50 fF of wire and one standard-cell input. On
-the extracted pixel the RST pulse is 0.74 to 1.24 us wide (`column` and `column_guard`, every corner). In the short,
+the extracted pixel the RST pulse is 0.73 to 1.25 us wide (`column` and `column_guard`, every corner). In the short,
 guard and long runs every reset on PD matched exactly one pulse on RST.
 
 The drawn blocks pass DRC with zero errors and match in LVS (`signoff run` on
@@ -85,7 +85,7 @@ pixel strips placed side by side at 15 um were clean in the kit's DRC decks too 
 The long run (`column_long`, typical) takes steps of up to 2 us, paced with breakpoints around
 every predicted reset and over the frame, with each row's period taken from the calibration pixels
 at 2 and 10 nA, and each dim row's light goes off after its second reset. In the CI run above it
-took 52,370 accepted steps and 566.3 s of analysis, within its bench limit of 15 minutes; on a
+took 53,258 accepted steps and 760.5 s of analysis (655.9 s in the run of commit 4bed67a), within its bench limit of 15 minutes; on a
 slower machine an earlier version took 827.7 s and ended at that limit (open item long-run-time). CI runs every
 configuration but the column's at a lower priority, and the column's other long benches, the
 model bench and the flow lower their own, so that the long run keeps a core. Every run prints its accepted time steps beside its analysis time. Corner crossings are
