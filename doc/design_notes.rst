@@ -1201,7 +1201,9 @@ Read bench at fast ran most phases twice
     30 minutes). At fast every phase now starts at 50 ns: 719,604 steps and 1,032 s of analysis
     instead of 895,030 steps and 2,133 to 2,660 s, 6.1 minutes on a quiet machine, and the phases
     share one step. The read spread at fast is 4,977 e- against 4,947 e- with mixed steps (hand run
-    of ``signoff sim``).
+    of ``signoff sim``, and the CI run of commit efff5d5). In that CI run the fast corner took
+    2,059 s of analysis for the same steps and still ended last, about 3.5 minutes after the
+    guard runs; the whole run took 1,890 s.
 
 Long run's windows from one light's curve
     The long run's windows were set from the 2 nA calibration pixel's curve plus its dead time. In

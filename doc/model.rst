@@ -212,12 +212,12 @@ takes about a minute and a half on three cores on a quiet machine.
 Figures
 -------
 
-The figures below are from the CI run of commit d52451e in a fresh clone, on the redrawn extracted
+The figures below are from the CI runs of commits d52451e and efff5d5 in fresh clones, which gave the same model figures, on the redrawn extracted
 pixel, bias core and column load, with the sample-and-hold, OTA and level shifters from their
 schematics. The model's seeds are fixed, and runs of the same design give the same figures. The
-transistors' ``pixel_read`` figures are from the same run, except at fast, where every phase now
-runs at 50 ns steps (4,977 e-, hand run of ``signoff sim``; the CI run gave 4,947 e- with five of
-the nine phases rerun at 50 ns after 0.1 us steps cut a reset short). Against the CI run of commit 6bd9437, the
+transistors' ``pixel_read`` figures are from the run of efff5d5, in which every phase at fast runs
+at 50 ns steps (4,977 e-; the run of d52451e gave 4,947 e- with five of the nine phases rerun at
+50 ns after 0.1 us steps cut a reset short). Against the CI run of commit 6bd9437, the
 redrawn VLIM leg moved the fitted parameters a little, and with them every noise run's draws: the
 SNR moved by -0.09 to +0.16 dB, and the transistors' read spread at typical fell from 2,546 e- to
 1,575 e-.

@@ -64,7 +64,7 @@ extracted pixel. Limits are the specification's, and project rows are marked.
 | Follower phase margin into 2 pF | 88.4 degrees or more | at least 60 degrees | schematic follower, extracted reference | `ota_loop`, every corner, 0 and 70 C |
 | Swing mismatch, 20 samples | sigma 12.47 mV | at most 15 mV (stretch) | extracted pixel | `pixel_swing`, typical |
 
-The pixel was redrawn with a stronger trigger input stage, a 1 um reset switch, RSEL_N running from edge to edge and a sixteen-track RST bundle on metal5, so that it tiles; the tracks that pass through are ports of the pixel (`TRK0` to `TRK14`), joined to the RST lines that they carry. Unless a row says otherwise, the figures come from a CI run of commit d52451e (`.ci/run` in a fresh clone with an empty HOME, 2,095 s on 8 cores on a slow host; the same design took 1,709 s in the run of commit 4bed67a), which ended with `signoff/bias_core.toml`, `signoff/mirror_bank.toml` and `signoff/pixel_strip.toml` at SIGNOFF PASS and `signoff/column.toml` at SIGNOFF OPEN: the two rows that failed, `read_spread` and `pixel_power_hot`, are listed in `signoff/pending`, and the five planted faults of the column were caught. `pixel_read` at fast now runs every phase at 50 ns steps, and its figure there is from a hand run of `signoff sim`. The reference's VLIM leg was redrawn as four fingers of its former devices so that VLIM starts in time; the limiter's current is unchanged, and a bias that falls from slow and cold to fast and hot was tried three ways and not kept (`doc/design_notes.rst`). The redrawn reference has six more devices in its extracted netlist, and the mismatch rows moved with it, the pixel being unchanged (taken to be a change of the samples' draws, which was not traced device by device): swing mismatch sigma 12.47 mV against 8.76 mV and follower offset sigma 2.13 and 2.28 mV against 1.73 and 1.89 mV in the run of commit 6bd9437, still within their stretch rows. The model's reset switch now supplies the light for a fitted time after each trip; before, its period at 1 nA sat on 5/3 of the read period and its SNR at typical was 63.79 dB (`doc/design_notes.rst`). The model's noise budget, its comparison with the
+The pixel was redrawn with a stronger trigger input stage, a 1 um reset switch, RSEL_N running from edge to edge and a sixteen-track RST bundle on metal5, so that it tiles; the tracks that pass through are ports of the pixel (`TRK0` to `TRK14`), joined to the RST lines that they carry. Unless a row says otherwise, the figures come from a CI run of commit efff5d5 (`.ci/run` in a fresh clone with an empty HOME, 1,890 s on 8 cores, 90 s over the 30-minute aim on a host that ran the same steps about 25% slower than in the run of commit 4bed67a, which took 1,709 s), which ended with `signoff/bias_core.toml`, `signoff/mirror_bank.toml` and `signoff/pixel_strip.toml` at SIGNOFF PASS and `signoff/column.toml` at SIGNOFF OPEN: the two rows that failed, `read_spread` and `pixel_power_hot`, are listed in `signoff/pending`, and the five planted faults of the column were caught. `pixel_read` at fast now runs every phase at 50 ns steps; every other figure of that run equals the run of commit d52451e. The reference's VLIM leg was redrawn as four fingers of its former devices so that VLIM starts in time; the limiter's current is unchanged, and a bias that falls from slow and cold to fast and hot was tried three ways and not kept (`doc/design_notes.rst`). The redrawn reference has six more devices in its extracted netlist, and the mismatch rows moved with it, the pixel being unchanged (taken to be a change of the samples' draws, which was not traced device by device): swing mismatch sigma 12.47 mV against 8.76 mV and follower offset sigma 2.13 and 2.28 mV against 1.73 and 1.89 mV in the run of commit 6bd9437, still within their stretch rows. The model's reset switch now supplies the light for a fitted time after each trip; before, its period at 1 nA sat on 5/3 of the read period and its SNR at typical was 63.79 dB (`doc/design_notes.rst`). The model's noise budget, its comparison with the
 transistors and the sequencer's timing are described in `doc/model.rst` and `doc/sequencer.rst`,
 and `doc/datasheet.rst` gathers the figures in the form of a datasheet.
 
@@ -85,7 +85,7 @@ pixel strips placed side by side at 15 um were clean in the kit's DRC decks too 
 The long run (`column_long`, typical) takes steps of up to 2 us, paced with breakpoints around
 every predicted reset and over the frame, with each row's period taken from the calibration pixels
 at 2 and 10 nA, and each dim row's light goes off after its second reset. In the CI run above it
-took 53,258 accepted steps and 760.5 s of analysis (655.9 s in the run of commit 4bed67a), within its bench limit of 15 minutes; on a
+took 53,258 accepted steps and 763.7 s of analysis (655.9 s in the run of commit 4bed67a), within its bench limit of 15 minutes; on a
 slower machine an earlier version took 827.7 s and ended at that limit (open item long-run-time). CI runs every
 configuration but the column's at a lower priority, and the column's other long benches, the
 model bench and the flow lower their own, so that the long run keeps a core. Every run prints its accepted time steps beside its analysis time. Corner crossings are
