@@ -217,7 +217,9 @@ specification. Each fix went into the plan, and no limit was eased.
        (hand runs): the white trip noise rose 1.78 times at fast and the SNR fell to 63.37 dB, so
        it was not kept. With an ideal leg the white trip noise at fast is 1.86 mV against
        1.91 mV with the reference, so on the redrawn pixel it follows the limiter's current more
-       than VLIM's noise. ``trip_noise`` and ``model`` at every corner in CI, with the bias kept.
+       than VLIM's noise. With the bias kept, ``trip_noise`` gives 1.27, 0.53 and 1.91 mV at typical,
+       slow and fast, as before (hand runs of ``signoff sim``; CI runs it at typical only), and
+       ``model`` runs at every corner in CI.
    * - 19
      - Power-up with a self-biased threshold leg at zero current, or with VLIM held at VSTI:
        the limiter and B's pull-up are off and nothing times them.
