@@ -95,12 +95,15 @@ i13 pd13 0 pwl(0 {dark13} {on13} {dark13} {on13+0.1u} {light13} {off13} {light13
 i14 pd14 0 pwl(0 {dark14} {on14} {dark14} {on14+0.1u} {light14} {off14} {light14} {off14+1u} 0)
 i15 pd15 0 pwl(0 {dark15} {on15} {dark15} {on15+0.1u} {light15} {off15} {light15} {off15+1u} 0)
 
-* clock held low until half a period before the frame; START is sampled by the edge at t_frame.
-* RST_N starts high and falls, because the flops' asynchronous reset acts on its falling edge
-* in simulation and they would stay unknown with the clock held.
-vclk clk_in 0 pulse(0 {vddd} {t_frame-0.5u} 0.2n 0.2n 249.8n 500n)
-vrst rst_in 0 pwl(0 {vddd} 0.1u {vddd} 0.1002u 0 0.5u 0 0.5002u {vddd})
-vstart start_in 0 pwl(0 0 {t_frame-0.3u} 0 {t_frame-0.2998u} {vddd} {t_frame+0.2u} {vddd} {t_frame+0.2002u} 0)
+* CLK, RST_N and START come from inputs.txt, which column_run.py writes beside the presets: the
+* clock held low until half a period before the frame, START sampled by the edge at t_frame, and
+* RST_N high and then low from 0.1 to 0.5 us, because the flops' asynchronous reset acts on its
+* falling edge in simulation and they would stay unknown with the clock held. They reach the
+* sequencer through standard-cell outputs, since a pulse source's breakpoints cost the column
+* about nine more time steps at every clock edge.
+ainputs [clk_d rst_d start_d] sequencer_inputs
+.model sequencer_inputs d_source(input_file="inputs.txt")
+adrive [clk_d rst_d start_d] [clk_in rst_in start_in] cell_out
 rclk clk_in clk_a 2k
 rrst rst_in rst_a 2k
 rstart start_in start_a 2k

@@ -33,7 +33,7 @@ FIRE_AFTER_HOLD = 2e-6  # s, aim of a preset pixel's reset after its own hold ed
 PREDICTION = 0.15  # share of a period by which a predicted reset may miss
 EARLY = 0.5e-3  # s, first reset of a dim pixel in the long run
 DIM_PERIOD = 2e-3  # s, longer periods are dim pixels in the long run
-BRIGHT_PERIODS = 3  # periods that a bright pixel shows in the long run
+BRIGHT_PERIODS = 2  # periods that a bright pixel shows in the long run
 SWEEP_CURRENT = 1e-7  # A through the swept PD once the reset switch is on
 FULL_RESET = 0.1  # V below VSTI that the calibration pixel's reset must reach
 SLOW_SELECT = (10e-6, 13e-6)  # s, the 10 pA calibration pixel's select pulse in benches/column_trip.sp
@@ -49,6 +49,8 @@ GUARD_PHASES = 6  # least number of swept rows that land in that range
 REPEAT_AIM = 0.3e-6  # s, rows aimed earlier than this are expected to be read again
 PULSE_MARGIN = 0.05e-6  # s, least gap between a reset pulse's end and a repeat's select edge
 LIGHT_EDGE = 0.1e-6  # s, rise of a light that steps on
+RESET_PULSE = (0.1e-6, 0.5e-6)  # s, RST_N low at the sequencer
+START_PULSE = (-0.3e-6, 0.2e-6)  # s from the frame's start, START high
 
 SHORT_STEP = 20e-9  # s, largest time step of the short and guard runs
 STEP_ASIDE = 10  # niceness of the runs other than the long one
@@ -56,7 +58,7 @@ STEP_ASIDE = 10  # niceness of the runs other than the long one
 # Long run: steps of up to LONG_STEP across the quiet spans and short steps around every predicted
 # reset. ngspice's PSP devices start a rejected time step again from the failed Newton iterate, so a
 # step that jumps across a trip is cut down to nothing and the run stops.
-LONG_STEP = 2e-6  # s
+LONG_STEP = 5e-6  # s
 BRIGHT_PACE = 160e-9  # s between pacing corners around a bright pixel's reset; steps stay below 0.4 of it
 DIM_PACE = 400e-9  # s, the same for pixels at or below DIM_LIGHT
 DIM_LIGHT = 200e-12  # A
@@ -237,6 +239,20 @@ class Schedule:
         if self.paced:
             lines += self.pacing_source()
         (folder / "presets.spice").write_text("\n".join(lines) + "\n")
+        (folder / "inputs.txt").write_text(self.sequencer_inputs())
+
+    def sequencer_inputs(self):
+        """d_source lines of the sequencer's CLK, RST_N and START."""
+        clock = self.frame - CLOCK
+        edges = {0.0, *RESET_PULSE, self.frame + START_PULSE[0], self.frame + START_PULSE[1]}
+        edges |= {clock + count * CLOCK / 2 for count in range(int(np.ceil((self.end - clock) / (CLOCK / 2))) + 1)}
+        lines = ["* written by benches/column_run.py: time, CLK, RST_N, START"]
+        for time in sorted(edges):
+            high = time >= clock and int(np.floor((time - clock) / (CLOCK / 2) + 1e-6)) % 2 == 0
+            reset = RESET_PULSE[0] <= time < RESET_PULSE[1]
+            start = self.frame + START_PULSE[0] <= time < self.frame + START_PULSE[1]
+            lines.append(f"{time:.12g} " + " ".join("1s" if level else "0s" for level in (high, not reset, start)))
+        return "\n".join(lines) + "\n"
 
 
 def preset_after_hold(calibration, plan, row, hold):
@@ -249,9 +265,9 @@ def preset_after_hold(calibration, plan, row, hold):
 
 
 def long_schedule(calibration):
-    # Dim pixels fire early and again one period later. Each bright pixel shows three periods
-    # and then goes dark, since a reset costs about 1.4 s of CPU and the 10 nA pixel alone
-    # would reset a thousand times while the 10 pA pixel ramps once.
+    # Dim pixels fire early and again one period later. Each bright pixel shows two periods and
+    # then goes dark, since a reset costs about 1.4 s of CPU and the 10 nA pixel alone would
+    # reset a thousand times while the 10 pA pixel ramps once. The short run shows their trains.
     period = {row: calibration.period(LIGHT[row]) for row in range(ROWS)}
     light_off = EARLY + (1 + PREDICTION) * period[ROWS - 1]
     frame = CLOCK * np.ceil((light_off + 20e-6) / CLOCK)
@@ -264,9 +280,10 @@ def long_schedule(calibration):
         else:
             plan.off[row] = min(light_off, (BRIGHT_PERIODS + PREDICTION) * period[row])
 
-    # Short steps around every predicted reset and over the frame. The calibrated threshold holds
-    # a read kick that these pixels never see before the frame, so a window opens earlier by the
-    # time to fall twice the gap to the swept threshold.
+    # Short steps around every predicted reset. The frame, in which every light is off, is left
+    # to the clock's and the sequencer's edges. The calibrated threshold holds a read kick that
+    # these pixels never see before the frame, so a window opens earlier by the time to fall
+    # twice the gap to the swept threshold.
     unread = calibration.threshold + 2 * (calibration.swept - calibration.threshold)
     for row in range(ROWS):
         spacing = DIM_PACE if LIGHT[row] <= DIM_LIGHT else BRIGHT_PACE
@@ -278,7 +295,6 @@ def long_schedule(calibration):
                 break
             plan.pace(reset - early, reset + PACE_TRAIL + PACE_LATE * reset, spacing)
             reset += period[row]
-    plan.pace(frame - 5e-6, plan.end, BRIGHT_PACE)
     return plan
 
 

@@ -1229,3 +1229,26 @@ Dim rows reset more often than the long run needs
     with every row's train clean and both resets of the 10 pA row. In the CI runs before this,
     with the machine slower, the same 57,669 steps had taken 798.4 s and 827.7 s of analysis, the
     latter ending 900 s after the run started, at its bench limit.
+
+Long run at its limit on a busy machine
+    In two CI runs of commit 2b92955 in a fresh clone, the long run did not finish within its 15
+    minutes, where the same 53,258 steps had taken 655.9 to 763.7 s of analysis before. The
+    cost of a step is the transistors' evaluation (603 s of 747 s in one run), and it grows by up
+    to half when the other benches share the machine, so the steps had to come down. Of the
+    53,258, the frame took 18,490, and of those the clock took about 20 at each of its 296 edges:
+    a pulse source's edges are breakpoints, after which ngspice restarts from a tenth of the next
+    interval, and the ramp's second corner comes a few picoseconds after the first. The quiet spans
+    took 6,465 steps of 2 us.
+
+    CLK, RST_N and START now come from a digital source through standard-cell outputs, whose edges
+    set no breakpoints of that kind. Driving the sequencer straight from the digital source failed:
+    ngspice hands a digital event to the co-simulated sequencer as soon as a step reaches past it,
+    and when that step is rejected it asks the sequencer for a time up to 11.8 ns earlier (short
+    run, typical, three times in the first 14 us), which the bench refuses above 1 ns. Through the
+    cell outputs the sequencer sees each edge where an analog step crosses its input threshold, as
+    before. The long run now also takes steps of up to 5 us in the quiet spans, each bright row
+    shows two periods instead of three, and the frame, in which every light is off, is no longer
+    paced. It took 38,089 accepted steps and 619.1 s of analysis beside three other runs (typical,
+    hand run of ``signoff sim``, schematic sample-and-hold, follower and level shifters), with every
+    train clean, both resets of the 10 pA row and every row read correctly. The short run at typical
+    took 16,828 steps against 20,353, with every read within 0.2 mV of the CI run of commit efff5d5.

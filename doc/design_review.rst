@@ -180,8 +180,8 @@ specification. Each fix went into the plan, and no limit was eased.
      - The long run spent 2,702 s in analysis with steps of at most 20 ns over about 11 ms, after
        a first attempt at 50 ns stopped at a reset with "timestep too small".
      - moderate
-     - The run holds about 60 resets and crosses the quiet intervals with steps of a
-       microsecond or more, for at most 10 minutes of analysis.
+     - The run holds 32 resets, two on every row, and crosses the quiet intervals with steps of
+       up to 5 us, for at most 10 minutes of analysis.
      - ``column_long`` prints its accepted steps and analysis time; its bench limit is 15
        minutes.
    * - 16
@@ -296,6 +296,9 @@ All from schematic netlists, in the CI run's ``signoff run`` and ``make review``
   not shorten the steps at a trip. With chgtol at 1 fC and breakpoints around every predicted
   reset it takes steps of up to 2 us, and it spent 686.5 s in analysis in CI (69,570 steps)
   against the aim of 600 s. Its bench limit is 15 minutes, and the whole CI run took 1,086 s.
+  In two CI runs of commit 2b92955 it did not finish within that limit. With the sequencer's clock
+  through standard-cell outputs, steps of up to 5 us and two periods of each bright row it takes
+  38,089 steps, 619.1 s of analysis beside three other runs (hand run of ``signoff sim``, typical).
 - Fault 16: the pixel benches and the follower benches take their bias from bias_core. The
   dead time on the extracted pixel at the column's pitch is 216 to 290 ns at slow and 184 to
   219 ns at typical (CI run), and the attempts are recorded in ``doc/design_notes.rst``.
