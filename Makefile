@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := pixel bias_core mirror_bank sample_hold ota_follower level_shifter
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-LAYOUTS := bias_core mirror_bank pixel pixel_strip
+LAYOUTS := bias_core mirror_bank pixel pixel_strip sample_hold ota_follower level_shifter
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .DELETE_ON_ERROR:

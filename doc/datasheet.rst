@@ -15,9 +15,8 @@ and buffered by a five-transistor OTA follower into 2 pF. The sequencer reads th
 analog devices are sg13_hv MOS, rppd resistors and cap_cmim capacitors.
 
 Figures below come from ``signoff sim`` runs of the committed design on the bench named. The
-pixel, the reference and the column load are drawn, and every bench that holds them simulates
-their extracted layouts. The sample-and-hold, the follower and the level shifters are simulated
-from their schematics. Figures marked model come from the real-number pixel model, fitted at each
+pixel, the reference, the column load, the sample-and-hold, the follower and the level shifters
+are drawn, and every bench that holds them simulates their extracted layouts. Figures marked model come from the real-number pixel model, fitted at each
 corner by the ``model`` bench to its own transistor runs of the extracted pixel. Unless a cell says
 otherwise, figures are from the CI run named in the README.
 

@@ -5,7 +5,8 @@ import os
 import pya
 
 LAYER_PROPERTIES = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-CELLS = {"bias_core": (1200, 700), "mirror_bank": (300, 900), "pixel_strip": (360, 1800)}
+CELLS = {"bias_core": (1200, 700), "mirror_bank": (300, 900), "pixel_strip": (360, 1800),
+         "sample_hold": (300, 380), "ota_follower": (300, 740), "level_shifter": (380, 300)}
 
 for cell, (width, height) in CELLS.items():
     view = pya.LayoutView()

@@ -27,7 +27,8 @@ same runs that `signoff run` makes in CI. Each says whether it was simulated fro
 from an extracted layout. The bias reference and the column load are drawn, so every bench that
 holds them simulates their extracted netlists. The pixel is drawn at the column's 15 um by 20 um
 pitch, and the column's benches and `signoff/pixel_strip.toml` both simulate it extracted. The
-sample-and-hold, the OTA follower and the level shifters are simulated from their schematics.
+sample-and-hold, the OTA follower and the level shifters are drawn too, each with its own
+configuration, and the column's benches simulate them extracted.
 Figures marked model come from the real-number pixel model (`model/pixel_model.sv`, described in
 `doc/model.rst`), which the `model` bench fits at each corner to its own transistor runs of the
 extracted pixel. Limits are the specification's, and project rows are marked.
@@ -73,7 +74,8 @@ the extracted pixel the RST pulse is 0.73 to 1.25 us wide (`column` and `column_
 guard and long runs every reset on PD matched exactly one pulse on RST.
 
 The drawn blocks pass DRC with zero errors and match in LVS (`signoff run` on
-`signoff/bias_core.toml`, `signoff/mirror_bank.toml` and `signoff/pixel_strip.toml`). Three
+`signoff/bias_core.toml`, `signoff/mirror_bank.toml`, `signoff/pixel_strip.toml`,
+`signoff/sample_hold.toml`, `signoff/ota_follower.toml` and `signoff/level_shifter.toml`). Three
 pixel strips placed side by side at 15 um were clean in the kit's DRC decks too (hand run).
 
 | Block | Size | Wiring | Picture |
@@ -81,12 +83,18 @@ pixel strips placed side by side at 15 um were clean in the kit's DRC decks too 
 | bias_core | 328 um by 79 um | 1,417 fF | `doc/layout_bias_core.png` |
 | mirror_bank | 11 um by 51 um | 69 fF | `doc/layout_mirror_bank.png` |
 | pixel | 15 um by 20 um | 48.3 fF of its own nets, and 77 fF on the RST bundle's pass-through tracks | `doc/layout_pixel_strip.png` (four pixels) |
+| sample_hold | 14.1 um by 18.5 um | 10.3 fF | `doc/layout_sample_hold.png` |
+| ota_follower | 13.4 um by 36.9 um | 65 fF | `doc/layout_ota_follower.png` |
+| level_shifter | 15.6 um by 12.4 um | 29.4 fF | `doc/layout_level_shifter.png` |
 
-The long run (`column_long`, typical) takes steps of up to 2 us, paced with breakpoints around
-every predicted reset and over the frame, with each row's period taken from the calibration pixels
-at 2 and 10 nA, and each dim row's light goes off after its second reset. In the CI run above it
-took 53,258 accepted steps and 763.7 s of analysis (655.9 s in the run of commit 4bed67a), within its bench limit of 15 minutes; on a
-slower machine an earlier version took 827.7 s and ended at that limit (open item long-run-time). CI runs every
+The long run (`column_long`, typical) takes steps of up to 5 us, paced with breakpoints around
+every predicted reset, with each row's period taken from the calibration pixels at 2 and 10 nA.
+Each bright row's light goes off after two periods and each dim row's after its second reset,
+and the sequencer's clock reaches the column through standard-cell outputs. It took 38,089
+accepted steps and 619.1 s of analysis beside three other runs (hand run of `signoff sim`). With
+the clock from a pulse source, 2 us steps and three periods of each bright row it took 53,258
+steps and 763.7 s in the CI run of commit efff5d5, and did not finish within its bench limit of
+15 minutes in two CI runs of commit 2b92955 (open item long-run-time). CI runs every
 configuration but the column's at a lower priority, and the column's other long benches, the
 model bench and the flow lower their own, so that the long run keeps a core. Every run prints its accepted time steps beside its analysis time. Corner crossings are
 recorded in `doc/crossings.rst`. What is not met or not built yet is listed, with its reason, in
