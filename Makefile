@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := pixel bias_core mirror_bank sample_hold ota_follower level_shifter
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-LAYOUTS := bias_core mirror_bank pixel pixel_strip sample_hold ota_follower level_shifter
+LAYOUTS := bias_core mirror_bank pixel pixel_strip sample_hold ota_follower level_shifter column_stack column_pair
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .DELETE_ON_ERROR:
@@ -38,6 +38,10 @@ build/layout/%.gds: layout/%.tcl
 
 # the strip is made of the pixel's GDS and the port places that its script writes
 build/layout/pixel_strip.gds: build/layout/pixel.gds
+
+# the stack places the drawn leaves and writes its LEF; the pair reads the stack's port places
+build/layout/column_stack.gds: build/layout/pixel_strip.gds build/layout/mirror_bank.gds build/layout/sample_hold.gds build/layout/ota_follower.gds
+build/layout/column_pair.gds: build/layout/column_stack.gds
 
 pictures: layouts
 	klayout -zz -r layout/render.py

@@ -68,6 +68,69 @@ Pins
      - VDDD logic
      - one high pulse for each reset of the pixel, for 50 fF of wire and one standard-cell input
 
+Column stack
+------------
+
+The column is also drawn as one placeable block, ``column_stack``, 15 um wide and 445.95 um
+tall, which a sensor tiles at the 15 um pitch. The four-pixel strips sit on top (row k at
+y = 125.95 + 20k um, row 0 nearest the readout), and below them the column load, the
+sample-and-hold and the follower, all inside the 15 um width. The row-select level shifters and
+the reference stay at the array's edge, so the stack takes the shifted selects and the bias
+lines. Straps cross the stack from edge to edge, so that neighbouring stacks join them by
+abutment. Its LEF abstract is ``build/layout/column_stack.lef``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 16 56
+
+   * - Port
+     - Layer
+     - Edge
+     - Position (um)
+   * - RST0 to RST15
+     - Metal5
+     - bottom
+     - x = 8.62 + 0.41k, 0.2 wide
+   * - OUT
+     - Metal4
+     - bottom
+     - x 0.8 to 1.2
+   * - VBN
+     - Metal3
+     - strap
+     - y 0.8 to 1.2
+   * - VSS
+     - Metal3
+     - strap
+     - y 1.8 to 2.6, and y 120.55 to 121.15
+   * - SH_N, SH
+     - Metal2
+     - strap
+     - y 43.6 to 43.9, and y 44.3 to 44.6
+   * - VDD
+     - Metal3
+     - strap
+     - y 119.55 to 120.15
+   * - VBP, VRP, VLIM
+     - Metal3
+     - strap
+     - y 121.55 to 121.95, 122.35 to 122.75, and 123.15 to 123.55
+   * - VSTI, VDDD
+     - Metal3
+     - strap
+     - y 123.85 to 124.45, and 124.75 to 125.35
+   * - RSEL_N0 to RSEL_N15
+     - Metal3
+     - strap
+     - y = 142.75 + 20k to 142.95 + 20k
+   * - PD0 to PD15
+     - Metal3
+     - inside
+     - x 2.32 to 2.92, y = 137.55 + 20k to 137.75 + 20k
+
+The top strip's fifteen spare RST tracks end open on Metal5 at the top edge (x 8.52 to 14.46),
+so a block placed above must keep Metal5 clear there.
+
 Operating conditions
 --------------------
 

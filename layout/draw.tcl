@@ -120,3 +120,18 @@ proc mos {kind orient x y w l {fingers 1}} {
     }
     return $result
 }
+
+# Port on a box of its own metal
+proc pin {name layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+    label $name c $layer
+    port make
+}
+
+# Port on metal that is drawn already
+proc label_pin {name layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}

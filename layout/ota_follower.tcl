@@ -37,12 +37,6 @@ proc pad_stack {x y along top} {
     }
 }
 
-proc pin {name layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
 set cx 7.5
 
 # Metal3 lines: OUT and IN outside the pair, tail and mirror over it
@@ -199,7 +193,7 @@ rect metal3 [expr {$out_x - 0.2}] 0.0 [expr {$out_x + 0.2}] $gap_y
 set port_top [expr {$height - 1.0}]
 foreach {net layer x y1 y2} [list VDD metal4 $mirror_cx $port_top $height VSS metal3 $vss_x 0.0 1.0 \
         IN metal3 $in_x $port_top $height OUT metal3 $out_x 0.0 1.0 VBN metal3 $vbn_x 0.0 1.0] {
-    pin $net $layer [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    label_pin $net $layer [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
 }
 
 select top cell

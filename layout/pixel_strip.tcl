@@ -6,6 +6,7 @@ gds read pixel.gds
 source pixel_ports.tcl
 load pixel_strip
 units microns
+source [file join [file dirname [info script]] draw.tcl]
 box values 0 0 0 0
 
 for {set k 0} {$k < 4} {incr k} {
@@ -22,13 +23,6 @@ for {set k 0} {$k < 4} {incr k} {
 # Ports: the shared lines at the bottom, and each pixel's own nets with its row number.
 # Each pixel moves the RST bundle over by one track, so pixel k's RST reaches the strip's
 # bottom edge on track k.
-proc pin {name layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-    label $name c $layer
-    port make
-}
-
 dict for {net place} $pixel_ports {
     lassign $place layer x1 y1 x2 y2
     if {$net eq "RST"} {

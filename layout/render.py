@@ -6,7 +6,8 @@ import pya
 
 LAYER_PROPERTIES = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 CELLS = {"bias_core": (1200, 700), "mirror_bank": (300, 900), "pixel_strip": (360, 1800),
-         "sample_hold": (300, 380), "ota_follower": (300, 740), "level_shifter": (380, 300)}
+         "sample_hold": (300, 380), "ota_follower": (300, 740), "level_shifter": (380, 300),
+         "column_stack": (120, 1800)}
 
 for cell, (width, height) in CELLS.items():
     view = pya.LayoutView()

@@ -34,12 +34,6 @@ proc ring_via {x y} {
     square via1 $x $y 0.1
 }
 
-proc pin {name layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
 # Switches, both 0.5/0.45 um as in the schematic. The nMOS has IN on its left stripe, the pMOS
 # on its right, so that both HOLD drains face the landing between them.
 set row_y 1.8
@@ -110,12 +104,12 @@ via4 $land_x $land_y
 via3 $land_x $land_y
 
 # Ports
-pin VSS metal3 [expr {$vss_x - 0.2}] 0 [expr {$vss_x + 0.2}] 1.0
-pin VDD metal3 [expr {$vdd_x - 0.2}] 0 [expr {$vdd_x + 0.2}] 1.0
-pin HOLD metal3 [expr {$land_x - 0.1}] 0 [expr {$land_x + 0.1}] 1.0
-pin SH metal2 [expr {$mn_x - 0.1}] 0 [expr {$mn_x + 0.1}] 0.6
-pin SH_N metal2 [expr {$mp_x - 0.1}] 0 [expr {$mp_x + 0.1}] 0.6
-pin IN metal3 [expr {$in_x - 0.1}] [expr {$height - 1.0}] [expr {$in_x + 0.1}] $height
+label_pin VSS metal3 [expr {$vss_x - 0.2}] 0 [expr {$vss_x + 0.2}] 1.0
+label_pin VDD metal3 [expr {$vdd_x - 0.2}] 0 [expr {$vdd_x + 0.2}] 1.0
+label_pin HOLD metal3 [expr {$land_x - 0.1}] 0 [expr {$land_x + 0.1}] 1.0
+label_pin SH metal2 [expr {$mn_x - 0.1}] 0 [expr {$mn_x + 0.1}] 0.6
+label_pin SH_N metal2 [expr {$mp_x - 0.1}] 0 [expr {$mp_x + 0.1}] 0.6
+label_pin IN metal3 [expr {$in_x - 0.1}] [expr {$height - 1.0}] [expr {$in_x + 0.1}] $height
 
 select top cell
 gds write sample_hold.gds

@@ -62,6 +62,7 @@ extracted pixel. Limits are the specification's, and project rows are marked.
 | Column load current, 20 mismatch samples | 0.95 to 1.00 uA, sigma 0.014 uA | 0.65 to 1.35 uA (project row) | extracted reference and load | `bias`, typical |
 | Reference start-up from zero current: the latest of the load current, VLIM and VRP, with VDD and VSTI ramped together, VDD first and VSTI first | 8.5 to 18.0 us | at most 50 us | extracted reference and load | `bias_startup`, every corner, 0 and 70 C |
 | Column settling to 2 mV from row select | 1.13 us at 0 C, 1.24 us at 70 C | at most 2 us | extracted pixel | `readout`, slow |
+| Read settling through the placed stack, to 2 mV of the value at the hold edge | 1.27 us at 0 C, 1.39 us at 70 C | at most 2 us (project row) | extracted stack | `stack_read`, slow, hand run of `signoff run signoff/column_stack.toml` (open item stack-hold-shift) |
 | Follower phase margin into 2 pF | 88.4 degrees or more | at least 60 degrees | schematic follower, extracted reference | `ota_loop`, every corner, 0 and 70 C |
 | Swing mismatch, 20 samples | sigma 12.47 mV | at most 15 mV (stretch) | extracted pixel | `pixel_swing`, typical |
 
@@ -75,7 +76,8 @@ guard and long runs every reset on PD matched exactly one pulse on RST.
 
 The drawn blocks pass DRC with zero errors and match in LVS (`signoff run` on
 `signoff/bias_core.toml`, `signoff/mirror_bank.toml`, `signoff/pixel_strip.toml`,
-`signoff/sample_hold.toml`, `signoff/ota_follower.toml` and `signoff/level_shifter.toml`). Three
+`signoff/sample_hold.toml`, `signoff/ota_follower.toml`, `signoff/level_shifter.toml` and
+`signoff/column_stack.toml`). Three
 pixel strips placed side by side at 15 um were clean in the kit's DRC decks too (hand run).
 
 | Block | Size | Wiring | Picture |
@@ -86,6 +88,23 @@ pixel strips placed side by side at 15 um were clean in the kit's DRC decks too 
 | sample_hold | 14.1 um by 18.5 um | 10.3 fF | `doc/layout_sample_hold.png` |
 | ota_follower | 13.4 um by 36.9 um | 65 fF | `doc/layout_ota_follower.png` |
 | level_shifter | 15.6 um by 12.4 um | 29.4 fF | `doc/layout_level_shifter.png` |
+
+The column is also drawn as one placeable block, `column_stack` (`layout/column_stack.tcl`), 15
+um by 445.95 um: the four strips on top and the column load, the sample-and-hold and the
+follower below them, inside the same width. The level shifters and the reference stay at the
+array's edge. Its straps cross from edge to edge, so that stacks placed side by side at 15 um
+join them, and two such stacks (`column_pair`) pass DRC and match in LVS with each RSEL_Nk joined
+across (`signoff/column_stack.toml`, which also judges its LEF abstract).
+
+| Stack port | Layer | Edge | Position (um) |
+|---|---|---|---|
+| RST0 to RST15 | Metal5 | bottom | x = 8.62 + 0.41k |
+| OUT | Metal4 | bottom | x 0.8 to 1.2 |
+| VBN, VSS | Metal3 | strap | y 0.8 to 1.2, and y 1.8 to 2.6 |
+| SH_N, SH | Metal2 | strap | y 43.6 to 43.9, and y 44.3 to 44.6 |
+| VDD, VSS, VBP, VRP, VLIM, VSTI, VDDD | Metal3 | strap | y 119.55 to 125.35 (`doc/datasheet.rst`) |
+| RSEL_N0 to RSEL_N15 | Metal3 | strap | y = 142.75 + 20k |
+| PD0 to PD15 | Metal3 | inside | x 2.32 to 2.92, y = 137.55 + 20k |
 
 The long run (`column_long`, typical) takes steps of up to 5 us, paced with breakpoints around
 every predicted reset, with each row's period taken from the calibration pixels at 2 and 10 nA.
