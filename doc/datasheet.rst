@@ -276,7 +276,7 @@ beyond the specification.
      - extracted pixel
    * - Column power
      -
-     - 29.7 uW
+     - 29.9 uW
      -
      - at most 40 uW
      - ``column``, typical
@@ -304,9 +304,9 @@ beyond the specification.
      - ``bias_startup``, every corner, 0 and 70 C
      - extracted reference and load
    * - Column settling to 2 mV from row select, slow
-     - 1.13 us (0 C)
+     - 1.03 us (0 C)
      -
-     - 1.24 us (70 C)
+     - 1.15 us (70 C)
      - at most 2 us
      - ``readout``, slow, 0 and 70 C
      - extracted pixel
@@ -318,38 +318,38 @@ beyond the specification.
      - ``readout``, typical, 0 and 70 C
      - extracted pixel
    * - Hold pedestal
-     - -1.88 mV (at 1.3 V)
+     - -1.52 mV (at 1.3 V)
      -
-     - 1.75 mV (at 2.7 V)
+     - 1.30 mV (at 2.7 V)
      -
-     - ``hold_track``, typical
-     - schematic
+     - ``hold_track``, typical (``signoff/sample_hold.toml``)
+     - extracted sample-and-hold, follower and level shifter
    * - Follower phase margin into 2 pF
-     - 88.4 degrees
-     - 88.4 degrees
+     - 88.5 degrees
+     - 88.5 degrees
      -
      - at least 60 degrees
      - ``ota_loop``, every corner, 0 and 70 C
-     - schematic follower, extracted reference
+     - extracted follower and reference
    * - Follower loop gain and unity-gain frequency
      -
-     - 46.5 dB, 3.8 MHz
+     - 46.3 dB, 3.7 MHz
      -
      -
      - ``ota_loop``, typical, 0 and 70 C
-     - schematic follower, extracted reference
+     - extracted follower and reference
    * - Follower offset at 1.25 V and 2.75 V, 20 mismatch samples
      -
-     - sigma 2.13 mV and 2.28 mV
+     - sigma 1.71 mV and 1.62 mV
      -
      - at most 3 mV (stretch)
      - ``ota_loop``, typical
-     - schematic follower, extracted reference
+     - extracted follower and reference
    * - Read spread of the 20-reset total, eight read phases
      - 
-     - 1,575 e-
-     - 1,313 e- (slow), 4,977 e- (fast)
-     - at most 2,000 e- (project row, missed at fast)
+     - 2,506 e-
+     - 1,301 e- (slow), 4,981 e- (fast)
+     - at most 2,000 e- (project row, missed at typical and fast)
      - ``pixel_read``, every corner
      - extracted pixel
    * - Idle leakage into PD over its range
@@ -367,9 +367,9 @@ beyond the specification.
      - ``pixel_swing``, typical
      - extracted pixel
    * - Effective SNR, 20 resets at 1 nA
-     - 67.07 dB (fast)
-     - 67.54 dB
-     - 68.29 dB (slow)
+     - 66.88 dB (fast)
+     - 67.38 dB
+     - 68.25 dB (slow)
      - at least 64 dB (66 dB stretch)
      - ``model``, every corner
      - model
@@ -432,9 +432,9 @@ reads at random phases leave on the total through the follower's source, on the 
      - 14.78 Me-
    * - Shot noise of the total
      - 3,290 e-
-     - 3,682 e-
-     - 3,432 e-
-     - 3,871 e-
+     - 3,629 e-
+     - 3,366 e-
+     - 3,863 e-
    * - kTC at each reset
      - 660 e-
      - 550 e-
@@ -452,37 +452,37 @@ reads at random phases leave on the total through the follower's source, on the 
      - 808 e-
    * - Read noise, once (.noise estimate)
      - 300 e-
-     - 138 e-
      - 137 e-
-     - 142 e-
+     - 137 e-
+     - 141 e-
    * - Spread left by reads at random phases
      - 2,000 e-
-     - 2,340 e-
-     - 2,271 e-
-     - 162 e-
+     - 2,139 e-
+     - 2,278 e-
+     - 163 e-
    * - Total
      -
-     - 5,504 e-
-     - 4,434 e-
-     - 6,548 e-
+     - 5,608 e-
+     - 4,452 e-
+     - 6,696 e-
    * - Effective SNR (limit 64 dB)
      - 67.8 dB
-     - 67.54 dB
-     - 68.29 dB
-     - 67.07 dB
+     - 67.38 dB
+     - 68.25 dB
+     - 66.88 dB
    * - SNR with the white trip part alone
      -
-     - 67.63 dB
-     - 68.41 dB
-     - 67.14 dB
+     - 67.47 dB
+     - 68.38 dB
+     - 66.94 dB
 
 The plan's white trip noise was 0.5 mV rms a reset, and the trigger gives 0.62 to 1.86 mV
 (``trip_noise`` and ``model``, extracted pixel), so it is the largest term after shot noise at
 typical and fast. The part below the frame rate is 0.045 mV against a plan of 0.15 mV. The model's
-read spread is below the transistors' at every corner (1,100, 1,291 and 268 e- against 1,575,
-1,313 and 4,977 e-; ``model-read-spread`` in the open items). With ``pixel_read``'s figure in place
-of the model's read line the SNR is still above 64 dB at every corner: 68.0 dB at typical, 69.1 dB
-at slow and 65.1 dB at fast.
+read spread is below the transistors' at every corner (1,115, 1,312 and 268 e- against 2,506,
+1,301 and 4,981 e-; ``model-read-spread`` in the open items). With ``pixel_read``'s figure in place
+of the model's read line the SNR is still above 64 dB at every corner: 67.2 dB at typical, 69.1 dB
+at slow and 65.0 dB at fast.
 
 The reads cost most where a reset falls at the start of a read, and how often that happens depends
 on how the period beats against the 64 us of the reads. Near a light whose period is 5/3 of it the
@@ -571,11 +571,11 @@ Known limitations and open items
        trip noise and takes the SNR there below its stretch. It needs a change in the pixel
        (``doc/design_notes.rst``).
    * - SNR near a beat with the reads
-     - 67.54 dB at 1 nA at typical, but 63.89 dB at 0.984 nA, where the period is near 5/3 of the
+     - 67.38 dB at 1 nA at typical, but 63.89 dB at 0.984 nA, where the period is near 5/3 of the
        read period and a reset keeps meeting the start of a read (model). A reset at the start of
        a read must cost less, which needs the follower's source held through a reset.
    * - Read spread
-     - 1,575 e- at typical, 1,313 e- at slow and 4,977 e- at fast (missed at fast) against 2,000 e-. The follower's source must be held at a defined
+     - 2,506 e- at typical, 1,301 e- at slow and 4,981 e- at fast (missed at typical and fast) against 2,000 e-. The follower's source must be held at a defined
        level through every reset.
    * - Trip noise
      - 0.62 to 1.86 mV rms white against the plan's 0.5 mV. The effective SNR is still met.
@@ -594,8 +594,8 @@ Known limitations and open items
      - a reset pulse still high at the select edge costs a slot, and with pulses of 0.73 to 1.25 us
        a reset just after a hold edge can cost two.
    * - Model read spread
-     - the model's run of ``pixel_read``'s case gives 1,100 e- at typical, 1,291 e- at slow and
-       268 e- at fast against the transistors' 1,575 e-, 1,313 e- and 4,977 e-. A reset at the
+     - the model's run of ``pixel_read``'s case gives 1,115 e- at typical, 1,312 e- at slow and
+       268 e- at fast against the transistors' 2,506 e-, 1,301 e- and 4,981 e-. A reset at the
        start of a read costs about 1,600 e- on the model against about 4,200 e- on the
        transistors, and the model's ramp after a covered trip is 16 to 23% less short.
    * - Sequencer bench

@@ -1252,3 +1252,13 @@ Long run at its limit on a busy machine
     hand run of ``signoff sim``, schematic sample-and-hold, follower and level shifters), with every
     train clean, both resets of the 10 pA row and every row read correctly. The short run at typical
     took 16,828 steps against 20,353, with every read within 0.2 mV of the CI run of commit efff5d5.
+
+Hold capacitor's planted slip out of the column's reach
+    Once the column's benches simulated the drawn sample-and-hold, the planted fault
+    ``hold_cap_decimal``, which widens the hold MIM tenfold in the schematic, no longer moved
+    ``column_settling`` (CI run of commit 10ec282). The same slip can't be drawn as written,
+    because the kit's MIM generator draws at most 30 um: a 30 um plate, 2.3 times the capacitance,
+    gave 1.38 and 1.50 us against 1.03 and 1.15 us (hand run of ``readout`` at slow on a copy).
+    The fault stays in as a listed miss, and the drawn block has its own, ``swapped_hold_strobes``,
+    which exchanges SH and SH_N in the layout's labels and the schematic's pins alike. LVS still
+    matches, and the settling went to 3.60 and 3.89 us (hand run of ``readout`` at slow on a copy).

@@ -248,8 +248,10 @@ specification. Each fix went into the plan, and no limit was eased.
      - RSEL_N runs on metal3 from edge to edge, and sixteen RST tracks on metal5 run down the
        column right of the window, each pixel shifting the bundle by one track.
      - LVS of the four-pixel strip with RST0 to RST3 at its bottom edge
-       (``signoff/pixel_strip.toml``), and DRC of two strips side by side (hand run, clean).
-       LVS of two abutted stacks belongs to the column stack, which is not drawn yet.
+       (``signoff/pixel_strip.toml``), and DRC and LVS of two column stacks abutted at 15 um
+       (``column_pair`` in ``signoff/column_stack.toml``), in which the sixteen RSEL_Nk and the
+       shared straps are labelled on one stack only. With the two stacks 0.5 um apart the pair's
+       LVS fails with 317 nets against 292 (hand run).
 
 
 What the runs showed

@@ -212,15 +212,13 @@ takes about a minute and a half on three cores on a quiet machine.
 Figures
 -------
 
-The figures below are from the CI runs of commits d52451e and efff5d5 in fresh clones, which gave the same model figures, on the redrawn extracted
-pixel, bias core and column load, with the sample-and-hold, OTA and level shifters from their
-schematics. The model's seeds are fixed, and runs of the same design give the same figures. The
-transistors' ``pixel_read`` figures are from the run of efff5d5, in which every phase at fast runs
-at 50 ns steps (4,977 e-; the run of d52451e gave 4,947 e- with five of the nine phases rerun at
-50 ns after 0.1 us steps cut a reset short). Against the CI run of commit 6bd9437, the
-redrawn VLIM leg moved the fitted parameters a little, and with them every noise run's draws: the
-SNR moved by -0.09 to +0.16 dB, and the transistors' read spread at typical fell from 2,546 e- to
-1,575 e-.
+The figures below are from the CI run of commit 10ec282 in a fresh clone, on the extracted pixel,
+bias core, column load, sample-and-hold, follower and level shifters. The model's seeds are
+fixed, and runs of the same design give the same figures. Against the CI run of commit efff5d5,
+whose sample-and-hold, follower and level shifters were simulated from their schematics, the
+fitted parameters moved a little and with them every noise run's draws: the SNR moved by -0.19
+to -0.04 dB, and the transistors' read spread at typical rose from 1,575 e- to 2,506 e-, as it
+had fallen from 2,546 e- to 1,575 e- with the redrawn VLIM leg before.
 
 .. list-table::
    :header-rows: 1
@@ -242,9 +240,9 @@ SNR moved by -0.09 to +0.16 dB, and the transistors' read spread at typical fell
      - 11,515,000
      - 14,781,000
    * - shot noise (e-)
-     - 3,682
-     - 3,432
-     - 3,871
+     - 3,629
+     - 3,366
+     - 3,863
    * - kTC (e-)
      - 550
      - 543
@@ -258,25 +256,25 @@ SNR moved by -0.09 to +0.16 dB, and the transistors' read spread at typical fell
      - 743
      - 808
    * - read noise, .noise estimate (e-)
-     - 138
      - 137
-     - 142
+     - 137
+     - 141
    * - spread left by reads at random phases (e-)
-     - 2,340
-     - 2,271
-     - 162
+     - 2,139
+     - 2,278
+     - 163
    * - total noise (e-)
-     - 5,504
-     - 4,434
-     - 6,548
+     - 5,608
+     - 4,452
+     - 6,696
    * - ``snr_db`` (limit 64, stretch 66)
-     - 67.54
-     - 68.29
-     - 67.07
+     - 67.38
+     - 68.25
+     - 66.88
    * - ``snr_white_db``
-     - 67.63
-     - 68.41
-     - 67.14
+     - 67.47
+     - 68.38
+     - 66.94
    * - ``light_hold`` and ``reset_hold`` (us)
      - 0.21, 0.35
      - 0.18, 0.52
@@ -290,13 +288,13 @@ SNR moved by -0.09 to +0.16 dB, and the transistors' read spread at typical fell
      - -0.64 / -0.83
      - -0.85 / -1.04
    * - ``read_spread_e``, model
-     - 1,100
-     - 1,291
+     - 1,115
+     - 1,312
      - 268
    * - ``pixel_read.read_spread_e``, transistors
-     - 1,575
-     - 1,313
-     - 4,977
+     - 2,506
+     - 1,301
+     - 4,981
    * - ``read_gain_pct``, model
      - -0.007
      - -0.011
@@ -314,8 +312,8 @@ the relaxation that follows, and a later ramp is short. The model follows this t
 transistors'. At 1 nA such a reset costs about 1,600 e- net on the model and about 4,200 e- on the
 transistors (``pixel_read``'s case at typical), so the model's read spread is below the
 transistors' at typical and fast (model-read-spread in ``signoff/pending``). With the transistors'
-read spread in place of the model's read phase line, the SNR would be 68.0 dB at typical, 69.1 dB at
-slow and 65.1 dB at fast.
+read spread in place of the model's read phase line, the SNR would be 67.2 dB at typical, 69.1 dB at
+slow and 65.0 dB at fast.
 
 How often a reset meets the start of a read depends on how the period beats against the 64 us of
 the reads. Where the period is 5/3 of it the resets keep landing there: ``pixel_read``'s deck at

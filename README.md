@@ -37,7 +37,7 @@ extracted pixel. Limits are the specification's, and project rows are marked.
 |---|---|---|---|---|
 | Pixels that self-reset cleanly, short run | 16 of 16 | 16 | extracted pixel | `column`, typical, slow and fast |
 | Rows read correctly into 2 pF, short run | 16 of 16 | 16 | extracted pixel | `column`, typical, slow and fast |
-| Column power | 29.7 uW | at most 40 uW | extracted pixel | `column`, typical |
+| Column power | 29.9 uW | at most 40 uW | extracted column | `column`, typical |
 | Kept reads off the settled column, resets swept from 1 us before to 0.4 us after the hold edge | 0 (7 repeats a run) | 0 (project row) | extracted pixel | `column_guard`, typical, slow and fast |
 | Clean trains, resets at 10 pA and rows read, long run | 16, 2 and 16 | 16, 2 and 16 | extracted pixel | `column_long`, typical |
 | Charge per reset at 1 nA, VSTI 1.5 V | 547,000 to 607,200 e- | at least 250,000 e- | extracted pixel | `pixel_1n`, every corner, 0 and 70 C |
@@ -47,11 +47,11 @@ extracted pixel. Limits are the specification's, and project rows are marked.
 | Reset dead time at 10 nA | 117.4 to 131.2 ns | at most 200 ns | extracted pixel | `pixel_10n`, typical, 0 and 70 C, VSTI 1.5 and 1.8 V |
 | Reset dead time at 10 nA | 132.4 to 184.7 ns | at most 200 ns | extracted pixel | `pixel_10n`, slow, 0 and 70 C, VSTI 1.5 and 1.8 V |
 | Limiter plateau beside the dead time | 52.2 nA at slow, 0 C to 91.6 nA at fast, 70 C | none | extracted pixel | `pixel_10n`, every condition |
-| Read spread of the 20-reset total, eight read phases | 1,575 e- at typical, 1,313 e- at slow and 4,977 e- at fast (missed at fast) | at most 2,000 e- (project row) | extracted pixel | `pixel_read`, every corner |
-| Effective SNR, 20 resets at 1 nA | 67.54 dB at typical, 68.29 dB at slow, 67.07 dB at fast | at least 64 dB (66 dB stretch) | model | `model`, every corner |
+| Read spread of the 20-reset total, eight read phases | 2,506 e- at typical, 1,301 e- at slow and 4,981 e- at fast (missed at typical and fast) | at most 2,000 e- (project row) | extracted pixel | `pixel_read`, every corner |
+| Effective SNR, 20 resets at 1 nA | 67.38 dB at typical, 68.25 dB at slow, 66.88 dB at fast | at least 64 dB (66 dB stretch) | model | `model`, every corner |
 | Effective SNR from 0.950 to 1.050 nA, where the period beats against the reads | lowest 63.89 dB at typical (0.984 nA), 66.38 dB at slow, 66.10 dB at fast (open: read-resonance) | none (the row is at 1 nA) | model | hand runs of the model on the fitted parameters |
 | Model's reset period at 1 nA against the transistors | 0.55% at typical, 0.24% at slow, 0.71% at fast | within 5%, and 2% at slow and fast (project row) | model against extracted pixel | `model`, every corner |
-| Model's read spread, the case of `pixel_read` | 1,100 e- at typical, 1,291 e- at slow, 268 e- at fast | none (beside `pixel_read`) | model | `model`, every corner |
+| Model's read spread, the case of `pixel_read` | 1,115 e- at typical, 1,312 e- at slow, 268 e- at fast | none (beside `pixel_read`) | model | `model`, every corner |
 | Sequencer bench failures, trips swept from 4 us before to 0.6 us after the hold edge | 0 (160,785 checks over 174 frames, 2,784 kept reads and 889 repeats) | 0 | RTL and pixel model | `seq_bench`, no analog corner |
 | Unknown sequencer outputs after reset | 0 (560 samples of every output) | 0 | RTL in Icarus | `seq_reset`, no analog corner |
 | Routing violations in the stock flow at 2 MHz | 0 | 0 | routed sequencer | `seq_flow`, slow and fast libraries |
@@ -61,12 +61,12 @@ extracted pixel. Limits are the specification's, and project rows are marked.
 | Column load current | 0.81 to 1.24 uA | 0.65 to 1.35 uA | extracted reference and load | `bias`, every corner, 0 and 70 C |
 | Column load current, 20 mismatch samples | 0.95 to 1.00 uA, sigma 0.014 uA | 0.65 to 1.35 uA (project row) | extracted reference and load | `bias`, typical |
 | Reference start-up from zero current: the latest of the load current, VLIM and VRP, with VDD and VSTI ramped together, VDD first and VSTI first | 8.5 to 18.0 us | at most 50 us | extracted reference and load | `bias_startup`, every corner, 0 and 70 C |
-| Column settling to 2 mV from row select | 1.13 us at 0 C, 1.24 us at 70 C | at most 2 us | extracted pixel | `readout`, slow |
+| Column settling to 2 mV from row select | 1.03 us at 0 C, 1.15 us at 70 C | at most 2 us | extracted column | `readout`, slow |
 | Read settling through the placed stack, to 2 mV of the value at the hold edge | 1.27 us at 0 C, 1.39 us at 70 C | at most 2 us (project row) | extracted stack | `stack_read`, slow, hand run of `signoff run signoff/column_stack.toml` (open item stack-hold-shift) |
-| Follower phase margin into 2 pF | 88.4 degrees or more | at least 60 degrees | schematic follower, extracted reference | `ota_loop`, every corner, 0 and 70 C |
+| Follower phase margin into 2 pF | 88.5 degrees or more | at least 60 degrees | extracted follower and reference | `ota_loop`, every corner, 0 and 70 C |
 | Swing mismatch, 20 samples | sigma 12.47 mV | at most 15 mV (stretch) | extracted pixel | `pixel_swing`, typical |
 
-The pixel was redrawn with a stronger trigger input stage, a 1 um reset switch, RSEL_N running from edge to edge and a sixteen-track RST bundle on metal5, so that it tiles; the tracks that pass through are ports of the pixel (`TRK0` to `TRK14`), joined to the RST lines that they carry. Unless a row says otherwise, the figures come from a CI run of commit efff5d5 (`.ci/run` in a fresh clone with an empty HOME, 1,890 s on 8 cores, 90 s over the 30-minute aim on a host that ran the same steps about 25% slower than in the run of commit 4bed67a, which took 1,709 s), which ended with `signoff/bias_core.toml`, `signoff/mirror_bank.toml` and `signoff/pixel_strip.toml` at SIGNOFF PASS and `signoff/column.toml` at SIGNOFF OPEN: the two rows that failed, `read_spread` and `pixel_power_hot`, are listed in `signoff/pending`, and the five planted faults of the column were caught. `pixel_read` at fast now runs every phase at 50 ns steps; every other figure of that run equals the run of commit d52451e. The reference's VLIM leg was redrawn as four fingers of its former devices so that VLIM starts in time; the limiter's current is unchanged, and a bias that falls from slow and cold to fast and hot was tried three ways and not kept (`doc/design_notes.rst`). The redrawn reference has six more devices in its extracted netlist, and the mismatch rows moved with it, the pixel being unchanged (taken to be a change of the samples' draws, which was not traced device by device): swing mismatch sigma 12.47 mV against 8.76 mV and follower offset sigma 2.13 and 2.28 mV against 1.73 and 1.89 mV in the run of commit 6bd9437, still within their stretch rows. The model's reset switch now supplies the light for a fitted time after each trip; before, its period at 1 nA sat on 5/3 of the read period and its SNR at typical was 63.79 dB (`doc/design_notes.rst`). The model's noise budget, its comparison with the
+The pixel was redrawn with a stronger trigger input stage, a 1 um reset switch, RSEL_N running from edge to edge and a sixteen-track RST bundle on metal5, so that it tiles; the tracks that pass through are ports of the pixel (`TRK0` to `TRK14`), joined to the RST lines that they carry. Unless a row says otherwise, the figures come from a CI run of commit 10ec282 (`.ci/run` in a fresh clone with an empty HOME, 2,032 s on 8 cores, over the 30-minute aim, open item ci-time), which ended with every drawn block's configuration at SIGNOFF PASS and `signoff/column.toml` at SIGNOFF OPEN: the rows that failed, `read_spread` and `pixel_power_hot`, and the planted fault `hold_cap_decimal`, whose schematic slip no longer reaches the column's benches now that they simulate the drawn sample-and-hold, are listed in `signoff/pending`, and the column's other four planted faults were caught. That run was the first with the sample-and-hold, the follower and the level shifters extracted in the column's benches. Against the CI run of commit efff5d5, the column settling went from 1.13 and 1.24 us to 1.03 and 1.15 us, the follower's offset sigma from 2.13 and 2.28 mV to 1.71 and 1.62 mV, and the SNR down by 0.04 to 0.19 dB, and the read spread at typical rose from 1,575 e- to 2,506 e-, so it now misses its row at typical too. The planted fault `swapped_hold_strobes` came with the drawn sample-and-hold; on a copy it took the column settling to 3.60 and 3.89 us (hand run of `readout` at slow). The reference's VLIM leg was redrawn as four fingers of its former devices so that VLIM starts in time; the limiter's current is unchanged, and a bias that falls from slow and cold to fast and hot was tried three ways and not kept (`doc/design_notes.rst`). The redrawn reference has six more devices in its extracted netlist, and the mismatch rows moved with it, the pixel being unchanged (taken to be a change of the samples' draws, which was not traced device by device): swing mismatch sigma 12.47 mV against 8.76 mV in the run of commit 6bd9437, still within its stretch row. The model's reset switch now supplies the light for a fitted time after each trip; before, its period at 1 nA sat on 5/3 of the read period and its SNR at typical was 63.79 dB (`doc/design_notes.rst`). The model's noise budget, its comparison with the
 transistors and the sequencer's timing are described in `doc/model.rst` and `doc/sequencer.rst`,
 and `doc/datasheet.rst` gathers the figures in the form of a datasheet.
 
@@ -109,8 +109,9 @@ across (`signoff/column_stack.toml`, which also judges its LEF abstract).
 The long run (`column_long`, typical) takes steps of up to 5 us, paced with breakpoints around
 every predicted reset, with each row's period taken from the calibration pixels at 2 and 10 nA.
 Each bright row's light goes off after two periods and each dim row's after its second reset,
-and the sequencer's clock reaches the column through standard-cell outputs. It took 38,089
-accepted steps and 619.1 s of analysis beside three other runs (hand run of `signoff sim`). With
+and the sequencer's clock reaches the column through standard-cell outputs. In the CI run of
+commit 10ec282 it took 38,167 accepted steps and 724.1 s of analysis, within its bench limit of
+15 minutes (38,089 steps and 619.1 s in a hand run of `signoff sim` beside three other runs). With
 the clock from a pulse source, 2 us steps and three periods of each bright row it took 53,258
 steps and 763.7 s in the CI run of commit efff5d5, and did not finish within its bench limit of
 15 minutes in two CI runs of commit 2b92955 (open item long-run-time). CI runs every
