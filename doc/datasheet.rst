@@ -583,8 +583,9 @@ Known limitations and open items
      - the output's last 2 mV crossing is the hold edge at typical (2.50 us), where the row is not
        specified.
    * - RST edge
-     - RST falls in about 100 ns, slower than a standard-cell input should see, because the output
-       inverter is driven from B. It needs a restoring stage.
+     - RST falls in 275 to 344 ns on the redrawn pixel (``pixel_1n`` and ``pixel_10n``, hand runs),
+       slower than a standard-cell input should see, because the output inverter is driven from B.
+       It needs a restoring stage.
    * - Read kick
      - PD rises 10 to 23 mV while its row is selected on the drawn pixel (``pixel_read``).
    * - Select kick at slow
