@@ -66,7 +66,7 @@ extracted pixel. Limits are the specification's, and project rows are marked.
 | Follower phase margin into 2 pF | 88.5 degrees or more | at least 60 degrees | extracted follower and reference | `ota_loop`, every corner, 0 and 70 C |
 | Swing mismatch, 20 samples | sigma 12.47 mV | at most 15 mV (stretch) | extracted pixel | `pixel_swing`, typical |
 
-The pixel was redrawn with a stronger trigger input stage, a 1 um reset switch, RSEL_N running from edge to edge and a sixteen-track RST bundle on metal5, so that it tiles; the tracks that pass through are ports of the pixel (`TRK0` to `TRK14`), joined to the RST lines that they carry. Unless a row says otherwise, the figures come from a CI run of commit 10ec282 (`.ci/run` in a fresh clone with an empty HOME, 2,032 s on 8 cores, over the 30-minute aim, open item ci-time), which ended with every drawn block's configuration at SIGNOFF PASS and `signoff/column.toml` at SIGNOFF OPEN: the rows that failed, `read_spread` and `pixel_power_hot`, and the planted fault `hold_cap_decimal`, whose schematic slip no longer reaches the column's benches now that they simulate the drawn sample-and-hold, are listed in `signoff/pending`, and the column's other four planted faults were caught. That run was the first with the sample-and-hold, the follower and the level shifters extracted in the column's benches. Against the CI run of commit efff5d5, the column settling went from 1.13 and 1.24 us to 1.03 and 1.15 us, the follower's offset sigma from 2.13 and 2.28 mV to 1.71 and 1.62 mV, and the SNR down by 0.04 to 0.19 dB, and the read spread at typical rose from 1,575 e- to 2,506 e-, so it now misses its row at typical too. The planted fault `swapped_hold_strobes` came with the drawn sample-and-hold, and in the CI run of commit 662267b (2,090 s, with the column stack's configuration at SIGNOFF PASS too) it took the column settling to 3.60 and 3.89 us and was caught; every other figure of that run equals the run of 10ec282. The reference's VLIM leg was redrawn as four fingers of its former devices so that VLIM starts in time; the limiter's current is unchanged, and a bias that falls from slow and cold to fast and hot was tried three ways and not kept (`doc/design_notes.rst`). The redrawn reference has six more devices in its extracted netlist, and the mismatch rows moved with it, the pixel being unchanged (taken to be a change of the samples' draws, which was not traced device by device): swing mismatch sigma 12.47 mV against 8.76 mV in the run of commit 6bd9437, still within its stretch row. The model's reset switch now supplies the light for a fitted time after each trip; before, its period at 1 nA sat on 5/3 of the read period and its SNR at typical was 63.79 dB (`doc/design_notes.rst`). The model's noise budget, its comparison with the
+The pixel was redrawn with a stronger trigger input stage, a 1 um reset switch, RSEL_N running from edge to edge and a sixteen-track RST bundle on metal5, so that it tiles; the tracks that pass through are ports of the pixel (`TRK0` to `TRK14`), joined to the RST lines that they carry. Unless a row says otherwise, the figures come from a CI run of commit 10ec282 (`.ci/run` in a fresh clone with an empty HOME, 2,032 s on 8 cores, over the 30-minute aim, open item ci-time), which ended with every drawn block's configuration at SIGNOFF PASS and `signoff/column.toml` at SIGNOFF OPEN: the rows that failed, `read_spread` and `pixel_power_hot`, and the planted fault `hold_cap_decimal`, whose schematic slip no longer reaches the column's benches now that they simulate the drawn sample-and-hold, are listed in `signoff/pending`, and the column's other four planted faults were caught. That run was the first with the sample-and-hold, the follower and the level shifters extracted in the column's benches. Against the CI run of commit efff5d5, the column settling went from 1.13 and 1.24 us to 1.03 and 1.15 us, the follower's offset sigma from 2.13 and 2.28 mV to 1.71 and 1.62 mV, and the SNR down by 0.04 to 0.19 dB, and the read spread at typical rose from 1,575 e- to 2,506 e-, so it now misses its row at typical too. The planted fault `swapped_hold_strobes` came with the drawn sample-and-hold, and in the CI run of commit 662267b (2,090 s, with the column stack's configuration at SIGNOFF PASS too) it took the column settling to 3.60 and 3.89 us and was caught; every other figure of that run equals the run of 10ec282, and so does every figure of the CI run of commit 9704926, which took 1,724 s. The reference's VLIM leg was redrawn as four fingers of its former devices so that VLIM starts in time; the limiter's current is unchanged, and a bias that falls from slow and cold to fast and hot was tried three ways and not kept (`doc/design_notes.rst`). The redrawn reference has six more devices in its extracted netlist, and the mismatch rows moved with it, the pixel being unchanged (taken to be a change of the samples' draws, which was not traced device by device): swing mismatch sigma 12.47 mV against 8.76 mV in the run of commit 6bd9437, still within its stretch row. The model's reset switch now supplies the light for a fitted time after each trip; before, its period at 1 nA sat on 5/3 of the read period and its SNR at typical was 63.79 dB (`doc/design_notes.rst`). The model's noise budget, its comparison with the
 transistors and the sequencer's timing are described in `doc/model.rst` and `doc/sequencer.rst`,
 and `doc/datasheet.rst` gathers the figures in the form of a datasheet.
 
