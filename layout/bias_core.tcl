@@ -3,6 +3,7 @@ drc off
 load bias_core
 units microns
 box values 0 0 0 0
+source [file join [file dirname [info script]] draw.tcl]
 
 # Every net runs on a metal3 track in the channel under each row, and the tracks of a net meet
 # on one metal4 spine at the right. Stripes and gates drop to their tracks in metal2.
@@ -31,21 +32,6 @@ proc via3 {x y} {
     rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# Generated device centred on (cx, cy), returning its fixed box
-proc device {gen name cx cy params} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$gen $name {*}[dict merge [sg13g2::${gen}_defaults] $params]
-    select cell $name
-    set child [lindex [lindex [lindex [what -list] 2] 0] 1]
-    set bb [cellname list property $child FIXED_BBOX]
-    set half_w [expr {([lindex $bb 2] - [lindex $bb 0]) / 2.0}]
-    set half_h [expr {([lindex $bb 3] - [lindex $bb 1]) / 2.0}]
-    move e [expr {$cx - $half_w}]
-    move n [expr {$cy - $half_h}]
-    select clear
-    return [list [expr {$cx - $half_w}] [expr {$cy - $half_h}] [expr {$cx + $half_w}] [expr {$cy + $half_h}]]
 }
 
 # Metal2 from (x, y) down to the net's track in the channel of row

@@ -135,3 +135,26 @@ proc label_pin {name layer x1 y1 x2 y2} {
     label $name c $layer
     port make
 }
+
+# Generated device centred on (cx, cy), returning its box
+proc device {gen name cx cy params} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$gen $name {*}[dict merge [sg13g2::${gen}_defaults] $params]
+    select cell $name
+    set child [lindex [lindex [lindex [what -list] 2] 0] 1]
+    set bb [cellname list property $child FIXED_BBOX]
+    set half_w [expr {([lindex $bb 2] - [lindex $bb 0]) / 2.0}]
+    set half_h [expr {([lindex $bb 3] - [lindex $bb 1]) / 2.0}]
+    move e [expr {$cx - $half_w}]
+    move n [expr {$cy - $half_h}]
+    select clear
+    return [list [expr {$cx - $half_w}] [expr {$cy - $half_h}] [expr {$cx + $half_w}] [expr {$cy + $half_h}]]
+}
+
+# Gate contact with metal2 no wider than a wire, for drops that pass close to a generated
+# device's source and drain stripes
+proc gate_via {x y} {
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
+    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+    square via1 $x $y 0.1
+}

@@ -22,25 +22,6 @@ set drops {}
 set ports {VDD VDDD VSS A Y Y_N}
 set joined ""
 
-# Generated device centred on (cx, cy)
-proc device {gen name cx cy params} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$gen $name {*}[dict merge [sg13g2::${gen}_defaults] $params]
-    select cell $name
-    set child [lindex [lindex [lindex [what -list] 2] 0] 1]
-    set bb [cellname list property $child FIXED_BBOX]
-    move e [expr {$cx - ([lindex $bb 2] - [lindex $bb 0]) / 2.0}]
-    move n [expr {$cy - ([lindex $bb 3] - [lindex $bb 1]) / 2.0}]
-    select clear
-}
-
-# Metal2 no wider than a wire on every via, since a drop passes 0.215 um from its neighbour
-proc gate_via {x y} {
-    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
-    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
-    square via1 $x $y 0.1
-}
-
 proc drop {net x y} {
     global track_y reach drops
     set ty $track_y($net)

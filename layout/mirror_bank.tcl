@@ -3,17 +3,7 @@ drc off
 load mirror_bank
 units microns
 box values 0 0 0 0
-
-proc device {gen name cx cy params} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$gen $name {*}[dict merge [sg13g2::${gen}_defaults] $params]
-    select cell $name
-    set child [lindex [lindex [lindex [what -list] 2] 0] 1]
-    set bb [cellname list property $child FIXED_BBOX]
-    move e [expr {$cx - ([lindex $bb 2] - [lindex $bb 0]) / 2.0}]
-    move n [expr {$cy - ([lindex $bb 3] - [lindex $bb 1]) / 2.0}]
-    select clear
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 proc rect {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2

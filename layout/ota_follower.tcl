@@ -5,21 +5,6 @@ units microns
 box values 0 0 0 0
 source [file join [file dirname [info script]] draw.tcl]
 
-# Generated device centred on (cx, cy), returning the centre lines of its ring
-proc device {gen name cx cy params} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$gen $name {*}[dict merge [sg13g2::${gen}_defaults] $params]
-    select cell $name
-    set child [lindex [lindex [lindex [what -list] 2] 0] 1]
-    set bb [cellname list property $child FIXED_BBOX]
-    set half_w [expr {([lindex $bb 2] - [lindex $bb 0]) / 2.0}]
-    set half_h [expr {([lindex $bb 3] - [lindex $bb 1]) / 2.0}]
-    move e [expr {$cx - $half_w}]
-    move n [expr {$cy - $half_h}]
-    select clear
-    return [list [expr {$cx - $half_w}] [expr {$cy - $half_h}] [expr {$cx + $half_w}] [expr {$cy + $half_h}]]
-}
-
 # Via1 on a 0.16 um gate pad or ring, which runs along x or y
 proc pad_via {x y along} {
     lassign [expr {$along eq "x" ? {0.15 0.105} : {0.105 0.15}}] half_x half_y

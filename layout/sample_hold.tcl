@@ -8,26 +8,7 @@ source [file join [file dirname [info script]] draw.tcl]
 set width 15.0
 set height 18.5
 
-# Generated device centred on (cx, cy)
-proc device {gen name cx cy params} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$gen $name {*}[dict merge [sg13g2::${gen}_defaults] $params]
-    select cell $name
-    set child [lindex [lindex [lindex [what -list] 2] 0] 1]
-    set bb [cellname list property $child FIXED_BBOX]
-    move e [expr {$cx - ([lindex $bb 2] - [lindex $bb 0]) / 2.0}]
-    move n [expr {$cy - ([lindex $bb 3] - [lindex $bb 1]) / 2.0}]
-    select clear
-}
-
-# Vias with metal2 no wider than a wire. The full pads of draw.tcl come within 0.17 um of the
-# generated source and drain stripes, which sit 0.415 um from the gate's centre.
-proc gate_via {x y} {
-    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
-    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
-    square via1 $x $y 0.1
-}
-
+# Ring contact with metal2 no wider than a wire, clear of the generated stripes
 proc ring_via {x y} {
     rect metal1 [expr {$x - 0.105}] [expr {$y - 0.145}] [expr {$x + 0.105}] [expr {$y + 0.145}]
     rect metal2 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
