@@ -1,5 +1,7 @@
 Column calibration: trigger threshold and one pixel's discharge curve
-.option gmin=1e-15 chgtol=1e-15
+.option gmin=1e-15 chgtol=1e-15 rshunt=1e15
+* The unselected followers' sources float at DC, and without the shunt the sweep can settle on a
+* point that is off by nanoamperes at PD.
 
 * supplies
 vvdd vdd_in 0 {vdd}

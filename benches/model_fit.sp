@@ -33,6 +33,10 @@ xwdut rst_dut 0 cparasitic c=50f
 xcelldut seen_dut rst_dut vddd 0 sg13g2_inv_1
 xdpd pd 0 ddnwpsub l=8u w=8u
 iph pd 0 dc 0
+* A free node has no idle operating point that the solver finds reliably, so PD is held at VSTI
+* through 1 kOhm for the sweeps and let go before the transients, which start it from .ic.
+vpdhold pdhold 0 dc {vsti}
+rpdhold pd pdhold 1k
 
 * pixel with its node forced, for the static threshold
 xref vdd vsti vddd 0 refpd col rseln vlim vrp rst_ref 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pixel
@@ -71,6 +75,7 @@ let leak = -i(vcap)
 write model_fit_leak.raw leak
 
 * 10 nA over two periods after the first reset, and the forced ramp
+alter rpdhold = 1e18
 alter iph dc = 10n
 save v(pd) v(xdut.src) v(xdut.rst_n) v(rst_dut) v(vddd) v(vdd) v(cpd) i(vcap)
 tran 1n 36u

@@ -182,21 +182,21 @@ def fit_reset(bright, dim, vdd, node):
     """Trigger delay and reset time from the second reset at 10 nA, and the reset level and the
     time for which the switch supplies the light, from the ramps at 10 nA and 100 pA.
 
-    RST_N keeps rising for about a microsecond after the switch has pulled PD up, so the switch
-    goes on supplying the light for a while and its gate coupling lifts PD by some 10 mV that a
-    ramp hides. The level and the hold are therefore taken from the charge that each ramp holds
-    RAMP_SETTLED after the trip, at two lights; the 1 nA period is left to be predicted."""
+    RST_N's rising edge couples into PD and lifts it by some 10 mV as the switch lets go, so PD's
+    highest point can come after the switch has stopped supplying the light. The level and the
+    hold are therefore taken from the charge that each ramp holds RAMP_SETTLED after the trip, at
+    two lights, and the model's reset ends no later than the hold; the 1 nA period is left to be
+    predicted."""
     cross, trip, release, peak = trip_point(bright, vdd, node, "model_fit at 10 nA")
     _, dim_trip, _, _ = trip_point(dim, vdd, node, "model_period_100p")
     law = (node["capacitance_fixed"], node["junction_capacitance"], node["junction_potential"], node["junction_grading"])
     held = [model_fit.node_charge(run.at("v(pd)", when + RAMP_SETTLED), *law) for run, when in ((bright, trip), (dim, dim_trip))]
     hold, charge = model_fit.fit_reset_hold(held, (10e-9, 100e-12), RAMP_SETTLED, node["leakage"])
     level = model_fit.node_voltage(charge, *law)
-    if hold < release - trip:
-        raise MeasurementError(f"the switch's hold of {1e6 * hold:.3f} us ends before it has pulled PD up ({1e6 * (release - trip):.3f} us)")
+    reset_time = min(release - trip, hold)
     print(f"reset at 10 nA: PD's peak {peak:.4f} V; from the ramps at 10 nA and 100 pA {RAMP_SETTLED * 1e6:.0f} us after the trip, "
           f"level {level:.4f} V and the switch supplying the light for {1e6 * hold:.3f} us")
-    return {"trip_delay": float(trip - cross), "reset_time": float(release - trip), "reset_level": level, "light_hold": hold}
+    return {"trip_delay": float(trip - cross), "reset_time": float(reset_time), "reset_level": level, "light_hold": hold}
 
 
 def uniform(run, names):

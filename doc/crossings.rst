@@ -6,8 +6,8 @@ high supply. The runs below cross them: a process corner at the other end of a s
 passives. They run outside CI with ``make crossings`` (corners in ``benches/crossings.toml``),
 each block on its shortest bench, and make stops on the first run that crashes or misses a row
 (``make -k crossings`` runs them all). Every figure here is from ``signoff sim`` on the bench
-named. The bias reference and the column load are simulated from their extracted layouts, and
-every other block from its schematic.
+named. The bias reference, the column load and the pixel are simulated from their extracted
+layouts, and every other block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -115,3 +115,39 @@ Every row held at every crossing.
 
 The level shifter at slow, 0 C, VDD 3.6 V and VDDD 1.08 V, the case the first review left open,
 switches in 2.3 ns.
+
+Pixel
+-----
+
+The pixel's rows held at every crossing but its power, which is specified at typical and is
+above 40 nW wherever fast transistors meet 70 C or VSTI at 1.8 V, as at the fast corner itself
+(``pixel_power_hot`` in the open items). Hand runs of ``signoff sim benches/crossings.toml`` on
+the pixel with the timed reset gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - slow_high
+     - fast_low
+     - fast_wcs
+     - slow_bcs
+   * - ``pixel_10n``
+     - dead time, 0 and 70 C, VSTI 1.5 and 1.8 V (ns)
+     - 140.2 to 185.1
+     - 104.6 to 114.1
+     - 122.6 to 137.7
+     - 120.3 to 164.1
+   * - ``pixel_1n``
+     - charge per reset at VSTI 1.5 V, 0 and 70 C (e-)
+     - 569,000, 601,000
+     - 538,000, 568,000
+     - 621,000, 657,000
+     - 495,000, 523,000
+   * - ``pixel_1n``
+     - pixel power at 1 nA, 70 C, VSTI 1.8 V (nW)
+     - 50.7
+     - 77.7
+     - 77.8
+     - 53.9

@@ -284,6 +284,60 @@ Faster release of RST_N
     dead time rose to 354 ns at fast, 70 C and 234 ns at slow, 70 C, VSTI 1.5 V, because RST_N's
     faster climb couples through MRS and keeps PD above VSTI for some 250 ns. It was dropped.
 
+Reset held on after the trip
+    ``pixel_10n`` used to end the dead time at PD's highest point after the trip. Counted in
+    charge, from the periods at 10 and 5 nA with the deeper trip's charge taken out, the light
+    lost per reset was 233.8 to 413.2 ns on the drawn pixel (slow, typical and fast, 0 and 70 C,
+    VSTI 1.5 and 1.8 V, hand runs of ``signoff sim``, extracted), 122 to 282 ns of it after the
+    trip. Once MNR let go, RST_N climbed back through MPR alone into C2 at about 4 V/us, so
+    the reset switch stayed partly on and went on supplying the light for some 300 ns. The bench
+    now counts the light lost per reset, and the reset gate was rebuilt as a timer that lets go
+    of PD in one sharp edge. Each attempt below was first run on the extracted pixel with its
+    device lines edited and 0.2 to 0.5 fF of wiring on each new node (hand runs of the
+    ``pixel_10n`` and ``pixel_1n`` decks), worst dead time at slow, 0 C and VSTI 1.5 V.
+
+    First, a keeper on RST_N: an inverter from RST_N drives a pMOS that holds RST_N at VDD and
+    snaps it up once the VRP pull-up passes the inverter's threshold, with C2 removed. With the
+    keeper 0.3/6 um the dead time was 108.9 to 186.9 ns at all twelve conditions, but with
+    0.3/3 um the sweep's operating point failed in gmin and source stepping, and its solution
+    had MNR and the keeper in balance with RST_N at 1.36 V and PD at the trip, a state in which
+    a dim pixel can stall. Buffering the keeper from MRS's gate failed to converge as well. It was
+    dropped.
+
+    Second, RST_N straight from MNR with its source on B, MPR 0.3/2 um and no C2, with no new
+    devices: 201.6 ns, with 32.4 nW at typical. RST_N still climbs through the switch's turn-off
+    on the pull-up alone, and a faster pull-up left the reset incomplete (PD 1.466 V instead of
+    1.5 V with 0.3/1 um).
+
+    Third, a timer node DLY (MNR into B, MPR on VRP) driving RST_N through two inverters:
+    187.0 ns, but 47.2 nW at typical, because DLY crosses the first inverter's threshold
+    slowly and both inverters conduct for tens of nanoseconds at each release. Weaker inverters
+    cut that to 38.8 to 41.5 nW, but then a short A left DLY's lowest point, and so the hold,
+    to a race with PD's rise (202 to 234 ns). With MNR's source on VSS the reset began before B
+    had fallen, B stalled near 0.5 V and RST gave no pulse.
+
+    The fix keeps the two inverters and couples RST_N's edges back into DLY through a 1/1 um
+    pMOS (MCF). The falling edge drives DLY below ground whatever A does, so every hold starts
+    from the same level (within 15 mV at 5 and 10 nA), and the rising edge lifts DLY past the
+    first inverter at once. MNR conducts only once B has fallen, so the reset still waits for
+    the trigger. On the redrawn pixel the dead time is 106.8 to 183.4 ns (``pixel_10n``, every
+    condition, hand runs of ``signoff sim``, extracted), 10.2 to 16.3 ns of it after the trip.
+
+The planted narrow reset switch no longer moves the dead time
+    ``narrow_reset_switch`` halves MRS's width. With RST_N held at 0 V through the whole hold,
+    the 0.5 um switch still restores PD before the release, and the dead time on the patched
+    layout was 185.5 ns at slow, 0 C and VSTI 1.5 V (hand run on a copy). The fault stays listed
+    as not caught. ``long_reset_timer``, a 3 um MPR, came with the timer and gave 218.9 ns there.
+
+Operating point with a free PD
+    With the new reset gate, ``pixel_10n``'s sweep of the static threshold failed to converge at
+    slow, 0 C and VSTI 1.8 V while the pixel under test sat beside it with PD free, because a free
+    node has no idle operating point and the solver searched through the timer's high-gain
+    chain. A third pixel at 5 nA made it worse. The bench now runs one pixel at 5 nA and then at
+    10 nA, and holds PD at VSTI through 1 kOhm for the sweep. ``model_fit.sp`` does the same. In
+    ``column_trip.sp`` the unselected followers' sources float at DC, and the sweep settled on a
+    point 2.2 nA off at PD (slow); a 1e15 Ohm shunt on every node fixed it.
+
 Bias reference
 --------------
 

@@ -252,6 +252,12 @@ specification. Each fix went into the plan, and no limit was eased.
        (``column_pair`` in ``signoff/column_stack.toml``), in which the sixteen RSEL_Nk and the
        shared straps are labelled on one stack only. With the two stacks 0.5 um apart the pair's
        LVS fails with 317 nets against 292 (hand run).
+   * - 22
+     - Slow, 0 C, 10 nA: the reset switch supplied the light for about 300 ns after the trip,
+       which a dead time ending at PD's peak missed.
+     - serious
+     - A timer node, DLY, drives RST_N through two inverters.
+     - ``pixel_10n`` counts the light lost per reset.
 
 
 What the runs showed

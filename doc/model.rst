@@ -95,10 +95,9 @@ by dL/dt = -R exp((L - L_rest) / L_slope), with R = 1 mV/us. This is integrated 
 it stays stable at any step. When the row is selected, SRC settles towards PD + L_read with the time
 constant tau_read, as the column load drives it.
 
-RST_N climbs back through the weak pull-up, so the reset switch goes on holding PD for a while after
-the release. For t_light from the start of a reset it supplies the photocurrent, so PD stays at the
-level that the reset left, and for t_hold any change of SRC is taken up by VSTI and does not reach
-PD. A read that starts during that time, or a reset inside a read, therefore leaves SRC high
+The reset switch holds PD for the timer's hold, a little longer than it takes to pull PD up. For
+t_light from the start of a reset it supplies the photocurrent, so PD stays at the level that the
+reset left, and for t_hold any change of SRC is taken up by VSTI and does not reach PD. A read that starts during that time, or a reset inside a read, therefore leaves SRC high
 without the kick that would have paid for it, and the following ramp is short by the charge that the
 source takes back as it relaxes.
 
@@ -143,7 +142,8 @@ Parameters
    * - ``trip_delay``, ``reset_time``
      - s
      - crossing to the start of the reset, and start of the reset to the release
-     - the second reset at 10 nA, from PD's crossing, its lowest point and its peak
+     - the second reset at 10 nA, from PD's crossing, its lowest point and its peak, the
+       release ending no later than t_light, since RST_N's edge lifts PD after the switch lets go
    * - ``reset_level``, ``light_hold``
      - V, s
      - PD from which the next ramp starts, and t_light

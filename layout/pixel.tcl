@@ -15,14 +15,18 @@ set sizes {
     MP3B {w 0.3 l 8}
     MN3 {w 0.3 l 0.45}
     MNR {w 0.3 l 0.45}
-    MPR {w 1 l 8}
+    MPR {w 0.5 l 1}
+    MPI {w 0.3 l 1}
+    MNI {w 0.4 l 0.45}
+    MPG {w 0.3 l 1}
+    MNG {w 0.3 l 0.45}
+    MCF {w 1 l 1}
     MRS {w 1 l 0.45}
     MSF {w 0.3 l 0.75}
     MSEL {w 4 l 0.45}
     MOP {w 1 l 0.45}
     MON {w 0.3 l 0.45}
     C1 {w 6.7 l 6.7}
-    C2 {w 3 l 3}
 }
 proc size {name key} {
     global sizes
@@ -90,8 +94,9 @@ set mp1_y [expr {13.07 - 0.68 - [size MP1 l]}]
 set mp1 [mos p v 13.18 $mp1_y [size MP1 w] [size MP1 l]]
 set mp1_top [expr {$mp1_y + 0.68 + [size MP1 l]}]
 set mp1_gate_y [lindex $mp1 2 1]
-polycon 13.7 $mp1_gate_y
-rect poly 13.48 [expr {$mp1_gate_y - 0.15}] 13.7 [expr {$mp1_gate_y + 0.15}]
+set mp1_pad_x 13.7
+polycon $mp1_pad_x $mp1_gate_y
+rect poly 13.48 [expr {$mp1_gate_y - 0.15}] $mp1_pad_x [expr {$mp1_gate_y + 0.15}]
 hold VSTI 13.18 $mp1_y 13.48 $mp1_top
 
 tap n 13.3 6.5
@@ -106,8 +111,24 @@ foreach {name} {MN3 MNR} {
 }
 set mn1 [mos n h 11.0 [expr {$nrow_y - [size MN1 w] / 2.0}] [size MN1 w] [size MN1 l]]
 set mn3r [mos n h 12.95 [expr {$nrow_y - [size MN3 w] / 2.0}] [size MN3 w] [size MN3 l] 2]
-set mon [mos n h 6.9 [expr {$nrow_y - [size MON w] / 2.0}] [size MON w] [size MON l]]
-tap p 6.40 $nrow_y 0.25
+set mon [mos n h 6.0 [expr {$nrow_y - [size MON w] / 2.0}] [size MON w] [size MON l]]
+tap p 5.5 $nrow_y 0.25
+
+# Reset gate: the second inverter ends where MSEL leaves room and the first one stands at its
+# left, each nMOS under its pMOS on one gate
+set stage_end 10.77
+set mpg_x [expr {$stage_end - 0.68 - [size MPG l]}]
+set mpi_x [expr {$mpg_x + 0.15 - 0.53 - [size MPI l]}]
+set mng_x [expr {$stage_end - 0.68 - [size MNG l]}]
+set mni [mos n h $mpi_x [expr {$nrow_y - [size MNI w] / 2.0}] [size MNI w] [size MNI l]]
+set mng [mos n h $mng_x [expr {$nrow_y - [size MNG w] / 2.0}] [size MNG w] [size MNG l]]
+lassign [lindex $mni 2] mni_gate_x
+lassign [lindex $mng 2] mng_gate_x
+set dly_pad [list [expr {$mni_gate_x + 0.075}] 15.1]
+polycon {*}$dly_pad
+set mng_pad [list $mng_gate_x [expr {$nrow_y - [size MNG w] / 2.0 - 0.36}]]
+polycon {*}$mng_pad
+rect poly [expr {$mng_gate_x - 0.15}] [lindex $mng_pad 1] [expr {$mng_gate_x + 0.15}] $nrow_y
 
 # A strap under both gates of MN3 and MNR, its contact right over MP1's drain. A swings on
 # tens of nanoamperes, so every femtofarad on it adds to the dead time.
@@ -128,16 +149,46 @@ set mon_gate_x [lindex $mon 2 0]
 set mon_pad_y [expr {$nrow_y - [size MON w] / 2.0 - 0.3}]
 polycon $mon_gate_x $mon_pad_y
 
-# VDD well at the top: tap, MPR lying down, MSEL as two fingers
+# VDD well at the top: MPI and MPG on one diffusion, MCF on MPI's gate, MPR beside MCF, MSEL
+# as two fingers
+if {[size MPI w] != [size MPG w] || [size MCF l] != [size MPI l] || [size MNI l] > [size MPI l] \
+        || [size MNG l] > [size MPG l]} {
+    error "MPI and MPG need one width, MCF MPI's length, and each nMOS gate must fit its pMOS gate"
+}
 set top_y 16.11
-tap n 1.70 16.35
-hold VDD 1.52 16.17 1.88 16.53
-set mpr [mos p h 2.09 $top_y [size MPR w] [size MPR l]]
-set mpr_end [expr {2.09 + 0.68 + [size MPR l]}]
-hold VDD 2.09 $top_y $mpr_end [expr {$top_y + [size MPR w]}]
-polycon 3.0 [expr {$top_y + [size MPR w] + 0.22}]
+set mpi [mos p h $mpi_x $top_y [size MPI w] [size MPI l]]
+set mpg [mos p h $mpg_x $top_y [size MPG w] [size MPG l]]
+hold VDD $mpi_x $top_y $stage_end [expr {$top_y + [size MPI w]}]
+foreach {name gate_x} [list MNI $mni_gate_x MNG $mng_gate_x] {
+    set half_l [expr {[size $name l] / 2.0}]
+    rect poly [expr {$gate_x - $half_l}] $nrow_y [expr {$gate_x + $half_l}] $top_y
+}
+
+set row_b [expr {$top_y + [size MPI w] + 0.59}]
+set mcf [mos p h $mpi_x $row_b [size MCF w] [size MCF l]]
+hold VDD $mpi_x $row_b [expr {$mpi_x + 0.68 + [size MCF l]}] [expr {$row_b + [size MCF w]}]
+lassign [lindex $mpi 2] mpi_gate_x
+set half_l [expr {[size MPI l] / 2.0}]
+rect poly [expr {$mpi_gate_x - $half_l}] $top_y [expr {$mpi_gate_x + $half_l}] $row_b
+set neck_pad [list [expr {$mpi_gate_x - $half_l + 0.2}] [expr {$row_b - 0.28}]]
+polycon {*}$neck_pad
+set mcf_strap_y [expr {$row_b + [size MCF w] + 0.29}]
+foreach k {0 1} {
+    set sx [lindex $mcf $k 0]
+    rect metal1 [expr {$sx - 0.08}] [expr {$row_b + 0.5}] [expr {$sx + 0.08}] $mcf_strap_y
+}
+
+set mpr_x [expr {$mpi_x - 0.89 - [size MPR l]}]
+set mpr [mos p h $mpr_x $row_b [size MPR w] [size MPR l]]
+hold VDD $mpr_x $row_b [expr {$mpi_x - 0.21}] [expr {$row_b + [size MPR w]}]
+set vrp_pad [list [lindex $mpr 2 0] [expr {$row_b + [size MPR w] + 0.22}]]
+polycon {*}$vrp_pad
+lassign [lindex $mpr 0] vdd_x vdd_y
+tap n [expr {$mpr_x - 0.39}] $vdd_y
+hold VDD [expr {$mpr_x - 0.57}] [expr {$vdd_y - 0.18}] [expr {$mpr_x - 0.21}] [expr {$vdd_y + 0.18}]
+
 set finger [expr {[size MSEL w] / 2.0}]
-set msel_x [expr {$mpr_end + 0.47}]
+set msel_x [expr {$stage_end + 0.47}]
 set msel [mos p h $msel_x $top_y $finger [size MSEL l] 2]
 set msel_end [expr {$msel_x + 0.68 + 2 * [size MSEL l] + 0.38}]
 hold VDD $msel_x $top_y $msel_end [expr {$top_y + $finger}]
@@ -258,58 +309,70 @@ via2 $pd_x $pd_y
 wire metal2 0.3 $pd_x $pd_y $mn1_pad_x $pd_y
 wire metal2 0.2 $mn1_pad_x $pd_y $mn1_pad_x $mn1_pad_y
 via1 $mn1_pad_x $mn1_pad_y
-via1 13.7 $mp1_gate_y
-wire metal2 0.2 13.7 $mp1_gate_y 13.7 $pd_y
-via2 13.7 $pd_y
+via1 $mp1_pad_x $mp1_gate_y
+wire metal2 0.2 $mp1_pad_x $mp1_gate_y $mp1_pad_x $pd_y
+via2 $mp1_pad_x $pd_y
 via1 {*}$msf_gate
 wire metal2 0.2 {*}$msf_gate [lindex $msf_gate 0] $pd_y
 via2 [lindex $msf_gate 0] $pd_y
-wire metal3 0.2 [lindex $msf_gate 0] $pd_y 13.7 $pd_y
+wire metal3 0.2 [lindex $msf_gate 0] $pd_y $mp1_pad_x $pd_y
 
 # B, from MP3B and MN3 to the bypass gate
 set b_y 12.35
 lassign [lindex $mp3b 1] mp3b_x mp3b_top
-lassign [lindex $mn3r 2] mn3_x
+lassign [lindex $mn3r 1] mn3_x
 via1 $mp3b_x $mp3b_top
 via1 $mn3_x $nrow_y
 wire metal2 0.2 $mp3b_x $mp3b_top $mp3b_x $b_y $mn3_x $b_y $mn3_x $nrow_y
-via2 $mn3_x $b_y
+via2 $mp3b_x $b_y
 set mbyp_gate [list [lindex $mbyp 2 0] $gate_pad_y]
 via1 {*}$mbyp_gate
 wire metal2 0.2 {*}$mbyp_gate [lindex $mbyp_gate 0] $b_y
 via2 [lindex $mbyp_gate 0] $b_y
-wire metal3 0.2 [lindex $mbyp_gate 0] $b_y $mn3_x $b_y
+wire metal3 0.2 [lindex $mbyp_gate 0] $b_y $mp3b_x $b_y
 
 # VSS
 set vss_y 13.6
 lassign [lindex $mon 0] mon_vss_x
-wire metal1 0.2 6.40 $nrow_y $mon_vss_x $nrow_y
-set vss_drops [list [list 6.40 $nrow_y] [lindex $mn3r 1] [lindex $mn1 0] [lindex $msf 1]]
+wire metal1 0.2 5.5 $nrow_y $mon_vss_x $nrow_y
+rect metal1 [expr {[lindex $mni 1 0] - 0.08}] [expr {$nrow_y - [size MNI w] / 2.0 + 0.02}] \
+    [expr {[lindex $mng 0 0] + 0.15}] [expr {$nrow_y + [size MNI w] / 2.0 - 0.02}]
+set vss_drops [list [list 5.5 $nrow_y] [lindex $mng 0] [lindex $mn3r 2] [lindex $mn1 0] \
+    [lindex $msf 1]]
 foreach point $vss_drops {
     lassign $point vx vy
     via1 $vx $vy
     wire metal2 0.2 $vx $vy $vx $vss_y
     via2 $vx $vss_y
 }
-wire metal3 0.2 [lindex $msf 1 0] $vss_y [lindex $mn3r 1 0] $vss_y
+wire metal3 0.2 [lindex $msf 1 0] $vss_y [lindex $mn3r 2 0] $vss_y
 via3 [dict get $line_x VSS] $vss_y
 
-# RST_N, from MPR's drain down to MRS's gate, with a lane over to MNR and C2
-set rst_n_y 15.0
-set rst_n_x [lindex $mpr 1 0]
+# DLY from MNR to the first inverter's gate, and from MCF's gate to MPR's drain. The lane runs
+# a little below the gate pad to clear SRC's drop to MSEL.
+lassign [lindex $mn3r 0] mnr_x
+via1 $mnr_x $nrow_y
+via1 {*}$dly_pad
+set dly_y 15.06
+wire metal2 0.2 $mnr_x $nrow_y $mnr_x $dly_y [lindex $dly_pad 0] $dly_y
+lassign [lindex $mpr 1] mpr_dly_x mpr_dly_y
+wire metal1 0.2 {*}$neck_pad $mpr_dly_x [lindex $neck_pad 1] $mpr_dly_x $mpr_dly_y
+
+# RSTG from the first inverter's drains to the second one's gate
+lassign [lindex $mni 0] rstg_x
+set rstg_low [expr {[lindex $mng_pad 1] - 0.14}]
+wire metal1 0.2 $rstg_x [lindex $mpi 0 1] $rstg_x $rstg_low [lindex $mng_pad 0] $rstg_low \
+    {*}$mng_pad
+
+# RST_N from both drains of the second inverter and MCF down to MRS's gate
+lassign [lindex $mng 1] rst_n_x
 lassign [lindex $mrs 2] mrs_gate_x
 set rst_n_low [expr {$gate_pad_y + 0.23}]
 wire metal1 0.2 $mrs_gate_x $gate_pad_y $mrs_gate_x $rst_n_low $rst_n_x $rst_n_low
 via1 $rst_n_x $rst_n_low
-via1 $rst_n_x [lindex $mpr 1 1]
-wire metal2 0.2 $rst_n_x $rst_n_low $rst_n_x [lindex $mpr 1 1]
-via2 $rst_n_x $rst_n_y
-lassign [lindex $mn3r 0] mnr_x
-via1 $mnr_x $nrow_y
-wire metal2 0.3 $mnr_x $nrow_y $mnr_x $rst_n_y
-via2 $mnr_x $rst_n_y
-set c2_land [list 4.85 10.6]
-wire metal3 0.2 [lindex $c2_land 0] $rst_n_y $mnr_x $rst_n_y
+via1 $rst_n_x $nrow_y
+wire metal2 0.2 $rst_n_x $rst_n_low $rst_n_x $nrow_y
+wire metal1 0.2 $rst_n_x $nrow_y $rst_n_x $mcf_strap_y [lindex $mcf 0 0] $mcf_strap_y
 
 # B on to the output inverter's gates, below the PD lane's neighbours
 set b_low 12.3
@@ -332,10 +395,11 @@ via1 $mop_rst_x $mop_rst_y
 wire metal2 0.2 $mop_rst_x $mop_rst_y $mop_rst_x $rst_y
 via2 $mop_rst_x $rst_y
 lassign [lindex $mon 1] mon_rst_x
-wire metal1 0.2 $mon_rst_x $nrow_y 8.3 $nrow_y
-via1 8.3 $nrow_y
-wire metal2 0.2 8.3 $nrow_y 8.3 $rst_y
-via2 8.3 $rst_y
+set rst_drop_x [expr {$mon_rst_x + 0.42}]
+wire metal1 0.2 $mon_rst_x $nrow_y $rst_drop_x $nrow_y
+via1 $rst_drop_x $nrow_y
+wire metal2 0.2 $rst_drop_x $nrow_y $rst_drop_x $rst_y
+via2 $rst_drop_x $rst_y
 wire metal3 0.2 $mop_rst_x $rst_y $track_x0 $rst_y
 square metal3 $track_x0 $rst_y 0.2
 rect metal4 [expr {$track_x0 - 0.1}] [expr {$rst_y - 0.45}] [expr {$track_x0 + 0.1}] $track0_top
@@ -387,19 +451,21 @@ stack $col_x 17.65 1 3
 to_line COL $col_x 17.65
 
 # VRP and VDD
-set vrp_pad [list 3.0 [expr {$top_y + [size MPR w] + 0.22}]]
-via1 {*}$vrp_pad
-wire metal2 0.2 {*}$vrp_pad 3.0 18.0
-via2 3.0 18.0
-to_line VRP 3.0 18.0
-lassign [lindex $mpr 0] vdd_x vdd_y
-wire metal1 0.3 1.70 16.35 $vdd_x 16.35
-via1 $vdd_x $vdd_y
-wire metal2 0.2 $vdd_x $vdd_y $vdd_x 18.7
-via2 $vdd_x 18.7
+lassign $vrp_pad vrp_x vrp_y
+via1 $vrp_x $vrp_y
+wire metal2 0.2 $vrp_x $vrp_y $vrp_x 18.0
+via2 $vrp_x 18.0
+to_line VRP $vrp_x 18.0
+wire metal1 0.3 [expr {$mpr_x - 0.39}] $vdd_y $vdd_x $vdd_y
+foreach point [list [lindex $mpr 0] [lindex $mpi 1]] {
+    lassign $point vx vy
+    via1 $vx $vy
+    wire metal2 0.2 $vx $vy $vx 18.7
+    via2 $vx 18.7
+}
 to_line VDD $vdd_x 18.7
 
-# MIM capacitors above the window, plates on VSS
+# MIM capacitor above the window, bottom plate on VSS
 proc place {gen name x y params} {
     box values 0 0 0 0
     magic::gencell sg13g2::$gen $name {*}[dict merge [sg13g2::${gen}_defaults] $params]
@@ -414,24 +480,18 @@ proc place {gen name x y params} {
     return [list $x $y [expr {$x + $box_w}] [expr {$y + $box_h}]]
 }
 
-# The wide cap_surround values shrink the TopMetal1 plates, so that both top-plate
-# landings fit right of C2 with 1.64 um between the TopMetal1 shapes.
-set c2_box [place cap_cmim C2 0.13 8.5 [dict merge {doports 0 cap_surround 0.68} [dict get $sizes C2]]]
+# The landing's TopMetal1 below is drawn to meet C1's plate as cap_surround shrinks it
 set c1_box [place cap_cmim C1 0.36 12.1 [dict merge {doports 0 cap_surround 0.36} [dict get $sizes C1]]]
 via4 7.9 19.3
 rect metal4 7.7 19.0 [expr {[dict get $line_x VSS] + 0.15}] 19.6
 
-# Top plates on TopMetal1 out to a Metal5 island beside the plates, then down to metal3
+# Top plate on TopMetal1 out to a Metal5 island beside the plate, then down to metal3
 proc landing {x y} {
     square metal5 $x $y 0.31
     square via5 $x $y 0.31
     via4 $x $y
     via3 $x $y
 }
-rect metal6 2.2 9.78 [expr {[lindex $c2_land 0] + 0.63}] 11.42
-landing {*}$c2_land
-wire metal4 0.3 {*}$c2_land [lindex $c2_land 0] $rst_n_y
-via3 [lindex $c2_land 0] $rst_n_y
 set c1_land [list 7.98 11.5]
 rect metal6 7.16 [expr {[lindex $c1_land 1] - 0.63}] 8.80 14.0
 # The deck reads a narrow overlap with the plate's TopMetal1 as a narrow shape

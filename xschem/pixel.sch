@@ -21,14 +21,13 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 80 -170 0 0 {name=MN1 l=1u w=0.5u ng=1 m=1 model=
 C {sg13g2_pr/sg13_hv_pmos.sym} 680 -480 0 0 {name=MP3A l=8u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 680 -170 0 0 {name=MN3 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1180 -170 0 0 {name=MNR l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1180 -480 0 0 {name=MPR l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1180 -480 0 0 {name=MPR l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} -240 -480 0 1 {name=MRS l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2380 0 0 0 {name=MSF l=0.75u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2380 -140 2 1 {name=MSEL l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1980 -480 0 0 {name=MOP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1980 -170 0 0 {name=MON l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -260 -20 0 0 {name=C1 model=cap_cmim w=6.7u l=6.7u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1400 -280 0 0 {name=C2 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 680 -360 0 0 {name=MP3B l=8u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {reset switch, narrow for low drain
 leakage, gate idles at VDD} -560 -560 0 0 0.2 0.2 {}
@@ -109,21 +108,16 @@ N 700 -170 760 -170 {}
 C {lab_pin.sym} 760 -170 0 1 {name=l14 sig_type=std_logic lab=VSS}
 N 700 -250 760 -250 {}
 C {lab_pin.sym} 760 -250 0 1 {name=l15 sig_type=std_logic lab=B}
-T {pull-up: 1:1 copy of the VRP leg,
-100 nA sets the release} 1320 -560 0 0 0.2 0.2 {}
-T {reset pull-down, minimum width
-because its gate loads A, still
-beats the 100 nA pull-up} 1320 -170 0 0 0.2 0.2 {}
-T {13 fF on RST_N: with the 100 nA
-pull-up it holds the reset switch
-on long enough to finish the reset} 1530 -300 0 0 0.2 0.2 {}
+T {timer pull-up: 4x the VRP leg,
+with DLY's load it sets the hold} 1240 -620 0 0 0.2 0.2 {}
+T {timer pull-down into B, minimum
+width because its gate loads A;
+conducts only once B has fallen} 1240 -100 0 0 0.2 0.2 {}
 N 1200 -510 1200 -640 {}
 N 1200 -450 1200 -330 {}
 N 1200 -330 1200 -200 {}
-N 1200 -140 1200 120 {}
-N 1200 -330 1400 -330 {}
-N 1400 -330 1400 -310 {}
-N 1400 -250 1400 120 {}
+N 1200 -140 1260 -140 {}
+C {lab_pin.sym} 1260 -140 0 1 {name=l32 sig_type=std_logic lab=B}
 N 1160 -480 1120 -480 {}
 C {lab_pin.sym} 1120 -480 0 0 {name=l16 sig_type=std_logic lab=VRP}
 N 1160 -170 1120 -170 {}
@@ -133,7 +127,56 @@ C {lab_pin.sym} 1260 -480 0 1 {name=l18 sig_type=std_logic lab=VDD}
 N 1200 -170 1260 -170 {}
 C {lab_pin.sym} 1260 -170 0 1 {name=l19 sig_type=std_logic lab=VSS}
 N 1200 -380 1260 -380 {}
-C {lab_pin.sym} 1260 -380 0 1 {name=l20 sig_type=std_logic lab=RST_N}
+C {lab_pin.sym} 1260 -380 0 1 {name=l20 sig_type=std_logic lab=DLY}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1480 -480 0 0 {name=MPI l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1500 -510 1500 -640 {}
+N 1200 -640 1500 -640 {}
+N 1500 -480 1540 -480 {}
+C {lab_pin.sym} 1540 -480 0 1 {name=l33 sig_type=std_logic lab=VDD}
+N 1460 -480 1420 -480 {}
+C {lab_pin.sym} 1420 -480 0 0 {name=l34 sig_type=std_logic lab=DLY}
+N 1500 -450 1500 -200 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 -170 0 0 {name=MNI l=0.45u w=0.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1500 -140 1500 120 {}
+N 1500 -170 1540 -170 {}
+C {lab_pin.sym} 1540 -170 0 1 {name=l35 sig_type=std_logic lab=VSS}
+N 1460 -170 1420 -170 {}
+C {lab_pin.sym} 1420 -170 0 0 {name=l36 sig_type=std_logic lab=DLY}
+N 1500 -330 1560 -330 {}
+C {lab_pin.sym} 1560 -330 0 1 {name=l37 sig_type=std_logic lab=RSTG}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1780 -480 0 0 {name=MPG l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1800 -510 1800 -640 {}
+N 1500 -640 1800 -640 {}
+N 1800 -480 1840 -480 {}
+C {lab_pin.sym} 1840 -480 0 1 {name=l38 sig_type=std_logic lab=VDD}
+N 1760 -480 1720 -480 {}
+C {lab_pin.sym} 1720 -480 0 0 {name=l39 sig_type=std_logic lab=RSTG}
+N 1800 -450 1800 -200 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 -170 0 0 {name=MNG l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1800 -140 1800 120 {}
+N 1800 -170 1840 -170 {}
+C {lab_pin.sym} 1840 -170 0 1 {name=l40 sig_type=std_logic lab=VSS}
+N 1760 -170 1720 -170 {}
+C {lab_pin.sym} 1720 -170 0 0 {name=l41 sig_type=std_logic lab=RSTG}
+N 1800 -330 1860 -330 {}
+C {lab_pin.sym} 1860 -330 0 1 {name=l42 sig_type=std_logic lab=RST_N}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1640 -40 0 0 {name=MCF l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1660 -70 1700 -70 {}
+N 1660 -10 1700 -10 {}
+N 1700 -70 1700 -10 {}
+C {lab_pin.sym} 1700 -40 0 1 {name=l43 sig_type=std_logic lab=RST_N}
+N 1660 -40 1680 -40 {}
+C {lab_pin.sym} 1680 -40 0 1 {name=l44 sig_type=std_logic lab=VDD}
+N 1620 -40 1580 -40 {}
+C {lab_pin.sym} 1580 -40 0 0 {name=l45 sig_type=std_logic lab=DLY}
+T {reset gate driver: DLY to RSTG to
+RST_N, so the switch sees 0 V through
+the hold and a sharp edge at the release} 1400 -760 0 0 0.2 0.2 {}
+T {weak pull-up: low threshold
+and little crowbar} 1360 -560 0 0 0.2 0.2 {}
+T {RST_N's edges kicked back
+into DLY, so a short A still
+sets the whole hold} 1560 40 0 0 0.2 0.2 {}
 T {reset output on VDDD: off while
 B idles at VSTI, above VDDD} 2120 -560 0 0 0.2 0.2 {}
 T {minimum size, a light load on B} 2120 -170 0 0 0.2 0.2 {}
@@ -181,8 +224,7 @@ N -640 120 -260 120 {}
 N -260 120 100 120 {}
 N 100 120 700 120 {}
 N 700 120 1200 120 {}
-N 1200 120 1400 120 {}
-N 1400 120 2000 120 {}
+N 1200 120 2000 120 {}
 N 2000 120 2400 120 {}
 C {lab_pin.sym} -560 -200 0 1 {name=l28 sig_type=std_logic lab=VRP}
 N -640 -200 -560 -200 {}
