@@ -50,7 +50,8 @@ Pins
    * - PD0 to PD15
      - analog
      - 0.45 V to VSTI
-     - integrating node of each pixel, for a photodiode from PD to VSS
+     - integrating node of each pixel, for a photodiode from PD to VSS (figures are for the
+       kit's ddnwpsub diode of 8 um by 8 um, see Operating conditions)
    * - SEL0 to SEL15
      - input
      - VDDD logic
@@ -179,8 +180,17 @@ Operating conditions
      -
      - MHz
 
-At VDD 3.6 V the gates see 0.3 V more than the kit's 3.3 V rating for sg13_hv devices. Stress is
-not simulated. The corners pair process with supply and temperature as follows.
+Pixel figures are for the kit's ddnwpsub diode of 8 um by 8 um from PD to VSS beside the
+photocurrent. A photodiode of another capacitance moves the period at a given light, and with it
+the beat against the reads (read-resonance in the open items). With a plain 15 fF capacitor in its
+place the read spread at fast was 11,089 e- against 3,909 e- with the diode (hand runs of
+``benches/pixel_read.py`` at sixteen read phases 4 us apart, on the pixel before its reset gate was
+rebuilt), which takes the effective SNR at fast below its 64 dB row.
+
+At VDD 3.6 V a device that is off between VDD and VSS sees 0.3 V more than the kit's 3.3 V rating
+for sg13_hv devices, and switching edges in the pixel and the level shifters take some devices
+beyond that. Stress is not simulated. The corners pair process with supply and temperature as
+follows.
 
 .. list-table::
    :header-rows: 1
@@ -303,14 +313,15 @@ beyond the specification.
      - at most 50 us
      - ``bias_startup``, every corner, 0 and 70 C
      - extracted reference and load
-   * - Column settling to 2 mV from row select, slow
+   * - Column settling from row select to 2 mV of the value held at the end of the slot, slow
      - 1.03 us (0 C)
      -
      - 1.15 us (70 C)
      - at most 2 us
      - ``readout``, slow, 0 and 70 C
      - extracted pixel
-   * - Column settling to 2 mV from row select, typical
+   * - Column settling from row select to 2 mV of the value held at the end of the slot,
+       typical
      -
      - 2.50 us (see below)
      -

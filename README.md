@@ -33,6 +33,11 @@ Figures marked model come from the real-number pixel model (`model/pixel_model.s
 `doc/model.rst`), which the `model` bench fits at each corner to its own transistor runs of the
 extracted pixel. Limits are the specification's, and project rows are marked.
 
+Pixel figures are for the kit's ddnwpsub diode of 8 um by 8 um from PD to VSS beside the
+photocurrent. A photodiode of another capacitance moves the period at a given light, and with it
+the beat against the reads (read-resonance). With a plain 15 fF capacitor in its place the effective
+SNR at fast fails its 64 dB row (`doc/datasheet.rst`, Operating conditions).
+
 | Figure | Value | Limit | Netlist | Bench and corners |
 |---|---|---|---|---|
 | Pixels that self-reset cleanly, short run | 16 of 16 | 16 | extracted pixel | `column`, typical, slow and fast |
@@ -61,7 +66,7 @@ extracted pixel. Limits are the specification's, and project rows are marked.
 | Column load current | 0.81 to 1.24 uA | 0.65 to 1.35 uA | extracted reference and load | `bias`, every corner, 0 and 70 C |
 | Column load current, 20 mismatch samples | 0.95 to 1.00 uA, sigma 0.014 uA | 0.65 to 1.35 uA (project row) | extracted reference and load | `bias`, typical |
 | Reference start-up from zero current: the latest of the load current, VLIM and VRP, with VDD and VSTI ramped together, VDD first and VSTI first | 8.5 to 18.0 us | at most 50 us | extracted reference and load | `bias_startup`, every corner, 0 and 70 C |
-| Column settling to 2 mV from row select | 1.03 us at 0 C, 1.15 us at 70 C | at most 2 us | extracted column | `readout`, slow |
+| Column settling from row select to 2 mV of the value held at the end of the slot | 1.03 us at 0 C, 1.15 us at 70 C | at most 2 us | extracted column | `readout`, slow |
 | Read settling through the placed stack, to 2 mV of the value at the hold edge | 1.27 us at 0 C, 1.39 us at 70 C | at most 2 us (project row) | extracted stack | `stack_read`, slow, hand run of `signoff run signoff/column_stack.toml` (open item stack-hold-shift) |
 | Follower phase margin into 2 pF | 88.5 degrees or more | at least 60 degrees | extracted follower and reference | `ota_loop`, every corner, 0 and 70 C |
 | Swing mismatch, 20 samples | sigma 12.47 mV | at most 15 mV (stretch) | extracted pixel | `pixel_swing`, typical |
