@@ -60,7 +60,7 @@ STEP_ASIDE = 10  # niceness of the runs other than the long one
 # step that jumps across a trip is cut down to nothing and the run stops.
 LONG_STEP = 5e-6  # s
 BRIGHT_PACE = 160e-9  # s between pacing corners around a bright pixel's reset; steps stay below 0.4 of it
-DIM_PACE = 400e-9  # s, the same for pixels at or below DIM_LIGHT
+DIM_PACE = 800e-9  # s, the same for pixels at or below DIM_LIGHT
 DIM_LIGHT = 200e-12  # A
 # Shares of the time to a predicted reset by which its window opens early and closes late. On the
 # redrawn pixel at typical the first resets came up to 1.85% early (row 0) and the later ones up to
@@ -295,6 +295,11 @@ def long_schedule(calibration):
                 break
             plan.pace(reset - early, reset + PACE_TRAIL + PACE_LATE * reset, spacing)
             reset += period[row]
+
+    # The sequencer's clock starts half a period before the frame. A long step that lands on its
+    # first edges can leave the co-simulated sequencer without a frame (seen once the calibration
+    # moved the frame by 2 us), so the clock's start is met with short steps.
+    plan.pace(frame - CLOCK - PACE_LEAD, frame + CLOCK, BRIGHT_PACE)
     return plan
 
 

@@ -41,14 +41,16 @@ ical pdc 0 pwl(0 0 10n {light_cal})
 .ic v(pdc)={vsti}
 
 * pixel at 10 nA, whose period beside the 2 nA pixel's separates the charge of a period from its
-* fixed time, for the long run's prediction of each row's resets
+* fixed time, for the long run's prediction of each row's resets. Its light goes off after four
+* resets, which are all that is taken from it, because each further reset costs the run some
+* 450 time steps.
 .param light_bright=10n
 xbright vdd vsti vddd 0 pdb col rsel vlim vrp rst_bright 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pixel
 * reset output: its wire to the column's edge and one standard-cell input
 xwbright rst_bright 0 cparasitic c=50f
 xcellbright seen_bright rst_bright vddd 0 sg13g2_inv_1
 xdbright pdb 0 ddnwpsub l=8u w=8u
-ibright pdb 0 pwl(0 0 10n {light_bright})
+ibright pdb 0 pwl(0 0 10n {light_bright} 60u {light_bright} 60.1u 0)
 .ic v(pdb)={vsti}
 
 * pixel at 10 pA started 3 mV above the swept threshold and read once, as a column row is,

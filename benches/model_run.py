@@ -92,16 +92,22 @@ def simulate(corner):
     middle = 0.5 * (corner["vsti"] + 0.55)
     decks = {
         "model_fit": spice.deck_body(ROOT / "benches/model_fit.sp"),
-        "model_period_100p": period_deck("100p", "3.1m", "0.1u"),
         "model_read": spice.deck_body(ROOT / "benches/model_read.sp"),
-        "model_period_1n": period_deck("1n", "360u", "20n"),
         "model_trip_noise": trip_noise_deck(),
         "model_read_noise": read_noise_deck(middle),
     }
-    run = lambda name, body: spice.ngspice(corner["folder"], name, body)
+    # The reset's release is a sharp edge, and a long step that meets it can stop ngspice, so a
+    # period run that stops is made again with shorter steps.
+    periods = {"model_period_100p": ("100p", "3.1m", ("0.1u", "20n")), "model_period_1n": ("1n", "360u", ("20n", "10n"))}
+
+    def run(name, body):
+        if name in periods:
+            light, stop, steps = periods[name]
+            return spice.ngspice_steps(corner["folder"], name, lambda step: period_deck(light, stop, step), steps)[0]
+        return spice.ngspice(corner["folder"], name, body)
     with ThreadPoolExecutor(WORKERS) as pool:
         # The read that covers a trip is placed from the unread run's own trips, so that run goes first.
-        futures = {name: pool.submit(run, name, decks[name]) for name in
+        futures = {name: pool.submit(run, name, decks.get(name)) for name in
                    ("model_period_1n", "model_fit", "model_period_100p", "model_read", "model_trip_noise", "model_read_noise")}
         futures["model_period_1n"].result()
         trips = reset_starts(waves.load(corner["folder"] / "model_period_1n.raw"), corner["vdd"])

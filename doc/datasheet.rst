@@ -243,50 +243,50 @@ beyond the specification.
      - Bench and condition
      - Netlist
    * - Charge per reset at 1 nA, VSTI 1.5 V
-     - 547,000 e-
-     - 559,900 e- (0 C), 591,300 e- (70 C)
-     - 607,200 e-
+     - 538,700 e-
+     - 552,100 e- (0 C), 584,000 e- (70 C)
+     - 600,400 e-
      - at least 250,000 e-
      - ``pixel_1n``, every corner, 0 and 70 C
      - extracted pixel
    * - Reset period at 1 nA
      -
-     - 105.7 us
+     - 104.5 us
      -
      -
      - ``pixel_1n`` and ``column_long``, typical
      - extracted pixel
    * - Reset period from 10 nA to 10 pA
-     - 11.4 us
+     - 10.5 us
      -
-     - 10.96 ms
+     - 10.37 ms
      -
      - ``column_long``, typical
      - extracted pixel
-   * - Reset dead time at 10 nA
-     - 101.0 ns (fast)
-     - 117.4 to 131.2 ns
-     - 184.7 ns (slow, 0 C, VSTI 1.5 V)
+   * - Reset dead time at 10 nA, the light lost per reset
+     - 106.8 ns (fast)
+     - 125.7 to 136.1 ns
+     - 183.4 ns (slow, 0 C, VSTI 1.5 V)
      - at most 200 ns
      - ``pixel_10n``, 0 and 70 C, VSTI 1.5 and 1.8 V
      - extracted pixel
    * - RST pulse width
-     - 0.77 us
-     - 0.92 us
-     - 1.21 us
+     - 0.75 us
+     - 0.89 us
+     - 1.14 us
      -
      - ``pixel_1n`` and ``pixel_10n``, every corner
      - extracted pixel
    * - Pixel power at 1 nA
      -
-     - 34.1 nW
-     - 83.8 nW (fast, 70 C, VSTI 1.8 V), 55.8 nW at 0 C
+     - 37.0 nW
+     - 88.0 nW (fast, 70 C, VSTI 1.8 V), 60.8 nW at 0 C
      - at most 40 nW (missed at fast, project row)
      - ``pixel_1n``
      - extracted pixel
    * - Column power
      -
-     - 29.9 uW
+     - 30.0 uW
      -
      - at most 40 uW
      - ``column``, typical
@@ -358,9 +358,9 @@ beyond the specification.
      - extracted follower and reference
    * - Read spread of the 20-reset total, eight read phases
      - 
-     - 2,506 e-
-     - 1,301 e- (slow), 4,981 e- (fast)
-     - at most 2,000 e- (project row, missed at typical and fast)
+     - 542 e-
+     - 314 e- (slow), 2,462 e- (fast)
+     - at most 2,000 e- (project row, missed at fast)
      - ``pixel_read``, every corner
      - extracted pixel
    * - Idle leakage into PD over its range
@@ -372,22 +372,22 @@ beyond the specification.
      - extracted pixel
    * - Swing mismatch, 20 samples
      -
-     - sigma 12.47 mV
+     - sigma 12.51 mV
      -
      - at most 15 mV (stretch)
      - ``pixel_swing``, typical
      - extracted pixel
    * - Effective SNR, 20 resets at 1 nA
-     - 66.88 dB (fast)
-     - 67.38 dB
-     - 68.25 dB (slow)
+     - 67.35 dB (fast)
+     - 67.92 dB
+     - 69.20 dB (slow)
      - at least 64 dB (66 dB stretch)
      - ``model``, every corner
      - model
    * - Model period at 1 nA against the transistors
      -
-     - 0.55%
-     - 0.71% (fast)
+     - 0.56%
+     - 0.73% (fast)
      - within 5%, 2% at slow and fast (project row)
      - ``model``, every corner
      - model against extracted pixel
@@ -438,69 +438,70 @@ reads at random phases leave on the total through the follower's source, on the 
      - Fast
    * - Charge of 20 resets
      - 10.8 Me-
-     - 13.12 Me-
-     - 11.52 Me-
-     - 14.78 Me-
+     - 12.97 Me-
+     - 11.35 Me-
+     - 14.65 Me-
    * - Shot noise of the total
      - 3,290 e-
-     - 3,629 e-
-     - 3,366 e-
-     - 3,863 e-
+     - 3,632 e-
+     - 3,376 e-
+     - 3,836 e-
    * - kTC at each reset
      - 660 e-
-     - 550 e-
-     - 543 e-
-     - 568 e-
+     - 549 e-
+     - 542 e-
+     - 567 e-
    * - White trip noise
      - 1,680 e-
-     - 3,507 e-
-     - 1,565 e-
-     - 4,929 e-
+     - 3,506 e-
+     - 1,562 e-
+     - 4,942 e-
    * - Trip noise below the frame rate
      - 2,250 e-
-     - 790 e-
-     - 743 e-
-     - 808 e-
+     - 786 e-
+     - 739 e-
+     - 805 e-
    * - Read noise, once (.noise estimate)
      - 300 e-
-     - 137 e-
-     - 137 e-
+     - 136 e-
+     - 136 e-
      - 141 e-
    * - Spread left by reads at random phases
      - 2,000 e-
-     - 2,139 e-
-     - 2,278 e-
-     - 163 e-
+     - 897 e-
+     - 479 e-
+     - 948 e-
    * - Total
      -
-     - 5,608 e-
-     - 4,452 e-
-     - 6,696 e-
+     - 5,212 e-
+     - 3,935 e-
+     - 6,287 e-
    * - Effective SNR (limit 64 dB)
      - 67.8 dB
-     - 67.38 dB
-     - 68.25 dB
-     - 66.88 dB
+     - 67.92 dB
+     - 69.20 dB
+     - 67.35 dB
    * - SNR with the white trip part alone
      -
-     - 67.47 dB
-     - 68.38 dB
-     - 66.94 dB
+     - 68.02 dB
+     - 69.36 dB
+     - 67.42 dB
 
-The plan's white trip noise was 0.5 mV rms a reset, and the trigger gives 0.62 to 1.86 mV
+The plan's white trip noise was 0.5 mV rms a reset, and the trigger gives 0.53 to 1.92 mV
 (``trip_noise`` and ``model``, extracted pixel), so it is the largest term after shot noise at
-typical and fast. The part below the frame rate is 0.045 mV against a plan of 0.15 mV. The model's
-read spread is below the transistors' at every corner (1,115, 1,312 and 268 e- against 2,506,
-1,301 and 4,981 e-; ``model-read-spread`` in the open items). With ``pixel_read``'s figure in place
-of the model's read line the SNR is still above 64 dB at every corner: 67.2 dB at typical, 69.1 dB
-at slow and 65.0 dB at fast.
+typical and fast. The part below the frame rate is 0.053 to 0.067 mV against a plan of 0.15 mV.
+The model's read spread is above the transistors' at typical and slow and below it at fast (705,
+790 and 1,221 e- against 542, 314 and 2,462 e-; ``model-read-spread`` in the open items). With
+``pixel_read``'s figure in place of the model's read line the SNR is still above 64 dB at every
+corner: 68.0 dB at typical, 69.2 dB at slow and 66.8 dB at fast.
 
 The reads cost most where a reset falls at the start of a read, and how often that happens depends
-on how the period beats against the 64 us of the reads. Near a light whose period is 5/3 of it the
-resets keep landing there: over 0.950 to 1.050 nA the model's SNR at typical falls to 63.89 dB at
-0.984 nA, below the 64 dB of the row at 1 nA, and its lowest points are 66.10 dB at fast and 66.38 dB at slow (hand runs of ``benches/model_sweep.py`` on the fitted
-parameters; ``read-resonance`` in the open items). The mean change of the total that reads leave is a gain error
-of -0.043% at typical, -0.25% at slow and +0.043% at fast (``pixel_read``). The swing spread over mismatch, sigma 12.47 mV on a swing of about 1.1 V
+on how the period beats against the 64 us of the reads. Over 0.950 to 1.050 nA, which holds the
+light whose period is 5/3 of the read period, the model's SNR stays at 67.79 dB or more at
+typical, 69.08 dB at slow and 66.93 dB at fast (hand runs of ``benches/model_sweep.py`` on the
+parameters fitted in the CI run named in the README, in 0.5% steps and at typical also in 0.1%
+steps from 0.970 to 0.990 nA), because the switch now lets go of PD at once after a reset. The mean change of the total that reads leave is a gain error
+of -0.010% at typical, -0.14% at slow and -0.011% at fast (``pixel_read``). The swing spread over mismatch, sigma 12.51 mV on a swing of about 1.1 V
 (``pixel_swing``, typical), is a fixed-pattern gain error of about 1.1% and is not part of the
 temporal noise, since there is no trim.
 
@@ -576,40 +577,33 @@ Known limitations and open items
    * - Item
      - State
    * - Pixel power, hot
-     - 55.8 nW at fast, 0 C and 83.8 nW at fast, 70 C, VSTI 1.8 V against the project row of
-       40 nW, on the redrawn pixel. It is out of reach through the limiter's bias: below about
+     - 60.8 nW at fast, 0 C and 88.0 nW at fast, 70 C, VSTI 1.8 V against the project row of
+       40 nW. It is out of reach through the limiter's bias: below about
        56 nW at fast, 70 C with any limiter current, and a lower current at fast raises the white
        trip noise and takes the SNR there below its stretch. It needs a change in the pixel
        (``doc/design_notes.rst``).
-   * - SNR near a beat with the reads
-     - 67.38 dB at 1 nA at typical, but 63.89 dB at 0.984 nA, where the period is near 5/3 of the
-       read period and a reset keeps meeting the start of a read (model). A reset at the start of
-       a read must cost less, which needs the follower's source held through a reset.
    * - Read spread
-     - 2,506 e- at typical, 1,301 e- at slow and 4,981 e- at fast (missed at typical and fast) against 2,000 e-. The follower's source must be held at a defined
-       level through every reset.
+     - 2,462 e- at fast against 2,000 e-, met at typical (542 e-) and slow (314 e-). The
+       follower's source must be held at a defined level through every reset.
    * - Trip noise
-     - 0.62 to 1.86 mV rms white against the plan's 0.5 mV. The effective SNR is still met.
+     - 0.53 to 1.92 mV rms white against the plan's 0.5 mV. The effective SNR is still met.
    * - Typical settling
      - the output's last 2 mV crossing is the hold edge at typical (2.50 us), where the row is not
        specified.
    * - RST edge
-     - RST falls in 275 to 344 ns on the redrawn pixel (``pixel_1n`` and ``pixel_10n``, hand runs),
-       slower than a standard-cell input should see, because the output inverter is driven from B.
-       It needs a restoring stage.
+     - RST falls in 280 to 347 ns (``pixel_1n``, every condition), slower than a standard-cell
+       input should see, because the output inverter is driven from B. It needs a restoring stage.
    * - Read kick
-     - PD rises 10 to 23 mV while its row is selected on the drawn pixel (``pixel_read``).
+     - PD rises 10.5 to 22.4 mV while its row is selected (``pixel_read``).
    * - Select kick at slow
      - a select edge pulls the column line to about 0.9 V, and a bright pixel tripping during its
        read can fire up to 0.8 us late.
    * - Guard cost
-     - a reset pulse still high at the select edge costs a slot, and with pulses of 0.73 to 1.25 us
+     - a reset pulse still high at the select edge costs a slot, and with pulses of 0.75 to 1.14 us
        a reset just after a hold edge can cost two.
    * - Model read spread
-     - the model's run of ``pixel_read``'s case gives 1,115 e- at typical, 1,312 e- at slow and
-       268 e- at fast against the transistors' 2,506 e-, 1,301 e- and 4,981 e-. A reset at the
-       start of a read costs about 1,600 e- on the model against about 4,200 e- on the
-       transistors, and the model's ramp after a covered trip is 16 to 23% less short.
+     - the model's run of ``pixel_read``'s case gives 705 e- at typical, 790 e- at slow and
+       1,221 e- at fast against the transistors' 542 e-, 314 e- and 2,462 e-.
    * - Sequencer bench
      - it runs the model with the typical parameter file and its noise off, and judges each kept
        read on its charge within 15,000 e-, because the model couples the read kick into PD.

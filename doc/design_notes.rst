@@ -1307,6 +1307,23 @@ Long run at its limit on a busy machine
     train clean, both resets of the 10 pA row and every row read correctly. The short run at typical
     took 16,828 steps against 20,353, with every read within 0.2 mV of the CI run of commit efff5d5.
 
+Long run over its limit with the timed reset gate
+    In the CI run of commit f467117 the long run did not finish within its 15 minutes. The
+    calibration deck's 10 nA pixel reset through the whole 100 us, at some 450 steps a reset,
+    though only its first four resets are used; its light now goes off at 60 us, and the
+    calibration took 40 s instead of 60 s. The frame then began 2 us earlier, a long step landed
+    on the sequencer clock's first edges and the hold strobe never fell (long run at typical, hand
+    run of ``signoff sim``), so the clock's start is now met with short steps, as a reset is. That
+    run passed with 42,281 accepted steps and 651.5 s of analysis. With the dim rows' resets paced
+    at 0.8 us instead of 0.4 us it took 38,702 steps and 566.9 s (hand run on a quiet machine),
+    with every train clean, both resets of the 10 pA row and every row read correctly.
+
+Model period run stopped at fast
+    In the same CI run the planted fault ``short_trigger_input`` gave no effective SNR at fast: the
+    ``model`` bench's 100 pA period run stopped with "timestep too small" at 1.35 ms on steps of up
+    to 0.1 us, at the release of a reset. A period run that stops is now made again with steps of
+    up to 20 ns (100 pA) or 10 ns (1 nA).
+
 Hold capacitor's planted slip out of the column's reach
     Once the column's benches simulated the drawn sample-and-hold, the planted fault
     ``hold_cap_decimal``, which widens the hold MIM tenfold in the schematic, no longer moved

@@ -96,24 +96,23 @@ def reset_train():
     trip = printed(log, "trip_mv") / 1e3
     dead = printed(log, "dead_time_ns")
 
-    # the same crossing and peak as the bench's own measurement
+    # the bench's crossing, and the light lost per reset counted on from it
     first = time[np.argmax(pd > 1.2)]
     after = np.nonzero((time > first) & (pd < trip))[0][0]
     cross = np.interp(trip, pd[after:after - 2:-1], time[after:after - 2:-1])
-    window = (time >= cross) & (time <= cross + 2e-6)
-    peak = time[window][np.argmax(pd[window])]
+    release = cross + dead * 1e-9
 
     figure, (top, zoom) = plt.subplots(1, 2, figsize=(7.5, 3), gridspec_kw={"width_ratios": [3, 2]})
     for axis in (top, zoom):
         axis.plot(time * 1e6, pd, label="PD")
         axis.plot(time * 1e6, rst, label="RST")
         axis.axhline(trip, color="grey", lw=0.7, ls="--")
-        axis.axvspan(cross * 1e6, peak * 1e6, color="tab:red", alpha=0.25, lw=0)
+        axis.axvspan(cross * 1e6, release * 1e6, color="tab:red", alpha=0.25, lw=0)
         axis.set_xlabel("time (us)")
     top.set_ylabel("V")
     top.legend(loc="upper right")
-    zoom.set_xlim(cross * 1e6 - 0.3, peak * 1e6 + 1.0)
-    zoom.annotate(f"dead time {dead:.0f} ns", (peak * 1e6, 0.9 * pd.max()), xytext=(8, 0), textcoords="offset points")
+    zoom.set_xlim(cross * 1e6 - 0.3, release * 1e6 + 1.0)
+    zoom.annotate(f"dead time {dead:.0f} ns", (release * 1e6, 0.9 * pd.max()), xytext=(8, 0), textcoords="offset points")
     figure.suptitle(f"Reset train at 10 nA, pixel_10n, {condition(folder)}, {netlist(folder, 'pixel')} pixel; "
                     f"static trip point dashed, dead time shaded", fontsize=8)
     figure.tight_layout()
