@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import pulses, reads, runlog, trains, waves  # noqa: E402
-from measure.spice import deck_body, ngspice  # noqa: E402
+from measure.spice import deck_body, ngspice, stopped  # noqa: E402
 from measure.waves import MeasurementError  # noqa: E402
 
 ROWS = 16
@@ -53,6 +53,9 @@ RESET_PULSE = (0.1e-6, 0.5e-6)  # s, RST_N low at the sequencer
 START_PULSE = (-0.3e-6, 0.2e-6)  # s from the frame's start, START high
 
 SHORT_STEP = 20e-9  # s, largest time step of the short and guard runs
+# A trip that starts as the hold strobe falls can stop a run at SHORT_STEP with "timestep too
+# small" (guard run at fast); such a run is made again with steps of up to SHORT_RETRY.
+SHORT_RETRY = 10e-9  # s
 STEP_ASIDE = 10  # niceness of the runs other than the long one
 
 # Long run: steps of up to LONG_STEP across the quiet spans and short steps around every predicted
@@ -462,17 +465,22 @@ def judge_pulses(run, resets_found, vddd):
 
 
 def run_column(folder, calibration, plan, body):
-    plan.write(folder, calibration)
-    try:
-        return ngspice(folder, "column", body)
-    except MeasurementError:
-        path = folder / "column.log"
-        log = path.read_text() if path.is_file() else ""
-        if "Accepted timepoints" in log:
-            cost = runlog.statistics(log)
-            print(f"ngspice stopped after {cost['accepted']:.0f} accepted time steps ({cost['rejected']:.0f} rejected) "
-                  f"in {cost['seconds']:.1f} s of analysis")
-        raise
+    steps = [plan.step] + ([SHORT_RETRY] if plan.step == SHORT_STEP else [])
+    for step in steps:
+        plan.step = step
+        plan.write(folder, calibration)
+        try:
+            return ngspice(folder, "column", body)
+        except MeasurementError as error:
+            path = folder / "column.log"
+            log = path.read_text() if path.is_file() else ""
+            if "Accepted timepoints" in log:
+                cost = runlog.statistics(log)
+                print(f"ngspice stopped after {cost['accepted']:.0f} accepted time steps ({cost['rejected']:.0f} rejected) "
+                      f"in {cost['seconds']:.1f} s of analysis")
+            if not stopped(error) or step == steps[-1]:
+                raise
+            print(f"ngspice stopped with steps of up to {step * 1e9:.0f} ns; running again with steps of up to {steps[-1] * 1e9:.0f} ns")
 
 
 def paced_share(plan, resets):

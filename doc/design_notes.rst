@@ -1324,6 +1324,15 @@ Model period run stopped at fast
     to 0.1 us, at the release of a reset. A period run that stops is now made again with steps of
     up to 20 ns (100 pA) or 10 ns (1 nA).
 
+Guard run stopped at a hold edge
+    In the CI run of commit 0209b4e the guard run at fast stopped with "timestep too small" at
+    96.77 us on steps of up to 20 ns, as the 39.8 pA pixel began its trip 50 ns after a hold
+    edge. The calibration had moved the run's aims by about 1 ns against the run of commit
+    f467117, which passed. A short or guard run that stops is now made again with steps of up to
+    10 ns; the guard run at fast then passed with 26,418 accepted steps and 455.0 s of analysis,
+    after 18,034 steps and 305.4 s of the stopped run, with no wrong kept read and 7 repeats (hand
+    run of ``signoff sim``).
+
 Hold capacitor's planted slip out of the column's reach
     Once the column's benches simulated the drawn sample-and-hold, the planted fault
     ``hold_cap_decimal``, which widens the hold MIM tenfold in the schematic, no longer moved
