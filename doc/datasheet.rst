@@ -182,8 +182,8 @@ Operating conditions
 
 Pixel figures are for the kit's ddnwpsub diode of 8 um by 8 um from PD to VSS beside the
 photocurrent. A photodiode of another capacitance moves the period at a given light, and with it
-the beat against the reads (read-resonance in the open items). With a plain 15 fF capacitor in its
-place the read spread at fast was 11,089 e- against 3,909 e- with the diode (hand runs of
+the beat against the reads (Noise, the sweep from 0.950 to 1.050 nA). With a plain 15 fF capacitor
+in its place the read spread at fast was 11,089 e- against 3,909 e- with the diode (hand runs of
 ``benches/pixel_read.py`` at sixteen read phases 4 us apart, on the pixel before its reset gate was
 rebuilt), which takes the effective SNR at fast below its 64 dB row.
 
@@ -499,7 +499,7 @@ The reads cost most where a reset falls at the start of a read, and how often th
 on how the period beats against the 64 us of the reads. Over 0.950 to 1.050 nA, which holds the
 light whose period is 5/3 of the read period, the model's SNR stays at 67.79 dB or more at
 typical, 69.08 dB at slow and 66.93 dB at fast (hand runs of ``benches/model_sweep.py`` on the
-parameters fitted in the CI run named in the README, in 0.5% steps and at typical also in 0.1%
+parameters fitted in the CI run of commit f467117, in 0.5% steps and at typical also in 0.1%
 steps from 0.970 to 0.990 nA), because the switch now lets go of PD at once after a reset. The mean change of the total that reads leave is a gain error
 of -0.010% at typical, -0.14% at slow and -0.011% at fast (``pixel_read``). The swing spread over mismatch, sigma 12.51 mV on a swing of about 1.1 V
 (``pixel_swing``, typical), is a fixed-pattern gain error of about 1.1% and is not part of the

@@ -321,7 +321,7 @@ Reset held on after the trip
     from the same level (within 15 mV at 5 and 10 nA), and the rising edge lifts DLY past the
     first inverter at once. MNR conducts only once B has fallen, so the reset still waits for
     the trigger. On the redrawn pixel the dead time is 106.8 to 183.4 ns (``pixel_10n``, every
-    condition, hand runs of ``signoff sim``, extracted), 10.2 to 16.3 ns of it after the trip.
+    condition, hand runs of ``signoff sim``, extracted), 10.2 to 16.2 ns of it after the trip.
 
 The planted narrow reset switch no longer moves the dead time
     ``narrow_reset_switch`` halves MRS's width. With RST_N held at 0 V through the whole hold,
@@ -1236,8 +1236,10 @@ Model's period on a beat with the reads
     transistors' period is 5/3 of the read period, gives a read spread of 5,305 e- (typical, hand
     run), and the model near its own 5/3 light gives 3,116 to 5,149 e-. ``benches/model_sweep.py``
     takes the model's SNR over 0.950 to 1.050 nA, and it falls to 64.07 dB at 0.984 nA at typical;
-    this stays open (read-resonance). On the parameters fitted after the VLIM leg was redrawn
-    (CI run of commit d52451e) the same sweep gives 63.89 dB there.
+    on the parameters fitted after the VLIM leg was redrawn (CI run of commit d52451e) the same
+    sweep gave 63.89 dB there. With the timed reset gate its lowest is 67.79 dB at typical,
+    69.08 dB at slow and 66.93 dB at fast (hand runs on the parameters fitted in the CI run of
+    commit f467117).
 
 Read bench ran on past its last reset
     ``pixel_read`` ran 3.2 ms, while 21 resets at 1 nA on the redrawn pixel end at 2.41 ms at fast,

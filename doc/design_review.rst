@@ -162,9 +162,9 @@ specification. Each fix went into the plan, and no limit was eased.
        (``read_spread_e``) and a read that covers a trip on both, and carries the spread that
        reads at random phases leave into its noise budget. The model's spread is still below the
        transistors', which ``signoff/pending`` records. ``benches/pixel_read.py 0.9905e-9``,
-       where the period is 5/3 of the read period, gives 5,305 e- (hand run), and
-       ``benches/model_sweep.py`` shows that beat in the model's SNR across 0.950 to 1.050 nA
-       (read-resonance).
+       where the period is 5/3 of the read period, gave 5,305 e- before the reset gate was timed
+       (hand run), and ``benches/model_sweep.py`` takes that beat in the model's SNR across 0.950
+       to 1.050 nA (lowest 66.93 dB, at fast, with the timed reset gate).
    * - 14
      - Slow, 0 C, VDD 3.6 V, VDDD 1.08 V, VSTI 1.5 V, 10 nA: the RST inverter turns on after the
        reset switch, and the switch opens some 10 ns after the digital hold edge. A reset 4 ns
@@ -324,4 +324,4 @@ All from schematic netlists, in the CI run's ``signoff run`` and ``make review``
   typical fell to 63.79 dB on the redrawn pixel while the model's reset level carried the light
   that the switch supplies after a trip, which put its period on 5/3 of the read period; with
   that hold in the model it is 67.54, 68.29 and 67.07 dB at typical, slow and fast (CI run of
-  the redrawn VLIM leg), and the dip near 5/3 is open as read-resonance.
+  the redrawn VLIM leg), and the dip near 5/3 stayed below 64 dB until the reset gate was timed.

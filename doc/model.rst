@@ -212,13 +212,9 @@ takes about a minute and a half on three cores on a quiet machine.
 Figures
 -------
 
-The figures below are from the CI run of commit 10ec282 in a fresh clone, on the extracted pixel,
-bias core, column load, sample-and-hold, follower and level shifters. The model's seeds are
-fixed, and runs of the same design give the same figures. Against the CI run of commit efff5d5,
-whose sample-and-hold, follower and level shifters were simulated from their schematics, the
-fitted parameters moved a little and with them every noise run's draws: the SNR moved by -0.19
-to -0.04 dB, and the transistors' read spread at typical rose from 1,575 e- to 2,506 e-, as it
-had fallen from 2,546 e- to 1,575 e- with the redrawn VLIM leg before.
+The figures below are from the CI run of commit 20d39c4 in a fresh clone, on the extracted pixel
+with the timed reset gate, bias core, column load, sample-and-hold, follower and level shifters.
+The model's seeds are fixed, and runs of the same design give the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -228,100 +224,96 @@ had fallen from 2,546 e- to 1,575 e- with the redrawn VLIM leg before.
      - Slow
      - Fast
    * - ``period_error_pct`` at 1 nA, predicted (limit 5, project row 2 at slow and fast)
-     - 0.55
-     - 0.24
-     - 0.71
+     - 0.56
+     - 0.27
+     - 0.73
    * - ``period_error_10n_pct`` and ``period_error_100p_pct``, fitted runs
-     - 0.35, 0.46
-     - 0.00, 0.13
-     - 0.46, 0.65
+     - 0.35, 0.47
+     - 0.00, 0.14
+     - 0.47, 0.66
    * - charge of 20 resets (e-)
-     - 13,117,000
-     - 11,515,000
-     - 14,781,000
+     - 12,973,000
+     - 11,351,000
+     - 14,650,000
    * - shot noise (e-)
-     - 3,629
-     - 3,366
-     - 3,863
+     - 3,632
+     - 3,376
+     - 3,836
    * - kTC (e-)
-     - 550
-     - 543
-     - 568
+     - 549
+     - 542
+     - 567
    * - white trip noise (e-)
-     - 3,507
-     - 1,565
-     - 4,929
+     - 3,506
+     - 1,562
+     - 4,942
    * - 1/f trip noise (e-)
-     - 790
-     - 743
-     - 808
+     - 786
+     - 739
+     - 805
    * - read noise, .noise estimate (e-)
-     - 137
-     - 137
+     - 136
+     - 136
      - 141
    * - spread left by reads at random phases (e-)
-     - 2,139
-     - 2,278
-     - 163
+     - 897
+     - 479
+     - 948
    * - total noise (e-)
-     - 5,608
-     - 4,452
-     - 6,696
+     - 5,212
+     - 3,935
+     - 6,287
    * - ``snr_db`` (limit 64, stretch 66)
-     - 67.38
-     - 68.25
-     - 66.88
+     - 67.92
+     - 69.20
+     - 67.35
    * - ``snr_white_db``
-     - 67.47
-     - 68.38
-     - 66.94
+     - 68.02
+     - 69.36
+     - 67.42
    * - ``light_hold`` and ``reset_hold`` (us)
-     - 0.21, 0.35
-     - 0.18, 0.52
-     - 0.20, 0.31
+     - 0.020, 0.016
+     - 0.012, 0.012
+     - 0.028, 0.014
    * - covered trip delayed, model / transistors (us)
-     - 0.35 / 0.20
-     - 0.31 / 0.77
-     - 0.44 / 0.19
+     - 0.36 / 0.22
+     - 0.33 / 0.78
+     - 0.46 / 0.21
    * - ramp after the covered trip, model / transistors (us)
-     - -0.69 / -0.82
-     - -0.64 / -0.83
-     - -0.85 / -1.04
+     - -0.35 / -0.29
+     - -0.31 / -0.39
+     - -0.45 / -0.38
    * - ``read_spread_e``, model
-     - 1,115
-     - 1,312
-     - 268
+     - 705
+     - 790
+     - 1,221
    * - ``pixel_read.read_spread_e``, transistors
-     - 2,506
-     - 1,301
-     - 4,981
+     - 542
+     - 314
+     - 2,462
    * - ``read_gain_pct``, model
-     - -0.007
-     - -0.011
-     - -0.016
+     - 0.004
+     - 0.008
+     - 0.006
 
-The white trip noise is the largest term after shot noise at typical and fast, where
-``trip_noise`` gives 1.27 mV and 1.86 mV against the plan's 0.5 mV. The SNR meets its limit and its
-stretch at every corner, and the 1/f part costs about 0.1 dB. The noise runs carry a statistical
-uncertainty of about 1.2% on each spread, or 0.1 dB on the SNR.
+The white trip noise is the largest term after shot noise at typical and fast, where the model
+bench's .noise estimate (``trip_white``) is 1.27 mV and 1.92 mV against the plan's 0.5 mV. The SNR
+meets its limit and its stretch at every corner, and the 1/f part costs about 0.1 dB. The noise
+runs carry a statistical uncertainty of about 1.2% on each spread, or 0.1 dB on the SNR.
 
 The reads cost the SNR most through the resets that fall at the start of a read. There the column
-lifts SRC by about 1 V while the reset switch still holds PD, so PD misses that kick and pays back
-the relaxation that follows, and a later ramp is short. The model follows this through
-``reset_hold``, and on the covered trip its ramp after the trip is 16 to 23% less short than the
-transistors'. At 1 nA such a reset costs about 1,600 e- net on the model and about 4,200 e- on the
-transistors (``pixel_read``'s case at typical), so the model's read spread is below the
-transistors' at typical and fast (model-read-spread in ``signoff/pending``). With the transistors'
-read spread in place of the model's read phase line, the SNR would be 67.2 dB at typical, 69.1 dB at
-slow and 65.0 dB at fast.
+lifts SRC by about 1 V while the reset switch holds PD, so PD misses that kick and pays back the
+relaxation that follows, and a later ramp is short. The model follows this through ``reset_hold``.
+With the timed reset gate the fit has the switch supply the light for 12 to 28 ns after the trip
+(``light_hold``), and the model's read spread is above the transistors' at typical and slow and
+below it at fast (model-read-spread in ``signoff/pending``). With the transistors' read spread in
+place of the model's read phase line, the SNR would be 68.0 dB at typical, 69.2 dB at slow and
+66.8 dB at fast.
 
 How often a reset meets the start of a read depends on how the period beats against the 64 us of
-the reads. Where the period is 5/3 of it the resets keep landing there: ``pixel_read``'s deck at
-0.9905 nA, the transistors' 5/3 light, gives a read spread of 5,305 e- (typical, hand run of
-``benches/pixel_read.py 0.9905e-9``), and the
-model near its own 5/3 light gives 3,116 to 5,149 e-. A sweep of the model's SNR over 0.950 to
-1.050 nA in 0.5% steps, with 0.1% steps at 0.981 to 0.988 nA (near 5/3) and at 1.021 to 1.029 nA
-(near 8/5), gives at typical 63.89 dB at 0.984 nA, 64.38 dB at 0.983 nA and 65.88 to 69.50 dB at the
-other lights, and its lowest points are 66.10 dB at fast (0.995 nA) and 66.38 dB at slow (0.955 nA)
-(hand runs of ``benches/model_sweep.py`` on the parameter files above). The row at 1 nA is met; the
-dip is open (read-resonance).
+the reads, and where the period is 5/3 of it the resets keep landing there. A sweep of the model's
+SNR over 0.950 to 1.050 nA in 0.5% steps, and at typical also in 0.1% steps from 0.970 to
+0.990 nA, gives at least 67.79 dB at typical (0.975 nA), 69.08 dB at slow and 66.93 dB at fast
+(hand runs of ``benches/model_sweep.py`` on the parameters fitted in the CI run of commit
+f467117). While the reset switch went on supplying the light for about 0.2 us after each trip,
+the same sweep fell to 63.89 dB at 0.984 nA at typical (``doc/design_notes.rst``).
