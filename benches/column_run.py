@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import pulses, reads, runlog, trains, waves  # noqa: E402
-from measure.spice import deck_body, ngspice, stopped  # noqa: E402
+from measure.spice import deck_body, ngspice, ngspice_steps  # noqa: E402
 from measure.waves import MeasurementError  # noqa: E402
 
 ROWS = 16
@@ -464,23 +464,30 @@ def judge_pulses(run, resets_found, vddd):
         raise MeasurementError("; ".join(trouble[:4]) + (f" and {len(trouble) - 4} more" if len(trouble) > 4 else ""))
 
 
+def stopped_cost(folder):
+    """Print the accepted steps and analysis time of a column run that ngspice did not finish."""
+    path = folder / "column.log"
+    log = path.read_text() if path.is_file() else ""
+    if "Accepted timepoints" in log:
+        cost = runlog.statistics(log)
+        print(f"ngspice stopped after {cost['accepted']:.0f} accepted time steps ({cost['rejected']:.0f} rejected) "
+              f"in {cost['seconds']:.1f} s of analysis")
+
+
 def run_column(folder, calibration, plan, body):
-    steps = [plan.step] + ([SHORT_RETRY] if plan.step == SHORT_STEP else [])
-    for step in steps:
+    def deck(step):
+        if step != plan.step:
+            stopped_cost(folder)  # of the run at the step before, which stopped
         plan.step = step
         plan.write(folder, calibration)
-        try:
-            return ngspice(folder, "column", body)
-        except MeasurementError as error:
-            path = folder / "column.log"
-            log = path.read_text() if path.is_file() else ""
-            if "Accepted timepoints" in log:
-                cost = runlog.statistics(log)
-                print(f"ngspice stopped after {cost['accepted']:.0f} accepted time steps ({cost['rejected']:.0f} rejected) "
-                      f"in {cost['seconds']:.1f} s of analysis")
-            if not stopped(error) or step == steps[-1]:
-                raise
-            print(f"ngspice stopped with steps of up to {step * 1e9:.0f} ns; running again with steps of up to {steps[-1] * 1e9:.0f} ns")
+        return body
+
+    steps = (plan.step, SHORT_RETRY) if plan.step == SHORT_STEP else (plan.step,)
+    try:
+        return ngspice_steps(folder, "column", deck, steps)[0]
+    except MeasurementError:
+        stopped_cost(folder)
+        raise
 
 
 def paced_share(plan, resets):

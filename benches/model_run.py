@@ -100,20 +100,21 @@ def simulate(corner):
     # period run that stops is made again with shorter steps.
     periods = {"model_period_100p": ("100p", "3.1m", ("0.1u", "20n")), "model_period_1n": ("1n", "360u", ("20n", "10n"))}
 
-    def run(name, body):
+    def run(name):
         if name in periods:
             light, stop, steps = periods[name]
             return spice.ngspice_steps(corner["folder"], name, lambda step: period_deck(light, stop, step), steps)[0]
-        return spice.ngspice(corner["folder"], name, body)
+        return spice.ngspice(corner["folder"], name, decks[name])
     with ThreadPoolExecutor(WORKERS) as pool:
         # The read that covers a trip is placed from the unread run's own trips, so that run goes first.
-        futures = {name: pool.submit(run, name, decks.get(name)) for name in
+        futures = {name: pool.submit(run, name) for name in
                    ("model_period_1n", "model_fit", "model_period_100p", "model_read", "model_trip_noise", "model_read_noise")}
         futures["model_period_1n"].result()
         trips = reset_starts(waves.load(corner["folder"] / "model_period_1n.raw"), corner["vdd"])
         if len(trips) < 3:
             raise MeasurementError(f"model_period_1n: the pixel reset {len(trips)} times, three needed")
-        futures["model_cover"] = pool.submit(run, "model_cover", cover_deck(trips[1] - COVER_LEAD, trips[2] + 10e-6))
+        decks["model_cover"] = cover_deck(trips[1] - COVER_LEAD, trips[2] + 10e-6)
+        futures["model_cover"] = pool.submit(run, "model_cover")
         logs = {name: future.result() for name, future in futures.items()}
 
     for name, log in logs.items():
